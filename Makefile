@@ -1,0 +1,35 @@
+# skaldo build: netlists, logic, tests and the main run
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := stage1 buffer stage2 pass divider trimdac levelshift calswitch sense
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlist clean
+.DELETE_ON_ERROR:
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits 0 on some failures, so the netlist is checked for its subcircuit
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o $(abspath build/netlist) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+clean:
+	rm -rf build
+
+# block fragments (logic, measurements)
+-include mk/*.mk
+
+# Regular schematics are typed out by scripts and committed with them
+.PHONY: schematics
+schematics:
+	tclsh tools/schematic/divider.tcl
+	tclsh tools/schematic/trimdac.tcl > tools/schematic/trimdac.txt
+	for cell in levelshift calswitch trimdac; do \
+	  tclsh tools/schematic/mksch.tcl tools/schematic/$$cell.txt xschem/$$cell.sch; done

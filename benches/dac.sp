@@ -1,0 +1,102 @@
+* skaldo trim DAC: 32 codes into X and Y
+
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.options method=gear reltol=1e-4
+
+VIN vin 0 {vdd}
+VDDL vddl 0 {vlogic}
+
+* PB from a copy of the stage 1 diode, 1 uA drawn by an nMOS mirror
+XPBDIODE pb pb vin vin sg13_hv_pmos w=4u l=4u
+IBIAS vin bias 1u
+XBIASREF bias bias 0 0 sg13_hv_nmos w=2u l=4u
+XBIASOUT pb bias 0 0 sg13_hv_nmos w=2u l=4u
+
+* code counter standing in for the FSM register, one VDDL level per bit
+VCODE code_level 0 0
+BBIT4 bit4 0 V = {vlogic} * (floor((v(code_level) + 0.5) / 16) - 2 * floor((v(code_level) + 0.5) / 32))
+BBIT3 bit3 0 V = {vlogic} * (floor((v(code_level) + 0.5) / 8) - 2 * floor((v(code_level) + 0.5) / 16))
+BBIT2 bit2 0 V = {vlogic} * (floor((v(code_level) + 0.5) / 4) - 2 * floor((v(code_level) + 0.5) / 8))
+BBIT1 bit1 0 V = {vlogic} * (floor((v(code_level) + 0.5) / 2) - 2 * floor((v(code_level) + 0.5) / 4))
+BBIT0 bit0 0 V = {vlogic} * (floor(v(code_level) + 0.5) - 2 * floor((v(code_level) + 0.5) / 2))
+VCALSTIM calstim 0 0
+
+* register outputs through kit buffers, then the level shifters
+RBIT4 bit4 bit4_in 1k
+RBIT3 bit3 bit3_in 1k
+RBIT2 bit2 bit2_in 1k
+RBIT1 bit1 bit1_in 1k
+RBIT0 bit0 bit0_in 1k
+RCAL calstim cal_in 1k
+XBUF4 a4 bit4_in vddl 0 sg13g2_buf_1
+XBUF3 a3 bit3_in vddl 0 sg13g2_buf_1
+XBUF2 a2 bit2_in vddl 0 sg13g2_buf_1
+XBUF1 a1 bit1_in vddl 0 sg13g2_buf_1
+XBUF0 a0 bit0_in vddl 0 sg13g2_buf_1
+XBUFCAL acal cal_in vddl 0 sg13g2_buf_1
+XLS4 vddl vin 0 a4 d4 db4 levelshift
+XLS3 vddl vin 0 a3 d3 db3 levelshift
+XLS2 vddl vin 0 a2 d2 db2 levelshift
+XLS1 vddl vin 0 a1 d1 db1 levelshift
+XLS0 vddl vin 0 a0 d0 db0 levelshift
+XLSCAL vddl vin 0 acal cal calb levelshift
+
+XDUT vin 0 pb cal calb d4 d3 d2 d1 d0 db4 db3 db2 db1 db0 ix iy trimdac
+
+* X and Y of the stage 1 mirror, held at 0.4 V
+VIX ix 0 0.4
+VIY iy 0 0.4
+
+.control
+set num_threads=1
+save i(VIX) i(VIY) v(vddl) v(code_level)
+dc VCODE 0 31 1
+let code = v(code_level)
+let idiff = i(VIX) - i(VIY)
+settype notype code
+setscale code
+write dac.raw code idiff
+
+* steps against the mean step; the code rises as idiff falls
+let count = length(idiff)
+let lsb = (idiff[count-1] - idiff[0]) / (count - 1)
+let steps = idiff[1,count-1] - idiff[0,count-2]
+let dnl = steps / lsb - 1
+let dnl_lsb = vecmax(abs(dnl))
+let monotonic = vecmin(steps / lsb) gt 0
+let lsb_nA = abs(lsb) * 1e9
+let idiff_0_nA = idiff[0] * 1e9
+let idiff_15_nA = idiff[15] * 1e9
+let idiff_16_nA = idiff[16] * 1e9
+let idiff_31_nA = idiff[31] * 1e9
+echo "dnl_lsb = $&dnl_lsb"
+echo "monotonic = $&monotonic"
+echo "lsb_nA = $&lsb_nA"
+echo "idiff_0_nA = $&idiff_0_nA"
+echo "idiff_15_nA = $&idiff_15_nA"
+echo "idiff_16_nA = $&idiff_16_nA"
+echo "idiff_31_nA = $&idiff_31_nA"
+
+* half-step unit at code 16: CAL high adds one unit to X
+alter VCODE dc = 16
+op
+set ix_cal_low = "$&i(VIX)"
+let vlogic_level = v(vddl)
+alter VCALSTIM dc = $&vlogic_level
+op
+let cal_unit_nA = (i(VIX) - $ix_cal_low) * 1e9
+echo "cal_unit_nA = $&cal_unit_nA"
+
+* headroom: every unit to X, X moved from 0.4 V to 0.6 V
+alter VCALSTIM dc = 0
+alter VCODE dc = 0
+op
+set ix_low_level = "$&i(VIX)"
+alter VIX dc = 0.6
+op
+let ix_loss_pct = ($ix_low_level - i(VIX)) / $ix_low_level * 100
+echo "ix_loss_0v6_pct = $&ix_loss_pct"
+.endc
+
+.end

@@ -1,0 +1,7 @@
+* supplies, reference and bias for the regulator benches
+vin VIN 0 {vdd}
+vddl VDDL 0 {vlogic}
+vref REFSRC 0 0.6
+rref REFSRC VREF 1k
+cref VREF 0 1p
+ibias IBIAS 0 1u

@@ -1,0 +1,146 @@
+#!/usr/bin/env tclsh
+# Offset trim search by DC operating points, as the calibration FSM makes it
+
+proc require_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+set root [pwd]
+set dir [require_env SIGNOFF_DIR]
+set vlogic [require_env SIGNOFF_VLOGIC]
+set header [require_env SIGNOFF_HEADER]
+set netlist [require_env SIGNOFF_NETLIST]
+
+# Deck: analog part with the trim and mode inputs on sources
+set deck [file join $dir trim.sp]
+set channel [open $deck w]
+puts $channel "* skaldo trim search
+.include $header
+.include $netlist
+.include $root/spice/skaldo_analog.spice
+vin VIN 0 {vdd}
+vddl VDDL 0 {vlogic}
+vref REFSRC 0 0.6
+rref REFSRC VREF 1k
+ibias IBIAS 0 1u
+vt4 T4 0 0
+vt3 T3 0 0
+vt2 T2 0 0
+vt1 T1 0 0
+vt0 T0 0 0
+vcal CALL 0 0
+vaz AZL 0 0
+ccmp CMP 0 5f
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VFB VFB skaldo_analog_open
+rload VOUT 0 1.2k
+.nodeset v(VOUT)=1.2
+.options method=gear reltol=1e-4 itl1=500
+.end"
+close $channel
+
+# ngspice in pipe mode keeps one mismatch sample for the whole search
+set spice [open "|ngspice -p $deck 2>@1" r+]
+fconfigure $spice -buffering line
+set marker "@@skaldo@@"
+
+proc ask {commands} {
+    global spice marker
+    foreach command $commands {
+        puts $spice $command
+    }
+    puts $spice "echo $marker"
+    set lines {}
+    while {[gets $spice line] >= 0} {
+        if {[string match "*$marker" [string trim $line]] && ![string match "*echo*" $line]} {
+            return $lines
+        }
+        lappend lines $line
+    }
+    error "ngspice ended during: $commands"
+}
+
+# Value printed by ngspice for one expression
+proc value {name expression lines} {
+    foreach line $lines {
+        if {[regexp "^$name = (\\S+)" [string trim $line] -> number]} {
+            if {![string is double -strict $number]} {
+                error "$name is not a number: $number"
+            }
+            return $number
+        }
+    }
+    error "no value of $expression in: [join $lines \n]"
+}
+
+proc apply {code cal az} {
+    global vlogic
+    set commands {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend commands "alter vt$bit dc = [expr {(($code >> $bit) & 1) ? $vlogic : 0}]"
+    }
+    lappend commands "alter vcal dc = [expr {$cal ? $vlogic : 0}]"
+    lappend commands "alter vaz dc = [expr {$az ? $vlogic : 0}]"
+    return $commands
+}
+
+# reset first, so that each point starts from scratch and not from the last one
+proc operating_point {code cal az expressions} {
+    set commands [concat reset [apply $code $cal $az]]
+    lappend commands "op"
+    set index 0
+    foreach expression $expressions {
+        lappend commands "let probe$index = $expression" "print probe$index"
+        incr index
+    }
+    set lines [ask $commands]
+    foreach line $lines {
+        if {[regexp -nocase {^\s*error|aborted|simulation\(s\) failed|not converge} $line]} {
+            error "operating point at code $code failed: $line"
+        }
+    }
+    set values {}
+    for {set index 0} {$index < [llength $expressions]} {incr index} {
+        lappend values [value probe$index [lindex $expressions $index] $lines]
+    }
+    return $values
+}
+
+proc regulated {code} {
+    lindex [operating_point $code 0 0 {v(VOUT)}] 0
+}
+
+ask {"set num_threads=1"}
+
+# Search: V1 tied to VR1 through the reset switch, so the sign of V1 - VR1 is
+# the sign of the current that would move V1 after the switch opens
+set code 0
+for {set bit 4} {$bit >= 0} {incr bit -1} {
+    set trial [expr {$code | (1 << $bit)}]
+    lassign [operating_point $trial 1 1 {v(xdut.V1)-v(xdut.xsense.VR1)}] residual
+    if {$residual > 0} {
+        set code $trial
+    }
+}
+
+# Regulated output at the result, its neighbour and the reset code
+set vout [regulated $code]
+set neighbour [expr {$code < 31 ? $code + 1 : $code - 1}]
+set vout_neighbour [regulated $neighbour]
+set vout_uncal [regulated 16]
+
+# V1 window at the code extremes
+lassign [operating_point 0 0 0 {v(xdut.V1)}] v1_code0
+lassign [operating_point 31 0 0 {v(xdut.V1)}] v1_code31
+
+puts $spice quit
+catch {close $spice}
+
+puts "code = $code"
+puts [format "vout_error_mV = %.4f" [expr {abs($vout - 1.2) * 1000}]]
+puts [format "vout_error_uncal_mV = %.4f" [expr {abs($vout_uncal - 1.2) * 1000}]]
+puts [format "trim_step_mV = %.4f" [expr {abs($vout - $vout_neighbour) * 1000}]]
+puts [format "v1_code0_V = %.4f" $v1_code0]
+puts [format "v1_code31_V = %.4f" $v1_code31]

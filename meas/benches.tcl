@@ -1,0 +1,221 @@
+# Figures of each skaldo testbench from the raw files its deck wrote
+
+namespace eval ::meas::bench {}
+
+# The run folder that signoff hands to a post script
+proc ::meas::run_dir {} {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set"
+    }
+    set dir $::env(SIGNOFF_DIR)
+    if {![file isdirectory $dir]} {
+        error "SIGNOFF_DIR $dir is not a directory"
+    }
+    return $dir
+}
+
+# Reads a one-line file of count ascending times in seconds
+proc ::meas::read_times {path count} {
+    if {![file isfile $path]} {
+        error "times file $path does not exist"
+    }
+    set channel [open $path r]
+    set text [string trim [read $channel]]
+    close $channel
+    set times [regexp -all -inline {\S+} $text]
+    Check {[llength $times] == $count} "$path holds [llength $times] times, expected $count"
+    Numbers $times $path $count
+    Ascending $times "times in $path"
+    return $times
+}
+
+# Prints figures as "name = value" and notes as "note: text"
+proc ::meas::print {records} {
+    foreach record $records {
+        lassign $record kind name value
+        if {$kind eq "figure"} {
+            puts [format "%s = %.6g" $name $value]
+        } else {
+            puts "note: $name"
+        }
+    }
+}
+
+# Runs body and exits non-zero with the message when it fails
+proc ::meas::main {body} {
+    if {[catch {uplevel #0 $body} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
+    exit 0
+}
+
+proc ::meas::Figure {name value} {
+    Check {[string is double -strict $value]} "figure $name is not a number: '$value'"
+    return [list figure $name $value]
+}
+
+proc ::meas::Note {text} {
+    return [list note $text]
+}
+
+proc ::meas::Transient {path names} {
+    set plot [::meas::raw::load $path "Transient*"]
+    set result [list [::meas::raw::scale $plot]]
+    foreach name $names {
+        lappend result [::meas::raw::vector $plot $name]
+    }
+    return $result
+}
+
+
+# stab_LOAD.raw (AC, vector loop) and stepdecay_LOAD.raw (transient, vout)
+# for each load in uA. A load whose small step does not decay gets a margin
+# of 0 so that its row fails.
+proc ::meas::bench::stability {dir {t_step 20e-6} {t_end 60e-6}} {
+    set loads {}
+    foreach path [glob -nocomplain -directory $dir stab_*.raw] {
+        if {![regexp {^stab_([0-9]+)\.raw$} [file tail $path] -> load]} {
+            error "unexpected stability file [file tail $path]"
+        }
+        lappend loads [scan $load %d]
+    }
+    ::meas::Check {[llength $loads] > 0} "no stab_*.raw in $dir"
+
+    set records {}
+    foreach load [lsort -integer $loads] {
+        if {$load == 50} {
+            set name pm_50u_deg
+        } elseif {$load >= 100} {
+            set name pm_deg
+        } else {
+            error "stab_$load.raw: no figure for a load of $load uA"
+        }
+
+        set path [file join $dir stab_$load.raw]
+        set plot [::meas::raw::load $path "AC*"]
+        set gain [::meas::raw::vector $plot loop]
+        if {[catch {::meas::loop_gain [::meas::raw::scale $plot] $gain} loop]} {
+            error "$path: $loop"
+        }
+        set path [file join $dir stepdecay_$load.raw]
+        lassign [::meas::Transient $path vout] time vout
+        # only the envelope is used, so a record that starts at the step will do
+        set before [::meas::value_at $time $vout $t_step]
+        set step [::meas::step_response $time $vout $t_step $t_end $before]
+
+        set pm [dict get $loop pm_deg]
+        if {![dict get $step decays]} {
+            lappend records [::meas::Note [format "%d uA: the small load step does not decay\
+                (envelope ratio %.2f), so the margin of %.1f deg is printed as 0" \
+                $load [dict get $step envelope_ratio] $pm]]
+            set pm 0.0
+        }
+        set summary [format "%d uA: %d unity-gain crossing(s), DC gain %.1f dB" \
+            $load [llength [dict get $loop crossings]] [dict get $loop dc_gain_db]]
+        if {[dict get $loop gm_at_end]} {
+            append summary ", phase above -180 deg over the whole sweep, so gm_dB is taken at its end"
+        }
+        lappend records [::meas::Note $summary]
+        lappend records [::meas::Figure $name $pm]
+        lappend records [::meas::Figure ugf_kHz [expr {[dict get $loop ugf] / 1e3}]]
+        lappend records [::meas::Figure gm_dB [dict get $loop gm_db]]
+    }
+    return $records
+}
+
+# load_step.raw (time, vout) and load_step.times (t_up t_down t_end)
+proc ::meas::bench::load_step {dir} {
+    lassign [::meas::read_times [file join $dir load_step.times] 3] t_up t_down t_end
+    lassign [::meas::Transient [file join $dir load_step.raw] vout] time vout
+
+    set before_up [::meas::mean $time $vout [expr {$t_up - 2e-6}] $t_up]
+    set before_down [::meas::mean $time $vout [expr {$t_down - 2e-6}] $t_down]
+    set up [::meas::extremes $time $vout $t_up $t_down]
+    set down [::meas::extremes $time $vout $t_down $t_end]
+    return [list \
+        [::meas::Figure undershoot_mV [expr {max(0.0, 1e3 * ($before_up - [dict get $up min]))}]] \
+        [::meas::Figure overshoot_mV [expr {max(0.0, 1e3 * ([dict get $down max] - $before_down))}]]]
+}
+
+# dac.raw: one DC plot with code (0 to 31) and idiff
+proc ::meas::bench::dac {dir} {
+    set path [file join $dir dac.raw]
+    set plots [::meas::raw::read $path]
+    ::meas::Check {[llength $plots] == 1} "$path holds [llength $plots] plots, expected one"
+    set plot [lindex $plots 0]
+    set codes [::meas::raw::vector $plot code]
+    set currents [::meas::raw::vector $plot idiff]
+
+    ::meas::Check {[llength $codes] == 32} "$path holds [llength $codes] codes, expected 32"
+    set ordered [lsort -real -index 0 [lmap code $codes current $currents {list $code $current}]]
+    for {set k 0} {$k < 32} {incr k} {
+        set code [lindex $ordered $k 0]
+        ::meas::Check {abs($code - $k) < 0.01} "$path: code $k is missing (found $code)"
+    }
+    set result [::meas::dac_linearity [lmap pair $ordered {lindex $pair 1}]]
+    return [list \
+        [::meas::Note [format "largest DNL at the step to code %d" [dict get $result dnl_step]]] \
+        [::meas::Figure lsb_nA [expr {abs([dict get $result lsb]) * 1e9}]] \
+        [::meas::Figure dnl_lsb [dict get $result dnl_max]] \
+        [::meas::Figure monotonic [dict get $result monotonic]]]
+}
+
+# dropout.raw: DC sweep with vin (or the sweep vector) and vout
+proc ::meas::bench::dropout {dir} {
+    set path [file join $dir dropout.raw]
+    set plot [::meas::raw::load $path "DC*"]
+    if {[catch {::meas::raw::vector $plot vin} vin]} {
+        set vin [::meas::raw::scale $plot]
+    }
+    set vout [::meas::raw::vector $plot vout]
+    if {[catch {::meas::dropout $vin $vout} result]} {
+        error "$path: $result"
+    }
+    return [list \
+        [::meas::Note [format "VOUT falls 2%% below %.4f V at VIN = %.4f V" \
+            [dict get $result level] [dict get $result vin]]] \
+        [::meas::Figure dropout_mV [dict get $result dropout_mV]]]
+}
+
+# psrr.raw: AC with vin and vout
+proc ::meas::bench::psrr {dir} {
+    set path [file join $dir psrr.raw]
+    set plot [::meas::raw::load $path "AC*"]
+    set vin [::meas::raw::vector $plot vin]
+    set vout [::meas::raw::vector $plot vout]
+    if {[catch {::meas::rejection_db [::meas::raw::scale $plot] $vin $vout 1e3} rejection]} {
+        error "$path: $rejection"
+    }
+    return [list [::meas::Figure psrr_1k_dB $rejection]]
+}
+
+# enable.raw (time, vout, done, vin_current) and enable.times
+# (t_en t_load20m t_load100u t_end)
+proc ::meas::bench::enable {dir {target 1.2} {load 100e-6}} {
+    lassign [::meas::read_times [file join $dir enable.times] 4] t_en t_20m t_100u t_end
+    lassign [::meas::Transient [file join $dir enable.raw] {vout done vin_current}] \
+        time vout done current
+
+    set done_at [::meas::half_swing_time $time $done $t_en]
+    set final [::meas::mean $time $vout [expr {$t_20m - 2e-6}] $t_20m]
+    ::meas::Check {$final > 0} "VOUT is not positive before the 20 mA load"
+    set early [::meas::value_at $time $vout [expr {$t_en + 20e-6}]]
+
+    set records [list \
+        [::meas::Figure done_us [expr {($done_at - $t_en) * 1e6}]] \
+        [::meas::Figure settle_error_pct [expr {abs($early - $final) / $final * 100}]]]
+    foreach t [list $t_20m $t_100u $t_end] {
+        set level [::meas::mean $time $vout [expr {$t - 2e-6}] $t]
+        lappend records [::meas::Figure vout_error_pct [expr {abs($level - $target) / $target * 100}]]
+    }
+
+    set supply [::meas::mean $time $current [expr {$t_end - 2e-6}] $t_end]
+    ::meas::Check {$supply > 0} "vin_current is not positive: it must be the current out of VIN"
+    # start-up peak, before the first load step
+    set peak [dict get [::meas::extremes $time $vout $t_en $t_20m] max]
+    lappend records \
+        [::meas::Figure ground_uA [expr {($supply - $load) * 1e6}]] \
+        [::meas::Figure peak_V $peak]
+    return $records
+}

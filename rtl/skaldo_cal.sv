@@ -1,0 +1,92 @@
+`timescale 1ns/1ps
+
+// Successive-approximation search for the offset trim code of the skaldo
+// amplifier, run once after each rising edge of en. We wait three periods with
+// the loop held (cal high), then spend two periods on each bit from 4 down to 0:
+// one with the trial bit set and az high, one integrating, after which cmp decides
+// the bit (1 keeps it). The code is then held, cal drops, done rises and the
+// clock of every register stops until en falls, which resets the whole block.
+module skaldo_cal (
+    input  logic       clk,
+    input  logic       en,
+    input  logic       cmp,
+    output logic [4:0] trim,
+    output logic       cal,
+    output logic       az,
+    output logic       done
+);
+
+    localparam logic [4:0] TRIM_RESET = 5'b10000;
+    localparam logic [3:0] WAIT_LAST = 4'd2;
+    localparam logic [3:0] STEP_LAST = 4'd12;
+
+    logic       en_meta, en_sync;
+    logic [3:0] step;
+    logic [4:0] trial;
+    logic [4:0] code;
+    logic       calibrating, zeroing, finished;
+    logic       clock_enable;
+    logic       gated_clk;
+
+    // Outputs
+    // en also forces the reset values here, so the outputs are defined before the
+    // first clock edge. A simulator that starts en at 0 sees no negedge to reset
+    // the registers, and CAL must hold the pass device off from power-up.
+    assign trim = en ? code : TRIM_RESET;
+    assign cal  = calibrating | !en;
+    assign az   = zeroing & en;
+    assign done = finished & en;
+
+    // Clock gate
+    // The latch is transparent while clk is low, so gated_clk never carries a
+    // shortened pulse. It stands in for the kit's clock-gate cell.
+    always_latch begin
+        if (!clk)
+            clock_enable = !finished;
+    end
+
+    assign gated_clk = clk & clock_enable;
+
+    // Enable synchroniser
+    always_ff @(posedge gated_clk or negedge en) begin
+        if (!en) begin
+            en_meta <= 1'b0;
+            en_sync <= 1'b0;
+        end else begin
+            en_meta <= 1'b1;
+            en_sync <= en_meta;
+        end
+    end
+
+    // Sequence and search
+    // step counts the periods since the synchronised rise of en. Odd steps from
+    // 3 on are trial periods and even steps from 4 on end with a decision. trial
+    // holds the one-hot bit under test.
+    always_ff @(posedge gated_clk or negedge en) begin
+        if (!en) begin
+            step        <= 4'd0;
+            trial       <= TRIM_RESET;
+            code        <= TRIM_RESET;
+            calibrating <= 1'b1;
+            zeroing     <= 1'b0;
+            finished    <= 1'b0;
+        end else if (en_sync && !finished) begin
+            step <= step + 4'd1;
+
+            if (step == WAIT_LAST) begin
+                zeroing <= 1'b1;
+            end else if (step > WAIT_LAST && step[0]) begin
+                zeroing <= 1'b0;
+            end else if (step > WAIT_LAST && step < STEP_LAST) begin
+                code    <= (cmp ? code : code & ~trial) | (trial >> 1);
+                trial   <= trial >> 1;
+                zeroing <= 1'b1;
+            end else if (step == STEP_LAST) begin
+                code        <= cmp ? code : code & ~trial;
+                calibrating <= 1'b0;
+                finished    <= 1'b1;
+            end
+        end
+    end
+
+endmodule

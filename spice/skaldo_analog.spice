@@ -1,0 +1,40 @@
+* skaldo analog part: every analog block, level shifters and switches
+
+* Open view: the divider output VFBD and the switch input VFBS are separate
+* ports so that the stability bench can break the loop between them with
+* the real load on both sides.
+.subckt skaldo_analog_open VIN VSS VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VFBD VFBS
+
+* core
+xstage1 VIN VSS IBIAS VREF FB V1 M X Y VOUT stage1
+xbuffer VIN VSS IBIAS NB V1 M X Y VOUT buffer
+xstage2 VIN VSS V1 M GATE stage2
+xpass VIN GATE VOUT pass
+xdivider VOUT VFBD VSS divider
+xtrimdac VIN VSS IBIAS CAL CALB D4 D3 D2 D1 D0 DB4 DB3 DB2 DB1 DB0 X Y trimdac
+
+* calibration path
+xcalswitch VIN VSS CAL CALB VREF VFBS FB GATE VOUT calswitch
+xsense VIN VDDL VSS IBIAS V1 CALB AZ AZB CMP sense
+
+* level shifters, VDDL to VIN
+xshift4 VDDL VIN VSS T4 D4 DB4 levelshift
+xshift3 VDDL VIN VSS T3 D3 DB3 levelshift
+xshift2 VDDL VIN VSS T2 D2 DB2 levelshift
+xshift1 VDDL VIN VSS T1 D1 DB1 levelshift
+xshift0 VDDL VIN VSS T0 D0 DB0 levelshift
+xshiftcal VDDL VIN VSS CALL CAL CALB levelshift
+xshiftaz VDDL VIN VSS AZL AZ AZB levelshift
+
+* estimated wire loads on the long nets, until the core is drawn
+cwire_v1 V1 VSS 20f
+cwire_m M VSS 20f
+cwire_x X VSS 10f
+cwire_y Y VSS 10f
+cwire_gate GATE VSS 200f
+cwire_vout VOUT VSS 500f
+.ends skaldo_analog_open
+
+.subckt skaldo_analog VIN VSS VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP
+xopen VIN VSS VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VFB VFB skaldo_analog_open
+.ends skaldo_analog
