@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := stage1 buffer stage2 pass divider trimdac levelshift calswitch sense
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist clean
+.PHONY: all netlist clean enable signoff
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -19,6 +19,15 @@ build/netlist/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o $(abspath build/netlist) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+# Main job: the whole regulator from enable at typical
+enable: all
+	signoff sim signoff/skaldo.toml enable --corner tt --samples 0
+
+# Every configuration, as CI runs it
+signoff: all
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
 
 clean:
 	rm -rf build
@@ -33,3 +42,9 @@ schematics:
 	tclsh tools/schematic/trimdac.tcl > tools/schematic/trimdac.txt
 	for cell in levelshift calswitch trimdac; do \
 	  tclsh tools/schematic/mksch.tcl tools/schematic/$$cell.txt xschem/$$cell.sch; done
+
+# Crossings of the ranges, outside CI: each block's shortest bench once
+.PHONY: crossings
+crossings: all
+	signoff sim benches/crossings/crossings.toml levelshift calswitch dac sense trim stability \
+	  -j $(shell nproc) --samples 0 --out build/crossings | tee build/crossings.log

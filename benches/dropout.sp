@@ -9,7 +9,9 @@ iload VOUT 0 20m
 
 .control
 set num_threads=1
-dc vin $&vdd 1.0 -5m
+op
+let vtop = v(VIN)
+dc vin $&vtop 1.0 -5m
 let vin = v(vin)
 write dropout.raw vin vout
 .endc

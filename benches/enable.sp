@@ -43,6 +43,7 @@ foreach node t0 t1 t2 t3 t4
   let code_again = code_again + (second gt half) * weight
   let weight = 2 * weight
 end
-print code code_again
+let code_change = abs(code_again - code)
+print code code_again code_change
 .endc
 .end

@@ -14,10 +14,14 @@ set vlogic [require_env SIGNOFF_VLOGIC]
 set header [require_env SIGNOFF_HEADER]
 set netlist [require_env SIGNOFF_NETLIST]
 
-# Deck: analog part with the trim and mode inputs on sources
-set deck [file join $dir trim.sp]
-set channel [open $deck w]
-puts $channel "* skaldo trim search
+# Decks: analog part with the trim and mode inputs on sources. The regulated
+# points get their own deck with node hints, because from scratch some
+# mismatch samples find no operating point with the loop closed; both decks
+# hold the same devices in the same order, so they draw the same sample.
+proc write_deck {path hints} {
+    global header netlist root
+    set channel [open $path w]
+    puts $channel "* skaldo trim search
 .include $header
 .include $netlist
 .include $root/spice/skaldo_analog.spice
@@ -36,14 +40,23 @@ vaz AZL 0 0
 ccmp CMP 0 5f
 xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VFB VFB skaldo_analog_open
 rload VOUT 0 1.2k
-.nodeset v(VOUT)=1.2
+$hints
 .options method=gear reltol=1e-4 itl1=500
 .end"
-close $channel
+    close $channel
+}
 
-# ngspice in pipe mode keeps one mismatch sample for the whole search
-set spice [open "|ngspice -p $deck 2>@1" r+]
-fconfigure $spice -buffering line
+set search_deck [file join $dir trim_search.sp]
+set regulated_deck [file join $dir trim_regulated.sp]
+write_deck $search_deck ""
+write_deck $regulated_deck ".nodeset v(VOUT)=1.2 v(VREF)=0.6 v(xdut.FB)=0.6 v(xdut.V1)=0.88 v(xdut.GATE)={vdd-0.6} v(xdut.M)=0.67 v(xdut.X)=0.2 v(xdut.Y)=0.2 v(xdut.NB)=1.1"
+
+# ngspice in pipe mode keeps one mismatch sample for a whole series of points
+proc start {deck} {
+    set spice [open "|ngspice -p $deck 2>@1" r+]
+    fconfigure $spice -buffering line
+    return $spice
+}
 set marker "@@skaldo@@"
 
 proc ask {commands} {
@@ -112,6 +125,7 @@ proc regulated {code} {
     lindex [operating_point $code 0 0 {v(VOUT)}] 0
 }
 
+set spice [start $search_deck]
 ask {"set num_threads=1"}
 
 # Search: V1 tied to VR1 through the reset switch, so the sign of V1 - VR1 is
@@ -125,7 +139,12 @@ for {set bit 4} {$bit >= 0} {incr bit -1} {
     }
 }
 
+puts $spice quit
+catch {close $spice}
+
 # Regulated output at the result, its neighbour and the reset code
+set spice [start $regulated_deck]
+ask {"set num_threads=1"}
 set vout [regulated $code]
 set neighbour [expr {$code < 31 ? $code + 1 : $code - 1}]
 set vout_neighbour [regulated $neighbour]

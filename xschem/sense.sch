@@ -16,33 +16,33 @@ C {iopin.sym} -400 -540 0 0 {name=p8 lab=AZB}
 C {iopin.sym} -400 -520 0 0 {name=p9 lab=CMP}
 
 T {VR1 replica of the M05 level, on only in calibration} -200 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 -400 0 0 {name=MR1 l=4u w=4u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 -400 0 0 {name=MR1 l=4u w=4u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -430 0 0 {name=l1 lab=VIN}
 C {lab_pin.sym} -220 -400 0 0 {name=l2 lab=PB}
 C {lab_pin.sym} -180 -370 0 0 {name=l3 lab=R1}
 C {lab_pin.sym} -180 -400 0 0 {name=l4 lab=VIN}
-T {8 uA, the M05 current in regulation} -150 -420 0 0 0.2 0.2 {}
+T {16 uA into two M05 replicas: the M05 level, and 3.7 V/us to pull V1 up in AZ} -150 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -300 0 0 {name=MR2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -330 0 0 {name=l5 lab=R1}
 C {lab_pin.sym} -220 -300 0 0 {name=l6 lab=CALB}
 C {lab_pin.sym} -180 -270 0 0 {name=l7 lab=VR1}
 C {lab_pin.sym} -180 -300 0 0 {name=l8 lab=VIN}
 T {enable} -150 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 -200 0 0 {name=MR05 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -200 0 0 {name=MR05 l=2u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -230 0 0 {name=l9 lab=VR1}
 C {lab_pin.sym} -220 -200 0 0 {name=l10 lab=VR1}
 C {lab_pin.sym} -180 -170 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} -180 -200 0 0 {name=l12 lab=VSS}
-T {same device as M05} -150 -220 0 0 0.2 0.2 {}
+T {M05 twice, at its current density} -150 -220 0 0 0.2 0.2 {}
 
 T {V1 reset} 100 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -400 0 0 {name=MSW1 l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -400 0 0 {name=MSW1 l=0.45u w=100u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -430 0 0 {name=l13 lab=V1}
 C {lab_pin.sym} 80 -400 0 0 {name=l14 lab=AZ}
 C {lab_pin.sym} 120 -370 0 0 {name=l15 lab=VR1}
 C {lab_pin.sym} 120 -400 0 0 {name=l16 lab=VSS}
 T {transmission gate: at ss -40 C neither half alone reaches 100 ns on 4.5 pF} 150 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 0 {name=MSW2 l=0.4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 0 {name=MSW2 l=0.4u w=100u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 0 {name=l17 lab=V1}
 C {lab_pin.sym} 80 -300 0 0 {name=l18 lab=AZB}
 C {lab_pin.sym} 120 -270 0 0 {name=l19 lab=VR1}
@@ -72,13 +72,13 @@ C {lab_pin.sym} 620 -300 0 0 {name=l34 lab=VSS}
 T {gain near 60} 650 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -300 0 0 {name=MAZ l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 0 {name=l35 lab=S1}
-C {lab_pin.sym} 780 -300 0 0 {name=l36 lab=AZ}
+C {lab_pin.sym} 780 -300 0 0 {name=l36 lab=AZD}
 C {lab_pin.sym} 820 -270 0 0 {name=l37 lab=G}
 C {lab_pin.sym} 820 -300 0 0 {name=l38 lab=VSS}
-T {small, to keep its charge off G} 850 -320 0 0 0.2 0.2 {}
+T {opens after the V1 reset has settled, so the reset gate's charge on V1 is stored on CS} 850 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MAZD l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l39 lab=G}
-C {lab_pin.sym} 780 -200 0 0 {name=l40 lab=AZB}
+C {lab_pin.sym} 780 -200 0 0 {name=l40 lab=AZN}
 C {lab_pin.sym} 820 -170 0 0 {name=l41 lab=G}
 C {lab_pin.sym} 820 -200 0 0 {name=l42 lab=VSS}
 T {half-size dummy cancels most of the channel charge of MAZ} 850 -220 0 0 0.2 0.2 {}
@@ -128,3 +128,36 @@ C {lab_pin.sym} 1820 -330 0 0 {name=l71 lab=CMP}
 C {lab_pin.sym} 1780 -300 0 0 {name=l72 lab=N1}
 C {lab_pin.sym} 1820 -270 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 1820 -300 0 0 {name=l74 lab=VSS}
+
+T {auto-zero release, delayed about 100 ns} 400 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MD1 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l75 lab=VIN}
+C {lab_pin.sym} 380 0 0 0 {name=l76 lab=PB}
+C {lab_pin.sym} 420 30 0 0 {name=l77 lab=D1}
+C {lab_pin.sym} 420 0 0 0 {name=l78 lab=VIN}
+T {1 uA into CD sets the delay} 450 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 100 0 0 {name=MD2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 70 0 0 {name=l79 lab=D1}
+C {lab_pin.sym} 380 100 0 0 {name=l80 lab=AZ}
+C {lab_pin.sym} 420 130 0 0 {name=l81 lab=AZN}
+C {lab_pin.sym} 420 100 0 0 {name=l82 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=MD3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 170 0 0 {name=l83 lab=AZN}
+C {lab_pin.sym} 380 200 0 0 {name=l84 lab=AZ}
+C {lab_pin.sym} 420 230 0 0 {name=l85 lab=VSS}
+C {lab_pin.sym} 420 200 0 0 {name=l86 lab=VSS}
+T {fast pull-down: auto-zero starts with AZ} 450 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=CD model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 70 0 0 {name=l87 lab=AZN}
+C {lab_pin.sym} 600 130 0 0 {name=l88 lab=VSS}
+T {0.1 pF: 90 ns at 1.7 V, 180 ns at 3.6 V} 630 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MD4 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l89 lab=VIN}
+C {lab_pin.sym} 780 0 0 0 {name=l90 lab=AZN}
+C {lab_pin.sym} 820 30 0 0 {name=l91 lab=AZD}
+C {lab_pin.sym} 820 0 0 0 {name=l92 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 100 0 0 {name=MD5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 70 0 0 {name=l93 lab=AZD}
+C {lab_pin.sym} 780 100 0 0 {name=l94 lab=AZN}
+C {lab_pin.sym} 820 130 0 0 {name=l95 lab=VSS}
+C {lab_pin.sym} 820 100 0 0 {name=l96 lab=VSS}

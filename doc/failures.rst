@@ -1,0 +1,113 @@
+Design failures
+===============
+
+Each entry is a failure met in simulation while the first cut was built, with
+its cause and the fix that was kept.
+
+Light-load oscillation of the GATE and VOUT pair
+------------------------------------------------
+
+The first closed loop oscillated at 100 uA (about 0.9 MHz, growing from the
+operating point in a transient at tt), although the loop gain broken at FB
+showed about 90 degrees at the first crossing. The broken loop peaked above
+0 dB again near 8.5 MHz, and the closed-loop output impedance showed a Q near
+6 there. Making Ccf four times larger or gmcf smaller barely moved that peak.
+The cause is that V1 follows VOUT through Cm1 at those frequencies, so the
+current that Ccf pushes through MN3 into V1 adds a proportional term, not a
+damping one, and the stage 2 to pass device loop is left with two
+integrators. We added Cm2 (10 pF cap_cmim from GATE to VOUT, in the pass cell)
+and moved M05 into strong inversion (4/2 um), which lowers gm2 to about
+90 uA/V. Both together set the pair's damping through gm2 C3 / (Cm2 gm3). The
+phase margin at tt is now 85 degrees or more from 50 uA to 20 mA, with 8 dB of
+gain margin or more (stability bench, tt). Ccf and the current buffer are kept,
+because they still lift the damping by a few dB at the lightest loads.
+
+The same oscillation also showed up as 0.8 V of undershoot in the first load
+step run. With Cm2 in place the undershoot is 138 mV at tt (load_step bench).
+
+Cascode bias collapse
+---------------------
+
+With MN3 and MN6 at 1/6 um the common-gate devices could not carry the
+2.5 uA of each branch at the NB of the first bias generator. M rose to the
+rail, MN4 and MN5 fell into triode and the loop never regulated. We moved the
+cascodes to 1/2 um and set NB with a replica of MN3 (MNB1, at its current
+density) over a triode device (MNB2), so X and Y sit near 0.2 V, above the
+0.12 V Vdsat of MN4 and MN5.
+
+V1 level without degeneration
+-----------------------------
+
+A degenerated M05 would put V1 near 0.85 V but cut gm2 by up to six times at
+fast_hot. A weak-inversion M05 with no degeneration left V1 at 0.63 V, close
+to the cascode floor. M05 in strong inversion at 4/2 um gives V1 from 0.80 V
+(fast_hot) to 0.96 V (slow_cold), about 0.3 V inside both edges of its window
+(stability bench prints both margins).
+
+V1 reset at slow_cold
+---------------------
+
+The first sense cell reset V1 through a 5 um transmission gate from an 8 uA
+replica. At slow_cold, starting from VSS, V1 was still 93 mV from VR1 after
+one AZ period, far more than the quarter step (about 2.8 mV) that a decision
+needs. Both halves of the gate sit near threshold there (VIN 1.7 V, V1 near
+0.95 V), and the replica's 8 uA limits the slew into 4.5 pF. The replica now
+runs 16 uA into two M05 copies (same level, twice the slew) and the gate is
+100 um on each side. The error after one period is 0.12 mV from VSS and
+0.64 mV from VIN at slow_cold (sense bench).
+
+Reset charge at fast_hot
+------------------------
+
+With the 100 um reset gate the calibration stored code 4 at fast_hot, where the
+DC trim search finds 15, and VOUT ended 3.4% low. At VIN 3.6 V the nMOS half
+of the gate holds about 0.4 pC of channel charge, and its release kicks V1 by
+tens of millivolts, against about 3 mV of signal per quarter step. The
+comparator's own auto-zero switch now opens about 100 ns after the reset gate
+(a 1 uA current-starved edge into 0.1 pF), so the kick is stored on CS with the
+auto-zero level and drops out of the decision. The stored code is 15 at all
+four corners and the output is within 0.1% (enable bench).
+
+Operating points of the trim search
+-----------------------------------
+-----------------------------------
+
+In the mismatch set, 8 of 30 trim searches stopped with "timestep too small"
+on the regulated operating point after the calibration points. ngspice starts
+a new operating point from the last solution, which had VOUT clamped to 0 and
+GATE at VIN. The search now issues reset before every point, and the
+regulated points run in a second deck with node hints (VOUT 1.2 V, V1 0.88 V,
+GATE 0.6 V below VIN), because one sample (seed 19) found no operating point
+from scratch with the loop closed. Both decks hold the same devices in the
+same order, so they draw the same mismatch sample. A trial with source
+stepping set to 50 steps gave NaN on every node and was dropped.
+
+Calibration logic at power-up
+-----------------------------
+
+The FSM's asynchronous reset fires only on a falling edge of en, and Icarus
+starts en at 0 with no edge, so CAL read low for the first half period. The
+outputs now take their reset values from en directly. d_cosim also holds its
+outputs at 0 in the DC operating point, so the view forces CAL and T4 high
+while EN is low. Icarus can run only once per ngspice process, so benches with
+d_cosim put all their cases into one transient.
+
+Level shifter power-up and ratio
+--------------------------------
+
+With VDDL at 0 both pull-downs of the plain latch are off, and it came up
+either way depending on the corner. A weak keeper (0.3/1 um) from YB to VSS
+gated by Y now makes every copy come up with Y high, so CAL holds the pass
+device off. At ss, -40 C, VIN 3.6 V and VDDL 1.08 V, 8 um pMOS loads against
+4 um pull-downs never flipped. The loads are now 1/1 um stacks whose lower
+device is driven from the same VDDL input, and the shifter flips in 3.9 ns and
+2.6 ns there (levelshift bench at that crossing).
+
+Bench and measurement traps
+---------------------------
+
+In ngspice's control language ">" inside let is taken as a redirection and
+writes a file, so comparisons use gt. A let vector named like a node hides the
+node when written. A transient ends a rounding error past its stop time, so
+windows that end there are clamped. ngspice parameters are not vectors, so
+decks read VIN from an operating point before sweeping from it.
