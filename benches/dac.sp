@@ -7,11 +7,14 @@
 VIN vin 0 {vdd}
 VDDL vddl 0 {vlogic}
 
-* PB from a copy of the stage 1 diode, 1 uA drawn by an nMOS mirror
-XPBDIODE pb pb vin vin sg13_hv_pmos w=4u l=4u
-IBIAS vin bias 1u
-XBIASREF bias bias 0 0 sg13_hv_nmos w=2u l=4u
-XBIASOUT pb bias 0 0 sg13_hv_nmos w=2u l=4u
+* stage 1 and its buffer load the DAC, inputs both at VREF and V1 held at
+* its level in regulation, so X and Y sit where they do in the loop
+IBIAS pb 0 1u
+VREF vref 0 0.6
+VV1 v1 0 0.9
+VVOUT vout 0 1.2
+XSTAGE1 vin 0 pb vref vref v1 m x y vout stage1
+XBUFFER vin 0 pb nb v1 m x y vout buffer
 
 * code counter standing in for the FSM register, one VDDL level per bit
 VCODE code_level 0 0
@@ -44,13 +47,13 @@ XLSCAL vddl vin 0 acal cal calb levelshift
 
 XDUT vin 0 pb cal calb d4 d3 d2 d1 d0 db4 db3 db2 db1 db0 ix iy trimdac
 
-* X and Y of the stage 1 mirror, held at 0.4 V
-VIX ix 0 0.4
-VIY iy 0 0.4
+* ammeters into X and Y
+VIX ix x 0
+VIY iy y 0
 
 .control
 set num_threads=1
-save i(VIX) i(VIY) v(vddl) v(code_level)
+save i(VIX) i(VIY) v(vddl) v(code_level) v(x) v(y)
 dc VCODE 0 31 1
 let code = v(code_level)
 let idiff = i(VIX) - i(VIY)
@@ -58,25 +61,19 @@ settype notype code
 setscale code
 write dac.raw code idiff
 
-* steps against the mean step; the code rises as idiff falls
-let count = length(idiff)
-let lsb = (idiff[count-1] - idiff[0]) / (count - 1)
-let steps = idiff[1,count-1] - idiff[0,count-2]
-let dnl = steps / lsb - 1
-let dnl_lsb = vecmax(abs(dnl))
-let monotonic = vecmin(steps / lsb) gt 0
-let lsb_nA = abs(lsb) * 1e9
+* end points; linearity comes from the post script
 let idiff_0_nA = idiff[0] * 1e9
 let idiff_15_nA = idiff[15] * 1e9
 let idiff_16_nA = idiff[16] * 1e9
 let idiff_31_nA = idiff[31] * 1e9
-echo "dnl_lsb = $&dnl_lsb"
-echo "monotonic = $&monotonic"
-echo "lsb_nA = $&lsb_nA"
 echo "idiff_0_nA = $&idiff_0_nA"
 echo "idiff_15_nA = $&idiff_15_nA"
 echo "idiff_16_nA = $&idiff_16_nA"
 echo "idiff_31_nA = $&idiff_31_nA"
+let x_level = v(x)[0]
+let y_level = v(y)[31]
+echo "x_at_code0_V = $&x_level"
+echo "y_at_code31_V = $&y_level"
 
 * half-step unit at code 16: CAL high adds one unit to X
 alter VCODE dc = 16
@@ -87,16 +84,6 @@ alter VCALSTIM dc = $&vlogic_level
 op
 let cal_unit_nA = (i(VIX) - $ix_cal_low) * 1e9
 echo "cal_unit_nA = $&cal_unit_nA"
-
-* headroom: every unit to X, X moved from 0.4 V to 0.6 V
-alter VCALSTIM dc = 0
-alter VCODE dc = 0
-op
-set ix_low_level = "$&i(VIX)"
-alter VIX dc = 0.6
-op
-let ix_loss_pct = ($ix_low_level - i(VIX)) / $ix_low_level * 100
-echo "ix_loss_0v6_pct = $&ix_loss_pct"
 .endc
 
 .end

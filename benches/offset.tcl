@@ -2,12 +2,7 @@
 # Whole regulator from enable with about +5 mV and -5 mV of input offset,
 # made by resizing MPR in a copy of the stage1 netlist
 
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
+source [file join [file dirname [info script]] command.tcl]
 
 set root [pwd]
 set dir [require_env SIGNOFF_DIR]

@@ -1,12 +1,7 @@
 #!/usr/bin/env tclsh
 # Offset trim search by DC operating points, as the calibration FSM makes it
 
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
+source [file join [file dirname [info script]] command.tcl]
 
 set root [pwd]
 set dir [require_env SIGNOFF_DIR]

@@ -68,8 +68,8 @@ Operating conditions
 
 EN must stay low until VIN is within its range. With VDDL absent the CAL level
 shifter powers up holding the pass device off, so VIN may come up before or
-after VDDL as long as EN stays low (VOUT stayed below 15 mV in the powerup
-bench at every corner).
+after VDDL as long as EN stays low. The powerup bench holds VOUT below 50 mV
+in both orders at every corner (rows supply_order_vin and supply_order_vddl).
 
 Voltage stress
 --------------
