@@ -54,6 +54,12 @@ proc start {deck} {
 }
 set marker "@@skaldo@@"
 
+proc stop {} {
+    global spice
+    puts $spice quit
+    catch {close $spice}
+}
+
 proc ask {commands} {
     global spice marker
     foreach command $commands {
@@ -134,8 +140,7 @@ for {set bit 4} {$bit >= 0} {incr bit -1} {
     }
 }
 
-puts $spice quit
-catch {close $spice}
+stop
 
 # Regulated output at the result, its neighbour and the reset code
 set spice [start $regulated_deck]
@@ -149,8 +154,7 @@ set vout_uncal [regulated 16]
 lassign [operating_point 0 0 0 {v(xdut.V1)}] v1_code0
 lassign [operating_point 31 0 0 {v(xdut.V1)}] v1_code31
 
-puts $spice quit
-catch {close $spice}
+stop
 
 puts "code = $code"
 puts [format "vout_error_mV = %.4f" [expr {abs($vout - 1.2) * 1000}]]

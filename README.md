@@ -33,7 +33,34 @@ fast_hot) from `signoff run signoff/skaldo.toml` on the schematics with
 estimated wire loads, as CI runs it. The core is not drawn yet, so no figure
 comes from an extracted layout, and none comes from the model.
 
-RESULTS_TABLE
+| Row | Specification | Result | Worst at |
+|---|---|---|---|
+| regulation_tt | within 2% after calibration, 0.1 to 20 mA | 0.100% | tt |
+| regulation | within 2% at every corner | 0.101% | slow_cold |
+| phase_margin | at least 45 deg, 100 uA to 20 mA | 86.7 deg | fast_hot |
+| phase_margin_50u (stretch) | at least 45 deg at 50 uA | 83.9 deg | fast_hot |
+| dropout | at most 350 mV at 20 mA | 150.6 mV | slow_hot |
+| load_step_undershoot | at most 250 mV, 100 uA to 20 mA in 1 us | 180.9 mV | slow_hot |
+| load_step_overshoot | at most 250 mV, 20 mA to 100 uA in 1 us | 128.8 mV | slow_hot |
+| vout_calibrated | within 12 mV at 1 mA | 1.21 mV | slow_cold |
+| vout_calibrated_mismatch | within 12 mV, 30 samples at tt | 3.80 mV | sample 8 |
+| error before calibration (reported) | no limit | 2.64 mV (9.29 mV over the samples) | slow_hot |
+| calibration_done | at most 20 us | 14.51 us | every corner |
+| startup_settling | within 2% at 20 us | 0.0004% | slow_hot |
+| dac_dnl, dac_monotonic | below 0.5 LSB, monotonic | 1.2e-5 LSB, 1 | fast_hot |
+| dac_dnl_mismatch | below 0.5 LSB, 30 samples at tt | 0.116 LSB | sample 19 |
+| ground_current | at most 70 uA at tt, 1.8 V, 100 uA load | 43.2 uA | tt |
+| psrr_1k (stretch) | at least 45 dB at 1 kHz, 10 mA | 84.0 dB | fast_hot |
+| model_agreement | model within 20% of the transistors | not built yet | |
+| logic_bench, logic_unknown | no failure, no unknown output | not built yet | |
+| flow_violations, flow slack | routed clean, no negative slack | not built yet | |
+
+The calibration stores code 15 at every corner, the same code as the DC trim
+search, and stores it again after a re-enable with VOUT still up. With about
++5 and -5 mV of input offset made in a copy of stage 1, the code moves by +3
+and -2 or -3 steps and VOUT stays within 1.9 mV (offset bench). Rows that the
+design review added are listed in `signoff/skaldo.toml` and met at every
+corner. What is not built yet stands in `signoff/pending`.
 
 ## Getting started
 
