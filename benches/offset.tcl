@@ -47,13 +47,8 @@ proc run_case {name width} {
 .include $pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $root/spice/skaldo.spice
 .include $root/spice/skaldo_analog.spice
+.include $root/benches/supplies.spice
 $view
-vin VIN 0 {vdd}
-vddl VDDL 0 {vlogic}
-vref REFSRC 0 0.6
-rref REFSRC VREF 1k
-cref VREF 0 1p
-ibias IBIAS 0 1u
 vclk CLKSRC 0 pulse(0 {vlogic} 0.5u 5n 5n 0.495u 1u)
 rclk CLKSRC CLK 200
 ven ENSRC 0 pwl(0 0 2u 0 2.005u {vlogic})

@@ -20,11 +20,7 @@ proc write_deck {path hints} {
 .include $header
 .include $netlist
 .include $root/spice/skaldo_analog.spice
-vin VIN 0 {vdd}
-vddl VDDL 0 {vlogic}
-vref REFSRC 0 0.6
-rref REFSRC VREF 1k
-ibias IBIAS 0 1u
+.include $root/benches/supplies.spice
 vt4 T4 0 0
 vt3 T3 0 0
 vt2 T2 0 0
