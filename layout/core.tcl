@@ -1,0 +1,517 @@
+# core layout: stage 1, buffer, stage 2 and trim DAC with Cm1 and Ccf
+
+# device sizes (um), as in the leaf schematics
+array set size {
+  MPB   {4 4}
+  MP0   {4 4}
+  pair  {10 2}
+  mirror {8 4}
+  M08   {8 4}
+  MN3   {1 2}
+  MN6   {1 2}
+  MPNB  {4 4}
+  MNB1  {1 5}
+  MNB2  {1 10}
+  M05   {4 2}
+  M07   {10 1}
+  M06   {10 1}
+  unit  {0.5 22}
+  switch {0.5 0.4}
+  Cm1   {51.6 51.6}
+  Ccf   {18.3 18.3}
+}
+
+# multipliers drawn as copies
+set count(MP0) 5
+set count(M08) 12
+set count(M06) 2
+
+# routing grid
+set pitch 0.6
+set wire 0.3
+set spines {VIN VSS PB TAIL V1 M X Y NB D5 GATE VOUT REF FB}
+
+# geometry helpers
+proc f {value} {format %.3f $value}
+
+proc rect {type x1 y1 x2 y2} {
+  box [f $x1]um [f $y1]um [f $x2]um [f $y2]um
+  paint $type
+}
+
+proc hwire {type y x1 x2} {
+  global wire
+  set half [expr {$wire / 2.0}]
+  if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+  rect $type [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
+}
+
+proc vwire {type x y1 y2} {
+  global wire
+  set half [expr {$wire / 2.0}]
+  if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+  rect $type [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
+}
+
+proc via {level x y {side 0.3}} {
+  set half [expr {$side / 2.0}]
+  rect via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# stacked pads are drawn larger to meet the minimum metal area
+proc stack {x y from to} {
+  for {set level $from} {$level < $to} {incr level} {via $level $x $y 0.4}
+}
+
+# Cells are made once per size and placed with the channel centre on (x, y).
+# With only the top gate contact drawn, the generator puts the channel 0.095 um below its origin.
+proc fet {type w l x y {fingers 1} {extra {}}} {
+  global made
+  set key "$type $w $l $fingers $extra"
+  if {![info exists made($key)]} {
+    set made($key) [magic::gencell_makecell sg13g2::$type w $w l $l nf $fingers m 1 \
+      guard 0 doports 0 topc 1 botc 0 {*}$extra]
+  }
+  getcell $made($key) child 0 0 parent [f $x]um [f [expr {$y + 0.095}]]um
+}
+
+# strip k of a device, counted from the left
+proc strip {x l k fingers} {expr {$x + ($k - $fingers / 2.0) * ($l + 0.38)}}
+
+# gate via, clear of the drain and source strips
+proc gatey {y w} {expr {$y + $w / 2.0 + 0.32}}
+
+# gate bar tied to the strip beside it (dummies and diodes)
+proc tiegate {x y w l side} {
+  set top [expr {$y + $w / 2.0}]
+  if {$side eq "left"} {
+    rect metal2 [expr {$x - $l / 2.0 - 0.29}] [expr {$top - 0.3}] [expr {$x - $l / 2.0 + 0.31}] [expr {$top + 0.365}]
+  } else {
+    rect metal2 [expr {$x + $l / 2.0 - 0.31}] [expr {$top - 0.3}] [expr {$x + $l / 2.0 + 0.29}] [expr {$top + 0.365}]
+  }
+}
+
+# substrate and well ties, drawn by the kit's ring procedures on a centre line
+# The tie diffusion is widened to 0.5 um so that its thick-oxide marker meets TGO.f.
+proc ring {kind x1 y1 x2 y2} {
+  box [f $x1]um [f $y1]um [f $x2]um [f $y2]um
+  if {$kind eq "ptap"} {
+    sg13g2::hvsubconn_guard_draw
+    set diffusion hvpsd
+  } else {
+    sg13g2::hvnwell_draw
+    rect nwell [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {$x2 + 0.9}] [expr {$y2 + 0.9}]
+    set diffusion hvnsd
+  }
+  rect $diffusion [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y1 + 0.25}]
+  rect $diffusion [expr {$x1 - 0.25}] [expr {$y2 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
+  rect $diffusion [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x1 + 0.25}] [expr {$y2 + 0.25}]
+  rect $diffusion [expr {$x2 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
+}
+
+proc tapline {x y1 y2} {
+  rect metal1 [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
+  rect hvnsc [expr {$x - 0.08}] [expr {$y1 + 0.3}] [expr {$x + 0.08}] [expr {$y2 - 0.3}]
+  rect hvnsd [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+}
+
+# Terminals reach their tracks on metal4 stubs, and tracks are metal3.
+# Each track runs from its net's spine to its last terminal.
+proc term {net x y from} {
+  global track reach
+  stack $x $y $from 4
+  vwire metal4 $x $y $track($net)
+  via 3 $x $track($net)
+  lappend reach($net) $x
+}
+
+proc tracks {nets y step} {
+  global track reach pitch
+  foreach net $nets {
+    set track($net) $y
+    set reach($net) {}
+    set y [expr {$y + $step * $pitch}]
+  }
+  return $y
+}
+
+proc drawtracks {nets} {
+  global track reach spinex spiney
+  foreach net $nets {
+    set xs $reach($net)
+    if {[info exists spinex($net)]} {
+      lappend xs $spinex($net)
+      via 3 $spinex($net) $track($net)
+      lappend spiney($net) $track($net)
+    }
+    set xs [lsort -real $xs]
+    hwire metal3 $track($net) [lindex $xs 0] [lindex $xs end]
+  }
+}
+
+# One band: devices side by side, {name type w l left gate right}.
+# A dummy has every terminal on the bulk net, with its gate tied to the left strip.
+proc band {x y devices} {
+  set extent {}
+  set last 0
+  foreach device $devices {
+    lassign $device name type w l left gate right
+    if {$last > 0} {set x [expr {$x + $last + 0.6 + $l / 2.0 + 0.34}]}
+    set last [expr {$l / 2.0 + 0.34}]
+    fet $type $w $l $x $y
+    term $left [strip $x $l 0 1] $y 2
+    term $right [strip $x $l 1 1] $y 2
+    if {$gate eq $left} {
+      tiegate $x $y $w $l left
+    } elseif {$gate eq $right} {
+      tiegate $x $y $w $l right
+    } else {
+      term $gate $x [gatey $y $w] 2
+    }
+    lappend extent [list [expr {$x - $last}] [expr {$y - $w / 2.0}] [expr {$x + $last}] [expr {$y + $w / 2.0}]]
+  }
+  return $extent
+}
+
+proc bounds {boxes} {
+  lassign [lindex $boxes 0] x1 y1 x2 y2
+  foreach b $boxes {
+    lassign $b a b2 c d
+    set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b2)}]
+    set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+  }
+  list $x1 $y1 $x2 $y2
+}
+
+# ring around a group, tied to its bulk track from the lower left corner
+proc groupring {kind boxes bulk {margin 1.0}} {
+  lassign [bounds $boxes] x1 y1 x2 y2
+  set x1 [expr {$x1 - $margin}]; set y1 [expr {$y1 - $margin}]
+  set x2 [expr {$x2 + $margin}]; set y2 [expr {$y2 + $margin}]
+  ring $kind $x1 $y1 $x2 $y2
+  term $bulk $x1 $y1 1
+  list $x1 $y1 $x2 $y2
+}
+
+load core
+box 0 0 0 0
+set x0 24.0
+
+# spines
+set i 0
+foreach net $spines {
+  set spinex($net) [expr {3.0 + $i * $pitch}]
+  set spiney($net) {}
+  incr i
+}
+
+# trim DAC
+# Two columns of units, each unit with its switch pair beside the channel,
+# inside a ring of dummy units. Bit k has 2^k units placed point-symmetric
+# about the array centre; bit 0 and the calibration unit sit on either side of it.
+set bitmap {
+  {4 3} {4 4} {3 4} {4 2} {2 4} {4 3} {3 4} {0 1}
+  {1 C} {4 3} {3 4} {4 2} {2 4} {4 3} {4 4} {3 4}
+}
+lassign $size(unit) uw ul
+lassign $size(switch) sw sl
+set rowpitch 4.0
+set dacy0 4.0
+set xd0 [expr {$x0 + 14.0}]
+set xu0 [expr {$xd0 + 28.0}]
+set xs0 [expr {$xu0 + 14.1}]
+set xs1 [expr {$xs0 + 23.8}]
+set xu1 [expr {$xs1 + 14.1}]
+set xd1 [expr {$xu1 + 28.0}]
+set lines {IX IY VSS D4 DB4 D3 DB3 D2 DB2 D1 DB1 D0 DB0 CAL CALB}
+set i 0
+foreach line $lines {
+  set linex(0,$line) [expr {$xs0 + 2.0 + $i * $pitch}]
+  set linex(1,$line) [expr {$xs1 - 2.0 - $i * $pitch}]
+  incr i
+}
+set pbright [expr {$xd1 + 12.5}]
+set uend [expr {$ul / 2.0 + 0.19}]
+
+proc dacy {row} {
+  global dacy0 rowpitch
+  expr {$dacy0 + ($row + 1) * $rowpitch + 2.5}
+}
+
+# dummy unit, every terminal on VIN
+proc dummy {x y} {
+  global uw ul uend
+  fet sg13_hv_pmos $uw $ul $x $y
+  tiegate $x $y $uw $ul left
+  foreach side {-1 1} {
+    set sx [expr {$x + $side * $uend}]
+    vwire metal2 $sx $y [expr {$y - 0.9}]
+    via 2 $sx [expr {$y - 0.9}]
+  }
+}
+
+# one unit with its switch pair, column 0 mirrored into column 1
+proc unit {col x xs y bit} {
+  global uw ul sw sl uend linex pbright spinex
+  if {$bit eq "C"} {
+    lassign {CALB CAL VSS} gx gy dy
+  } else {
+    lassign [list D$bit DB$bit IY] gx gy dy
+  }
+  set dir [expr {$col == 0 ? 1 : -1}]
+  fet sg13_hv_pmos $uw $ul $x $y
+  # The generator's metal2 on this pair is too close to its gate bars, so the pair gets metal1 only.
+  fet sg13_hv_pmos $sw $sl $xs $y 2 {viasrc 0 viadrn 0 viagate 0}
+  foreach sx [list [expr {$xs - 0.78}] $xs [expr {$xs + 0.78}]] {via 1 $sx $y}
+
+  # unit gate to PB
+  set g [gatey $y $uw]
+  via 2 $x $g
+  hwire metal3 $g $x [expr {$col == 0 ? $spinex(PB) : $pbright}]
+  via 3 [expr {$col == 0 ? $spinex(PB) : $pbright}] $g
+
+  # unit drain to the shared switch source
+  set near [expr {$x + $dir * $uend}]
+  set far [expr {$x - $dir * $uend}]
+  foreach sx [list $near $xs $far] {
+    vwire metal2 $sx $y [expr {$y - 0.9}]
+    via 2 $sx [expr {$y - 0.9}]
+  }
+  hwire metal3 [expr {$y - 0.9}] $near $xs
+
+  # switch gates and drains to the channel lines
+  set left [expr {$xs - 0.39}]
+  set right [expr {$xs + 0.39}]
+  set inner [expr {$col == 0 ? $right : $left}]
+  set outer [expr {$col == 0 ? $left : $right}]
+  set innernet [expr {$col == 0 ? $gy : $gx}]
+  set outernet [expr {$col == 0 ? $gx : $gy}]
+  via 1 $inner $g 0.4
+  via 2 $inner $g 0.4
+  hwire metal3 $g $inner $linex($col,$innernet)
+  via 3 $linex($col,$innernet) $g
+  via 1 $outer $g 0.4
+  via 2 $outer $g 0.4
+  vwire metal3 $outer $g [expr {$y + 1.3}]
+  hwire metal3 [expr {$y + 1.3}] $outer $linex($col,$outernet)
+  via 3 $linex($col,$outernet) [expr {$y + 1.3}]
+  foreach {sx net dy2} [list [expr {$xs - 0.78}] IX -1.5 [expr {$xs + 0.78}] $dy -2.1] {
+    vwire metal2 $sx $y [expr {$y + $dy2}]
+    via 2 $sx [expr {$y + $dy2}]
+    hwire metal3 [expr {$y + $dy2}] $sx $linex($col,$net)
+    via 3 $linex($col,$net) [expr {$y + $dy2}]
+  }
+  return $far
+}
+
+# VIN track of one row, tied to every well strip it crosses
+proc vinrow {y x1 x2 taps} {
+  global spinex
+  hwire metal3 [expr {$y - 0.9}] $x1 $x2
+  if {$x1 == $spinex(VIN)} {via 3 $x1 [expr {$y - 0.9}]}
+  foreach t $taps {if {$t >= $x1 && $t <= $x2} {stack $t [expr {$y - 0.9}] 1 3}}
+}
+
+set tapleft [expr {$xd0 - 14.0}]
+set tapright [expr {$xd1 + 14.0}]
+set taps [list $tapleft [expr {$xd0 + 14.0}] [expr {$xs0 + 11.9}] [expr {$xd1 - 14.0}] $tapright]
+
+for {set row -1} {$row <= 16} {incr row} {
+  set y [dacy $row]
+  if {$row < 0 || $row > 15} {
+    foreach x [list $xd0 $xu0 $xu1 $xd1] {dummy $x $y}
+    vinrow $y $spinex(VIN) $tapright $taps
+  } else {
+    lassign [lindex $bitmap $row] bit0 bit1
+    dummy $xd0 $y
+    dummy $xd1 $y
+    set vin0 [unit 0 $xu0 $xs0 $y $bit0]
+    set vin1 [unit 1 $xu1 $xs1 $y $bit1]
+    vinrow $y $spinex(VIN) $vin0 $taps
+    vinrow $y $vin1 $tapright $taps
+  }
+}
+lappend spiney(VIN) [expr {[dacy -1] - 0.9}] [expr {[dacy 16] - 0.9}]
+lappend spiney(PB) [gatey [dacy 0] $uw] [gatey [dacy 15] $uw]
+
+# well ring and strips
+set dacbottom [expr {[dacy -1] - 3.0}]
+set dactop [expr {[dacy 16] + 3.0}]
+ring ntap $tapleft $dacbottom $tapright $dactop
+foreach t [lrange $taps 1 end-1] {tapline $t $dacbottom $dactop}
+
+# channel lines: bit lines joined below the ring, IX, IY and VSS above it
+set low [expr {$dacbottom - 2.0}]
+set high [expr {$dactop + 2.0}]
+set i 0
+foreach line $lines {
+  set jy [expr {$low - $i * $pitch}]
+  if {$line in {IX IY VSS}} {set jy [expr {$high + $i * $pitch}]}
+  foreach col {0 1} {
+    vwire metal4 $linex($col,$line) [expr {min($jy, [dacy 0] - 2.1)}] [expr {max($jy, [dacy 15] + 1.3)}]
+    via 3 $linex($col,$line) $jy
+  }
+  set net [expr {$line eq "IX" ? "X" : $line eq "IY" ? "Y" : $line}]
+  if {[info exists spinex($net)]} {
+    hwire metal3 $jy $spinex($net) $linex(1,$line)
+    via 3 $spinex($net) $jy
+    lappend spiney($net) $jy
+  } else {
+    hwire metal3 $jy $linex(0,$line) $linex(1,$line)
+  }
+  incr i
+}
+set jy [expr {$low - [llength $lines] * $pitch}]
+vwire metal4 $pbright [gatey [dacy 15] $uw] $jy
+hwire metal3 $jy $spinex(PB) $pbright
+via 3 $pbright $jy
+via 3 $spinex(PB) $jy
+lappend spiney(PB) $jy
+set dacend [expr {$high + 3 * $pitch}]
+
+# nMOS: stage 1 mirror with stage 2's pull-down, one common gate M
+lassign $size(mirror) mw ml
+lassign $size(M08) ow ol
+set cursor [expr {$dacend + 2.0}]
+set nets {VSS GATE X Y}
+set cursor [tracks $nets $cursor 1]
+set y [expr {$cursor + 2.0 + $mw / 2.0}]
+set devices [list [list D sg13_hv_nmos $ow $ol VSS VSS VSS]]
+for {set i 0} {$i < $count(M08) / 2} {incr i} {lappend devices [list M08 sg13_hv_nmos $ow $ol VSS M GATE]}
+lappend devices [list D sg13_hv_nmos $mw $ml VSS VSS VSS]
+foreach name {MN5 MN4 MN4 MN5} {
+  lappend devices [list $name sg13_hv_nmos $mw $ml VSS M [expr {$name eq "MN5" ? "X" : "Y"}]]
+}
+lappend devices [list D sg13_hv_nmos $mw $ml VSS VSS VSS]
+for {set i 0} {$i < $count(M08) / 2} {incr i} {lappend devices [list M08 sg13_hv_nmos $ow $ol VSS M GATE]}
+lappend devices [list D sg13_hv_nmos $ow $ol VSS VSS VSS]
+set cursor [expr {$y + $mw / 2.0 + 2.0}]
+set above [tracks {M} $cursor 1]
+set boxes [band [expr {$x0 + 3.0}] $y $devices]
+groupring ptap $boxes VSS
+drawtracks [concat $nets M]
+set cursor [expr {$above + 3.0}]
+
+# nMOS: buffer, its bias and stage 2's input
+lassign $size(MN3) bw bl
+lassign $size(MNB1) b1w b1l
+lassign $size(MNB2) b2w b2l
+lassign $size(M05) fw fl
+set nets {VSS X Y V1 M NB NBX D5}
+set cursor [tracks $nets $cursor 1]
+set y [expr {$cursor + 2.0 + $fw / 2.0}]
+set devices [list \
+  [list D sg13_hv_nmos $bw $bl VSS VSS VSS] \
+  [list MN3 sg13_hv_nmos $bw $bl X NB V1] \
+  [list MN6 sg13_hv_nmos {*}$size(MN6) Y NB M] \
+  [list D sg13_hv_nmos $bw $bl VSS VSS VSS] \
+  [list MNB1 sg13_hv_nmos $b1w $b1l NBX NB NB] \
+  [list MNB2 sg13_hv_nmos $b2w $b2l VSS NB NBX] \
+  [list D sg13_hv_nmos $fw $fl VSS VSS VSS] \
+  [list M05 sg13_hv_nmos $fw $fl VSS V1 D5] \
+  [list D sg13_hv_nmos $fw $fl VSS VSS VSS]]
+set cursor [expr {$y + $fw / 2.0 + 2.0}]
+set above [tracks {NB} $cursor 1]
+set boxes [band [expr {$x0 + 3.0}] $y $devices]
+groupring ptap $boxes VSS
+drawtracks [concat $nets {NB}]
+set cursor [expr {$above + 4.0}]
+
+# input pair, common centroid in its own well on TAIL
+lassign $size(pair) pw pl
+set boxes {}
+foreach order {{MPR MPF} {MPF MPR}} {
+  set nets {TAIL V1 M}
+  set cursor [tracks $nets $cursor 1]
+  set y [expr {$cursor + 2.5 + $pw / 2.0}]
+  set devices [list [list D sg13_hv_pmos $pw $pl TAIL TAIL TAIL]]
+  foreach name $order {
+    if {$name eq "MPR"} {
+      lappend devices [list MPR sg13_hv_pmos $pw $pl TAIL REF V1]
+    } else {
+      lappend devices [list MPF sg13_hv_pmos $pw $pl TAIL FB M]
+    }
+  }
+  lappend devices [list D sg13_hv_pmos $pw $pl TAIL TAIL TAIL]
+  set cursor [expr {$y + $pw / 2.0 + 2.5}]
+  set above [tracks {REF FB} $cursor 1]
+  set boxes [concat $boxes [band [expr {$x0 + 4.0}] $y $devices]]
+  drawtracks [concat $nets {REF FB}]
+  set cursor [expr {$above + 1.0}]
+}
+groupring ntap $boxes TAIL 1.5
+set cursor [expr {$cursor + 4.0}]
+
+# pMOS: bias mirror from PB, tail and stage 2's mirror, one well on VIN
+lassign $size(MPB) qw ql
+lassign $size(M07) sw2 sl2
+set nets {VIN PB TAIL NB D5 GATE}
+set cursor [tracks $nets $cursor 1]
+set y [expr {$cursor + 2.5 + $sw2 / 2.0}]
+set devices [list [list D sg13_hv_pmos $qw $ql VIN VIN VIN]]
+foreach name {MP0 MP0 MPB MP0 MP0 MP0 MPNB} {
+  switch $name {
+    MPB {lappend devices [list MPB sg13_hv_pmos $qw $ql VIN PB PB]}
+    MP0 {lappend devices [list MP0 sg13_hv_pmos {*}$size(MP0) VIN PB TAIL]}
+    MPNB {lappend devices [list MPNB sg13_hv_pmos {*}$size(MPNB) VIN PB NB]}
+  }
+}
+lappend devices [list D sg13_hv_pmos $qw $ql VIN VIN VIN]
+lappend devices [list D sg13_hv_pmos $sw2 $sl2 VIN VIN VIN]
+lappend devices [list M06 sg13_hv_pmos {*}$size(M06) VIN D5 GATE]
+lappend devices [list M07 sg13_hv_pmos $sw2 $sl2 VIN D5 D5]
+lappend devices [list M06 sg13_hv_pmos {*}$size(M06) VIN D5 GATE]
+lappend devices [list D sg13_hv_pmos $sw2 $sl2 VIN VIN VIN]
+set cursor [expr {$y + $sw2 / 2.0 + 2.5}]
+set above $cursor
+set boxes [band [expr {$x0 + 4.0}] $y $devices]
+groupring ntap $boxes VIN 1.5
+drawtracks $nets
+set cursor [expr {$above + 4.0}]
+
+# capacitors: top plate on TopMetal1, bottom plate on Metal5, both brought down to metal4
+proc mim {x y w l topnet bottomnet} {
+  global track reach
+  set name [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
+  getcell $name child 0 0 parent [f $x]um [f $y]um
+  set edge [expr {$y - $l / 2.0 - 0.6}]
+  set tx [expr {$x + $w / 4.0}]
+  set bx [expr {$x - $w / 4.0}]
+  rect metal6 [expr {$tx - 1.1}] [expr {$edge - 4.0}] [expr {$tx + 1.1}] [expr {$y - $l / 2.0 + 2.0}]
+  via 5 $tx [expr {$edge - 2.9}] 2.2
+  via 4 $tx [expr {$edge - 2.9}] 0.6
+  rect metal5 [expr {$bx - 1.0}] [expr {$edge - 2.0}] [expr {$bx + 1.0}] [expr {$edge + 0.5}]
+  via 4 $bx [expr {$edge - 1.2}] 0.6
+  foreach {cx cy net} [list $tx [expr {$edge - 2.9}] $topnet $bx [expr {$edge - 1.2}] $bottomnet] {
+    vwire metal4 $cx $cy $track($net)
+    via 3 $cx $track($net)
+    lappend reach($net) $cx
+  }
+}
+
+set nets {V1 VOUT X}
+set cursor [tracks $nets $cursor 1]
+lassign $size(Cm1) c1w c1l
+lassign $size(Ccf) c2w c2l
+set cy [expr {$cursor + 8.0 + $c1l / 2.0}]
+mim [expr {$x0 + 10.0 + $c1w / 2.0}] $cy $c1w $c1l V1 VOUT
+mim [expr {$x0 + 20.0 + $c1w + $c2w / 2.0}] [expr {$cy - $c1l / 2.0 + $c2l / 2.0}] $c2w $c2l VOUT X
+drawtracks $nets
+
+# spines and port labels
+foreach net $spines {
+  set ys [lsort -real $spiney($net)]
+  vwire metal4 $spinex($net) [lindex $ys 0] [expr {max([lindex $ys end], [lindex $ys 0] + 1.0)}]
+  box [f [expr {$spinex($net) - 0.15}]]um [f [lindex $ys 0]]um [f [expr {$spinex($net) + 0.15}]]um [f [expr {[lindex $ys 0] + 0.3}]]um
+  if {$net in {VIN VSS PB REF FB V1 GATE VOUT}} {label $net c metal4}
+}
+foreach line [lrange $lines 3 end] {
+  set x $linex(0,$line)
+  box [f [expr {$x - 0.15}]]um [f [expr {$low - 0.15}]]um [f [expr {$x + 0.15}]]um [f [expr {$low + 0.15}]]um
+  label $line c metal4
+}
+
+select top cell
+puts "core: [box values]"
+gds write core.gds
+quit -noprompt

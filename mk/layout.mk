@@ -1,0 +1,11 @@
+# core layout from the Magic script
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+.PHONY: layout
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.tcl $(NETLISTS)
+	@mkdir -p build/gds
+	rm -f $@
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > core.log 2>&1
+	@test -s $@ || { tail -20 build/gds/core.log; exit 1; }
