@@ -1,30 +1,32 @@
 # core layout: stage 1, buffer, stage 2 and trim DAC with Cm1 and Ccf
 
-# device sizes (um), as in the leaf schematics
-array set size {
-  MPB   {4 4}
-  MP0   {4 4}
-  pair  {10 2}
-  mirror {8 4}
-  M08   {8 4}
-  MN3   {1 2}
-  MN6   {1 2}
-  MPNB  {4 4}
-  MNB1  {1 5}
-  MNB2  {1 10}
-  M05   {4 2}
-  M07   {10 1}
-  M06   {10 1}
-  unit  {0.5 22}
-  switch {0.5 0.4}
-  Cm1   {51.6 51.6}
-  Ccf   {18.3 18.3}
+# Finger width and length (um), drawn copies (m times ng), then the nets
+# of the left strip (source), gate and right strip (drain)
+array set part {
+  MPB  {pmos 4 4 1 VIN PB PB}
+  MP0  {pmos 4 4 5 VIN PB TAIL}
+  MPNB {pmos 4 4 1 VIN PB NB}
+  MPR  {pmos 10 2 2 TAIL REF V1}
+  MPF  {pmos 10 2 2 TAIL FB M}
+  MN5  {nmos 8 4 2 VSS M X}
+  MN4  {nmos 8 4 2 VSS M Y}
+  M08  {nmos 8 4 12 VSS M GATE}
+  MN3  {nmos 1 2 1 X NB V1}
+  MN6  {nmos 1 2 1 Y NB M}
+  MNB1 {nmos 1 5 1 NBX NB NB}
+  MNB2 {nmos 1 10 1 VSS NB NBX}
+  M05  {nmos 4 2 1 VSS V1 D5}
+  M07  {pmos 10 1 1 VIN D5 D5}
+  M06  {pmos 10 1 2 VIN D5 GATE}
+  MU   {pmos 0.5 22 32}
+  MS   {pmos 0.5 0.4 64}
 }
 
-# multipliers drawn as copies
-set count(MP0) 5
-set count(M08) 12
-set count(M06) 2
+# capacitors: width, length (um), top plate, bottom plate
+array set cap {
+  Cm1 {51.6 51.6 V1 VOUT}
+  Ccf {18.3 18.3 VOUT X}
+}
 
 # routing grid
 set pitch 0.6
@@ -213,8 +215,8 @@ set bitmap {
   {4 3} {4 4} {3 4} {4 2} {2 4} {4 3} {3 4} {0 1}
   {1 C} {4 3} {3 4} {4 2} {2 4} {4 3} {4 4} {3 4}
 }
-lassign $size(unit) uw ul
-lassign $size(switch) sw sl
+lassign [lrange $part(MU) 1 2] uw ul
+lassign [lrange $part(MS) 1 2] sw sl
 set rowpitch 4.0
 set dacy0 4.0
 set xd0 [expr {$x0 + 14.0}]
@@ -239,7 +241,7 @@ proc dacy {row} {
 }
 
 # dummy unit, every terminal on VIN
-proc dummy {x y} {
+proc dummyunit {x y} {
   global uw ul uend
   fet sg13_hv_pmos $uw $ul $x $y
   tiegate $x $y $uw $ul left
@@ -319,12 +321,12 @@ set taps [list $tapleft [expr {$xd0 + 14.0}] [expr {$xs0 + 11.9}] [expr {$xd1 - 
 for {set row -1} {$row <= 16} {incr row} {
   set y [dacy $row]
   if {$row < 0 || $row > 15} {
-    foreach x [list $xd0 $xu0 $xu1 $xd1] {dummy $x $y}
+    foreach x [list $xd0 $xu0 $xu1 $xd1] {dummyunit $x $y}
     vinrow $y $spinex(VIN) $tapright $taps
   } else {
     lassign [lindex $bitmap $row] bit0 bit1
-    dummy $xd0 $y
-    dummy $xd1 $y
+    dummyunit $xd0 $y
+    dummyunit $xd1 $y
     set vin0 [unit 0 $xu0 $xs0 $y $bit0]
     set vin1 [unit 1 $xu1 $xs1 $y $bit1]
     vinrow $y $spinex(VIN) $vin0 $taps
@@ -369,105 +371,81 @@ via 3 $spinex(PB) $jy
 lappend spiney(PB) $jy
 set dacend [expr {$high + 3 * $pitch}]
 
-# nMOS: stage 1 mirror with stage 2's pull-down, one common gate M
-lassign $size(mirror) mw ml
-lassign $size(M08) ow ol
-set cursor [expr {$dacend + 2.0}]
-set nets {VSS GATE X Y}
-set cursor [tracks $nets $cursor 1]
-set y [expr {$cursor + 2.0 + $mw / 2.0}]
-set devices [list [list D sg13_hv_nmos $ow $ol VSS VSS VSS]]
-for {set i 0} {$i < $count(M08) / 2} {incr i} {lappend devices [list M08 sg13_hv_nmos $ow $ol VSS M GATE]}
-lappend devices [list D sg13_hv_nmos $mw $ml VSS VSS VSS]
-foreach name {MN5 MN4 MN4 MN5} {
-  lappend devices [list $name sg13_hv_nmos $mw $ml VSS M [expr {$name eq "MN5" ? "X" : "Y"}]]
+# band entries: {name type w l left gate right}
+proc fingers {name {first 0} {last end}} {
+  global part
+  lassign $part($name) type w l copies left gate right
+  set list {}
+  foreach i [lrange [lsearch -all [lrepeat $copies x] x] $first $last] {
+    lappend list [list $name sg13_hv_$type $w $l $left $gate $right]
+  }
+  return $list
 }
-lappend devices [list D sg13_hv_nmos $mw $ml VSS VSS VSS]
-for {set i 0} {$i < $count(M08) / 2} {incr i} {lappend devices [list M08 sg13_hv_nmos $ow $ol VSS M GATE]}
-lappend devices [list D sg13_hv_nmos $ow $ol VSS VSS VSS]
-set cursor [expr {$y + $mw / 2.0 + 2.0}]
-set above [tracks {M} $cursor 1]
-set boxes [band [expr {$x0 + 3.0}] $y $devices]
-groupring ptap $boxes VSS
-drawtracks [concat $nets M]
-set cursor [expr {$above + 3.0}]
+
+proc dummy {name bulk} {
+  global part
+  lassign $part($name) type w l
+  list [list D sg13_hv_$type $w $l $bulk $bulk $bulk]
+}
+
+# fingers of a and b in the order a b b a a b ...
+proc interleave {a b {count 0}} {
+  global part
+  if {$count == 0} {set count [lindex $part($a) 3]}
+  set list {}
+  for {set i 0} {$i < $count} {incr i} {
+    set pair [list {*}[fingers $a $i $i] {*}[fingers $b $i $i]]
+    if {$i % 2} {set pair [lreverse $pair]}
+    lappend list {*}$pair
+  }
+  return $list
+}
+
+# One group of bands inside one tie ring. A band is {margin below above devices},
+# with its tracks below and above the devices.
+proc group {kind bulk x bands} {
+  global cursor
+  set boxes {}
+  set left [llength $bands]
+  foreach spec $bands {
+    incr left -1
+    lassign $spec margin below above devices
+    set cursor [tracks $below $cursor 1]
+    set tallest 0
+    foreach device $devices {set tallest [expr {max($tallest, [lindex $device 2])}]}
+    set y [expr {$cursor + $margin + $tallest / 2.0}]
+    set cursor [tracks $above [expr {$y + $tallest / 2.0 + $margin}] 1]
+    lappend boxes {*}[band $x $y $devices]
+    if {$left == 0} {groupring $kind $boxes $bulk [expr {$margin - 1.0}]}
+    drawtracks [concat $below $above]
+    set cursor [expr {$cursor + 1.0}]
+  }
+  set cursor [expr {$cursor + 3.0}]
+}
+
+set cursor [expr {$dacend + 2.0}]
+
+# nMOS: stage 1 mirror between halves of stage 2's pull-down, one gate M
+set half [expr {[lindex $part(M08) 3] / 2}]
+group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {VSS GATE X Y} {M} [concat \
+  [dummy M08 VSS] [fingers M08 0 [expr {$half - 1}]] [dummy MN5 VSS] [interleave MN5 MN4] \
+  [dummy MN5 VSS] [fingers M08 $half end] [dummy M08 VSS]]]]
 
 # nMOS: buffer, its bias and stage 2's input
-lassign $size(MN3) bw bl
-lassign $size(MNB1) b1w b1l
-lassign $size(MNB2) b2w b2l
-lassign $size(M05) fw fl
-set nets {VSS X Y V1 M NB NBX D5}
-set cursor [tracks $nets $cursor 1]
-set y [expr {$cursor + 2.0 + $fw / 2.0}]
-set devices [list \
-  [list D sg13_hv_nmos $bw $bl VSS VSS VSS] \
-  [list MN3 sg13_hv_nmos $bw $bl X NB V1] \
-  [list MN6 sg13_hv_nmos {*}$size(MN6) Y NB M] \
-  [list D sg13_hv_nmos $bw $bl VSS VSS VSS] \
-  [list MNB1 sg13_hv_nmos $b1w $b1l NBX NB NB] \
-  [list MNB2 sg13_hv_nmos $b2w $b2l VSS NB NBX] \
-  [list D sg13_hv_nmos $fw $fl VSS VSS VSS] \
-  [list M05 sg13_hv_nmos $fw $fl VSS V1 D5] \
-  [list D sg13_hv_nmos $fw $fl VSS VSS VSS]]
-set cursor [expr {$y + $fw / 2.0 + 2.0}]
-set above [tracks {NB} $cursor 1]
-set boxes [band [expr {$x0 + 3.0}] $y $devices]
-groupring ptap $boxes VSS
-drawtracks [concat $nets {NB}]
-set cursor [expr {$above + 4.0}]
+group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {VSS X Y V1 M NB NBX D5} {NB} [concat \
+  [dummy MN3 VSS] [interleave MN3 MN6] [dummy MN6 VSS] [fingers MNB1] [fingers MNB2] \
+  [dummy M05 VSS] [fingers M05] [dummy M05 VSS]]]]
 
 # input pair, common centroid in its own well on TAIL
-lassign $size(pair) pw pl
-set boxes {}
-foreach order {{MPR MPF} {MPF MPR}} {
-  set nets {TAIL V1 M}
-  set cursor [tracks $nets $cursor 1]
-  set y [expr {$cursor + 2.5 + $pw / 2.0}]
-  set devices [list [list D sg13_hv_pmos $pw $pl TAIL TAIL TAIL]]
-  foreach name $order {
-    if {$name eq "MPR"} {
-      lappend devices [list MPR sg13_hv_pmos $pw $pl TAIL REF V1]
-    } else {
-      lappend devices [list MPF sg13_hv_pmos $pw $pl TAIL FB M]
-    }
-  }
-  lappend devices [list D sg13_hv_pmos $pw $pl TAIL TAIL TAIL]
-  set cursor [expr {$y + $pw / 2.0 + 2.5}]
-  set above [tracks {REF FB} $cursor 1]
-  set boxes [concat $boxes [band [expr {$x0 + 4.0}] $y $devices]]
-  drawtracks [concat $nets {REF FB}]
-  set cursor [expr {$above + 1.0}]
-}
-groupring ntap $boxes TAIL 1.5
-set cursor [expr {$cursor + 4.0}]
+set half [expr {[lindex $part(MPR) 3] / 2}]
+group ntap TAIL [expr {$x0 + 4.0}] [list \
+  [list 2.5 {TAIL V1 M} {REF FB} [concat [dummy MPR TAIL] [interleave MPR MPF $half] [dummy MPF TAIL]]] \
+  [list 2.5 {TAIL V1 M} {REF FB} [concat [dummy MPF TAIL] [interleave MPF MPR $half] [dummy MPR TAIL]]]]
 
-# pMOS: bias mirror from PB, tail and stage 2's mirror, one well on VIN
-lassign $size(MPB) qw ql
-lassign $size(M07) sw2 sl2
-set nets {VIN PB TAIL NB D5 GATE}
-set cursor [tracks $nets $cursor 1]
-set y [expr {$cursor + 2.5 + $sw2 / 2.0}]
-set devices [list [list D sg13_hv_pmos $qw $ql VIN VIN VIN]]
-foreach name {MP0 MP0 MPB MP0 MP0 MP0 MPNB} {
-  switch $name {
-    MPB {lappend devices [list MPB sg13_hv_pmos $qw $ql VIN PB PB]}
-    MP0 {lappend devices [list MP0 sg13_hv_pmos {*}$size(MP0) VIN PB TAIL]}
-    MPNB {lappend devices [list MPNB sg13_hv_pmos {*}$size(MPNB) VIN PB NB]}
-  }
-}
-lappend devices [list D sg13_hv_pmos $qw $ql VIN VIN VIN]
-lappend devices [list D sg13_hv_pmos $sw2 $sl2 VIN VIN VIN]
-lappend devices [list M06 sg13_hv_pmos {*}$size(M06) VIN D5 GATE]
-lappend devices [list M07 sg13_hv_pmos $sw2 $sl2 VIN D5 D5]
-lappend devices [list M06 sg13_hv_pmos {*}$size(M06) VIN D5 GATE]
-lappend devices [list D sg13_hv_pmos $sw2 $sl2 VIN VIN VIN]
-set cursor [expr {$y + $sw2 / 2.0 + 2.5}]
-set above $cursor
-set boxes [band [expr {$x0 + 4.0}] $y $devices]
-groupring ntap $boxes VIN 1.5
-drawtracks $nets
-set cursor [expr {$above + 4.0}]
+# pMOS: PB mirror with the tail and buffer bias, and stage 2's mirror, one well on VIN
+group ntap VIN [expr {$x0 + 4.0}] [list [list 2.5 {VIN PB TAIL NB D5 GATE} {} [concat \
+  [dummy MP0 VIN] [fingers MP0 0 1] [fingers MPB] [fingers MP0 2 end] [fingers MPNB] [dummy MPNB VIN] \
+  [dummy M06 VIN] [fingers M06 0 0] [fingers M07] [fingers M06 1 1] [dummy M06 VIN]]]]
 
 # capacitors: top plate on TopMetal1, bottom plate on Metal5, both brought down to metal4
 proc mim {x y w l topnet bottomnet} {
@@ -491,11 +469,11 @@ proc mim {x y w l topnet bottomnet} {
 
 set nets {V1 VOUT X}
 set cursor [tracks $nets $cursor 1]
-lassign $size(Cm1) c1w c1l
-lassign $size(Ccf) c2w c2l
+lassign $cap(Cm1) c1w c1l c1top c1bottom
+lassign $cap(Ccf) c2w c2l c2top c2bottom
 set cy [expr {$cursor + 8.0 + $c1l / 2.0}]
-mim [expr {$x0 + 10.0 + $c1w / 2.0}] $cy $c1w $c1l V1 VOUT
-mim [expr {$x0 + 20.0 + $c1w + $c2w / 2.0}] [expr {$cy - $c1l / 2.0 + $c2l / 2.0}] $c2w $c2l VOUT X
+mim [expr {$x0 + 10.0 + $c1w / 2.0}] $cy $c1w $c1l $c1top $c1bottom
+mim [expr {$x0 + 20.0 + $c1w + $c2w / 2.0}] [expr {$cy - $c1l / 2.0 + $c2l / 2.0}] $c2w $c2l $c2top $c2bottom
 drawtracks $nets
 
 # spines and port labels
