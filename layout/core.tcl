@@ -34,10 +34,10 @@ set wire 0.3
 set spines {VIN VSS PB TAIL V1 M X Y NB D5 GATE VOUT REF FB}
 
 # geometry helpers
-proc f {value} {format %.3f $value}
+proc fmt {value} {format %.3f $value}
 
 proc rect {type x1 y1 x2 y2} {
-  box [f $x1]um [f $y1]um [f $x2]um [f $y2]um
+  box [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
   paint $type
 }
 
@@ -74,7 +74,7 @@ proc fet {type w l x y {fingers 1} {extra {}}} {
     set made($key) [magic::gencell_makecell sg13g2::$type w $w l $l nf $fingers m 1 \
       guard 0 doports 0 topc 1 botc 0 {*}$extra]
   }
-  getcell $made($key) child 0 0 parent [f $x]um [f [expr {$y + 0.095}]]um
+  getcell $made($key) child 0 0 parent [fmt $x]um [fmt [expr {$y + 0.095}]]um
 }
 
 # strip k of a device, counted from the left
@@ -96,7 +96,7 @@ proc tiegate {x y w l side} {
 # substrate and well ties, drawn by the kit's ring procedures on a centre line
 # The tie diffusion is widened to 0.5 um so that its thick-oxide marker meets TGO.f.
 proc ring {kind x1 y1 x2 y2} {
-  box [f $x1]um [f $y1]um [f $x2]um [f $y2]um
+  box [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
   if {$kind eq "ptap"} {
     sg13g2::hvsubconn_guard_draw
     set diffusion hvpsd
@@ -127,12 +127,12 @@ proc term {net x y from} {
   lappend reach($net) $x
 }
 
-proc tracks {nets y step} {
+proc tracks {nets y} {
   global track reach pitch
   foreach net $nets {
     set track($net) $y
     set reach($net) {}
-    set y [expr {$y + $step * $pitch}]
+    set y [expr {$y + $pitch}]
   }
   return $y
 }
@@ -153,6 +153,7 @@ proc drawtracks {nets} {
 
 # One band: devices side by side, {name type w l left gate right}.
 # A dummy has every terminal on the bulk net, with its gate tied to the left strip.
+# A device both narrower and shorter than 1 um brings its gate pad too close to its strip pads.
 proc band {x y devices} {
   set extent {}
   set last 0
@@ -177,10 +178,12 @@ proc band {x y devices} {
 
 proc bounds {boxes} {
   lassign [lindex $boxes 0] x1 y1 x2 y2
-  foreach b $boxes {
-    lassign $b a b2 c d
-    set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b2)}]
-    set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+  foreach box $boxes {
+    lassign $box left bottom right top
+    set x1 [expr {min($x1, $left)}]
+    set y1 [expr {min($y1, $bottom)}]
+    set x2 [expr {max($x2, $right)}]
+    set y2 [expr {max($y2, $top)}]
   }
   list $x1 $y1 $x2 $y2
 }
@@ -256,9 +259,9 @@ proc dummyunit {x y} {
 proc unit {col x xs y bit} {
   global uw ul sw sl uend linex pbright spinex
   if {$bit eq "C"} {
-    lassign {CALB CAL VSS} gx gy dy
+    lassign {CALB CAL VSS} xgate ygate ynet
   } else {
-    lassign [list D$bit DB$bit IY] gx gy dy
+    lassign [list D$bit DB$bit IY] xgate ygate ynet
   }
   set dir [expr {$col == 0 ? 1 : -1}]
   fet sg13_hv_pmos $uw $ul $x $y
@@ -286,8 +289,8 @@ proc unit {col x xs y bit} {
   set right [expr {$xs + 0.39}]
   set inner [expr {$col == 0 ? $right : $left}]
   set outer [expr {$col == 0 ? $left : $right}]
-  set innernet [expr {$col == 0 ? $gy : $gx}]
-  set outernet [expr {$col == 0 ? $gx : $gy}]
+  set innernet [expr {$col == 0 ? $ygate : $xgate}]
+  set outernet [expr {$col == 0 ? $xgate : $ygate}]
   via 1 $inner $g 0.4
   via 2 $inner $g 0.4
   hwire metal3 $g $inner $linex($col,$innernet)
@@ -297,11 +300,11 @@ proc unit {col x xs y bit} {
   vwire metal3 $outer $g [expr {$y + 1.3}]
   hwire metal3 [expr {$y + 1.3}] $outer $linex($col,$outernet)
   via 3 $linex($col,$outernet) [expr {$y + 1.3}]
-  foreach {sx net dy2} [list [expr {$xs - 0.78}] IX -1.5 [expr {$xs + 0.78}] $dy -2.1] {
-    vwire metal2 $sx $y [expr {$y + $dy2}]
-    via 2 $sx [expr {$y + $dy2}]
-    hwire metal3 [expr {$y + $dy2}] $sx $linex($col,$net)
-    via 3 $linex($col,$net) [expr {$y + $dy2}]
+  foreach {sx net drop} [list [expr {$xs - 0.78}] IX -1.5 [expr {$xs + 0.78}] $ynet -2.1] {
+    vwire metal2 $sx $y [expr {$y + $drop}]
+    via 2 $sx [expr {$y + $drop}]
+    hwire metal3 [expr {$y + $drop}] $sx $linex($col,$net)
+    via 3 $linex($col,$net) [expr {$y + $drop}]
   }
   return $far
 }
@@ -410,11 +413,11 @@ proc group {kind bulk x bands} {
   foreach spec $bands {
     incr left -1
     lassign $spec margin below above devices
-    set cursor [tracks $below $cursor 1]
+    set cursor [tracks $below $cursor]
     set tallest 0
     foreach device $devices {set tallest [expr {max($tallest, [lindex $device 2])}]}
     set y [expr {$cursor + $margin + $tallest / 2.0}]
-    set cursor [tracks $above [expr {$y + $tallest / 2.0 + $margin}] 1]
+    set cursor [tracks $above [expr {$y + $tallest / 2.0 + $margin}]]
     lappend boxes {*}[band $x $y $devices]
     if {$left == 0} {groupring $kind $boxes $bulk [expr {$margin - 1.0}]}
     drawtracks [concat $below $above]
@@ -451,7 +454,7 @@ group ntap VIN [expr {$x0 + 4.0}] [list [list 2.5 {VIN PB TAIL NB D5 GATE} {} [c
 proc mim {x y w l topnet bottomnet} {
   global track reach
   set name [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
-  getcell $name child 0 0 parent [f $x]um [f $y]um
+  getcell $name child 0 0 parent [fmt $x]um [fmt $y]um
   set edge [expr {$y - $l / 2.0 - 0.6}]
   set tx [expr {$x + $w / 4.0}]
   set bx [expr {$x - $w / 4.0}]
@@ -468,7 +471,7 @@ proc mim {x y w l topnet bottomnet} {
 }
 
 set nets {V1 VOUT X}
-set cursor [tracks $nets $cursor 1]
+set cursor [tracks $nets $cursor]
 lassign $cap(Cm1) c1w c1l c1top c1bottom
 lassign $cap(Ccf) c2w c2l c2top c2bottom
 set cy [expr {$cursor + 8.0 + $c1l / 2.0}]
@@ -480,12 +483,12 @@ drawtracks $nets
 foreach net $spines {
   set ys [lsort -real $spiney($net)]
   vwire metal4 $spinex($net) [lindex $ys 0] [expr {max([lindex $ys end], [lindex $ys 0] + 1.0)}]
-  box [f [expr {$spinex($net) - 0.15}]]um [f [lindex $ys 0]]um [f [expr {$spinex($net) + 0.15}]]um [f [expr {[lindex $ys 0] + 0.3}]]um
+  box [fmt [expr {$spinex($net) - 0.15}]]um [fmt [lindex $ys 0]]um [fmt [expr {$spinex($net) + 0.15}]]um [fmt [expr {[lindex $ys 0] + 0.3}]]um
   if {$net in {VIN VSS PB REF FB V1 GATE VOUT}} {label $net c metal4}
 }
 foreach line [lrange $lines 3 end] {
   set x $linex(0,$line)
-  box [f [expr {$x - 0.15}]]um [f [expr {$low - 0.15}]]um [f [expr {$x + 0.15}]]um [f [expr {$low + 0.15}]]um
+  box [fmt [expr {$x - 0.15}]]um [fmt [expr {$low - 0.15}]]um [fmt [expr {$x + 0.15}]]um [fmt [expr {$low + 0.15}]]um
   label $line c metal4
 }
 
