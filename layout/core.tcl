@@ -222,12 +222,12 @@ lassign [lrange $part(MU) 1 2] uw ul
 lassign [lrange $part(MS) 1 2] sw sl
 set rowpitch 4.0
 set dacy0 4.0
-set xd0 [expr {$x0 + 14.0}]
-set xu0 [expr {$xd0 + 28.0}]
-set xs0 [expr {$xu0 + 14.1}]
+set xd0 [expr {$x0 + $ul / 2.0 + 3.0}]
+set xu0 [expr {$xd0 + $ul + 6.0}]
+set xs0 [expr {$xu0 + $ul / 2.0 + 3.1}]
 set xs1 [expr {$xs0 + 23.8}]
-set xu1 [expr {$xs1 + 14.1}]
-set xd1 [expr {$xu1 + 28.0}]
+set xu1 [expr {$xs1 + $ul / 2.0 + 3.1}]
+set xd1 [expr {$xu1 + $ul + 6.0}]
 set lines {IX IY VSS D4 DB4 D3 DB3 D2 DB2 D1 DB1 D0 DB0 CAL CALB}
 set i 0
 foreach line $lines {
@@ -235,7 +235,7 @@ foreach line $lines {
   set linex(1,$line) [expr {$xs1 - 2.0 - $i * $pitch}]
   incr i
 }
-set pbright [expr {$xd1 + 12.5}]
+set pbright [expr {$xd1 + $ul / 2.0 + 1.5}]
 set uend [expr {$ul / 2.0 + 0.19}]
 
 proc dacy {row} {
@@ -317,9 +317,9 @@ proc vinrow {y x1 x2 taps} {
   foreach t $taps {if {$t >= $x1 && $t <= $x2} {stack $t [expr {$y - 0.9}] 1 3}}
 }
 
-set tapleft [expr {$xd0 - 14.0}]
-set tapright [expr {$xd1 + 14.0}]
-set taps [list $tapleft [expr {$xd0 + 14.0}] [expr {$xs0 + 11.9}] [expr {$xd1 - 14.0}] $tapright]
+set tapleft [expr {$xd0 - $ul / 2.0 - 3.0}]
+set tapright [expr {$xd1 + $ul / 2.0 + 3.0}]
+set taps [list $tapleft [expr {($xd0 + $xu0) / 2.0}] [expr {($xs0 + $xs1) / 2.0}] [expr {($xu1 + $xd1) / 2.0}] $tapright]
 
 for {set row -1} {$row <= 16} {incr row} {
   set y [dacy $row]
