@@ -378,11 +378,7 @@ set dacend [expr {$high + 3 * $pitch}]
 proc fingers {name {first 0} {last end}} {
   global part
   lassign $part($name) type w l copies left gate right
-  set list {}
-  foreach i [lrange [lsearch -all [lrepeat $copies x] x] $first $last] {
-    lappend list [list $name sg13_hv_$type $w $l $left $gate $right]
-  }
-  return $list
+  lrange [lrepeat $copies [list $name sg13_hv_$type $w $l $left $gate $right]] $first $last
 }
 
 proc dummy {name bulk} {

@@ -10,7 +10,9 @@ build/gds/core.gds: layout/core.tcl $(NETLISTS)
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > core.log 2>&1
 	@test -s $@ || { tail -20 build/gds/core.log; exit 1; }
 
-# picture of the layout for the documents, committed
+# picture of the layout for the documents, committed (doc/core_layout.png)
+PYTHON_EXE ?= python3
+
 .PHONY: layout-png
 layout-png: build/gds/core.gds
 	$(PYTHON_EXE) tools/layout_png.py $< doc/core_layout.png 700
