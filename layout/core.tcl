@@ -200,15 +200,15 @@ proc groupring {kind boxes bulk {margin 1.0}} {
 
 load core
 box 0 0 0 0
-set x0 24.0
 
-# spines
+# spines, with the groups starting 12 um to their right
 set i 0
 foreach net $spines {
   set spinex($net) [expr {3.0 + $i * $pitch}]
   set spiney($net) {}
   incr i
 }
+set x0 [expr {$spinex([lindex $spines end]) + 12.0}]
 
 # trim DAC
 # Two columns of units, each unit with its switch pair beside the channel,
