@@ -7,7 +7,8 @@ layout: build/gds/core.gds
 build/gds/core.gds: layout/core.tcl $(NETLISTS)
 	@mkdir -p build/gds
 	rm -f $@
-	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > core.log 2>&1
+	# Magic waits on its console after a script error, so it reads from /dev/null
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > core.log 2>&1
 	@test -s $@ || { tail -20 build/gds/core.log; exit 1; }
 
 # picture of the layout for the documents, committed (doc/core_layout.png)
