@@ -4,10 +4,10 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 .PHONY: layout
 layout: build/gds/core.gds
 
+# Magic waits on its console after a script error, so it reads from /dev/null
 build/gds/core.gds: layout/core.tcl $(NETLISTS)
 	@mkdir -p build/gds
 	rm -f $@
-	# Magic waits on its console after a script error, so it reads from /dev/null
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > core.log 2>&1
 	@test -s $@ || { tail -20 build/gds/core.log; exit 1; }
 
