@@ -1,47 +1,40 @@
-* skaldo core alone: DC gain from FB to GATE at mid code
-xdut VIN 0 PB REF FB V1 GATE VOUT CAL CALB D4 D3 D2 D1 D0 DB4 DB3 DB2 DB1 DB0 core
+* skaldo core: open-loop gain from FB to GATE, VOUT held
 
-vin VIN 0 {vdd}
-ibias PB 0 1u
-vref REFSRC 0 0.6
-rref REFSRC REF 1k
-vfb FBSRC 0 0.6
-rfb FBSRC FB 1k
-vout VOUTSRC 0 1.2
-rout VOUTSRC VOUT 10
-cgate GATE 0 3p
-cv1 V1 0 50f
+VIN vin 0 {vdd}
+IBIAS pb 0 1u
+VREF ref 0 0.6
+VVOUT vout 0 1.2
 
-* code 10000 and calibration off, at the shifters' VIN levels
-rd4 VIN D4 1k
-rdb4 DB4 0 1k
-rd3 D3 0 1k
-rdb3 VIN DB3 1k
-rd2 D2 0 1k
-rdb2 VIN DB2 1k
-rd1 D1 0 1k
-rdb1 VIN DB1 1k
-rd0 D0 0 1k
-rdb0 VIN DB0 1k
-rcal CAL 0 1k
-rcalb VIN CALB 1k
+* trim code 10000, calibration off (a switch conducts with its gate low)
+VD4 d4 0 {vdd}
+VDB4 db4 0 0
+VD3 d3 0 0
+VDB3 db3 0 {vdd}
+VD2 d2 0 0
+VDB2 db2 0 {vdd}
+VD1 d1 0 0
+VDB1 db1 0 {vdd}
+VD0 d0 0 0
+VDB0 db0 0 {vdd}
+VCAL cal 0 0
+VCALB calb 0 {vdd}
 
-.options method=gear reltol=1e-4
+XDUT vin 0 pb ref fb v1 gate vout cal calb d4 d3 d2 d1 d0 db4 db3 db2 db1 db0 core
+
+* The DC servo keeps GATE near its level in regulation, and opens above a few mHz,
+* where the AC source drives FB alone.
+ESERVO servo 0 vol = '0.6 - (v(gate) - ({vdd} - 0.9))'
+LSERVO servo fb 1e12
+CAC fb acin 1e3
+VAC acin 0 dc 0 ac 1
 
 .control
 set num_threads=1
+save v(gate) v(v1)
 op
-let supply_uA = -1e6 * i(vin)
-print supply_uA
-
-* 2 uV steps resolve a gain of 100 dB over the GATE swing
-dc vfb 0.58 0.62 2u
-let slope = abs(deriv(v(GATE)))
-let gain_dB = 20 * log10(vecmax(slope))
-print gain_dB
-let mid = v(GATE) - 0.5 * v(VIN)
-meas dc offset_V when mid=0 cross=1
-let offset_mV = 1e3 * (offset_V - 0.6)
-print offset_mV
+print v(gate) v(v1)
+ac lin 1 0.01 0.01
+let gain_db = db(mag(v(gate)))
+print gain_db
 .endc
 .end
