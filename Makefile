@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 .PHONY: all netlist clean enable signoff
 .DELETE_ON_ERROR:
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 

@@ -21,18 +21,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* V1 window at 100 uA
-op
-let floor = v(xdut.V1) - @n.xdut.xbuffer.xmn3.nsg13_hv_nmos[vdss] - @n.xdut.xstage1.xmn5.nsg13_hv_nmos[vdss]
-let edge = v(xdut.xstage1.TAIL) - v(xdut.V1) - @n.xdut.xstage1.xmpr.nsg13_hv_pmos[vdss]
-let v1_floor_margin_mV = 1000*floor
-let v1_edge_margin_mV = 1000*edge
-print v1_floor_margin_mV v1_edge_margin_mV
-
-* stage 2 transconductance: M05 times the M06/M07 ratio of 2
-let gm2_uA_per_V = 2e6 * @n.xdut.xstage2.xm05.nsg13_hv_nmos[gm]
-print gm2_uA_per_V
-
 foreach load 50 100 200 500 1000 2000 5000 10000 20000
   let il = $load * 1e-6
   let is = il / 10

@@ -40,7 +40,7 @@ $hints
 set search_deck [file join $dir trim_search.sp]
 set regulated_deck [file join $dir trim_regulated.sp]
 write_deck $search_deck ""
-write_deck $regulated_deck ".nodeset v(VOUT)=1.2 v(VREF)=0.6 v(xdut.FB)=0.6 v(xdut.V1)=0.88 v(xdut.GATE)={vdd-0.6} v(xdut.M)=0.67 v(xdut.X)=0.2 v(xdut.Y)=0.2 v(xdut.NB)=1.1"
+write_deck $regulated_deck ".nodeset v(VOUT)=1.2 v(VREF)=0.6 v(xdut.FB)=0.6 v(xdut.V1)=0.88 v(xdut.GATE)={vdd-0.6} v(xdut.xcore.M)=0.67 v(xdut.xcore.X)=0.2 v(xdut.xcore.Y)=0.2"
 
 # ngspice in pipe mode keeps one mismatch sample for a whole series of points
 proc start {deck} {

@@ -5,13 +5,10 @@
 * the real load on both sides.
 .subckt skaldo_analog_open VIN VSS VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VFBD VFBS
 
-* core
-xstage1 VIN VSS IBIAS VREF FB V1 M X Y VOUT stage1
-xbuffer VIN VSS IBIAS NB V1 M X Y VOUT buffer
-xstage2 VIN VSS V1 M GATE stage2
+* core (stage 1, buffer, stage 2, trim DAC), pass device and divider
+xcore VIN VSS IBIAS VREF FB V1 GATE VOUT CAL CALB D4 D3 D2 D1 D0 DB4 DB3 DB2 DB1 DB0 core
 xpass VIN GATE VOUT pass
 xdivider VOUT VFBD VSS divider
-xtrimdac VIN VSS IBIAS CAL CALB D4 D3 D2 D1 D0 DB4 DB3 DB2 DB1 DB0 X Y trimdac
 
 * calibration path
 xcalswitch VIN VSS CAL CALB VREF VFBS FB GATE VOUT calswitch
@@ -26,11 +23,7 @@ xshift0 VDDL VIN VSS T0 D0 DB0 levelshift
 xshiftcal VDDL VIN VSS CALL CAL CALB levelshift
 xshiftaz VDDL VIN VSS AZL AZ AZB levelshift
 
-* estimated wire loads on the long nets, until the core is drawn
-cwire_v1 V1 VSS 20f
-cwire_m M VSS 20f
-cwire_x X VSS 10f
-cwire_y Y VSS 10f
+* estimated wire loads on the nets that leave the drawn core
 cwire_gate GATE VSS 200f
 cwire_vout VOUT VSS 500f
 .ends skaldo_analog_open
