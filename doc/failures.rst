@@ -111,3 +111,28 @@ writes a file, so comparisons use gt. A let vector named like a node hides the
 node when written. A transient ends a rounding error past its stop time, so
 windows that end there are clamped. ngspice parameters are not vectors, so
 decks read VIN from an operating point before sweeping from it.
+
+Core layout
+-----------
+
+The first DRC runs of the core failed in four places. The kit generator's own
+Metal2 on a two-finger sg13_hv_pmos switch (0.5/0.4 um) sits 0.19 um from the
+gate bars (M2.b, 515 errors), so the switches are drawn without the
+generator's source, drain and gate vias and the script places its own Via1.
+Tie rings with 0.3 um of diffusion left the thick-oxide marker 0.84 um wide
+(TGO.f asks for 0.86 um), so the ties are 0.5 um wide, and the n-well then
+needed 0.9 um more around each ntap ring (NW.e1). Isolated 0.3 um via pads
+and a one-point VOUT spine were below the minimum metal area (M2.d to M4.d),
+so pads are 0.4 um stacks and every spine is at least 1 um long. LVS found
+the DAC's n-well without its VIN via and one PB line that stopped at the
+first row, and both were joined. The core is clean in signoff's drc and lvs
+(signoff run of signoff/core.toml).
+
+Device probes on the extracted core
+-----------------------------------
+
+Once the core was simulated extracted, the stability bench's operating-point
+probes (V1's margins and gm2) stopped working, because extraction renumbers
+the devices. They moved into the bias bench, which takes the core from its
+schematic. Extraction adds capacitance only, so the operating point is the
+same as that of the drawn core.
