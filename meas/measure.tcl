@@ -333,6 +333,61 @@ proc ::meas::step_response {times values t0 t1 level_before args} {
     return $result
 }
 
+# Ratio of the second to the first peak of the ringing after a step at t0.
+# The deviation d = value - final, with final the mean over the last settle
+# seconds up to t1, is searched for local extrema inside (t0, t1) whose |d|
+# exceeds floor_fraction of the largest |d| and at least floor_V. The first
+# is p1 and the next of the opposite sign p2, and ratio = |p2| / |p1|, or 0
+# when there is no p2. For a second-order pair of damping zeta the ratio is
+# exp(-pi zeta / sqrt(1 - zeta^2)).
+proc ::meas::decay_ratio {times values t0 t1 args} {
+    set options [dict merge {-settle 10e-6 -floor_fraction 0.01 -floor_V 20e-6} $args]
+    Check {[dict size $options] == 3} "decay_ratio: unknown option in '$args'"
+    set settle [dict get $options -settle]
+    Check {$settle > 0 && $settle < $t1 - $t0} "decay_ratio: settling time must lie inside the window"
+
+    set final [mean $times $values [expr {$t1 - $settle}] $t1]
+    lassign [Window $times $values $t0 $t1] xs ys
+    set deviations [lmap y $ys {expr {$y - $final}}]
+    set largest [tcl::mathfunc::max {*}[lmap d $deviations {expr {abs($d)}}]]
+    set floor [expr {max([dict get $options -floor_fraction] * $largest, [dict get $options -floor_V])}]
+
+    # interior extrema; a flat run counts once, at its end
+    set extrema {}
+    set slope 0
+    set n [llength $deviations]
+    for {set i 1} {$i < $n} {incr i} {
+        set step [expr {[lindex $deviations $i] - [lindex $deviations $i-1]}]
+        if {$step == 0} continue
+        set direction [expr {$step > 0 ? 1 : -1}]
+        if {$slope != 0 && $direction != $slope} {
+            set d [lindex $deviations $i-1]
+            if {abs($d) > $floor} {
+                lappend extrema [list [lindex $xs $i-1] $d]
+            }
+        }
+        set slope $direction
+    }
+
+    set result [dict create final $final floor $floor ratio 0.0]
+    if {[llength $extrema] == 0} {
+        return $result
+    }
+    lassign [lindex $extrema 0] t_first first
+    dict set result t_first $t_first
+    dict set result first $first
+    foreach extremum [lrange $extrema 1 end] {
+        lassign $extremum t d
+        if {$d * $first < 0} {
+            dict set result t_second $t
+            dict set result second $d
+            dict set result ratio [expr {abs($d / $first)}]
+            break
+        }
+    }
+    return $result
+}
+
 # Time from t0 until the signal stays within final +- band up to t1
 proc ::meas::settling_time {times values t0 t1 final band} {
     Check {$band > 0} "settling band must be positive"

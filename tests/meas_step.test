@@ -43,3 +43,75 @@ fails step.window_late {
 } "*outside the record*"
 fails step.window_reversed {meas::mean {0 1 2} {0 1 2} 1.5 0.5} "*before it starts*"
 near step.mean_uneven_steps {meas::mean {0 1 1.1 3} {0 1 1.1 3} 0 3} 1.5 1e-12
+
+# Peak decay after a step of damping zeta: exp(-pi zeta / sqrt(1 - zeta^2)),
+# the first peak half a ringing period after the step, against the step's sign
+
+proc decay_of {name args} {
+    return [once DecayOf $name {*}$args]
+}
+
+proc DecayOf {name args} {
+    set plot [meas::raw::load [file join $::build $name]]
+    return [meas::decay_ratio [meas::raw::scale $plot] [meas::raw::vector $plot vout] 10e-6 50e-6 {*}$args]
+}
+
+foreach {name zeta sign} {
+    step_up.raw     0.3   1
+    step_down.raw   0.3  -1
+    light_down.raw  0.17 -1
+    damped_up.raw   0.5   1
+} {
+    set half_period [expr {0.5e-6 / sqrt(1 - $zeta ** 2)}]
+    set first [expr {$sign * 0.1 * [analytic::overshoot $zeta]}]
+    near decay.$name.ratio [list dict get [decay_of $name] ratio] [analytic::overshoot $zeta] 0.003
+    near decay.$name.first [list dict get [decay_of $name] first] $first 2e-4
+    near decay.$name.second [list dict get [decay_of $name] second] \
+        [expr {-$first * [analytic::overshoot $zeta]}] 2e-4
+    near decay.$name.t_first_us [list expr {([dict get [decay_of $name] t_first] - 10e-6) * 1e6}] \
+        [expr {$half_period * 1e6}] 0.01
+}
+near decay.sustained {dict get [decay_of sustained.raw] ratio} 1 0.02
+near decay.first_order {dict get [decay_of first_order.raw] ratio} 0 0
+same decay.first_order.no_peak {dict exists [decay_of first_order.raw] first} 0
+
+# Peaks below the floor: 10 mV of ringing at damping 0.3 starts 1 us after
+# the step, and a 15 uV or a 60 uV blip of the other sign comes before it.
+# The first is below 20 uV, the second below 1% of the largest deviation.
+proc ringing {blip t} {
+    set value [expr {$blip * exp(-((($t - 10.3e-6) / 50e-9) ** 2))}]
+    if {$t > 11e-6} {
+        set omega [expr {2 * acos(-1) * 1e6}]
+        set zeta 0.3
+        set decay [expr {exp(-$zeta * $omega * ($t - 11e-6))}]
+        set value [expr {$value + 0.01 * $decay * sin($omega * sqrt(1 - $zeta ** 2) * ($t - 11e-6))}]
+    }
+    return $value
+}
+proc sampled {blip} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 6000} {incr k} {
+        set t [expr {$k * 1e-8}]
+        lappend times $t
+        lappend values [ringing $blip $t]
+    }
+    return [list $times $values]
+}
+foreach blip {-15e-6 -60e-6} {
+    near decay.below_floor$blip {
+        dict get [meas::decay_ratio {*}[sampled $blip] 10e-6 60e-6] ratio
+    } [analytic::overshoot 0.3] 0.003
+}
+near decay.no_floor {
+    dict get [meas::decay_ratio {*}[sampled -60e-6] 10e-6 60e-6 -floor_fraction 0 -floor_V 0] first
+} -60e-6 1e-6
+
+# A dip with two minima: p2 is the next peak of the other sign (+4 mV), not
+# the -6 mV maximum between the two minima
+set times {0 10e-6 11e-6 12e-6 13e-6 14e-6 15e-6 16e-6 30e-6 40e-6 50e-6}
+set values {0 0 -10e-3 -6e-3 -8e-3 4e-3 -1e-3 0 0 0 0}
+near decay.double_dip {dict get [meas::decay_ratio $times $values 10e-6 50e-6] ratio} 0.4 1e-12
+
+fails decay.unknown_option {decay_of step_up.raw -settle 10e-6 -band 1} "*unknown option*"
+fails decay.settle_too_long {decay_of step_up.raw -settle 50e-6} "*inside the window*"
