@@ -51,6 +51,23 @@ proc ::analytic::poles {gain corners f} {
     return [list $magnitude $phase]
 }
 
+# Real poles and zeros
+proc ::analytic::rational {gain poles zeros f} {
+    variable degree
+    lassign [poles $gain $poles $f] magnitude phase
+    foreach zero $zeros {
+        set magnitude [expr {$magnitude * hypot(1.0, $f / $zero)}]
+        set phase [expr {$phase + atan($f / $zero) * $degree}]
+    }
+    return [list $magnitude $phase]
+}
+
+# The command prefix loop followed by a pure delay
+proc ::analytic::delayed {delay loop f} {
+    lassign [{*}$loop $f] magnitude phase
+    return [list $magnitude [expr {$phase - 360.0 * $f * $delay}]]
+}
+
 proc ::analytic::resonant {gain pole f0 q zero f} {
     variable degree
     lassign [poles $gain [list $pole] $f] magnitude phase
@@ -80,6 +97,25 @@ proc ::analytic::margins {loop {fmin 10} {fmax 1e9}} {
 proc ::analytic::gain_margin {loop {fmin 10} {fmax 1e9}} {
     set f [lindex [roots [list Phase $loop] $fmin $fmax] 0]
     return [expr {-20.0 * log10([lindex [{*}$loop $f] 0])}]
+}
+
+proc ::analytic::Sine {loop f} {
+    variable degree
+    return [expr {sin([lindex [{*}$loop $f] 1] / $degree)}]
+}
+
+# Gain margins in dB at every crossing of -180 deg (and -540 and so on), in
+# frequency order: the roots of sin(phase) where cos(phase) is negative
+proc ::analytic::gain_margins {loop {fmin 10} {fmax 1e9}} {
+    variable degree
+    set margins {}
+    foreach f [roots [list Sine $loop] $fmin $fmax] {
+        lassign [{*}$loop $f] magnitude phase
+        if {cos($phase / $degree) < 0} {
+            lappend margins [expr {-20.0 * log10($magnitude)}]
+        }
+    }
+    return $margins
 }
 
 # Second-order step: overshoot fraction for damping zeta

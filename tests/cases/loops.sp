@@ -30,6 +30,37 @@ vz z 0 0
 h6 w 0 vz 1k
 e7 res w n 0 1
 
+* two poles and four lead stages, each a zero at 700 kHz with its pole at
+* ratio times that: the first 0 dB crossing has the smallest margin
+.subckt lead in out ratio=10 fz=700k
+e1 x 0 in 0 {ratio}
+r1 x out {(ratio - 1)*1k}
+c1 x out {1/(twopi*fz*(ratio - 1)*1k)}
+r2 out 0 1k
+.ends lead
+e8 q0 0 in 0 {a0}
+r8 q0 q1 1k
+c8 q1 0 {1/(twopi*1k*1k)}
+e9 q2 0 q1 0 1
+r9 q2 q3 1k
+c9 q3 0 {1/(twopi*30k*1k)}
+xlead1 q3 q4 lead
+xlead2 q4 q5 lead
+xlead3 q5 q6 lead
+xlead4 q6 lead4 lead ratio=1000
+
+* one pole and a 10 ns delay, with and without two leads at 40 MHz: the
+* delay crosses -180 and -540 deg, and the leads make the second the worse
+e10 g10 0 in 0 {8*a0}
+r10 g10 p10 1k
+c10 p10 0 {1/(twopi*1k*1k)}
+e11 g11 0 p10 0 1
+r11 g11 t11 50
+t11 t11 0 delayed 0 z0=50 td=10n
+r12 delayed 0 50
+xlead5 delayed l5 lead fz=40meg
+xlead6 l5 led lead fz=40meg
+
 .control
 set num_threads=1
 ac dec 50 10 1g
@@ -47,6 +78,16 @@ set filetype=ascii
 let loop = v(d)
 write twopole_ascii.raw loop
 set filetype=binary
+
+let loop = v(lead4)
+write lead.raw loop
+
+* delays, swept to 200 MHz, where only the -180 and -540 deg crossings lie
+ac dec 100 10 200meg
+let loop = v(delayed)
+write delay.raw loop
+let loop = v(led)
+write delay_lead.raw loop
 
 * a sweep that stops while the gain is still above 0 dB
 ac dec 50 10 100k
