@@ -69,40 +69,44 @@ proc ::meas::Transient {path names} {
 }
 
 
-# stab_LOAD.raw (AC, vector loop) and stepdecay_LOAD.raw (transient, vout)
-# for each load in uA. A load whose small step does not decay gets a margin
-# of 0 so that its row fails.
+# Loads of the stability bench in uA; a file for any other load is an error
+namespace eval ::meas::bench {
+    variable stability_loads {50 100 200 500 1000 2000 5000 10000 20000}
+}
+
+# stab_LOAD.raw (AC, vector loop) and stepdecay_LOAD.raw (transient, vout,
+# a 10% load step at t_step) for each load. A load whose small step does not
+# decay gets a margin of 0 so that its row fails.
 proc ::meas::bench::stability {dir {t_step 20e-6} {t_end 60e-6}} {
-    set loads {}
-    foreach path [glob -nocomplain -directory $dir stab_*.raw] {
-        if {![regexp {^stab_([0-9]+)\.raw$} [file tail $path] -> load]} {
-            error "unexpected stability file [file tail $path]"
+    variable stability_loads
+    foreach prefix {stab stepdecay} {
+        set expected [lmap load $stability_loads {format %s_%d.raw $prefix $load}]
+        set found [lmap path [glob -nocomplain -directory $dir ${prefix}_*.raw] {file tail $path}]
+        foreach name [lsort $found] {
+            ::meas::Check {$name in $expected} "unexpected stability file $name in $dir"
         }
-        lappend loads [scan $load %d]
+        foreach name $expected {
+            ::meas::Check {$name in $found} "[file join $dir $name] does not exist"
+        }
     }
-    ::meas::Check {[llength $loads] > 0} "no stab_*.raw in $dir"
 
     set records {}
-    foreach load [lsort -integer $loads] {
-        if {$load == 50} {
-            set name pm_50u_deg
-        } elseif {$load >= 100} {
-            set name pm_deg
-        } else {
-            error "stab_$load.raw: no figure for a load of $load uA"
-        }
-
+    foreach load $stability_loads {
         set path [file join $dir stab_$load.raw]
         set plot [::meas::raw::load $path "AC*"]
         set gain [::meas::raw::vector $plot loop]
         if {[catch {::meas::loop_gain [::meas::raw::scale $plot] $gain} loop]} {
             error "$path: $loop"
         }
+
         set path [file join $dir stepdecay_$load.raw]
         lassign [::meas::Transient $path vout] time vout
         # only the envelope is used, so a record that starts at the step will do
         set before [::meas::value_at $time $vout $t_step]
         set step [::meas::step_response $time $vout $t_step $t_end $before]
+        if {[catch {::meas::decay_ratio $time $vout $t_step $t_end} decay]} {
+            error "$path: $decay"
+        }
 
         set pm [dict get $loop pm_deg]
         if {![dict get $step decays]} {
@@ -111,31 +115,51 @@ proc ::meas::bench::stability {dir {t_step 20e-6} {t_end 60e-6}} {
                 $load [dict get $step envelope_ratio] $pm]]
             set pm 0.0
         }
-        set summary [format "%d uA: %d unity-gain crossing(s), DC gain %.1f dB" \
-            $load [llength [dict get $loop crossings]] [dict get $loop dc_gain_db]]
+        set summary [format "%d uA: %d unity-gain crossing(s), %d phase crossing(s), DC gain %.1f dB" \
+            $load [llength [dict get $loop crossings]] [llength [dict get $loop phase_crossings]] \
+            [dict get $loop dc_gain_db]]
         if {[dict get $loop gm_at_end]} {
-            append summary ", phase above -180 deg over the whole sweep, so gm_dB is taken at its end"
+            append summary ", phase above -180 deg over the whole sweep, so the gain margin is taken at its end"
+        }
+        if {[dict exists $decay second]} {
+            append summary [format ", step peaks %.3g and %.3g mV" \
+                [expr {1e3 * [dict get $decay first]}] [expr {1e3 * [dict get $decay second]}]]
         }
         lappend records [::meas::Note $summary]
-        lappend records [::meas::Figure $name $pm]
-        lappend records [::meas::Figure ugf_kHz [expr {[dict get $loop ugf] / 1e3}]]
-        lappend records [::meas::Figure gm_dB [dict get $loop gm_db]]
+
+        set ugf_kHz [expr {[dict get $loop ugf] / 1e3}]
+        if {$load == 50} {
+            lappend records \
+                [::meas::Figure pm_50u_deg $pm] \
+                [::meas::Figure ugf_50u_kHz $ugf_kHz] \
+                [::meas::Figure gm_50u_dB [dict get $loop gm_db]] \
+                [::meas::Figure decay_50u [dict get $decay ratio]]
+        } else {
+            lappend records \
+                [::meas::Figure pm_deg $pm] \
+                [::meas::Figure ugf_kHz $ugf_kHz] \
+                [::meas::Figure gm_dB [dict get $loop gm_db]] \
+                [::meas::Figure decay_ratio [dict get $decay ratio]]
+        }
     }
     return $records
 }
 
-# load_step.raw (time, vout) and load_step.times (t_up t_down t_end)
+# load_step.raw (time, vout) and load_step.times (t_up t_down t_end). Each
+# figure is the largest |VOUT - level before the step| in its window, so an
+# excursion against the usual direction counts as well.
 proc ::meas::bench::load_step {dir} {
     lassign [::meas::read_times [file join $dir load_step.times] 3] t_up t_down t_end
     lassign [::meas::Transient [file join $dir load_step.raw] vout] time vout
 
-    set before_up [::meas::mean $time $vout [expr {$t_up - 2e-6}] $t_up]
-    set before_down [::meas::mean $time $vout [expr {$t_down - 2e-6}] $t_down]
-    set up [::meas::extremes $time $vout $t_up $t_down]
-    set down [::meas::extremes $time $vout $t_down $t_end]
-    return [list \
-        [::meas::Figure undershoot_mV [expr {max(0.0, 1e3 * ($before_up - [dict get $up min]))}]] \
-        [::meas::Figure overshoot_mV [expr {max(0.0, 1e3 * ([dict get $down max] - $before_down))}]]]
+    set records {}
+    foreach name {undershoot_mV overshoot_mV} t0 [list $t_up $t_down] t1 [list $t_down $t_end] {
+        set before [::meas::mean $time $vout [expr {$t0 - 2e-6}] $t0]
+        set range [::meas::extremes $time $vout $t0 $t1]
+        set excursion [expr {max($before - [dict get $range min], [dict get $range max] - $before)}]
+        lappend records [::meas::Figure $name [expr {max(0.0, 1e3 * $excursion)}]]
+    }
+    return $records
 }
 
 # dac.raw: one DC plot with code (0 to 31) and idiff

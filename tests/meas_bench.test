@@ -72,9 +72,15 @@ near enable.peak_V {dict get [post enable enable_ok] peak_V} [{*}$vout 31.0005e-
 fails enable.done_never_rises {post enable enable_nodone} "*never crosses*"
 fails enable.current_sign {post enable enable_reversed} "*not positive*"
 
-# load step: 140 mV down after t_up, 100 mV up after t_down
-near load_step.undershoot_mV {dict get [post load_step load_step_ok] undershoot_mV} 140 0.05
-near load_step.overshoot_mV {dict get [post load_step load_step_ok] overshoot_mV} 100 0.05
+# load step: the largest excursion from the level before each step, either way
+foreach {folder undershoot overshoot} {
+    load_step_ok    140 100
+    load_step_late  150 130
+    load_step_early 110 120
+} {
+    near load_step.$folder.undershoot_mV [list dict get [post load_step $folder] undershoot_mV] $undershoot 0.05
+    near load_step.$folder.overshoot_mV [list dict get [post load_step $folder] overshoot_mV] $overshoot 0.05
+}
 fails load_step.times {post load_step load_step_short} "*2 times, expected 3*"
 
 # the post scripts need their run folder

@@ -34,7 +34,7 @@ foreach name {two_plots.raw two_plots_ascii.raw} {
     near raw.plot_ac.$name {
         set plot [meas::raw::load [raw_file $name] AC*]
         lindex [meas::raw::vector $plot loop] 100 0
-    } [lindex [loop_of stab_light/stab_20000.raw] 100 0] 1e-12
+    } [lindex [loop_of stab_heavy/stab_20000.raw] 100 0] 1e-12
     near raw.plot_tran.$name {
         set plot [meas::raw::load [raw_file $name] Tran*]
         lindex [meas::raw::vector $plot vout] end

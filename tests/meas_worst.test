@@ -16,27 +16,45 @@ same worst.index_last {dict get [meas::worst smallest {9 5 1}] index} 2
 fails worst.empty {meas::largest {}} "*at least 1*"
 fails worst.not_a_number {meas::smallest {1 two 3}} "*not a number*"
 
-# phase margin over loads: the worst load first (stab_light) or last (stab_heavy)
+# stability over loads: the worst margin and the lightest damping at the
+# first load from 100 uA (stab_light) or at the last (stab_heavy)
 set worst_loop [analytic::margins {analytic::poles 1000 {1e3 0.5e6}}]
 set mid_loop [analytic::margins {analytic::poles 1000 {1e3 1e6}}]
 set best_loop [analytic::margins {analytic::poles 1000 {1e3 3e6}}]
+set light [analytic::overshoot 0.17]
+set damped [analytic::overshoot 0.5]
+near worst.decay.light [list set light] 0.58 0.005
+near worst.decay.damped [list set damped] 0.16 0.005
 
-foreach {folder margins} [list stab_light [list $worst_loop $best_loop] stab_heavy [list $best_loop $worst_loop]] {
-    foreach k {0 1} {
+foreach {folder margins decays} [list \
+    stab_light [concat [list $worst_loop] [lrepeat 7 $best_loop]] [concat [list $light] [lrepeat 7 $damped]] \
+    stab_heavy [concat [lrepeat 7 $best_loop] [list $worst_loop]] [concat [lrepeat 7 $damped] [list $light]]] {
+    foreach k {0 1 2 3 4 5 6 7} {
         near worst.$folder.pm$k {lindex [dict get [post stability $folder] pm_deg] $k} [lindex $margins $k] 0.5
+        near worst.$folder.decay$k {lindex [dict get [post stability $folder] decay_ratio] $k} [lindex $decays $k] 0.005
     }
     near worst.$folder.smallest {meas::smallest [dict get [post stability $folder] pm_deg]} $worst_loop 0.5
+    near worst.$folder.largest_decay {meas::largest [dict get [post stability $folder] decay_ratio]} $light 0.005
     near worst.$folder.pm_50u {dict get [post stability $folder] pm_50u_deg} $mid_loop 0.5
+    near worst.$folder.decay_50u {dict get [post stability $folder] decay_50u} $light 0.005
     same worst.$folder.rows {
-        lmap name {pm_deg ugf_kHz gm_dB} {llength [dict get [post stability $folder] $name]}
-    } {2 3 3}
+        lmap name {pm_50u_deg ugf_50u_kHz gm_50u_dB decay_50u pm_deg ugf_kHz gm_dB decay_ratio} {
+            llength [dict get [post stability $folder] $name]
+        }
+    } {1 1 1 1 8 8 8 8}
 }
 
 # a load whose small step keeps ringing gets a margin of 0
 same worst.ringing.pm {
     lmap value [dict get [post stability stab_ringing] pm_deg] {format %.1f $value}
-} [list [format %.1f $mid_loop] 0.0]
+} [concat [list [format %.1f $worst_loop]] [lrepeat 6 [format %.1f $best_loop]] 0.0]
 same worst.ringing.note {
     llength [lsearch -all [dict get [post stability stab_ringing] notes] "*does not decay*"]
 } 1
+near worst.ringing.decay {lindex [dict get [post stability stab_ringing] decay_ratio] end} 1 0.02
+
+# every load must have both files, and no other load may have one
 fails worst.missing_step {post stability stab_missing} "*stepdecay_100.raw does not exist*"
+fails worst.missing_loop {post stability stab_short} "*stab_20000.raw does not exist*"
+fails worst.extra_loop {post stability stab_extra} "*unexpected stability file stab_300.raw*"
+fails worst.extra_step {post stability stab_extra_step} "*unexpected stability file stepdecay_300.raw*"

@@ -1,7 +1,7 @@
-Stability post-processing test: three loads in each folder, worst first or last
+Stability post-processing test: every load in each folder, the worst first or last
 .param twopi=6.283185307179586
 .param a0=1000 f1=1k
-.param cr=1n lr={1/(twopi*twopi*1meg*1meg*cr)} rr={0.6*sqrt(lr/cr)}
+.param cr=1n lr={1/(twopi*twopi*1meg*1meg*cr)} zr={sqrt(lr/cr)}
 
 * loop gains with the second pole at 0.5, 1 and 3 MHz
 vin in 0 dc 0 ac 1
@@ -16,43 +16,95 @@ c3 d2 0 {1/(twopi*1meg*1k)}
 r4 c d3 1k
 c4 d3 0 {1/(twopi*3meg*1k)}
 
-* small load steps at 20 us: damping 0.3 at 1 MHz, and an undamped tank
-vstep s 0 pwl(0 1.2 20u 1.2 20.001u 1.19)
-l5 s m {lr}
-r5 m ring {rr}
-c5 ring 0 {cr}
-l6 s tank {lr}
-c6 tank 0 {cr}
+* small load steps at 20 us, ringing at 1 MHz: damping 0.17 and 0.5 after
+* a fall, 0.17 after a rise, and an undamped tank
+vfall s 0 pwl(0 1.2 20u 1.2 20.001u 1.19)
+vrise u 0 pwl(0 1.19 20u 1.19 20.001u 1.2)
+l5 s m5 {lr}
+r5 m5 light {0.34*zr}
+c5 light 0 {cr}
+l6 s m6 {lr}
+r6 m6 damped {1.0*zr}
+c6 damped 0 {cr}
+l7 u m7 {lr}
+r7 m7 rising {0.34*zr}
+c7 rising 0 {cr}
+l8 s tank {lr}
+c8 tank 0 {cr}
 
 .control
 set num_threads=1
-shell mkdir -p stab_light stab_heavy stab_ringing stab_missing
+set folders = ( stab_light stab_heavy stab_ringing stab_missing stab_short stab_extra stab_extra_step )
+foreach folder $folders
+  shell mkdir -p $folder
+end
 
+* light: the worst margin and the lightest damping at 100 uA; heavy: at 20 mA
 ac dec 50 10 1g
-let loop = v(d2)
-write stab_light/stab_50.raw loop
-write stab_heavy/stab_50.raw loop
-write stab_ringing/stab_100.raw loop
-let loop = v(d1)
-write stab_light/stab_100.raw loop
-write stab_heavy/stab_20000.raw loop
-write stab_missing/stab_100.raw loop
-let loop = v(d3)
-write stab_light/stab_20000.raw loop
-write stab_heavy/stab_100.raw loop
-write stab_ringing/stab_20000.raw loop
+foreach load 50 100 200 500 1000 2000 5000 10000 20000
+  let loop = v(d3)
+  if $load = 50
+    let loop = v(d2)
+  end
+  if $load = 100
+    let loop = v(d1)
+  end
+  write stab_light/stab_{$load}.raw loop
+  write stab_ringing/stab_{$load}.raw loop
+  write stab_missing/stab_{$load}.raw loop
+  write stab_extra/stab_{$load}.raw loop
+  write stab_extra_step/stab_{$load}.raw loop
+  if $load < 20000
+    write stab_short/stab_{$load}.raw loop
+  end
+
+  let loop = v(d3)
+  if $load = 50
+    let loop = v(d2)
+  end
+  if $load = 20000
+    let loop = v(d1)
+  end
+  write stab_heavy/stab_{$load}.raw loop
+end
+write stab_extra/stab_300.raw loop
 
 tran 5n 60u 0 5n
-let vout = v(ring)
-write stab_light/stepdecay_50.raw vout
-write stab_light/stepdecay_100.raw vout
-write stab_light/stepdecay_20000.raw vout
-write stab_heavy/stepdecay_50.raw vout
-write stab_heavy/stepdecay_100.raw vout
-write stab_heavy/stepdecay_20000.raw vout
-write stab_ringing/stepdecay_100.raw vout
-let vout = v(tank)
-write stab_ringing/stepdecay_20000.raw vout
+foreach load 50 100 200 500 1000 2000 5000 10000 20000
+  let vout = v(damped)
+  if $load = 50
+    let vout = v(rising)
+  end
+  if $load = 100
+    let vout = v(light)
+  end
+  write stab_light/stepdecay_{$load}.raw vout
+  write stab_short/stepdecay_{$load}.raw vout
+  write stab_extra/stepdecay_{$load}.raw vout
+  write stab_extra_step/stepdecay_{$load}.raw vout
+  if $load > 100
+    write stab_missing/stepdecay_{$load}.raw vout
+  end
+  if $load = 50
+    write stab_missing/stepdecay_{$load}.raw vout
+  end
+
+  let vout = v(damped)
+  if $load = 50
+    let vout = v(rising)
+  end
+  if $load = 20000
+    let vout = v(light)
+  end
+  write stab_heavy/stepdecay_{$load}.raw vout
+
+  let vout = v(damped)
+  if $load = 20000
+    let vout = v(tank)
+  end
+  write stab_ringing/stepdecay_{$load}.raw vout
+end
+write stab_extra_step/stepdecay_300.raw vout
 
 * an AC and a transient plot in one file
 write two_plots.raw ac1.loop vout
