@@ -33,6 +33,11 @@ foreach {folder margins decays} [list \
         near worst.$folder.pm$k {lindex [dict get [post stability $folder] pm_deg] $k} [lindex $margins $k] 0.5
         near worst.$folder.decay$k {lindex [dict get [post stability $folder] decay_ratio] $k} [lindex $decays $k] 0.005
     }
+    foreach k {0 7} {
+        set pole [expr {[lindex $margins $k] == $worst_loop ? 0.5e6 : 3e6}]
+        near worst.$folder.gm$k {lindex [dict get [post stability $folder] gm_dB] $k} \
+            [expr {-20 * log10([lindex [analytic::poles 1000 [list 1e3 $pole] 1e9] 0])}] 0.05
+    }
     near worst.$folder.smallest {meas::smallest [dict get [post stability $folder] pm_deg]} $worst_loop 0.5
     near worst.$folder.largest_decay {meas::largest [dict get [post stability $folder] decay_ratio]} $light 0.005
     near worst.$folder.pm_50u {dict get [post stability $folder] pm_50u_deg} $mid_loop 0.5
