@@ -58,10 +58,10 @@ C {lab_pin.sym} 320 -20 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 320 -50 0 0 {name=l24 lab=VSS}
 T {matched to MN5} 350 -70 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 600 -250 0 0 {name=Cm1 model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -250 0 0 {name=Cm1 model=cap_cmim w=83.7e-6 l=83.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -280 0 0 {name=l25 lab=V1}
 C {lab_pin.sym} 600 -220 0 0 {name=l26 lab=VOUT}
-T {8 pF: gm1/Cm1 sets how much the main loop undamps the GATE-VOUT pair at 50 uA} 630 -260 0 0 0.2 0.2 {}
+T {10.5 pF: gm1/Cm1 sets how much the main loop undamps the GATE-VOUT pair at 50 uA} 630 -260 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 150 0 0 {name=MPT1 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 120 0 0 {name=l27 lab=VIN}
