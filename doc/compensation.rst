@@ -252,9 +252,11 @@ loads.
      - 0.425
 
 Ccf out moves nothing by more than a few tenths, so the planted fault is not
-caught by any stability row. Without Cm2 the loop has three unity crossings and a negative margin from
-50 uA to 2 mA at both corners, so Cm2 carries the damping. Halving the buffer
-gm or raising it by 1.6 times moves no figure by more than 0.4 deg or 0.2 dB.
+caught by any stability row. Without Cm2 the loop has three unity crossings and
+a negative margin from 50 uA to 2 mA at both corners, so Cm2 carries the
+damping (the decay ratio of that variant means little, because the output
+oscillates). Halving the buffer gm or raising it by 1.6 times moves no figure
+by more than 0.4 deg or 0.2 dB.
 
 Attempts
 --------
