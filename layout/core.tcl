@@ -4,34 +4,45 @@
 # of the left strip (source), gate and right strip (drain)
 array set part {
   MPB  {pmos 4 4 1 VIN PB PB}
-  MP0  {pmos 4 4 5 VIN PB TAIL}
-  MPNB {pmos 4 4 1 VIN PB NB}
+  MPT1 {pmos 4 4 1 VIN PB NT}
+  MPR1 {pmos 4 4 1 VIN PB NR}
+  MP0  {pmos 20 2 5 VIN PT TAIL}
+  MPT2 {pmos 20 2 1 VIN PT PT}
   MPR  {pmos 10 2 2 TAIL REF V1}
   MPF  {pmos 10 2 2 TAIL FB M}
   MN5  {nmos 8 4 2 VSS M X}
   MN4  {nmos 8 4 2 VSS M Y}
-  M08  {nmos 8 4 12 VSS M GATE}
-  MN3  {nmos 1 2 1 X NB V1}
-  MN6  {nmos 1 2 1 Y NB M}
-  MNB1 {nmos 1 5 1 NBX NB NB}
-  MNB2 {nmos 1 10 1 VSS NB NBX}
-  M05  {nmos 4 2 1 VSS V1 D5}
+  MNT1 {nmos 2 4 1 VSS NT NT}
+  MNT2 {nmos 2 4 1 VSS NT PT}
+  MNR1 {nmos 2 4 1 VSS NR NR}
+  MNR2 {nmos 2 4 1 VSS NR PW}
+  MN3  {nmos 8 1 1 X NB V1}
+  MN6  {nmos 10 1 4 Y NB6 M}
+  MNB3 {nmos 12 1 1 S3 NB NB}
+  MNB5 {nmos 10 1 8 VSS S3 S3}
+  MNB6 {nmos 10 1 16 S6 NB6 NB6}
+  MNB4 {nmos 10 1 8 VSS S6 S6}
+  MPW  {pmos 20 2 4 VIN PW PW}
+  MPB3 {pmos 20 2 4 VIN PW NB}
+  MPB6 {pmos 20 2 4 VIN PW NB6}
+  M05  {nmos 1.5 3 1 VSS V1 D5}
   M07  {pmos 10 1 1 VIN D5 D5}
   M06  {pmos 10 1 2 VIN D5 GATE}
+  M08  {nmos 12 1 1 VSS M GATE}
   MU   {pmos 0.5 22 32}
   MS   {pmos 0.5 0.4 64}
 }
 
 # capacitors: width, length (um), top plate, bottom plate
 array set cap {
-  Cm1 {51.6 51.6 V1 VOUT}
+  Cm1 {73 73 V1 VOUT}
   Ccf {18.3 18.3 VOUT X}
 }
 
 # routing grid
 set pitch 0.6
 set wire 0.3
-set spines {VIN VSS PB TAIL V1 M X Y NB D5 GATE VOUT REF FB}
+set spines {VIN VSS PB NT NR PT PW NB NB6 TAIL V1 M X Y D5 GATE VOUT REF FB}
 
 # geometry helpers
 proc fmt {value} {format %.3f $value}
@@ -198,6 +209,54 @@ proc groupring {kind boxes bulk {margin 1.0}} {
   list $x1 $y1 $x2 $y2
 }
 
+# band entries: {name type w l left gate right}
+proc fingers {name {first 0} {last end}} {
+  global part
+  lassign $part($name) type w l copies left gate right
+  lrange [lrepeat $copies [list $name sg13_hv_$type $w $l $left $gate $right]] $first $last
+}
+
+proc dummy {name bulk} {
+  global part
+  lassign $part($name) type w l
+  list [list D sg13_hv_$type $w $l $bulk $bulk $bulk]
+}
+
+# fingers of a and b in the order a b b a a b ...
+proc interleave {a b {count 0}} {
+  global part
+  if {$count == 0} {set count [lindex $part($a) 3]}
+  set list {}
+  for {set i 0} {$i < $count} {incr i} {
+    set pair [list {*}[fingers $a $i $i] {*}[fingers $b $i $i]]
+    if {$i % 2} {set pair [lreverse $pair]}
+    lappend list {*}$pair
+  }
+  return $list
+}
+
+# One group of bands inside one tie ring. A band is {margin below above devices},
+# with its tracks below and above the devices.
+proc group {kind bulk x bands} {
+  global cursor
+  set boxes {}
+  set left [llength $bands]
+  foreach spec $bands {
+    incr left -1
+    lassign $spec margin below above devices
+    set cursor [tracks $below $cursor]
+    set tallest 0
+    foreach device $devices {set tallest [expr {max($tallest, [lindex $device 2])}]}
+    set y [expr {$cursor + $margin + $tallest / 2.0}]
+    set cursor [tracks $above [expr {$y + $tallest / 2.0 + $margin}]]
+    lappend boxes {*}[band $x $y $devices]
+    if {$left == 0} {groupring $kind $boxes $bulk [expr {$margin - 1.0}]}
+    drawtracks [concat $below $above]
+    set cursor [expr {$cursor + 1.0}]
+  }
+  set cursor [expr {$cursor + 3.0}]
+}
+
 load core
 box 0 0 0 0
 
@@ -210,6 +269,16 @@ foreach net $spines {
 }
 set x0 [expr {$spinex([lindex $spines end]) + 12.0}]
 
+# pMOS mirrors of PB for the tail and buffer bias chains
+set cursor 2.0
+group ntap VIN [expr {$x0 + 4.0}] [list [list 2.5 {VIN PB NT NR} {} [concat \
+  [dummy MPB VIN] [fingers MPT1] [fingers MPB] [fingers MPR1] [dummy MPB VIN]]]]
+
+# buffer bias mirror, MPW's fingers common-centroid with MPB3's and MPB6's
+group ntap VIN [expr {$x0 + 4.0}] [list [list 2.5 {VIN PW NB NB6} {} [concat [dummy MPW VIN] \
+  [fingers MPB3 0 0] [fingers MPB6 0 0] [fingers MPW 0 1] [fingers MPB6 1 1] [fingers MPB3 1 2] \
+  [fingers MPB6 2 2] [fingers MPW 2 3] [fingers MPB6 3 3] [fingers MPB3 3 3] [dummy MPW VIN]]]]
+
 # trim DAC
 # Two columns of units, each unit with its switch pair beside the channel,
 # inside a ring of dummy units. Bit k has 2^k units placed point-symmetric
@@ -221,7 +290,7 @@ set bitmap {
 lassign [lrange $part(MU) 1 2] uw ul
 lassign [lrange $part(MS) 1 2] sw sl
 set rowpitch 4.0
-set dacy0 4.0
+set dacy0 [expr {$cursor + 12.5}]
 set xd0 [expr {$x0 + $ul / 2.0 + 3.0}]
 set xu0 [expr {$xd0 + $ul + 6.0}]
 set xs0 [expr {$xu0 + $ul / 2.0 + 3.1}]
@@ -374,66 +443,25 @@ via 3 $spinex(PB) $jy
 lappend spiney(PB) $jy
 set dacend [expr {$high + 3 * $pitch}]
 
-# band entries: {name type w l left gate right}
-proc fingers {name {first 0} {last end}} {
-  global part
-  lassign $part($name) type w l copies left gate right
-  lrange [lrepeat $copies [list $name sg13_hv_$type $w $l $left $gate $right]] $first $last
-}
-
-proc dummy {name bulk} {
-  global part
-  lassign $part($name) type w l
-  list [list D sg13_hv_$type $w $l $bulk $bulk $bulk]
-}
-
-# fingers of a and b in the order a b b a a b ...
-proc interleave {a b {count 0}} {
-  global part
-  if {$count == 0} {set count [lindex $part($a) 3]}
-  set list {}
-  for {set i 0} {$i < $count} {incr i} {
-    set pair [list {*}[fingers $a $i $i] {*}[fingers $b $i $i]]
-    if {$i % 2} {set pair [lreverse $pair]}
-    lappend list {*}$pair
-  }
-  return $list
-}
-
-# One group of bands inside one tie ring. A band is {margin below above devices},
-# with its tracks below and above the devices.
-proc group {kind bulk x bands} {
-  global cursor
-  set boxes {}
-  set left [llength $bands]
-  foreach spec $bands {
-    incr left -1
-    lassign $spec margin below above devices
-    set cursor [tracks $below $cursor]
-    set tallest 0
-    foreach device $devices {set tallest [expr {max($tallest, [lindex $device 2])}]}
-    set y [expr {$cursor + $margin + $tallest / 2.0}]
-    set cursor [tracks $above [expr {$y + $tallest / 2.0 + $margin}]]
-    lappend boxes {*}[band $x $y $devices]
-    if {$left == 0} {groupring $kind $boxes $bulk [expr {$margin - 1.0}]}
-    drawtracks [concat $below $above]
-    set cursor [expr {$cursor + 1.0}]
-  }
-  set cursor [expr {$cursor + 3.0}]
-}
-
 set cursor [expr {$dacend + 2.0}]
 
-# nMOS: stage 1 mirror between halves of stage 2's pull-down, one gate M
-set half [expr {[lindex $part(M08) 3] / 2}]
-group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {VSS GATE X Y} {M} [concat \
-  [dummy M08 VSS] [fingers M08 0 [expr {$half - 1}]] [dummy MN5 VSS] [interleave MN5 MN4] \
-  [dummy MN5 VSS] [fingers M08 $half end] [dummy M08 VSS]]]]
+# nMOS: stage 1 mirror and the tail and buffer bias mirrors
+group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {VSS X Y PT PW} {M NT NR} [concat \
+  [dummy MN5 VSS] [interleave MN5 MN4] [dummy MN5 VSS] \
+  [dummy MNT1 VSS] [fingers MNT2] [fingers MNT1] [fingers MNR1] [fingers MNR2] [dummy MNR1 VSS]]]]
 
-# nMOS: buffer, its bias and stage 2's input
-group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {VSS X Y V1 M NB NBX D5} {NB} [concat \
-  [dummy MN3 VSS] [interleave MN3 MN6] [dummy MN6 VSS] [fingers MNB1] [fingers MNB2] \
-  [dummy M05 VSS] [fingers M05] [dummy M05 VSS]]]]
+# nMOS: buffer with MN6 on both sides of MN3, each beside its replica stack
+group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {VSS X Y V1 M S3 S6} {NB NB6} [concat \
+  [dummy MNB5 VSS] [fingers MNB5] [fingers MNB3] [dummy MN6 VSS] [fingers MN6 0 1] [fingers MN3] \
+  [fingers MN6 2 3] [dummy MN6 VSS] [fingers MNB6] [fingers MNB4] [dummy MNB4 VSS]]]]
+
+# nMOS: stage 2's input and pull-down
+group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {VSS D5 GATE} {V1 M} [concat \
+  [dummy M05 VSS] [fingers M05] [dummy M05 VSS] [dummy M08 VSS] [fingers M08] [dummy M08 VSS]]]]
+
+# pMOS: stage 2's mirror
+group ntap VIN [expr {$x0 + 4.0}] [list [list 2.5 {VIN D5 GATE} {} [concat \
+  [dummy M06 VIN] [fingers M06 0 0] [fingers M07] [fingers M06 1 1] [dummy M06 VIN]]]]
 
 # input pair, common centroid in its own well on TAIL
 set half [expr {[lindex $part(MPR) 3] / 2}]
@@ -441,10 +469,9 @@ group ntap TAIL [expr {$x0 + 4.0}] [list \
   [list 2.5 {TAIL V1 M} {REF FB} [concat [dummy MPR TAIL] [interleave MPR MPF $half] [dummy MPF TAIL]]] \
   [list 2.5 {TAIL V1 M} {REF FB} [concat [dummy MPF TAIL] [interleave MPF MPR $half] [dummy MPR TAIL]]]]
 
-# pMOS: PB mirror with the tail and buffer bias, and stage 2's mirror, one well on VIN
-group ntap VIN [expr {$x0 + 4.0}] [list [list 2.5 {VIN PB TAIL NB D5 GATE} {} [concat \
-  [dummy MP0 VIN] [fingers MP0 0 1] [fingers MPB] [fingers MP0 2 end] [fingers MPNB] [dummy MPNB VIN] \
-  [dummy M06 VIN] [fingers M06 0 0] [fingers M07] [fingers M06 1 1] [dummy M06 VIN]]]]
+# pMOS: tail source with its diode MPT2 among its fingers
+group ntap VIN [expr {$x0 + 4.0}] [list [list 2.5 {VIN PT TAIL} {} [concat \
+  [dummy MP0 VIN] [fingers MP0 0 1] [fingers MPT2] [fingers MP0 2 end] [dummy MP0 VIN]]]]
 
 # capacitors: top plate on TopMetal1, bottom plate on Metal5, both brought down to metal4
 proc mim {x y w l topnet bottomnet} {
