@@ -42,7 +42,7 @@ array set cap {
 # routing grid
 set pitch 0.6
 set wire 0.3
-set spines {VIN VSS PB NT NR PT PW NB NB6 TAIL V1 M X Y D5 GATE VOUT REF FB}
+set spines {PB NT NR PW NB NB6 D5 GATE REF FB TAIL VOUT V1 VSS M PT X VIN Y}
 
 # geometry helpers
 proc fmt {value} {format %.3f $value}
@@ -297,7 +297,7 @@ set xs0 [expr {$xu0 + $ul / 2.0 + 3.1}]
 set xs1 [expr {$xs0 + 23.8}]
 set xu1 [expr {$xs1 + $ul / 2.0 + 3.1}]
 set xd1 [expr {$xu1 + $ul + 6.0}]
-set lines {IX IY VSS D4 DB4 D3 DB3 D2 DB2 D1 DB1 D0 DB0 CAL CALB}
+set lines {IX VSS IY D4 DB4 D3 DB3 D2 DB2 D1 DB1 D0 DB0 CAL CALB}
 set i 0
 foreach line $lines {
   set linex(0,$line) [expr {$xs0 + 2.0 + $i * $pitch}]
@@ -446,32 +446,32 @@ set dacend [expr {$high + 3 * $pitch}]
 set cursor [expr {$dacend + 2.0}]
 
 # nMOS: stage 1 mirror and the tail and buffer bias mirrors
-group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {VSS X Y PT PW} {M NT NR} [concat \
+group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {X VSS Y PW PT} {NT M NR} [concat \
   [dummy MN5 VSS] [interleave MN5 MN4] [dummy MN5 VSS] \
   [dummy MNT1 VSS] [fingers MNT2] [fingers MNT1] [fingers MNR1] [fingers MNR2] [dummy MNR1 VSS]]]]
 
 # nMOS: buffer with MN6 on both sides of MN3, each beside its replica stack
-group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {VSS X Y V1 M S3 S6} {NB NB6} [concat \
+group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {X VSS Y S6 V1 S3 M} {NB NB6} [concat \
   [dummy MNB5 VSS] [fingers MNB5] [fingers MNB3] [dummy MN6 VSS] [fingers MN6 0 1] [fingers MN3] \
   [fingers MN6 2 3] [dummy MN6 VSS] [fingers MNB6] [fingers MNB4] [dummy MNB4 VSS]]]]
 
 # nMOS: stage 2's input and pull-down
-group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {VSS D5 GATE} {V1 M} [concat \
+group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {D5 GATE VSS V1} {M} [concat \
   [dummy M05 VSS] [fingers M05] [dummy M05 VSS] [dummy M08 VSS] [fingers M08] [dummy M08 VSS]]]]
 
 # pMOS: stage 2's mirror
 group ntap VIN [expr {$x0 + 4.0}] [list [list 2.5 {VIN D5 GATE} {} [concat \
   [dummy M06 VIN] [fingers M06 0 0] [fingers M07] [fingers M06 1 1] [dummy M06 VIN]]]]
 
-# input pair, common centroid in its own well on TAIL
-set half [expr {[lindex $part(MPR) 3] / 2}]
-group ntap TAIL [expr {$x0 + 4.0}] [list \
-  [list 2.5 {TAIL V1 M} {REF FB} [concat [dummy MPR TAIL] [interleave MPR MPF $half] [dummy MPF TAIL]]] \
-  [list 2.5 {TAIL V1 M} {REF FB} [concat [dummy MPF TAIL] [interleave MPF MPR $half] [dummy MPR TAIL]]]]
-
 # pMOS: tail source with its diode MPT2 among its fingers
 group ntap VIN [expr {$x0 + 4.0}] [list [list 2.5 {VIN PT TAIL} {} [concat \
   [dummy MP0 VIN] [fingers MP0 0 1] [fingers MPT2] [fingers MP0 2 end] [dummy MP0 VIN]]]]
+
+# input pair, common centroid in its own well on TAIL
+set half [expr {[lindex $part(MPR) 3] / 2}]
+group ntap TAIL [expr {$x0 + 4.0}] [list \
+  [list 2.5 {V1 TAIL M} {REF FB} [concat [dummy MPR TAIL] [interleave MPR MPF $half] [dummy MPF TAIL]]] \
+  [list 2.5 {V1 TAIL M} {REF FB} [concat [dummy MPF TAIL] [interleave MPF MPR $half] [dummy MPR TAIL]]]]
 
 # capacitors: top plate on TopMetal1, bottom plate on Metal5, both brought down to metal4
 proc mim {x y w l topnet bottomnet} {
