@@ -162,13 +162,22 @@ proc drawtracks {nets} {
   }
 }
 
-# One band: devices side by side, {name type w l left gate right}.
+# One band: devices side by side, {name type w l left gate right}, and "gap"
+# between groups that get rings of their own. Returns the boxes of each group.
 # A dummy has every terminal on the bulk net, with its gate tied to the left strip.
 # A device both narrower and shorter than 1 um brings its gate pad too close to its strip pads.
 proc band {x y devices} {
+  set groups {}
   set extent {}
   set last 0
   foreach device $devices {
+    if {$device eq "gap"} {
+      lappend groups $extent
+      set extent {}
+      set x [expr {$x + $last + 10.0}]
+      set last 0
+      continue
+    }
     lassign $device name type w l left gate right
     if {$last > 0} {set x [expr {$x + $last + 0.6 + $l / 2.0 + 0.34}]}
     set last [expr {$l / 2.0 + 0.34}]
@@ -184,7 +193,7 @@ proc band {x y devices} {
     }
     lappend extent [list [expr {$x - $last}] [expr {$y - $w / 2.0}] [expr {$x + $last}] [expr {$y + $w / 2.0}]]
   }
-  return $extent
+  lappend groups $extent
 }
 
 proc bounds {boxes} {
@@ -235,22 +244,26 @@ proc interleave {a b {count 0}} {
   return $list
 }
 
-# One group of bands inside one tie ring. A band is {margin below above devices},
-# with its tracks below and above the devices.
+# Bands sharing their tracks, with a tie ring around each group of devices.
+# A band is {margin below above devices}, with its tracks below and above the devices.
 proc group {kind bulk x bands} {
   global cursor
-  set boxes {}
   set left [llength $bands]
   foreach spec $bands {
     incr left -1
     lassign $spec margin below above devices
     set cursor [tracks $below $cursor]
     set tallest 0
-    foreach device $devices {set tallest [expr {max($tallest, [lindex $device 2])}]}
+    foreach device $devices {
+      if {$device ne "gap"} {set tallest [expr {max($tallest, [lindex $device 2])}]}
+    }
     set y [expr {$cursor + $margin + $tallest / 2.0}]
     set cursor [tracks $above [expr {$y + $tallest / 2.0 + $margin}]]
-    lappend boxes {*}[band $x $y $devices]
-    if {$left == 0} {groupring $kind $boxes $bulk [expr {$margin - 1.0}]}
+    set i 0
+    foreach extent [band $x $y $devices] {lappend boxes([incr i]) {*}$extent}
+    if {$left == 0} {
+      foreach i [array names boxes] {groupring $kind $boxes($i) $bulk [expr {$margin - 1.0}]}
+    }
     drawtracks [concat $below $above]
     set cursor [expr {$cursor + 1.0}]
   }
@@ -269,13 +282,11 @@ foreach net $spines {
 }
 set x0 [expr {$spinex([lindex $spines end]) + 12.0}]
 
-# pMOS mirrors of PB for the tail and buffer bias chains
+# pMOS: PB mirrors for the tail and buffer bias chains, and the buffer bias
+# mirror with MPW's fingers common-centroid with MPB3's and MPB6's
 set cursor 2.0
-group ntap VIN [expr {$x0 + 4.0}] [list [list 2.5 {VIN PB NT NR} {} [concat \
-  [dummy MPB VIN] [fingers MPT1] [fingers MPB] [fingers MPR1] [dummy MPB VIN]]]]
-
-# buffer bias mirror, MPW's fingers common-centroid with MPB3's and MPB6's
-group ntap VIN [expr {$x0 + 4.0}] [list [list 2.5 {VIN PW NB NB6} {} [concat [dummy MPW VIN] \
+group ntap VIN [expr {$x0 + 4.0}] [list [list 2.5 {VIN PB NT NR PW NB NB6} {} [concat \
+  [dummy MPB VIN] [fingers MPT1] [fingers MPB] [fingers MPR1] [dummy MPB VIN] gap [dummy MPW VIN] \
   [fingers MPB3 0 0] [fingers MPB6 0 0] [fingers MPW 0 1] [fingers MPB6 1 1] [fingers MPB3 1 2] \
   [fingers MPB6 2 2] [fingers MPW 2 3] [fingers MPB6 3 3] [fingers MPB3 3 3] [dummy MPW VIN]]]]
 
@@ -445,26 +456,20 @@ set dacend [expr {$high + 3 * $pitch}]
 
 set cursor [expr {$dacend + 2.0}]
 
-# nMOS: stage 1 mirror and the tail and buffer bias mirrors
-group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {X VSS Y PW PT} {NT M NR} [concat \
+# nMOS: stage 1 mirror, the tail and buffer bias mirrors, and stage 2's input and pull-down
+group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {GATE D5 VSS X PT Y PW V1} {NT M NR} [concat \
   [dummy MN5 VSS] [interleave MN5 MN4] [dummy MN5 VSS] \
-  [dummy MNT1 VSS] [fingers MNT2] [fingers MNT1] [fingers MNR1] [fingers MNR2] [dummy MNR1 VSS]]]]
+  [dummy MNT1 VSS] [fingers MNT2] [fingers MNT1] [fingers MNR1] [fingers MNR2] [dummy MNR1 VSS] gap \
+  [dummy M05 VSS] [fingers M05] [dummy M05 VSS] [dummy M08 VSS] [fingers M08] [dummy M08 VSS]]]]
 
 # nMOS: buffer with MN6 on both sides of MN3, each beside its replica stack
 group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {X VSS Y S6 V1 S3 M} {NB NB6} [concat \
   [dummy MNB5 VSS] [fingers MNB5] [fingers MNB3] [dummy MN6 VSS] [fingers MN6 0 1] [fingers MN3] \
   [fingers MN6 2 3] [dummy MN6 VSS] [fingers MNB6] [fingers MNB4] [dummy MNB4 VSS]]]]
 
-# nMOS: stage 2's input and pull-down
-group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {D5 GATE VSS V1} {M} [concat \
-  [dummy M05 VSS] [fingers M05] [dummy M05 VSS] [dummy M08 VSS] [fingers M08] [dummy M08 VSS]]]]
-
-# pMOS: stage 2's mirror
-group ntap VIN [expr {$x0 + 4.0}] [list [list 2.5 {VIN D5 GATE} {} [concat \
-  [dummy M06 VIN] [fingers M06 0 0] [fingers M07] [fingers M06 1 1] [dummy M06 VIN]]]]
-
-# pMOS: tail source with its diode MPT2 among its fingers
-group ntap VIN [expr {$x0 + 4.0}] [list [list 2.5 {VIN PT TAIL} {} [concat \
+# pMOS: stage 2's mirror, and the tail source with its diode MPT2 among its fingers
+group ntap VIN [expr {$x0 + 4.0}] [list [list 2.5 {VIN D5 GATE PT TAIL} {} [concat \
+  [dummy M06 VIN] [fingers M06 0 0] [fingers M07] [fingers M06 1 1] [dummy M06 VIN] gap \
   [dummy MP0 VIN] [fingers MP0 0 1] [fingers MPT2] [fingers MP0 2 end] [dummy MP0 VIN]]]]
 
 # input pair, common centroid in its own well on TAIL
