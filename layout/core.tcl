@@ -25,18 +25,19 @@ array set part {
   MPW  {pmos 20 2 4 VIN PW PW}
   MPB3 {pmos 20 2 4 VIN PW NB}
   MPB6 {pmos 20 2 4 VIN PW NB6}
-  M05  {nmos 1.5 3 1 VSS V1 D5}
+  M05  {nmos 2 3 1 VSS V1 D5}
   M07  {pmos 10 1 1 VIN D5 D5}
   M06  {pmos 10 1 2 VIN D5 GATE}
-  M08  {nmos 12 1 1 VSS M GATE}
+  M08  {nmos 16 1 1 VSS M GATE}
   MU   {pmos 0.5 22 32}
   MS   {pmos 0.5 0.4 64}
 }
 
-# capacitors: width, length (um), top plate, bottom plate
+# capacitors: width, length (um), copies, top plate, bottom plate
+# The generator stops at 75 um a side, so Cm1 is two halves of its area.
 array set cap {
-  Cm1 {73 73 V1 VOUT}
-  Ccf {18.3 18.3 VOUT X}
+  Cm1 {46.705 75 2 V1 VOUT}
+  Ccf {18.3 18.3 1 VOUT X}
 }
 
 # routing grid
@@ -500,11 +501,15 @@ proc mim {x y w l topnet bottomnet} {
 
 set nets {V1 VOUT X}
 set cursor [tracks $nets $cursor]
-lassign $cap(Cm1) c1w c1l c1top c1bottom
-lassign $cap(Ccf) c2w c2l c2top c2bottom
-set cy [expr {$cursor + 8.0 + $c1l / 2.0}]
-mim [expr {$x0 + 10.0 + $c1w / 2.0}] $cy $c1w $c1l $c1top $c1bottom
-mim [expr {$x0 + 20.0 + $c1w + $c2w / 2.0}] [expr {$cy - $c1l / 2.0 + $c2l / 2.0}] $c2w $c2l $c2top $c2bottom
+set x [expr {$x0 + 4.0}]
+set bottom [expr {$cursor + 8.0}]
+foreach name {Cm1 Ccf} {
+  lassign $cap($name) w l copies topnet bottomnet
+  for {set i 0} {$i < $copies} {incr i} {
+    mim [expr {$x + $w / 2.0}] [expr {$bottom + $l / 2.0}] $w $l $topnet $bottomnet
+    set x [expr {$x + $w + 6.0}]
+  }
+}
 drawtracks $nets
 
 # spines and port labels
