@@ -1,7 +1,8 @@
 # core layout: stage 1, buffer, stage 2 and trim DAC with Cm1 and Ccf
 
 # Finger width and length (um), drawn copies (m times ng), then the nets
-# of the left strip (source), gate and right strip (drain)
+# of the left strip (source), gate and right strip (drain). MNB5 is drawn as
+# eight 10 um fingers like MNB4 in place of two of 40 um, which LVS merges to the same device.
 array set part {
   MPB  {pmos 4 4 1 VIN PB PB}
   MPT1 {pmos 4 4 1 VIN PB NT}
@@ -41,6 +42,8 @@ array set cap {
 }
 
 # routing grid
+# V1, M, X and Y spines sit between quiet nets. Side by side, V1 and M
+# coupled by 33 fF, which reaches the diode side of the mirror.
 set pitch 0.6
 set wire 0.3
 set spines {PB NT NR PW NB NB6 D5 GATE REF FB TAIL VOUT V1 VSS M PT X VIN Y}
