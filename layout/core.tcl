@@ -133,7 +133,8 @@ proc tapline {x y1 y2} {
 }
 
 # Terminals reach their tracks on metal4 stubs, and tracks are metal3.
-# Each track runs from its net's spine to its last terminal.
+# Each track runs from its net's spine to its last terminal, and a track
+# with no terminal is left out (a capacitor with no copies).
 proc term {net x y from} {
   global track reach
   stack $x $y $from 4
@@ -156,6 +157,7 @@ proc drawtracks {nets} {
   global track reach spinex spiney
   foreach net $nets {
     set xs $reach($net)
+    if {$xs eq ""} continue
     if {[info exists spinex($net)]} {
       lappend xs $spinex($net)
       via 3 $spinex($net) $track($net)
