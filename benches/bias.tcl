@@ -25,9 +25,6 @@ foreach cell {stage1 buffer stage2} {
     }
     close $channel
 }
-# MNB2 is the lower half of the NB generator's stacked pair and works in
-# triode by design, so it is left out
-set devices [lsearch -all -inline -not -index 0 $devices mnb2]
 if {[llength $devices] < 10} {
     error "only [llength $devices] devices found in the netlists of stage1, buffer and stage2"
 }
