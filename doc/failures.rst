@@ -33,7 +33,8 @@ With MN3 and MN6 at 1/6 um the common-gate devices could not carry the
 rail, MN4 and MN5 fell into triode and the loop never regulated. We moved the
 cascodes to 1/2 um and set NB with a replica of MN3 (MNB1, at its current
 density) over a triode device (MNB2), so X and Y sit near 0.2 V, above the
-0.12 V Vdsat of MN4 and MN5.
+0.12 V Vdsat of MN4 and MN5. That shared bias was later replaced by a stack
+for each cascode (see the headroom entry below).
 
 V1 level without degeneration
 -----------------------------
@@ -136,3 +137,54 @@ probes (V1's margins and gm2) stopped working, because extraction renumbers
 the devices. They moved into the bias bench, which takes the core from its
 schematic. Extraction adds capacitance only, so the operating point is the
 same as that of the drawn core.
+
+Damping without Cm2
+-------------------
+
+With Cm2 removed the loop oscillated whatever Ccf did: three unity crossings
+from 50 uA to 1 mA and a gain margin of -16.7 dB at 50 uA (tt), -9.3 dB with
+Ccf removed as well, and -16.3 dB with 2 pF of Ccf and MN3 at 1/8 um. GATE and
+VOUT both integrate, and Ccf on X reaches V1 with Cm1's sign, so it adds lag at
+the pair instead of damping. A larger Ccf (2 pF) made the decay ratio at 50 uA
+worse (0.54 against 0.50 without it at tt). Cm2 stays as the damping element,
+and the three attempts to move the damping onto Ccf are recorded in
+doc/compensation.rst.
+
+Pole on node M
+--------------
+
+M08 (16/4 um, six copies) put 0.99 pF on the diode node M and a pole near
+4 MHz, on top of the complex pair. M08 is now one 16/1 um device. At tt and
+50 uA the gain margin rose from 8.1 to 13.3 dB with that change alone.
+
+Headroom of the cascodes and the tail
+-------------------------------------
+
+At slow_cold with VIN 1.7 V the tail had 39 mV of headroom and the NB source
+sat in triode, because a mirror of PB needs about 0.18 V there. One NB for a
+small MN3 and a wide MN6 did not fit at fast_hot either. MN3 and MN6 now get
+their own gate biases from a replica over a wide diode that stands in for the
+mirror device, and the tail and the stacks are fed from wide weak-inversion
+pMOS diodes (MPT2, MPW). The smallest Vds - Vdsat over stage 1, the buffer and
+stage 2 is now 105 mV at slow_cold (bias bench).
+
+Load step against light-load decay
+----------------------------------
+
+With stage 2 at 3.3 uA the undershoot at slow_hot was 245.8 mV, and more Cm2
+made it worse. Stage 2 now runs at 7.6 uA, and Cm1 went up to 10.5 pF to keep
+the decay ratio at 50 uA below 0.45. A degenerated M05 kept gm2 low at a
+higher current but let the load release overshoot 258 mV at slow_hot, so it
+was dropped.
+
+Core layout after the rework
+----------------------------
+
+Cm1 grew to 83.7 um a side, beyond the 75 um that the kit's cap_cmim generator
+draws, so it is two parallel halves of the same area. The first clean draw of
+the reworked core coupled 32.6 fF from V1 to M and 62.7 fF from X to Y, because
+their spines ran side by side. Quiet nets now lie between them (5.9 and
+9.4 fF). The layout fault that removed one group's substrate ring was no longer
+caught once the nMOS groups sat 12 um apart, since a neighbouring ring kept
+every N+ area within 20 um, so the planted fault now leaves out every nMOS
+ring.
