@@ -46,5 +46,5 @@ schematics:
 # Crossings of the ranges, outside CI: each block's shortest bench once
 .PHONY: crossings
 crossings: all
-	signoff sim benches/crossings/crossings.toml levelshift calswitch dac sense trim stability \
+	signoff sim benches/crossings/crossings.toml levelshift calswitch dac sense trim stability bias \
 	  -j $(shell nproc) --samples 0 --out build/crossings | tee build/crossings.log

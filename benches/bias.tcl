@@ -84,14 +84,20 @@ set num_threads=1
 .end"
 close $channel
 
+# ngspice's notes go to stderr and can split a line of stdout, so the two
+# streams are kept apart and both are searched for errors
 set log [file join $dir bias.log]
-if {[catch {exec sh -c "cd '$dir' && exec ngspice -b bias.sp" > $log 2>@1} message]} {
+set notes [file join $dir bias.err]
+if {[catch {exec sh -c "cd '$dir' && exec ngspice -b bias.sp > bias.log 2> bias.err"} message]} {
     error "ngspice failed: $message"
 }
 set channel [open $log]
 set lines [split [read $channel] \n]
 close $channel
-foreach line $lines {
+set channel [open $notes]
+set errors [split [read $channel] \n]
+close $channel
+foreach line [concat $lines $errors] {
     if {[regexp -nocase {^\s*error|simulation\(s\) aborted|not converge} $line]} {
         error "bias.sp: $line"
     }

@@ -2,6 +2,13 @@
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* The DAC and its load come from the core's schematic leaves, because X and Y
+* are inner nets of the drawn core and need ammeters. The extraction adds
+* capacitance only, so the DC transfer is the same.
+.include $ROOT/build/netlist/stage1.spice
+.include $ROOT/build/netlist/buffer.spice
+.include $ROOT/build/netlist/trimdac.spice
+
 .options method=gear reltol=1e-4
 
 VIN vin 0 {vdd}

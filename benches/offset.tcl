@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Whole regulator from enable with about +5 mV and -5 mV of input offset,
-# made by resizing MPR in a copy of the stage1 netlist
+# made by resizing MPR in a copy of the stage1 netlist. The core is taken from
+# its schematic, because the extracted core holds no device by name.
 
 source [file join [file dirname [info script]] command.tcl]
 
@@ -18,13 +19,17 @@ if {![file isfile $vvp]} {
 file delete -force [file join $dir skaldo_cal.vvp]
 file link -symbolic [file join $dir skaldo_cal.vvp] $vvp
 
-set channel [open $netlist r]
-set cells [read $channel]
+set stage1_path [file join $root build netlist stage1.spice]
+set channel [open $stage1_path r]
+set stage1 [read $channel]
 close $channel
 set pair {XMPR V1 REF TAIL TAIL sg13_hv_pmos w=20u}
-if {[string first $pair $cells] < 0} {
-    error "MPR is not sized as expected in $netlist"
+if {[string first $pair $stage1] < 0} {
+    error "MPR is not sized as expected in $stage1_path"
 }
+set channel [open [file join $root spice core.spice] r]
+set core [read $channel]
+close $channel
 
 # cosim view with the model path made local
 set channel [open [file join $root spice skaldo_cal.spice] r]
@@ -32,18 +37,26 @@ set view [read $channel]
 close $channel
 set view [string map [list {$ROOT/build/rtl/skaldo_cal.vvp} skaldo_cal.vvp] $view]
 
+# VOUT is averaged from 28 to 30 us, about 12 us after the loop is released,
+# because start-up through Cm1 is still settling at 20 us
 proc run_case {name width} {
-    global dir header cells pair view root pdk
-    set copy [file join $dir cells_$name.spice]
+    global dir header netlist stage1 core pair view root pdk
+    set copy [file join $dir stage1_$name.spice]
     set channel [open $copy w]
-    puts $channel [string map [list $pair [string map [list w=20u w=$width] $pair]] $cells]
+    puts $channel [string map [list $pair [string map [list w=20u w=$width] $pair]] $stage1]
+    close $channel
+    set core_copy [file join $dir core_$name.spice]
+    set channel [open $core_copy w]
+    puts $channel [string map [list ../build/netlist/stage1.spice $copy \
+        ../build/netlist/ $root/build/netlist/] $core]
     close $channel
 
     set deck [file join $dir enable_$name.sp]
     set channel [open $deck w]
     puts $channel "* skaldo enable, MPR at $width
 .include $header
-.include $copy
+.include $netlist
+.include $core_copy
 .include $pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $root/spice/skaldo.spice
 .include $root/spice/skaldo_analog.spice
@@ -60,13 +73,13 @@ rload VOUT 0 1.2k
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 5n 22u
-meas tran vout_mean avg v(VOUT) from=20u to=22u
+tran 5n 30u
+meas tran vout_mean avg v(VOUT) from=28u to=30u
 let half = v(VDDL)\[0\] / 2
 let code = 0
 let weight = 1
 foreach node t0 t1 t2 t3 t4
-  meas tran level find v(xdut.\$node) at=21u
+  meas tran level find v(xdut.\$node) at=29u
   let code = code + (level gt half) * weight
   let weight = 2 * weight
 end

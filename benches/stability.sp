@@ -8,9 +8,9 @@ vinj BX VFBD dc 0 ac 0
 vsense BX VFBS dc 0
 iinj 0 BX dc 0 ac 0
 
-* domain load: 100 pF and the load current with a 10% step at 20 us
+* domain load: 100 pF and the load current with a 10% step at 5 us
 cload VOUT 0 100p
-iload VOUT 0 pwl(0 {iload} 20u {iload} 20.1u {iload+istep} 60u {iload+istep})
+iload VOUT 0 pwl(0 {iload} 5u {iload} 5.1u {iload+istep} 35u {iload+istep})
 
 .include $ROOT/benches/fixture.spice
 .include $ROOT/spice/skaldo_analog.spice
@@ -46,7 +46,7 @@ foreach load 50 100 200 500 1000 2000 5000 10000 20000
   * small load step at the same load
   alter vinj ac = 0
   alter iinj ac = 0
-  tran 10n 60u 20u
+  tran 10n 35u 5u
   write stepdecay_{$load}.raw vout
 end
 .endc

@@ -293,6 +293,74 @@ lowered the decay ratio at fast_hot and 50 uA by 0.09, about what 2 pF more
 Cm1 gives, and a degenerated M05 (50 kOhm of rppd) kept gm2 low at a higher stage-2
 current but let the load release overshoot 258 mV at slow_hot.
 
+Ccf on the diode side
+---------------------
+
+A fourth attempt looked at the sign of the Ccf path. On a three-node model
+(V1, GATE, VOUT) the Routh test gives the pair a damping term proportional to
+-a Ccf gm2 Rcf, where a is +1 when the Ccf current reaches V1 with Cm1's sign
+and -1 when it reaches V1 inverted. X is on the output side of the mirror, so
+a = +1 there and Ccf on X can only take damping away, which is what the
+attempts above saw. Equation 5 of the reference assumes the inverted sign.
+
+With Ccf moved to Y, the source of MN6 on the diode side, its current reaches
+V1 through MN5 with the sign reversed. The trial used Ccf of 2 pF in series
+with 21 kOhm of rppd (Rcf about 37 kOhm with MN6's 1/gm), Cm1 9.5 pF, Cm2 1 pF
+(12.5 pF in all), and stage 2 at a gm2 of about 210 uA/V (M06 four times M07).
+Node M then also drives M08, whose gm is about nine times MN4's, and that path
+undamped the pair (gain margin -4.95 dB at 50 uA, tt) until M08's gate was fed
+from M through a 1.6 MOhm rhigh and 0.5 pF low-pass near 0.2 MHz. On the
+schematics, with the stability and bias benches, it gave:
+
+.. list-table:: Ccf on Y, schematics (stability, bias)
+   :header-rows: 1
+
+   * - Corner
+     - PM (deg)
+     - GM (dB)
+     - Largest decay ratio, 100 uA to 20 mA
+     - Decay ratio at 50 uA
+     - Headroom (mV)
+   * - tt
+     - 89.2
+     - 14.6
+     - 0.421
+     - 0.468
+     - 114
+   * - slow_cold
+     - 87.4
+     - 15.6
+     - 0.383
+     - 0.451
+     - 105
+   * - slow_hot
+     - 90.7
+     - 15.1
+     - 0.428
+     - 0.460
+     - 137
+   * - fast_hot
+     - 93.3
+     - 13.8
+     - 0.392
+     - 0.421
+     - 112
+
+Here Ccf carries the damping. With Ccf left out at tt the gain margin fell from
+14.6 to 11.7 dB and the decay ratio rose from 0.421 to 0.696, which fails the
+step_decay row, and without the M08 filter the loop oscillated. The load step
+at slow_hot was 168 mV down and 80 mV up, the ground current at tt 47.3 uA.
+The dac rows, the load step at the other corners, the mismatch set and a
+layout were not run for it.
+
+It is not the design that is built. It puts a signal on the diode side of the
+mirror and filters M08's gate, so the push-pull stage no longer acts as the
+feed-forward path at the crossing. Both change the architecture (sections
+Compensation and Blocks), which needs its own review, and the core would have
+to be drawn again with two more resistors and a capacitor. The built design
+keeps Cm2 as the damping element, and q_reduction stays open with these
+figures as its best lead.
+
 Figures of the design
 ---------------------
 

@@ -3,7 +3,8 @@ Crossings
 
 Each block's shortest bench was run once outside CI at the crossings that the
 specification's ranges allow, with ``make crossings`` (configuration
-``benches/crossings/crossings.toml``, schematics with estimated wire loads).
+``benches/crossings/crossings.toml``). The first run used schematics with
+estimated wire loads, the second the extracted core.
 The corners are ss at -40 C with VIN 3.6 V and VDDL 1.08 V (the shifters'
 worst case), ff at 105 C with VIN 1.7 V and VDDL 1.32 V, and slow and fast
 transistors against the opposite passives. Every block worked at every
@@ -48,30 +49,47 @@ crossing, so no case had to be mended or listed.
      - 0.038 / 0.076
      - 0.0001 / 0.0001
    * - trim, code / error after trim (mV)
-     - 15 / 1.20
-     - 15 / 1.02
-     - 15 / 1.21
-     - 15 / 1.05
+     - 15 / 0.96
+     - 15 / 0.86
+     - 15 / 1.11
+     - 15 / 0.73
    * - stability, smallest phase margin 100 uA to 20 mA (deg)
-     - 88.0
-     - 86.0
-     - 85.5
-     - 88.4
+     - 113.1
+     - 105.3
+     - 108.4
+     - 110.1
    * - stability, phase margin at 50 uA (deg)
-     - 86.7
-     - 83.1
-     - 83.3
-     - 86.6
-   * - stability, smallest gain margin (dB)
-     - 9.2
-     - 6.8
-     - 7.7
-     - 8.4
-   * - stability, V1 margin to the cascode floor / to MPR's edge (mV)
-     - 607 / 373
-     - 331 / 226
-     - 608 / 372
-     - 331 / 226
+     - 113.8
+     - 107.7
+     - 110.6
+     - 110.9
+   * - stability, smallest gain margin 100 uA to 20 mA (dB)
+     - 20.1
+     - 21.4
+     - 20.4
+     - 21.3
+   * - stability, largest decay ratio 100 uA to 20 mA / at 50 uA
+     - 0.219 / 0.358
+     - 0.257 / 0.420
+     - 0.249 / 0.391
+     - 0.211 / 0.364
+   * - bias, smallest Vds - Vdsat (mV)
+     - 107.3
+     - 111.0
+     - 104.9
+     - 111.6
+   * - bias, V1 margin to the cascode floor / to MPR's edge (mV)
+     - 821 / 288
+     - 523 / 193
+     - 779 / 330
+     - 564 / 152
+
+After the compensation rework and the drawing of the core, trim, stability and
+bias were run again at the four crossings with the extracted core
+(``signoff sim benches/crossings/crossings.toml trim stability bias``), and
+every figure above in those rows comes from that run. The levelshift,
+calswitch, dac and sense rows are from the first cut and were not run again;
+the sense cell's reset gate has since grown from 100 to 250 um.
 
 The mismatch set was not run at the crossings; the DAC, the level shifter and
 the trim search were each run over 30 samples at tt.

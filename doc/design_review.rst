@@ -20,8 +20,8 @@ the run that shows it. Bench names are those of ``signoff/skaldo.toml``.
        of microseconds, so V1 keeps the earlier bits' excursions and the code
        ends several steps off.
      - serious
-     - During AZ a transmission gate (100 um each side) resets V1 to VR1, a
-       replica of the M05 level fed 16 uA only in calibration. V1 is sensed
+     - During AZ a transmission gate (250 um each side, for the 11 pF on V1) resets V1 to VR1, a
+       replica of the M05 level fed 40 uA only in calibration. V1 is sensed
        through a 0.5 pF capacitor by an nMOS stage auto-zeroed on its gate.
      - sense at every corner (rows v1_reset_from_low, v1_reset_from_high);
        enable's stored code against trim's code at tt
@@ -73,7 +73,8 @@ the run that shows it. Bench names are those of ``signoff/skaldo.toml``.
      - moderate
      - The shifter loads are stacked. The pass device's 3.6 V cannot be
        avoided and is recorded as an operating limit.
-     - not run yet: enable at fast_hot with SWSOA = 1 (signoff/pending)
+     - not run yet: enable at fast_hot with SWSOA = 1 (signoff/pending,
+       soa_run)
    * - S1
      - A degenerated M05 divides gm2 by about six at fast_hot.
      - serious
@@ -84,7 +85,7 @@ the run that shows it. Bench names are those of ``signoff/skaldo.toml``.
      - At slow_cold the nMOS reset and auto-zero switches stay in weak
        inversion and V1 is not reset.
      - serious
-     - Held for the reset switch, which is now a 100 um transmission gate
+     - Held for the reset switch, which is now a 250 um transmission gate
        with a stronger replica (R1). The auto-zero switch only charges the
        small gate node and settles within the period.
      - sense at slow_cold
@@ -107,6 +108,119 @@ the run that shows it. Bench names are those of ``signoff/skaldo.toml``.
      - The core is never assembled, so no extracted core exists for the rows
        that name one.
      - serious
-     - Not built yet: the core cell with its own DRC, LVS and extraction
-       comes with the layout.
-     - signoff/pending (layout, extracted_core)
+     - The core (stage 1, buffer, stage 2, trim DAC, Cm1 and Ccf) is drawn by
+       a Magic script and signed off in its own configuration, and
+       skaldo_analog instantiates it in place of its four leaves.
+     - signoff run of signoff/core.toml (drc, lvs, core_gain); phase_margin,
+       gain_margin, step_decay and load_step on the extracted core
+
+Second review and the revised plan
+----------------------------------
+
+After the first cut landed, its netlist was read and simulated with single
+elements changed in a copy (C1 to C7), and the revised plan was read once more
+against the kit's model cards (F1 to F5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - C1
+     - With Ccf removed the phase margin fell by only 6 to 9 deg and the gain
+       margin by under 1 dB, while removing the 10 pF Cm2 made the loop
+       unstable from 50 to 200 uA. The damping came from Cm2, not from the
+       Q-reduction pair.
+     - serious
+     - Not met. Three attempts to let Ccf on X and a smaller gmcf damp the
+       pair failed, because a current into X reaches V1 with Cm1's sign. The
+       built design keeps Cm2 (6 pF) as the damping element and meets every
+       stability row with Cm1 10.5 pF, so the total is 17.0 pF. A fourth
+       attempt with Ccf on the diode side and a filtered M08 gate let Ccf
+       carry the damping on schematics, but changes the architecture and is
+       not built (q_reduction in signoff/pending).
+     - ``make ablation`` (outside CI, table in doc/compensation.rst); the
+       planted fault ccf_missing, which a stability row must catch
+   * - C2
+     - No row held the gain margin (6.7 dB at fast_hot and 50 uA), and the
+       decay test passed any damping above a few hundredths.
+     - serious
+     - Project rows gain_margin (at least 10 dB from 100 uA to 20 mA) and
+       step_decay (ratio of successive peaks of the small step at most 0.45,
+       which a damping of 0.17 fails).
+     - stability at every corner; known-answer test of the decay ratio
+   * - C3
+     - The up-step figure was the minimum of its window and the down-step
+       figure the maximum, so an excursion of the other sign went unmeasured
+       (-194.8 mV after the down step at slow_hot).
+     - serious
+     - Each figure is the largest ``|VOUT - level before the step|`` in its
+       window.
+     - load_step at every corner; known-answer steps that go both ways
+   * - C4
+     - MN4 and MN5 sat 33 to 37 mV from triode at fast_hot, and the tail 50 mV
+       at slow_cold with VIN 1.7 V.
+     - moderate
+     - MN3 and MN6 take their gates from their own replica stacks, and the
+       tail and the stacks are fed from wide weak-inversion pMOS diodes, so
+       they saturate at VIN 1.7 V and -40 C.
+     - bias prints headroom_mV at 100 uA and 20 mA and codes 0 and 31 at
+       every corner (row headroom)
+   * - C5
+     - EN high before VIN stores code 0, a VIN ramp lets VOUT reach 90 mV, and
+       EN high while VDDL ramps leaves the FSM unknown.
+     - moderate
+     - Not built yet: the vinok leaf holds the FSM before the search, and the
+       GATE hold is made to work from a low VIN.
+     - signoff/pending (vinok, powerup at three loads)
+   * - C6
+     - CLK, EN and CMP drive unloaded ideal bridges in the FSM's d_cosim view.
+     - minor
+     - Not built yet: a kit standard cell in front of each bridge.
+     - signoff/pending (enable with loaded bridges)
+   * - C7
+     - Two planted slips in the margin measurement (last crossing, maximum in
+       place of minimum) passed the tests, and a missing loop file passed.
+     - moderate
+     - Known-answer cases with two unity and two -180 deg crossings in both
+       orders; every load's file is required and an extra one fails.
+     - ``make test``
+   * - F1
+     - At fast_hot a small MN3 needs NB of at least 1.19 V and a wide MN6 at
+       most 0.93 V, so one NB cannot bias both.
+     - serious
+     - MN3 (8/1 um) takes NB from MNB3 over MNB5, and MN6 (40/1 um) takes NB6
+       from MNB6 over MNB4, each a replica over a wide diode that stands in
+       for its mirror device.
+     - row headroom at every corner, codes 0 and 31
+   * - F2
+     - A complex pair at 4 x UGF with Q of 1.5 leaves 8.5 dB of gain margin.
+     - moderate
+     - The pair is sized for f_O of at least 3.2 x Q x UGF at slow_cold, where
+       the UGF is highest.
+     - row gain_margin at every corner; f_O and UGF in doc/compensation.rst
+   * - F3
+     - A VIN-good signal used as a reset would restart the search on a VIN dip
+       into dropout.
+     - serious
+     - Not built yet: VINOK only holds the FSM before the search and is
+       ignored once DONE is high.
+     - signoff/pending (dropout with the FSM and vinok acting)
+   * - F4
+     - An ideal 1 uA source pulls PB below ground during a VIN ramp, so the
+       bias wakes about 0.4 V early.
+     - moderate
+     - Not built yet: every bench draws IBIAS through an hv nMOS mirror.
+     - signoff/pending (powerup with that sink)
+   * - F5
+     - The specification asks for LU.b and the wide-metal spacing rules to be
+       measured by a script of the project's own.
+     - not taken
+     - signoff's drc runs the kit's KLayout decks, which hold both rules, and
+       the project writes no check of what signoff checks.
+     - drc of the core (signoff/core.toml); the planted layout fault removes
+       a substrate tie

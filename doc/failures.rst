@@ -188,3 +188,24 @@ their spines ran side by side. Quiet nets now lie between them (5.9 and
 caught once the nMOS groups sat 12 um apart, since a neighbouring ring kept
 every N+ area within 20 um, so the planted fault now leaves out every nMOS
 ring.
+
+V1 reset with the larger Cm1
+----------------------------
+
+Once Cm1 grew to 10.5 pF the sense bench left V1 52.8 mV short of VR1 after
+one AZ period at slow_cold, starting from VSS, and the enable bench stored a
+different code on re-enable there. The 16 uA replica slewed 11 pF at only
+1.5 V/us, and near the end the 100 um gate was too weak at -40 C and VIN
+1.7 V. Raising the replica to 40 uA (five M05 copies at the same density) and
+widening its switch left 5 mV. The reset gate is now 250 um on each side, and
+the error is 0.085 mV (sense bench, slow_cold). The stored code at fast_hot is
+14, one step from the trim search's 15 (enable bench).
+
+Offset bench read VOUT during start-up
+--------------------------------------
+
+With Cm1 at 10.5 pF, VOUT rises at about 0.45 V/us after the release and was
+still about 25 mV low at 20 to 22 us, where the offset bench averaged it, so
+both offset rows read 22 and 29 mV. The bench now averages VOUT from 28 to
+30 us, and the errors are 0.22 and 2.3 mV at tt (offset bench). The
+startup_settling row, taken at 20 us, is met with 0.72% at slow_cold.

@@ -16,19 +16,19 @@ C {iopin.sym} -400 -540 0 0 {name=p8 lab=AZB}
 C {iopin.sym} -400 -520 0 0 {name=p9 lab=CMP}
 
 T {VR1 replica of the M05 level, on only in calibration} -200 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 -400 0 0 {name=MR1 l=4u w=4u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 -400 0 0 {name=MR1 l=4u w=4u ng=1 m=40 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -430 0 0 {name=l1 lab=VIN}
 C {lab_pin.sym} -220 -400 0 0 {name=l2 lab=PB}
 C {lab_pin.sym} -180 -370 0 0 {name=l3 lab=R1}
 C {lab_pin.sym} -180 -400 0 0 {name=l4 lab=VIN}
-T {16 uA into two M05 replicas: the M05 level, and 3.7 V/us to pull V1 up in AZ} -150 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 -300 0 0 {name=MR2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {40 uA into five M05 replicas: the M05 level, and 3.6 V/us into the 11 pF on V1 in AZ} -150 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 -300 0 0 {name=MR2 l=0.4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -330 0 0 {name=l5 lab=R1}
 C {lab_pin.sym} -220 -300 0 0 {name=l6 lab=CALB}
 C {lab_pin.sym} -180 -270 0 0 {name=l7 lab=VR1}
 C {lab_pin.sym} -180 -300 0 0 {name=l8 lab=VIN}
 T {enable} -150 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 -200 0 0 {name=MR05 l=2u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -200 0 0 {name=MR05 l=2u w=4u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -230 0 0 {name=l9 lab=VR1}
 C {lab_pin.sym} -220 -200 0 0 {name=l10 lab=VR1}
 C {lab_pin.sym} -180 -170 0 0 {name=l11 lab=VSS}
@@ -36,13 +36,13 @@ C {lab_pin.sym} -180 -200 0 0 {name=l12 lab=VSS}
 T {M05 twice, at its current density} -150 -220 0 0 0.2 0.2 {}
 
 T {V1 reset} 100 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -400 0 0 {name=MSW1 l=0.45u w=100u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -400 0 0 {name=MSW1 l=0.45u w=250u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -430 0 0 {name=l13 lab=V1}
 C {lab_pin.sym} 80 -400 0 0 {name=l14 lab=AZ}
 C {lab_pin.sym} 120 -370 0 0 {name=l15 lab=VR1}
 C {lab_pin.sym} 120 -400 0 0 {name=l16 lab=VSS}
-T {transmission gate: at ss -40 C neither half alone reaches 100 ns on 4.5 pF} 150 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 0 {name=MSW2 l=0.4u w=100u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {transmission gate: at ss -40 C neither half alone settles 11 pF in the AZ period} 150 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 0 {name=MSW2 l=0.4u w=250u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 0 {name=l17 lab=V1}
 C {lab_pin.sym} 80 -300 0 0 {name=l18 lab=AZB}
 C {lab_pin.sym} 120 -270 0 0 {name=l19 lab=VR1}

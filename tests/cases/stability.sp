@@ -16,10 +16,10 @@ c3 d2 0 {1/(twopi*1meg*1k)}
 r4 c d3 1k
 c4 d3 0 {1/(twopi*3meg*1k)}
 
-* small load steps at 20 us, ringing at 1 MHz: damping 0.17 and 0.5 after
+* small load steps at 5 us as in the bench, ringing at 1 MHz: damping 0.17 and 0.5 after
 * a fall, 0.17 after a rise, and an undamped tank
-vfall s 0 pwl(0 1.2 20u 1.2 20.001u 1.19)
-vrise u 0 pwl(0 1.19 20u 1.19 20.001u 1.2)
+vfall s 0 pwl(0 1.2 5u 1.2 5.001u 1.19)
+vrise u 0 pwl(0 1.19 5u 1.19 5.001u 1.2)
 l5 s m5 {lr}
 r5 m5 light {0.34*zr}
 c5 light 0 {cr}
@@ -69,7 +69,7 @@ foreach load 50 100 200 500 1000 2000 5000 10000 20000
 end
 write stab_extra/stab_300.raw loop
 
-tran 5n 60u 0 5n
+tran 5n 35u 0 5n
 foreach load 50 100 200 500 1000 2000 5000 10000 20000
   let vout = v(damped)
   if $load = 50
