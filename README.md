@@ -29,38 +29,51 @@ comparator.
 ## Results
 
 Figures are the worst over the four corners (tt, slow_cold, slow_hot,
-fast_hot) from `signoff run signoff/skaldo.toml` on the schematics with
-estimated wire loads, as CI runs it. The core is not drawn yet, so no figure
-comes from an extracted layout, and none comes from the model.
+fast_hot). The core (stage 1, buffer, stage 2, trim DAC, Cm1 and Ccf) is drawn
+and simulated extracted in every bench that names it; the pass device, divider,
+shifters and switches are schematics. The bias, dac and offset benches take the
+core's schematic, because they need named devices or inner nets, and the
+C-only extraction leaves the operating point unchanged. No figure comes from
+the model, which is not built yet. Each figure names the `signoff sim` run
+(bench, corners) that printed it on the present design; CI repeats them all
+with `signoff run`.
 
-| Row | Specification | Result | Worst at |
-|---|---|---|---|
-| regulation_tt | within 2% after calibration, 0.1 to 20 mA | 0.100% | tt |
-| regulation | within 2% at every corner | 0.101% | slow_cold |
-| phase_margin | at least 45 deg, 100 uA to 20 mA | 86.7 deg | fast_hot |
-| phase_margin_50u (stretch) | at least 45 deg at 50 uA | 83.9 deg | fast_hot |
-| dropout | at most 350 mV at 20 mA | 150.6 mV | slow_hot |
-| load_step_undershoot | at most 250 mV, 100 uA to 20 mA in 1 us | 180.9 mV | slow_hot |
-| load_step_overshoot | at most 250 mV, 20 mA to 100 uA in 1 us | 128.8 mV | slow_hot |
-| vout_calibrated | within 12 mV at 1 mA | 1.21 mV | slow_cold |
-| vout_calibrated_mismatch | within 12 mV, 30 samples at tt | 3.80 mV | sample 8 |
-| error before calibration (reported) | no limit | 2.64 mV (9.29 mV over the samples) | slow_hot |
-| calibration_done | at most 20 us | 14.51 us | every corner |
-| startup_settling | within 2% at 20 us | 0.0004% | slow_hot |
-| dac_dnl, dac_monotonic | below 0.5 LSB, monotonic | 1.2e-5 LSB, 1 | fast_hot |
-| dac_dnl_mismatch | below 0.5 LSB, 30 samples at tt | 0.116 LSB | sample 19 |
-| ground_current | at most 70 uA at tt, 1.8 V, 100 uA load | 43.2 uA | tt |
-| psrr_1k (stretch) | at least 45 dB at 1 kHz, 10 mA | 84.0 dB | fast_hot |
-| model_agreement | model within 20% of the transistors | not built yet | |
-| logic_bench, logic_unknown | no failure, no unknown output | not built yet | |
-| flow_violations, flow slack | routed clean, no negative slack | not built yet | |
+| Row | Specification | Result | Worst at | Run, view |
+|---|---|---|---|---|
+| regulation_tt, regulation | within 2% after calibration, 0.1 to 20 mA | 0.36% | fast_hot | enable, extracted core |
+| phase_margin | at least 45 deg, 100 uA to 20 mA | 105.3 deg | slow_hot | stability, extracted core |
+| phase_margin_50u (stretch) | at least 45 deg at 50 uA | 108.0 deg | slow_hot | stability, extracted core |
+| gain_margin (project) | at least 10 dB, 100 uA to 20 mA | 20.1 dB | fast_hot | stability, extracted core |
+| gain_margin_50u (stretch) | at least 10 dB at 50 uA | 17.5 dB | fast_hot | stability, extracted core |
+| step_decay (project) | second to first peak at most 0.45, 100 uA to 20 mA | 0.28 | fast_hot | stability, extracted core |
+| step_decay_50u (stretch) | the same at 50 uA | 0.44 | fast_hot | stability, extracted core |
+| headroom (project) | Vds - Vdsat at least 100 mV | 104.9 mV | slow_cold | bias, core schematic |
+| load_step_undershoot | at most 250 mV, 100 uA to 20 mA in 1 us | 227.6 mV | slow_hot | load_step, extracted core |
+| load_step_overshoot | at most 250 mV, 20 mA to 100 uA in 1 us | 210.4 mV | slow_hot | load_step, extracted core |
+| dropout | at most 350 mV at 20 mA | 150.5 mV | slow_hot | dropout |
+| vout_calibrated | within 12 mV at 1 mA | 1.05 mV | slow_cold | trim, extracted core |
+| calibration_done | at most 20 us | 14.51 us | every corner | enable, extracted core |
+| startup_settling | within 2% at 20 us | 0.72% | slow_cold | enable, extracted core |
+| dac_dnl, dac_monotonic | below 0.5 LSB, monotonic | 4.3e-7 LSB, 1 | tt | dac, core schematic |
+| ground_current | at most 70 uA at tt, 1.8 V, 100 uA load | 32.4 uA | tt | enable |
+| core_gain (core alone) | at least 60 dB | 86.5 dB | fast_hot | core, extracted (signoff/core.toml) |
+| core DRC and LVS | zero errors, a match | clean, match | | signoff run of signoff/core.toml |
+| model_agreement | model within 20% of the transistors | not built yet | | |
+| logic_bench, logic_unknown | no failure, no unknown output | not built yet | | |
+| flow_violations, flow slack | routed clean, no negative slack | not built yet | | |
 
-The calibration stores code 15 at every corner, the same code as the DC trim
-search, and stores it again after a re-enable with VOUT still up. With about
-+5 and -5 mV of input offset made in a copy of stage 1, the code moves by +3
-and -2 or -3 steps and VOUT stays within 1.9 mV (offset bench). Rows that the
-design review added are listed in `signoff/skaldo.toml` and met at every
-corner. What is not built yet stands in `signoff/pending`.
+The mismatch rows (vout_calibrated_mismatch, dac_dnl_mismatch and the reported
+error before calibration over 30 samples at tt) and psrr_1k are printed by CI's
+`signoff run` and were not run separately on this design.
+
+The compensation capacitance is 17.0 pF (Cm1 10.5 pF, Ccf 0.5 pF, Cm2 6 pF),
+up from 14.5 pF in the first cut. Cm2 carries the damping of the complex pair,
+not Ccf and the current buffer as the specification asks: with Ccf left out
+every stability figure moves by less than 0.5 (`make ablation`, tt and
+fast_hot), so the planted fault ccf_missing is not caught. Both stand in
+`signoff/pending` as q_reduction, with the three attempts and a fourth, which
+moved Ccf to the diode side, recorded in doc/compensation.rst. The core layout
+is shown in doc/core_layout.png (160 by 340 um).
 
 ## Getting started
 
@@ -75,10 +88,18 @@ prints `N passed, N failed` as its last line. CI (`.ci/run`) builds everything,
 runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
 The project needs these tools on PATH: ngspice 45 with d_cosim and the Icarus
-shim, xschem, Icarus Verilog, tclsh 8.6, GNU make and `signoff`, the sign-off
-tool. The IHP SG13G2 kit must be under `$PDK_ROOT`. Only a last line of
-`SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that all that
-failed is listed in `signoff/pending`, which CI prints.
+shim, xschem, Icarus Verilog, Magic, tclsh 8.6, GNU make and `signoff`, the
+sign-off tool, which runs KLayout and netgen for the core's DRC and LVS. The
+IHP SG13G2 kit must be under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS`
+from `signoff` is signed off. `SIGNOFF OPEN` means that all that failed is
+listed in `signoff/pending`, which CI prints.
+
+The specification asks for two of the kit's rules, LU.b (every N+ area outside
+a well within 20 um of a substrate tie) and the spacing beside wide metal, to
+be measured by a script of the project's own as well. signoff's drc runs the
+kit's own KLayout decks, which hold both rules, and the project writes no check
+of what signoff checks, so there is no such script. The planted layout fault
+removes a row of substrate ties and is caught by LU.b in that drc.
 
 ## Layout of the repository
 
@@ -90,6 +111,8 @@ failed is listed in `signoff/pending`, which CI prints.
 | `benches/` | ngspice decks and the Tcl command benches (trim, offset) |
 | `meas/` | measurement procedures in Tcl and each bench's post script |
 | `tests/` | known-answer tests; inputs written here are in `tests/cases/` |
+| `layout/` | the Magic script that draws the core (`make layout`) |
 | `tools/schematic/` | scripts that type out the regular schematics (divider, DAC, shifter, switches) |
+| `tools/layout_png.py` | the picture of the core layout in `doc/` (`make layout-png`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review, failures, crossings |
