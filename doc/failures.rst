@@ -208,4 +208,5 @@ With Cm1 at 10.5 pF, VOUT rises at about 0.45 V/us after the release and was
 still about 25 mV low at 20 to 22 us, where the offset bench averaged it, so
 both offset rows read 22 and 29 mV. The bench now averages VOUT from 28 to
 30 us, and the errors are 0.22 and 2.3 mV at tt (offset bench). The
-startup_settling row, taken at 20 us, is met with 0.72% at slow_cold.
+startup_settling row, taken 20 us after EN rises, is met with 0.72% at slow_cold
+and 1.97% at slow_hot (CI's signoff run), close to its 2% limit.

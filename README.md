@@ -29,42 +29,54 @@ comparator.
 ## Results
 
 Figures are the worst over the four corners (tt, slow_cold, slow_hot,
-fast_hot). The core (stage 1, buffer, stage 2, trim DAC, Cm1 and Ccf) is drawn
-and simulated extracted in every bench that names it; the pass device, divider,
+fast_hot), and over the 30 mismatch samples at tt where a row has them, as
+printed by `signoff run signoff/skaldo.toml` and `signoff run
+signoff/core.toml` in .ci/run on a clean clone of the present design.
+The core (stage 1, buffer, stage 2, trim DAC, Cm1 and Ccf) is drawn and
+simulated extracted in every bench that names it; the pass device, divider,
 shifters and switches are schematics. The bias, dac and offset benches take the
 core's schematic, because they need named devices or inner nets, and the
 C-only extraction leaves the operating point unchanged. No figure comes from
-the model, which is not built yet. Each figure names the `signoff sim` run
-(bench, corners) that printed it on the present design; CI repeats them all
-with `signoff run`.
+the model, which is not built yet. The last column names the bench and the
+view of the core.
 
-| Row | Specification | Result | Worst at | Run, view |
+| Row | Specification | Result | Worst at | Bench, view |
 |---|---|---|---|---|
 | regulation_tt, regulation | within 2% after calibration, 0.1 to 20 mA | 0.36% | fast_hot | enable, extracted core |
-| phase_margin | at least 45 deg, 100 uA to 20 mA | 105.3 deg | slow_hot | stability, extracted core |
-| phase_margin_50u (stretch) | at least 45 deg at 50 uA | 108.0 deg | slow_hot | stability, extracted core |
+| phase_margin | at least 45 deg, 100 uA to 20 mA | 105.4 deg | slow_hot | stability, extracted core |
+| phase_margin_50u (stretch) | at least 45 deg at 50 uA | 108.2 deg | slow_hot | stability, extracted core |
 | gain_margin (project) | at least 10 dB, 100 uA to 20 mA | 20.1 dB | fast_hot | stability, extracted core |
-| gain_margin_50u (stretch) | at least 10 dB at 50 uA | 17.5 dB | fast_hot | stability, extracted core |
+| gain_margin_50u (stretch) | at least 10 dB at 50 uA | 17.6 dB | fast_hot | stability, extracted core |
 | step_decay (project) | second to first peak at most 0.45, 100 uA to 20 mA | 0.28 | fast_hot | stability, extracted core |
 | step_decay_50u (stretch) | the same at 50 uA | 0.44 | fast_hot | stability, extracted core |
 | headroom (project) | Vds - Vdsat at least 100 mV | 104.9 mV | slow_cold | bias, core schematic |
-| load_step_undershoot | at most 250 mV, 100 uA to 20 mA in 1 us | 227.6 mV | slow_hot | load_step, extracted core |
-| load_step_overshoot | at most 250 mV, 20 mA to 100 uA in 1 us | 210.4 mV | slow_hot | load_step, extracted core |
-| dropout | at most 350 mV at 20 mA | 150.5 mV | slow_hot | dropout |
-| vout_calibrated | within 12 mV at 1 mA | 1.05 mV | slow_cold | trim, extracted core |
+| load_step_undershoot | at most 250 mV, 100 uA to 20 mA in 1 us | 228.0 mV | slow_hot | load_step, extracted core |
+| load_step_overshoot | at most 250 mV, 20 mA to 100 uA in 1 us | 211.8 mV | slow_hot | load_step, extracted core |
+| dropout | at most 350 mV at 20 mA | 150.5 mV | slow_hot | dropout, extracted core |
+| vout_calibrated | within 12 mV at 1 mA | 1.09 mV | tt | trim, extracted core |
+| vout_calibrated_mismatch | the same over 30 samples | 3.11 mV | sample 29 | trim, extracted core |
+| vout_uncalibrated, _mismatch (stretch, reported) | error before calibration | 2.87 mV; 11.47 mV | slow_hot; sample 6 | trim, extracted core |
 | calibration_done | at most 20 us | 14.51 us | every corner | enable, extracted core |
-| startup_settling | within 2% at 20 us | 0.72% | slow_cold | enable, extracted core |
-| dac_dnl, dac_monotonic | below 0.5 LSB, monotonic | 4.3e-7 LSB, 1 | tt | dac, core schematic |
-| ground_current | at most 70 uA at tt, 1.8 V, 100 uA load | 32.4 uA | tt | enable |
+| startup_settling | within 2% at 20 us | 1.97% | slow_hot | enable, extracted core |
+| dac_dnl, dac_monotonic | below 0.5 LSB, monotonic | 3.6e-6 LSB, 1 | fast_hot | dac, core schematic |
+| dac_dnl_mismatch | the same over 30 samples | 0.112 LSB | sample 13 | dac, core schematic |
+| ground_current | at most 70 uA at tt, 1.8 V, 100 uA load | 32.4 uA | tt | enable, extracted core |
+| psrr_1k (stretch) | at least 45 dB at 1 kHz | 78.3 dB | slow_hot | psrr, extracted core |
+| v1_reset_from_low, _from_high (project) | at most 2.5 mV after one AZ period | 0.085; 0.038 mV | slow_cold; slow_hot | sense, extracted core |
+| offset_plus, offset_minus (project) | at most 12 mV | 4.04; 4.42 mV | fast_hot | offset, core schematic |
+| supply_order_vin, _vddl (project) | VOUT at most 50 mV while a supply ramps | 18.8; 0.014 mV | fast_hot | powerup, extracted core |
+| reenable_code (project) | same code on re-enable | 0 | every corner | enable, extracted core |
 | core_gain (core alone) | at least 60 dB | 86.5 dB | fast_hot | core, extracted (signoff/core.toml) |
-| core DRC and LVS | zero errors, a match | clean, match | | signoff run of signoff/core.toml |
+| core DRC and LVS | zero errors, a match | clean, 124 devices and 20 ports match | | signoff/core.toml |
 | model_agreement | model within 20% of the transistors | not built yet | | |
 | logic_bench, logic_unknown | no failure, no unknown output | not built yet | | |
 | flow_violations, flow slack | routed clean, no negative slack | not built yet | | |
 
-The mismatch rows (vout_calibrated_mismatch, dac_dnl_mismatch and the reported
-error before calibration over 30 samples at tt) and psrr_1k are printed by CI's
-`signoff run` and were not run separately on this design.
+startup_settling is met with little room at slow_hot. In that corner's enable
+run VOUT stays near ground until 16.9 us, 2.4 us after DONE, is at 0.70 V at
+18 us and 1.093 V at 20 us, and 1.175 V at 22 us, 20 us after EN rose, which is
+1.97% short of its final 1.199 V against the 2% limit (read from the raw file
+of CI's enable run at slow_hot).
 
 The compensation capacitance is 17.0 pF (Cm1 10.5 pF, Ccf 0.5 pF, Cm2 6 pF),
 up from 14.5 pF in the first cut. Cm2 carries the damping of the complex pair,
