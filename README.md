@@ -72,11 +72,11 @@ view of the core.
 | logic_bench, logic_unknown | no failure, no unknown output | not built yet | | |
 | flow_violations, flow slack | routed clean, no negative slack | not built yet | | |
 
-startup_settling is met with little room at slow_hot. In that corner's enable
-run VOUT stays near ground until 16.9 us, 2.4 us after DONE, is at 0.70 V at
-18 us and 1.093 V at 20 us, and 1.175 V at 22 us, 20 us after EN rose, which is
-1.97% short of its final 1.199 V against the 2% limit (read from the raw file
-of CI's enable run at slow_hot).
+startup_settling is met with little room at slow_hot. In CI's enable run at
+slow_hot, DONE rises at 14.5 us and VOUT reads 0 V at 16 us, 0.07 V at 17 us,
+0.70 V at 18 us, 1.093 V at 20 us, 1.175 V at 22 us (20 us after EN rose, where
+the row is taken) and 1.199 V at 29 us: 1.97% short at 22 us against the 2%
+limit (values read from that run's raw file).
 
 The compensation capacitance is 17.0 pF (Cm1 10.5 pF, Ccf 0.5 pF, Cm2 6 pF),
 up from 14.5 pF in the first cut. Cm2 carries the damping of the complex pair,
