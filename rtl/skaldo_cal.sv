@@ -1,14 +1,18 @@
 `timescale 1ns/1ps
 
 // Successive-approximation search for the offset trim code of the skaldo
-// amplifier, run once after each rising edge of en. We wait three periods with
-// the loop held (cal high), then spend two periods on each bit from 4 down to 0:
-// one with the trial bit set and az high, one integrating, after which cmp decides
-// the bit (1 keeps it). The code is then held, cal drops, done rises and the
-// clock of every register stops until en falls, which resets the whole block.
+// amplifier, run once after each rising edge of en. The search starts only
+// once vinok has been seen high; after that vinok is ignored, so a later dip of
+// VIN neither restarts the search nor clamps the output. We wait three periods
+// with the loop held (cal high), then spend two periods on each bit from 4 down
+// to 0: one with the trial bit set and az high, one integrating, after which cmp
+// decides the bit (1 keeps it). The code is then held, cal drops, done rises and
+// the kit's clock-gate cell stops every register until en falls, which resets
+// the whole block.
 module skaldo_cal (
     input  logic       clk,
     input  logic       en,
+    input  logic       vinok,
     input  logic       cmp,
     output logic [4:0] trim,
     output logic       cal,
@@ -20,12 +24,11 @@ module skaldo_cal (
     localparam logic [3:0] WAIT_LAST = 4'd2;
     localparam logic [3:0] STEP_LAST = 4'd12;
 
-    logic       en_meta, en_sync;
+    logic       start_meta, started;
     logic [3:0] step;
     logic [4:0] trial;
     logic [4:0] code;
     logic       calibrating, zeroing, finished;
-    logic       clock_enable;
     logic       gated_clk;
 
     // Outputs
@@ -38,29 +41,28 @@ module skaldo_cal (
     assign done = finished & en;
 
     // Clock gate
-    // The latch is transparent while clk is low, so gated_clk never carries a
-    // shortened pulse. It stands in for the kit's clock-gate cell.
-    always_latch begin
-        if (!clk)
-            clock_enable = !finished;
-    end
+    sg13g2_lgcp_1 clock_gate (
+        .GCLK (gated_clk),
+        .CLK  (clk),
+        .GATE (!finished)
+    );
 
-    assign gated_clk = clk & clock_enable;
-
-    // Enable synchroniser
+    // Start synchroniser
+    // vinok is asynchronous to clk. started holds once set, which is where
+    // vinok stops mattering.
     always_ff @(posedge gated_clk or negedge en) begin
         if (!en) begin
-            en_meta <= 1'b0;
-            en_sync <= 1'b0;
+            start_meta <= 1'b0;
+            started    <= 1'b0;
         end else begin
-            en_meta <= 1'b1;
-            en_sync <= en_meta;
+            start_meta <= vinok;
+            started    <= started | start_meta;
         end
     end
 
     // Sequence and search
-    // step counts the periods since the synchronised rise of en. Odd steps from
-    // 3 on are trial periods and even steps from 4 on end with a decision. trial
+    // step counts the periods since the search started. Odd steps from 3 on
+    // are trial periods and even steps from 4 on end with a decision. trial
     // holds the one-hot bit under test.
     always_ff @(posedge gated_clk or negedge en) begin
         if (!en) begin
@@ -70,7 +72,7 @@ module skaldo_cal (
             calibrating <= 1'b1;
             zeroing     <= 1'b0;
             finished    <= 1'b0;
-        end else if (en_sync && !finished) begin
+        end else if (started && !finished) begin
             step <= step + 4'd1;
 
             if (step == WAIT_LAST) begin

@@ -1,15 +1,21 @@
-* skaldo_cal through d_cosim, each output redriven by a kit buffer on VDDL
+* skaldo_cal through d_cosim, each input and output passing a kit buffer on VDDL
 
-.subckt skaldo_cal_dig VDDL VSS CLK EN CMP T4 T3 T2 T1 T0 CAL AZ DONE
+.subckt skaldo_cal_dig VDDL VSS CLK EN VINOK CMP T4 T3 T2 T1 T0 CAL AZ DONE
 
-* Inputs sliced at half of VDDL
-aclk_in [%vd(CLK VSS) %vd(EN VSS) %vd(CMP VSS)] [clk_d en_d cmp_d] logic_in
+* Inputs
+* Each input drives a kit buffer, so that the analog side sees a real gate
+* load and the bridge slices a full-swing edge at half of VDDL.
+xinclk CLK clk_a VDDL VSS sg13g2_buf_1
+xinen EN en_a VDDL VSS sg13g2_buf_1
+xinvinok VINOK vinok_a VDDL VSS sg13g2_buf_1
+xincmp CMP cmp_a VDDL VSS sg13g2_buf_1
+ain [%vd(clk_a VSS) %vd(en_a VSS) %vd(vinok_a VSS) %vd(cmp_a VSS)] [clk_d en_d vinok_d cmp_d] logic_in
 .model logic_in adc_bridge in_low={vlogic/2} in_high={vlogic/2}
 
 * FSM
 * The vvp path starts with $ROOT so that signoff links the file into the run
 * folder. ngspice lowers the case of a sim_args path, and Icarus then finds no file.
-afsm [clk_d en_d cmp_d] [t4_fsm t3_d t2_d t1_d t0_d cal_fsm az_d done_d] fsm
+afsm [clk_d en_d vinok_d cmp_d] [t4_fsm t3_d t2_d t1_d t0_d cal_fsm az_d done_d] fsm
 .model fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/skaldo_cal.vvp"]
 
 * Reset values at the operating point
