@@ -3,7 +3,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := stage1 buffer stage2 pass divider trimdac levelshift calswitch sense
+CELLS := stage1 buffer stage2 pass divider trimdac levelshift calswitch sense vinok
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist clean enable signoff
@@ -40,7 +40,7 @@ clean:
 schematics:
 	tclsh tools/schematic/divider.tcl
 	tclsh tools/schematic/trimdac.tcl > tools/schematic/trimdac.txt
-	for cell in levelshift calswitch trimdac; do \
+	for cell in levelshift calswitch trimdac vinok; do \
 	  tclsh tools/schematic/mksch.tcl tools/schematic/$$cell.txt xschem/$$cell.sch; done
 
 # Crossings of the ranges, outside CI: each block's shortest bench once
@@ -48,3 +48,9 @@ schematics:
 crossings: all
 	signoff sim benches/crossings/crossings.toml levelshift calswitch dac sense trim stability bias \
 	  -j $(shell nproc) --samples 0 --out build/crossings | tee build/crossings.log
+
+# Runs recorded in the datasheet, outside CI: SOA warnings at fast_hot, EN high while VDDL ramps
+.PHONY: records
+records: all
+	signoff sim benches/records/records.toml enable --corner fast_hot_soa --samples 0 --out build/records/soa | tee build/records-soa.log
+	signoff sim benches/records/records.toml vddl_en --corner tt --samples 0 --out build/records/vddl_en | tee build/records-vddl_en.log

@@ -13,7 +13,7 @@ RSTIM stim stim_in 1k
 XDRV a stim_in vddl 0 sg13g2_buf_1
 XSHIFT vddl vin 0 a cal calb levelshift
 
-XDUT vin 0 cal calb vref vfb fb gate vout calswitch
+XDUT vin 0 cal calb a vref vfb fb gate vout calswitch
 
 * reference and divider stand-in (150 kOhm string)
 VREFSRC vref_src 0 0.6
@@ -45,13 +45,13 @@ RCALBN rb_hi calb_n 1k
 VFBN vfb_n 0 0.61
 VFBHOLDN fb_n 0 0.6
 VREFN vref_n 0 0.6
-XRFB vin 0 cal_n calb_n vref_n vfb_n fb_n vin 0 calswitch
+XRFB vin 0 cal_n calb_n 0 vref_n vfb_n fb_n vin 0 calswitch
 RCALC rb_hi cal_c 1k
 RCALBC rb_lo calb_c 1k
 VFBC vfb_c 0 0.6
 VFBHOLDC fb_c 0 0.6
 VREFC vref_c 0 0.61
-XRREF vin 0 cal_c calb_c vref_c vfb_c fb_c vin 0 calswitch
+XRREF vin 0 cal_c calb_c vddl vref_c vfb_c fb_c vin 0 calswitch
 
 * leakage copy in normal operation, VOUT at 1.2 V and GATE 1 V below VIN
 RCALL rb_lo cal_l 1k
@@ -60,7 +60,7 @@ VOUTHOLD vout_l 0 1.2
 VGATEHOLD gate_l 0 {vdd-1}
 VREFL vref_l 0 0.6
 VFBL vfb_l 0 0.6
-XLEAK vin 0 cal_l calb_l vref_l vfb_l fb_l gate_l vout_l calswitch
+XLEAK vin 0 cal_l calb_l 0 vref_l vfb_l fb_l gate_l vout_l calswitch
 XLFBL vin fb_l vin vin sg13_hv_pmos w=4u l=4u
 
 * clamp alone against the pass device leakage, GATE at the 50 mV limit
@@ -69,7 +69,7 @@ RCALBK rb_lo calb_k 1k
 VGATEK gate_k 0 {vdd-0.05}
 VREFK vref_k 0 0.6
 VFBK vfb_k 0 0.6
-XCLAMP vin 0 cal_k calb_k vref_k vfb_k fb_k gate_k vout_k calswitch
+XCLAMP vin 0 cal_k calb_k vddl vref_k vfb_k fb_k gate_k vout_k calswitch
 XPASSK vout_k gate_k vin vin sg13_hv_pmos w=2500u l=0.4u ng=100
 RTOPK vout_k vfb_k_div 75k
 RBOTTOMK vfb_k_div 0 75k

@@ -1,7 +1,8 @@
 * skaldo core: open-loop gain from FB to GATE, VOUT held
 
 VIN vin 0 {vdd}
-IBIAS pb 0 1u
+xbias pb 0 bias_sink
+.include $ROOT/benches/bias_sink.spice
 VREF ref 0 0.6
 VVOUT vout 0 1.2
 

@@ -16,7 +16,8 @@ VDDL vddl 0 {vlogic}
 
 * stage 1 and its buffer load the DAC, inputs both at VREF and V1 held at
 * its level in regulation, so X and Y sit where they do in the loop
-IBIAS pb 0 1u
+xbias pb 0 bias_sink
+.include $ROOT/benches/bias_sink.spice
 VREF vref 0 0.6
 VV1 v1 0 0.9
 VVOUT vout 0 1.2

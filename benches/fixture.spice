@@ -8,3 +8,4 @@ rt0 T0 0 1k
 rcal CALL 0 1k
 raz AZL 0 1k
 ccmp CMP 0 5f
+cvinok VINOK 0 5f

@@ -1,7 +1,7 @@
 * skaldo stability: loop broken at FB by Tian's method, every load
 .param iload=100u istep=10u
 
-xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VFBD VFBS skaldo_analog_open
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFBD VFBS skaldo_analog_open
 
 * loop break: series voltage and shunt current injection at FB
 vinj BX VFBD dc 0 ac 0

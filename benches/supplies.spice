@@ -4,4 +4,5 @@ vddl VDDL 0 {vlogic}
 vref REFSRC 0 0.6
 rref REFSRC VREF 1k
 cref VREF 0 1p
-ibias IBIAS 0 1u
+xbias IBIAS 0 bias_sink
+.include bias_sink.spice

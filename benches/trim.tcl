@@ -29,7 +29,8 @@ vt0 T0 0 0
 vcal CALL 0 0
 vaz AZL 0 0
 ccmp CMP 0 5f
-xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VFB VFB skaldo_analog_open
+cvinok VINOK 0 5f
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFB VFB skaldo_analog_open
 rload VOUT 0 1.2k
 $hints
 .options method=gear reltol=1e-4 itl1=500

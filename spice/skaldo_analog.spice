@@ -3,7 +3,7 @@
 * Open view: the divider output VFBD and the switch input VFBS are separate
 * ports so that the stability bench can break the loop between them with
 * the real load on both sides.
-.subckt skaldo_analog_open VIN VSS VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VFBD VFBS
+.subckt skaldo_analog_open VIN VSS VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFBD VFBS
 
 * core (stage 1, buffer, stage 2, trim DAC), pass device and divider
 xcore VIN VSS IBIAS VREF FB V1 GATE VOUT CAL CALB D4 D3 D2 D1 D0 DB4 DB3 DB2 DB1 DB0 core
@@ -11,8 +11,9 @@ xpass VIN GATE VOUT pass
 xdivider VOUT VFBD VSS divider
 
 * calibration path
-xcalswitch VIN VSS CAL CALB VREF VFBS FB GATE VOUT calswitch
+xcalswitch VIN VSS CAL CALB CALL VREF VFBS FB GATE VOUT calswitch
 xsense VIN VDDL VSS IBIAS V1 CALB AZ AZB CMP sense
+xvinok VIN VDDL VSS IBIAS VREF VINOK vinok
 
 * level shifters, VDDL to VIN
 xshift4 VDDL VIN VSS T4 D4 DB4 levelshift
@@ -28,6 +29,6 @@ cwire_gate GATE VSS 200f
 cwire_vout VOUT VSS 500f
 .ends skaldo_analog_open
 
-.subckt skaldo_analog VIN VSS VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP
-xopen VIN VSS VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VFB VFB skaldo_analog_open
+.subckt skaldo_analog VIN VSS VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK
+xopen VIN VSS VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFB VFB skaldo_analog_open
 .ends skaldo_analog

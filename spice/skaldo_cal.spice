@@ -5,10 +5,10 @@
 * Inputs
 * Each input drives a kit buffer, so that the analog side sees a real gate
 * load and the bridge slices a full-swing edge at half of VDDL.
-xinclk CLK clk_a VDDL VSS sg13g2_buf_1
-xinen EN en_a VDDL VSS sg13g2_buf_1
-xinvinok VINOK vinok_a VDDL VSS sg13g2_buf_1
-xincmp CMP cmp_a VDDL VSS sg13g2_buf_1
+xinclk clk_a CLK VDDL VSS sg13g2_buf_1
+xinen en_a EN VDDL VSS sg13g2_buf_1
+xinvinok vinok_a VINOK VDDL VSS sg13g2_buf_1
+xincmp cmp_a CMP VDDL VSS sg13g2_buf_1
 ain [%vd(clk_a VSS) %vd(en_a VSS) %vd(vinok_a VSS) %vd(cmp_a VSS)] [clk_d en_d vinok_d cmp_d] logic_in
 .model logic_in adc_bridge in_low={vlogic/2} in_high={vlogic/2}
 
