@@ -12,6 +12,6 @@ cd "$out"
 export TMPDIR=/tmp
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
   NUM_CORES="${NUM_CORES:-$(nproc)}" finish > flow.log 2>&1 || {
-  tail -30 flow.log
+  tail -30 flow.log >&2
   exit 1
 }

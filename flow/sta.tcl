@@ -33,6 +33,8 @@ read_spef $spef
 
 # Figures
 check_setup -verbose
+report_clock_skew -digits 3
+report_clock_latency -digits 3
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
