@@ -80,6 +80,12 @@ foreach corner {slow fast} {
             error "no $name in $log"
         }
     }
+    # An untimed block reports an infinite slack
+    foreach name {setup_slack_ns hold_slack_ns} {
+        if {$value($name) >= 1000} {
+            error "$name of $value($name) at $corner: no path was timed, see $log"
+        }
+    }
     lappend setup $value(setup_slack_ns)
     lappend hold $value(hold_slack_ns)
     foreach name {slew_violations capacitance_violations fanout_violations} {

@@ -163,11 +163,12 @@ The figures below come from ``make flow`` on 8 shared cores, with OpenROAD
 
 The bench printed ``violations = 0``, ``setup_slack_ns = 398.656`` and
 ``hold_slack_ns = 0.142``. The setup figure is the path from en through the
-output logic to az, which only has the 400 ns that the port budgets leave;
-every path between registers has more than 998 ns. The shortest hold margin
+output logic to az, which only has the 400 ns that the port budgets leave.
+Every path between registers has more than 998 ns. The shortest hold margin
 is the removal check of en at the first synchroniser stage at the fast
 corner. At that corner the clock gate's own checks pass with 0.36 ns for hold
-and 999 ns for setup.
+and 999 ns for setup. The flow's own final report, with both corners in one
+session, gave 0.140 ns of hold slack.
 
 The flow itself took 1 min 45 s (69 s in its steps, most of it in global
 placement), the kit's DRC 86 s on two processes and the timing of both
