@@ -30,7 +30,8 @@ export CORE_AREA = 20 20 120 120
 export MAKE_TRACKS = $(SKALDO_FLOW)/tracks.tcl
 
 # Clock tree
-# Liberty's fanout limit of 8 holds on the clock too
+# Liberty's fanout limit of 8 binds the tree too, so the leaves are
+# clustered by eight at most and the root is split by a buffer distance
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 

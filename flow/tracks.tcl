@@ -1,4 +1,6 @@
-# Routing tracks on the cells' own grid
+# Routing tracks
+# The platform's tracks miss the cells' grid, so Metal1 to Metal5 take the
+# cells' pitches
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     make_tracks $layer -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 }
