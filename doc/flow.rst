@@ -172,7 +172,8 @@ session, gave 0.140 ns of hold slack.
 
 The flow itself took 1 min 45 s (69 s in its steps, most of it in global
 placement), the kit's DRC 86 s on two processes and the timing of both
-corners a few seconds, so ``make flow`` takes about 3 min 20 s.
+corners a few seconds. Three runs of ``make flow`` took 3 min 7 s to
+3 min 20 s, and the bench under ``signoff sim`` 2 min 34 s.
 
 Not run
 -------
