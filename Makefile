@@ -51,6 +51,21 @@ crossings: all
 
 # Runs recorded in the datasheet, outside CI: SOA warnings at fast_hot, EN high while VDDL ramps
 .PHONY: records
+# The SOA run's log holds tens of millions of warnings (about 4 GB), so it is
+# summarised and removed.
+SOA_LOG := build/records/soa/spec/enable/fast_hot_soa/run.log
 records: all
 	signoff sim benches/records/records.toml enable --corner fast_hot_soa --samples 0 --out build/records/soa | tee build/records-soa.log
+	awk -f tools/soa_summary.awk $(SOA_LOG) | sort > build/records/soa_blocks.txt
+	rm -f $(SOA_LOG)
 	signoff sim benches/records/records.toml vddl_en --corner tt --samples 0 --out build/records/vddl_en | tee build/records-vddl_en.log
+
+# Datasheet plots from the benches at typical; gnuplot-nox comes from the distribution
+.PHONY: plots
+PLOT_BENCHES := stability load_step dropout dac enable
+plots: all
+	command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive \
+	  apt-get install -y -qq --no-install-recommends gnuplot-nox >/dev/null; }
+	signoff sim signoff/skaldo.toml $(PLOT_BENCHES) --corner tt --samples 0 -j 5 --out build/plots
+	tclsh tools/plots/data.tcl build/plots/spec build/plots/data
+	gnuplot -e "data='build/plots/data'; out='doc'" tools/plots/plots.gp

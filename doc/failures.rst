@@ -210,3 +210,63 @@ both offset rows read 22 and 29 mV. The bench now averages VOUT from 28 to
 30 us, and the errors are 0.22 and 2.3 mV at tt (offset bench). The
 startup_settling row, taken 20 us after EN rises, is met with 0.72% at slow_cold
 and 1.97% at slow_hot (CI's signoff run), close to its 2% limit.
+
+FSM inputs wired to the kit buffers' outputs
+--------------------------------------------
+
+The first enable run with a kit buffer in front of each d_cosim input bridge
+never raised DONE, and the EN and CLK sources each delivered 0.2 mA. The kit's
+sg13g2_buf_1 lists its output X before its input A, and the new buffers had
+been written input first, so the bench's sources drove the buffer outputs. With
+the pins in the kit's order the enable bench at tt stores code 15 and DONE
+rises at 14.5 us.
+
+Three regulators sharing one run
+--------------------------------
+
+The powerup bench first ran three regulators side by side, one a load, to save
+run time. ngspice stopped at the second FSM with "mismatched XSPICE/co-simulator
+input counts: 4/0", because Icarus runs once in each ngspice process. The
+bench now takes the three loads in turn in one transient (no load, 100 uA,
+1 mA), each with its own VIN ramp and VDDL dip.
+
+EN high before the first clock edge
+-----------------------------------
+
+The first order bench raised EN at 0.1 us, with VIN still at 0. Every output
+of the FSM stayed unknown, CAL sat at mid-rail in the VDDL domain, and VOUT
+followed VIN to 1.29 V during the ramp. The FSM in d_cosim had never seen EN
+low, so its registers were never reset. In silicon that is the case of EN high
+while VDDL comes up, which the datasheet excludes. The bench now raises EN at
+0.8 us, after the first clock edge, while VIN still rests at 0, and the search
+then waits for VINOK (1.63 V at tt), stores code 15 as a normal enable does,
+and VOUT stays at 2 mV during the ramp (order bench, tt).
+
+VOUT at 80 mV during an unloaded VIN ramp
+-----------------------------------------
+
+At fast_hot the powerup bench with no load let VOUT reach 80 mV while VIN
+passed 0.4 to 0.6 V. There the CAL level shifter has not yet switched, so the
+GATE pull-up and the VOUT clamp are both off, and GATE follows VIN only
+through the pass device's gate capacitance (0.12 V at VIN 0.36 V). The 2.4 mm
+pass device then leaks into the 100 pF load. An hv nMOS (MNG, 4/0.45 um) from
+VIN to GATE, gated by CAL in the VDDL domain, now passes VIN to GATE below
+about 0.7 V, where the pMOS hold cannot act. VOUT peaks at 33 mV with no load,
+18 mV at 100 uA and 3 mV at 1 mA (powerup bench, fast_hot). MNG is off in
+normal operation because CAL is low.
+
+Synthesis saw a clock period of 0
+---------------------------------
+
+The first flow run synthesised against a 0 ps period. The platform reads the
+period from a ``set clk_period`` line or a literal ``-period``, and the SDC
+gave ``-period $period``. The SDC now sets ``clk_period`` first.
+
+The flow's own DRC step on a lone block
+---------------------------------------
+
+``make drc`` of the flow reported 15 errors on the routed FSM, and 13 with the
+flow's metal fill. Each was a density rule (metal, Activ, GatPoly, TopMetal),
+which a block of 100 um cannot meet on its own. The flow bench runs the kit's
+full deck without the density rules and with the antenna rules, which reports
+none.

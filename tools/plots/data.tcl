@@ -1,0 +1,60 @@
+#!/usr/bin/env tclsh
+# Columns for gnuplot from the benches' raw files: data.tcl RUNS OUT
+# RUNS holds signoff's spec folder (BENCH/CORNER/...); one .dat a curve goes to OUT.
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root meas]
+package require skaldo_meas
+
+lassign $argv runs out
+file mkdir $out
+
+proc write_columns {path header columns} {
+    set channel [open $path w]
+    puts $channel "# $header"
+    set count [llength [lindex $columns 0]]
+    for {set i 0} {$i < $count} {incr i} {
+        puts $channel [join [lmap column $columns {lindex $column $i}] " "]
+    }
+    close $channel
+}
+
+# Loop gain and phase, phase unwrapped from the lowest frequency
+foreach load {100 20000} {
+    set plot [meas::raw::load [file join $runs stability tt stab_$load.raw]]
+    set frequency [meas::raw::scale $plot]
+    set gain {}
+    set phase {}
+    set previous {}
+    foreach pair [meas::raw::vector $plot loop] {
+        lassign $pair re im
+        lappend gain [expr {20.0 * log10(hypot($re, $im))}]
+        set angle [expr {atan2($im, $re) * 180.0 / acos(-1)}]
+        if {$previous ne ""} {
+            set angle [expr {$angle - 360.0 * round(($angle - $previous) / 360.0)}]
+        }
+        lappend phase $angle
+        set previous $angle
+    }
+    write_columns [file join $out loop_$load.dat] "frequency_Hz gain_dB phase_deg" [list $frequency $gain $phase]
+}
+
+# Load step
+set plot [meas::raw::load [file join $runs load_step tt load_step.raw]]
+set time [lmap t [meas::raw::scale $plot] {expr {$t * 1e6}}]
+write_columns [file join $out load_step.dat] "time_us vout_V" [list $time [meas::raw::vector $plot vout]]
+
+# Dropout
+set plot [meas::raw::load [file join $runs dropout tt dropout.raw]]
+write_columns [file join $out dropout.dat] "vin_V vout_V" [list [meas::raw::vector $plot vin] [meas::raw::vector $plot vout]]
+
+# DAC transfer
+set plot [meas::raw::load [file join $runs dac tt dac.raw]]
+set current [lmap i [meas::raw::vector $plot idiff] {expr {$i * 1e9}}]
+write_columns [file join $out dac.dat] "code idiff_nA" [list [meas::raw::vector $plot code] $current]
+
+# Calibration and start-up from enable
+set plot [meas::raw::load [file join $runs enable tt enable.raw]]
+set time [lmap t [meas::raw::scale $plot] {expr {$t * 1e6}}]
+write_columns [file join $out enable.dat] "time_us vout_V done_V" \
+    [list $time [meas::raw::vector $plot vout] [meas::raw::vector $plot done]]
