@@ -14,3 +14,8 @@ build/rtl/kit_cells.v: $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg
 
 build/rtl/skaldo_cal.vvp: rtl/skaldo_cal.sv build/rtl/kit_cells.v
 	iverilog -g2012 -s skaldo_cal -o $@ rtl/skaldo_cal.sv build/rtl/kit_cells.v
+
+# Self-checking bench and reset test, run as signoff runs them
+.PHONY: logic
+logic: build/rtl/kit_cells.v
+	signoff sim signoff/skaldo.toml logic --out build/logic
