@@ -15,13 +15,18 @@ module logic_tb;
     localparam int DONE_PERIODS = 14;
     localparam int DONE_TIMEOUT = 40;
     localparam real DONE_TOLERANCE = 2.0;
-    localparam real SETTLE = 30000.0;
+    localparam real SETTLE = 10000.0;
+    localparam real SETTLING_ALLOWANCE = 0.1e-3;
     localparam real WATCHDOG = 50.0e6;
     localparam real CLAMP_LEVEL = 0.05;
     localparam real DROPOUT = 0.35;
     localparam real VIN_RAMP = 20000.0;
     localparam real DIP_EDGE = 5000.0;
     localparam real DIP_HOLD = 20000.0;
+
+    // In dropout the loop winds up, so VOUT comes back above its setting for
+    // some microseconds once VIN returns
+    localparam real DIP_RECOVERY = 30000.0;
 
     // The detector trips between 1.5 and 1.7 V, so 1.3 V is below it at
     // every corner
@@ -50,6 +55,7 @@ module logic_tb;
     // Model internals
     // OFFSET_SIGN is +1 when a positive offset_v needs a code above the
     // middle one.
+    `define MODEL dut
     `define FSM dut.fsm
     `define OFFSET dut.offset_v
     `define STEP dut.trim_step_v
@@ -74,11 +80,20 @@ module logic_tb;
         $display("FAIL %0s: %0s", case_name, what);
     endtask
 
-    task automatic start_case(string name);
+    // The cases are dealt out in turn to parts that run as separate
+    // simulations (+part=K +parts=N), because the model integrates slowly
+    int part = 0;
+    int parts = 1;
+    int dealt = 0;
+
+    function automatic bit start_case(string name);
+        dealt++;
+        if ((dealt - 1) % parts != part) return 1'b0;
         case_name = name;
         case_failures = 0;
         cases++;
-    endtask
+        return 1'b1;
+    endfunction
 
     // Ideal code
     // An offset of x steps is cancelled by code CODE_MID + x, rounded and
@@ -144,10 +159,11 @@ module logic_tb;
             expect_done = period >= DONE_PERIODS;
             expect_cal = !expect_done;
             expect_az = period >= 4 && period <= 12 && period % 2 == 0;
-            if (`FSM.cal !== expect_cal || `FSM.az !== expect_az || `FSM.done !== expect_done) begin
+            if (`FSM.cal !== expect_cal || `FSM.az !== expect_az || `FSM.done !== expect_done
+                || (expect_cal && period >= 3 && vout > CLAMP_LEVEL)) begin
                 if (sequence_errors == 0)
-                    sequence_first = $sformatf("period %0d: cal %b az %b done %b", period,
-                                               `FSM.cal, `FSM.az, `FSM.done);
+                    sequence_first = $sformatf("period %0d: cal %b az %b done %b VOUT %.3f V", period,
+                                               `FSM.cal, `FSM.az, `FSM.done, vout);
                 sequence_errors++;
             end
             period++;
@@ -238,7 +254,7 @@ module logic_tb;
         if (sequence_errors > 0)
             fail($sformatf("%0d periods out of sequence, first at %0s", sequence_errors, sequence_first));
         if (!code_allowed(offset, code))
-            fail($sformatf("offset %.3f steps: code %0d, %0s expected", steps_of(offset), code,
+            fail($sformatf("offset %.3f steps gave code %0d, expected %0s", steps_of(offset), code,
                            expected_codes(offset)));
 
         #(SETTLE);
@@ -269,8 +285,12 @@ module logic_tb;
         return steps_of(offset) >= -CODE_MID - 0.5 && steps_of(offset) <= CODE_MAX - CODE_MID + 0.5;
     endfunction
 
+    // Error terms of the model beside the code: load and line regulation, and
+    // what is left of the start-up after SETTLE
     function automatic real error_tolerance();
-        return 1.0e-3;
+        real line;
+        line = `MODEL.line_reg * (vin - `MODEL.vin_nominal_V);
+        return `MODEL.rout_ohm * iload + (line < 0.0 ? -line : line) + SETTLING_ALLOWANCE;
     endfunction
 
     task automatic calibrate(input real offset, output int code);
@@ -285,6 +305,8 @@ module logic_tb;
         int code, first_code;
         real step;
 
+        if (!$value$plusargs("part=%d", part)) part = 0;
+        if (!$value$plusargs("parts=%d", parts)) parts = 1;
         en = 1'bx;
         #1 en = 1'b0;
         #(3 * PERIOD);
@@ -295,7 +317,7 @@ module logic_tb;
         for (int quarter = -4 * (CODE_MID + 2); quarter <= 4 * (CODE_MAX - CODE_MID + 2); quarter++) begin
             real offset;
             offset = OFFSET_SIGN * quarter * step / 4.0;
-            start_case($sformatf("sweep %.2f steps", quarter / 4.0));
+            if (!start_case($sformatf("sweep %.2f steps", quarter / 4.0))) continue;
             calibrate(offset, code);
         end
 
@@ -303,7 +325,7 @@ module logic_tb;
         foreach (reenable_steps[i]) begin
             real offset;
             offset = OFFSET_SIGN * reenable_steps[i] * step;
-            start_case($sformatf("re-enable at %.2f steps", reenable_steps[i]));
+            if (!start_case($sformatf("re-enable at %.2f steps", reenable_steps[i]))) continue;
             calibrate(offset, first_code);
             disable_for(PERIOD);
             enable();
@@ -317,7 +339,7 @@ module logic_tb;
             real first, second;
             first = OFFSET_SIGN * 5.25 * step;
             second = -OFFSET_SIGN * 6.5 * step;
-            start_case($sformatf("en low in period %0d of the search", stop));
+            if (!start_case($sformatf("en low in period %0d of the search", stop))) continue;
             disable_for(2 * PERIOD);
             `OFFSET = first;
             enable();
@@ -333,7 +355,7 @@ module logic_tb;
         foreach (late_levels[i]) begin
             real offset;
             offset = OFFSET_SIGN * late_steps[i] * step;
-            start_case($sformatf("EN high with VIN at %.1f V", late_levels[i]));
+            if (!start_case($sformatf("EN high with VIN at %.1f V", late_levels[i]))) continue;
             disable_for(2 * PERIOD);
             `OFFSET = offset;
             vin = late_levels[i];
@@ -355,7 +377,7 @@ module logic_tb;
         foreach (dip_levels[i]) begin
             real offset;
             offset = OFFSET_SIGN * dip_steps[i] * step;
-            start_case($sformatf("VIN dip to %.1f V after DONE", dip_levels[i]));
+            if (!start_case($sformatf("VIN dip to %.1f V after DONE", dip_levels[i]))) continue;
             calibrate(offset, first_code);
             dip_code = first_code;
             dip_vinok_low = 0;
@@ -370,7 +392,7 @@ module logic_tb;
                 fail($sformatf("vinok stayed high with VIN at %.1f V", dip_levels[i]));
             if (dip_events > 0)
                 fail($sformatf("%0d samples wrong during the dip, first %0s", dip_events, dip_first));
-            #(SETTLE);
+            #(DIP_RECOVERY);
             check_settled(offset, first_code);
         end
 
