@@ -1,0 +1,227 @@
+Calibration logic
+=================
+
+``skaldo_cal`` (``rtl/skaldo_cal.sv``) finds the offset trim code once after
+each rising edge of EN. It uses the amplifier as its own comparator and sets
+one bit every two clock periods, from bit 4 down to bit 0. Then it stores the
+code, releases the loop, raises DONE and stops its own clock with the kit's
+clock-gate cell (sg13g2_lgcp_1). EN low resets the whole block
+asynchronously. The search starts only once VINOK has been seen high, and
+VINOK is ignored from then on, so a later dip of VIN keeps the code.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 1 MHz clock
+   * - en
+     - input
+     - low resets the block and holds CAL high, rising starts a calibration
+   * - vinok
+     - input
+     - VIN present, asynchronous; synchronised by two registers
+   * - cmp
+     - input
+     - comparator, sampled at the end of each decision period (1 keeps the trial bit)
+   * - trim[4:0]
+     - output
+     - code to the trim DAC, 10000 while en is low and at the start
+   * - cal
+     - output
+     - calibration mode (GATE at VIN, VOUT clamped, FB on VREF), high while en is low
+   * - az
+     - output
+     - V1 reset and sense-stage auto-zero, one period before each decision
+   * - done
+     - output
+     - code stored and loop released
+
+The sequence counts clock periods from the rising edge at which the FSM first
+sees en and vinok both high. Period 0 is the one after that edge.
+
+.. list-table:: Sequence
+   :header-rows: 1
+   :widths: 20 8 8 64
+
+   * - Periods
+     - cal
+     - az
+     - Action
+   * - before 0
+     - 1
+     - 0
+     - en low, or vinok not yet seen high: code 10000
+   * - 0 to 2
+     - 1
+     - 0
+     - vinok synchronised, loop held
+   * - 3, 5, 7, 9, 11
+     - 1
+     - 1
+     - trial bit set (bit 4 first), V1 reset and the sense stage auto-zeroed
+   * - 4, 6, 8, 10, 12
+     - 1
+     - 0
+     - V1 integrates the residual offset current, cmp decides the bit at the end
+   * - 13 on
+     - 0
+     - 0
+     - code held, loop released, done high, clock stopped until en falls
+
+DONE therefore rises exactly 14 periods after the edge at which the search
+starts, which is 14 to 15 periods after EN rises with VIN present.
+
+Testbench around the model
+--------------------------
+
+``benches/logic_tb.sv`` runs the FSM inside the real-number model
+``skaldo_model`` at 1.8 V VIN, 0.6 V VREF and 1 mA load, with the model's
+default (typical) parameters. It sets the model's stage 1 offset
+(``offset_v``) while EN is low, calibrates, and checks every case against
+figures that it works out itself. The model's convention is that a positive
+offset raises VOUT and a higher code lowers it by ``trim_step_v`` per code at
+the input, so an offset of x steps needs code 16 + x, rounded and clamped to
+0 to 31. An offset exactly halfway between two codes leaves the comparator a
+residual of zero, so the bench accepts either neighbour there.
+
+Every calibration is checked in the same way:
+
+* the stored code (trim, as the DAC sees it) against the ideal code,
+* DONE 14 periods after the search starts, within 2 ns,
+* cal, az and done in every period against the sequence above, and VOUT
+  below 50 mV from period 3 until DONE,
+* no clock edge through the clock gate after DONE,
+* cal and az low after DONE, and VOUT 11.5 us after DONE against
+  2 (VREF + offset - (code - 16) step).
+
+The output check allows the model's load regulation (``rout_ohm`` times the
+load), its line regulation away from ``vin_nominal_V``, and 0.1 mV for what is
+left of the start-up. Where the offset lies within the trim range, the error
+must also be within half a step at the output (one input step, since the
+divider doubles it) plus the same allowance.
+
+.. list-table:: Cases
+   :header-rows: 1
+   :widths: 28 8 64
+
+   * - Case
+     - Count
+     - What else is checked
+   * - offset sweep
+     - 141
+     - offsets in quarter steps from -18 to +17 steps, beyond both ends of the code range
+   * - re-enable
+     - 3
+     - EN low for one period after DONE, then high again: the same code.
+       The model clamps VOUT as soon as EN falls, so VOUT is not still up
+       here as it is in the enable bench on transistors
+   * - EN low during the search
+     - 14
+     - EN falls in each period 0 to 13 of a search at +5.25 steps; the outputs
+       take their reset values at once, and a full search at -6.5 steps follows
+   * - EN before VIN
+     - 2
+     - EN high with VIN at 0 V and at 1.3 V for 20 periods: vinok low, no
+       search, code 10000, cal high and VOUT clamped; VIN then ramps to 1.8 V
+       in 20 us and the search must run as usual
+   * - VIN dip after DONE
+     - 2
+     - VIN falls to 1.3 V and to 1.0 V in 5 us, stays 20 us and returns in
+       5 us: vinok must fall, while DONE, the code and cal hold and VOUT stays
+       within 350 mV of VIN or 1.2 V; 30 us later VOUT is checked as above
+
+The 1.3 V level is below the detector's trip at every corner (1.5 to 1.7 V).
+The bench prints one line for each failed check, naming the case, then
+``cases`` and ``failures``.
+
+Reset test
+----------
+
+``benches/logic_reset_tb.sv`` runs 54 copies of ``skaldo_cal`` alone, whose
+registers start unknown as in any 4-state simulator. Each copy holds en low
+for 5 us with the clock running, stopped low or stopped high, with vinok and
+cmp each at 0, 1 or unknown. In half of the copies en falls from unknown to
+low at 1 ns. In the other half it is low from the start, which gives the
+registers no falling edge. The clock then runs, vinok and cmp become known,
+en rises and the test follows the search for 20 periods. trim, cal, az and
+done are sampled every quarter period. Each output that is ever unknown or
+floating counts once while en is low and once after en rises, and that sum is
+``unknown_outputs``. A copy whose done is still low at the end counts as a
+failure.
+
+Running
+-------
+
+The bench is ``logic`` in ``signoff/skaldo.toml``, a command bench with no
+corner, run by ``make logic`` (``signoff sim`` at tt). ``benches/logic.tcl``
+compiles both testbenches with Icarus (``iverilog -g2012``) and the kit's
+clock-gate model from ``build/rtl/kit_cells.v``. The cases of the model bench
+are dealt to two simulations that run side by side. A failed compile or run,
+or a simulation that does not print its counts, stops the bench with an error,
+so it never reads as zero failures. It prints ``cases``, ``reset_cases``,
+``failures`` (model bench and reset test) and ``unknown_outputs``.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/skaldo.toml logic`` at tt,
+on the model's first cut at its typical parameters.
+
+.. list-table:: Logic bench, tt
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Row
+   * - cases (model bench)
+     - 162
+     -
+   * - failures
+     - 0
+     - logic_bench, met
+   * - reset_cases
+     - 54
+     -
+   * - unknown_outputs
+     - 72
+     - logic_unknown, missed
+   * - run time
+     - 3 min 9 s
+     - two simulations side by side
+
+All 72 unknown outputs come from the 18 copies in which en is low from the
+start and the clock is stopped. While en is low the outputs are defined,
+because en forces them. After en rises trim, cal, az and done all stay
+unknown, because the registers never saw a falling edge of en and the clock
+gate passes no edge either, since its latch holds the unknown done. With the
+clock running the first clock edge comes through the gate as a rise from
+unknown, which Verilog counts as a rising edge, and the registers are reset.
+In silicon en low resets the registers whatever the clock does, so this is a
+miss of the simulation model that a chip simulation with a stopped clock
+would meet. Feeding the asynchronous reset from a copy of en made by
+``always_comb``, which runs once at time zero after the other processes have
+started, gives the registers their falling edge and brings the count to 0 in
+the reset test. That change has not been made to the FSM.
+
+The planted fault ``logic_trim_swap`` exchanges bits 1 and 0 of trim at the
+FSM's output. Applied to a copy, it gave failures = 71 at tt (logic_bench
+missed): 35 stored codes differ from the ideal ones, 32 of the 141 sweep
+offsets among them, and 36 output errors exceed half a step.
+
+Not covered
+-----------
+
+The bench runs the model at its typical parameters, one load and one VREF.
+It does not cover a VIN dip during the search, a clock that stops or changes
+during the search, VDDL falling, or unknown values on en and clk. Icarus has
+no delays here, so metastability of the vinok synchroniser and the
+comparator's noise are not exercised. The step and sign convention come from
+the model, so a wrong step in the model would go unnoticed here. The model's
+agreement with the transistors is the model bench's job, and timing of the
+FSM's gates is the flow's.
