@@ -71,12 +71,10 @@ module logic_tb;
 
     int cases = 0;
     int failures = 0;
-    int case_failures = 0;
     string case_name;
 
     task automatic fail(string what);
         failures++;
-        case_failures++;
         $display("FAIL %0s: %0s", case_name, what);
     endtask
 
@@ -90,7 +88,6 @@ module logic_tb;
         dealt++;
         if ((dealt - 1) % parts != part) return 1'b0;
         case_name = name;
-        case_failures = 0;
         cases++;
         return 1'b1;
     endfunction
@@ -236,7 +233,6 @@ module logic_tb;
     // Wait for DONE and check the sequence, the code and the settled output.
     // Returns the stored code.
     task automatic finish(input real offset, output int code);
-        real error, expected, tolerance;
         for (int i = 0; i < DONE_TIMEOUT && done !== 1'b1; i++) @(posedge clk);
         #(PERIOD / 2);
         code = `FSM.trim;
@@ -338,12 +334,13 @@ module logic_tb;
         for (int stop = 0; stop < DONE_PERIODS; stop++) begin
             real first, second;
             first = OFFSET_SIGN * 5.25 * step;
-            second = -OFFSET_SIGN * 6.5 * step;
+            second = -OFFSET_SIGN * 6.25 * step;
             if (!start_case($sformatf("en low in period %0d of the search", stop))) continue;
             disable_for(2 * PERIOD);
             `OFFSET = first;
             enable();
-            wait (started);
+            for (int i = 0; i < DONE_TIMEOUT && !started; i++) @(posedge clk);
+            if (!started) fail("the first search never started");
             #(stop * PERIOD + PERIOD / 3);
             disable_for(2 * PERIOD);
             `OFFSET = second;

@@ -122,8 +122,9 @@ divider doubles it) plus the same allowance.
        here as it is in the enable bench on transistors
    * - EN low during the search
      - 14
-     - EN falls in each period 0 to 13 of a search at +5.25 steps; the outputs
-       take their reset values at once, and a full search at -6.5 steps follows
+     - EN falls in each period 0 to 13 of a search at +5.25 steps (code 21,
+       10101). The outputs must take their reset values within 1 ns, and a
+       full search at -6.25 steps (code 10, 01010) follows
    * - EN before VIN
      - 2
      - EN high with VIN at 0 V and at 1.3 V for 20 periods: vinok low, no
@@ -198,10 +199,12 @@ on the model's first cut at its typical parameters.
 All 72 unknown outputs come from the 18 copies in which en is low from the
 start and the clock is stopped. While en is low the outputs are defined,
 because en forces them. After en rises trim, cal, az and done all stay
-unknown, because the registers never saw a falling edge of en and the clock
-gate passes no edge either, since its latch holds the unknown done. With the
-clock running the first clock edge comes through the gate as a rise from
-unknown, which Verilog counts as a rising edge, and the registers are reset.
+unknown. The registers never saw a falling edge of en, and the first clock
+edges (rises from unknown through the clock gate, whose latch holds an
+unknown enable) find en already high, where the unknown state keeps the search
+from starting. With the clock running while en is low, those same edges take
+the reset branch and the registers are reset.
+
 In silicon en low resets the registers whatever the clock does, so this is a
 miss of the simulation model that a chip simulation with a stopped clock
 would meet. Feeding the asynchronous reset from a copy of en made by
