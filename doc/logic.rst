@@ -83,7 +83,7 @@ Testbench around the model
 ``skaldo_model`` at 1.8 V VIN, 0.6 V VREF and 1 mA load, with the model's
 default (typical) parameters. It sets the model's stage 1 offset
 (``offset_v``) while EN is low, calibrates, and checks every case against
-figures that it works out itself. The model's convention is that a positive
+figures that it works out itself. In the model a positive
 offset raises VOUT and a higher code lowers it by ``trim_step_v`` per code at
 the input, so an offset of x steps needs code 16 + x, rounded and clamped to
 0 to 31. An offset exactly halfway between two codes leaves the comparator a
@@ -127,14 +127,15 @@ divider doubles it) plus the same allowance.
        full search at -6.25 steps (code 10, 01010) follows
    * - EN before VIN
      - 2
-     - EN high with VIN at 0 V and at 1.3 V for 20 periods: vinok low, no
-       search, code 10000, cal high and VOUT clamped; VIN then ramps to 1.8 V
-       in 20 us and the search must run as usual
+     - EN high with VIN at 0 V and at 1.3 V for 20 periods. vinok must stay
+       low, with no search, code 10000, cal high and VOUT clamped. VIN then
+       ramps to 1.8 V in 20 us and the search must run as usual
    * - VIN dip after DONE
      - 2
      - VIN falls to 1.3 V and to 1.0 V in 5 us, stays 20 us and returns in
-       5 us: vinok must fall, while DONE, the code and cal hold and VOUT stays
-       within 350 mV of VIN or 1.2 V; 30 us later VOUT is checked as above
+       5 us. vinok must fall, while DONE, the code and cal hold and VOUT stays
+       no more than 350 mV (the specification's dropout) below the lower of
+       VIN and 1.2 V. VOUT is checked as above 30 us after VIN returns
 
 The 1.3 V level is below the detector's trip at every corner (1.5 to 1.7 V).
 The bench prints one line for each failed check, naming the case, then
@@ -193,7 +194,7 @@ on the model's first cut at its typical parameters.
      - 72
      - logic_unknown, missed
    * - run time
-     - 3 min 9 s
+     - 3 min 1 s
      - two simulations side by side
 
 All 72 unknown outputs come from the 18 copies in which en is low from the
@@ -213,9 +214,10 @@ started, gives the registers their falling edge and brings the count to 0 in
 the reset test. That change has not been made to the FSM.
 
 The planted fault ``logic_trim_swap`` exchanges bits 1 and 0 of trim at the
-FSM's output. Applied to a copy, it gave failures = 71 at tt (logic_bench
-missed): 35 stored codes differ from the ideal ones, 32 of the 141 sweep
-offsets among them, and 36 output errors exceed half a step.
+FSM's output. Applied to a copy, it gave failures = 99 at tt (logic_bench
+missed). 49 stored codes differ from the ideal ones (32 of the 141 sweep
+offsets, all 14 searches after EN fell during a search, two re-enables and
+one dip case), and 50 output errors exceed half a step.
 
 Not covered
 -----------
