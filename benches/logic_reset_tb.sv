@@ -2,7 +2,6 @@
 
 // Reset test of skaldo_cal in Icarus: unknown outputs after reset and enable
 
-
 // One copy of the FSM from power-up. Its registers start unknown, en is held
 // low with the clock and the inputs as the parameters say, then the clock runs,
 // vinok and cmp become known and en rises.
@@ -110,7 +109,7 @@ module reset_case #(
             running = 1'b1;
         end
         #300.0;
-        sample(1);
+        sample(0);
         en = 1'b1;
         #1 sample(1);
         vinok = 1'b1;

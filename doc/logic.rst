@@ -210,8 +210,10 @@ In silicon en low resets the registers whatever the clock does, so this is a
 miss of the simulation model that a chip simulation with a stopped clock
 would meet. Feeding the asynchronous reset from a copy of en made by
 ``always_comb``, which runs once at time zero after the other processes have
-started, gives the registers their falling edge and brings the count to 0 in
-the reset test. That change has not been made to the FSM.
+started, gives the registers their falling edge. Yosys infers the same
+registers with asynchronous reset from it. With that change applied to a copy
+of the FSM the bench printed failures = 0 and unknown_outputs = 0 at tt, but
+the change has not been made to the FSM itself.
 
 The planted fault ``logic_trim_swap`` exchanges bits 1 and 0 of trim at the
 FSM's output. Applied to a copy, it gave failures = 99 at tt (logic_bench
