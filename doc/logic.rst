@@ -138,6 +138,9 @@ divider doubles it) plus the same allowance.
        VIN and 1.2 V. VOUT is checked as above 30 us after VIN returns
 
 The 1.3 V level is below the detector's trip at every corner (1.5 to 1.7 V).
+The dip check waits 30 us after VIN returns because V1 winds up in the model
+while the loop is in dropout. After 20 us at 1.0 V, VOUT stays near VIN for
+about 9 us once VIN is back at 1.8 V.
 The bench prints one line for each failed check, naming the case, then
 ``cases`` and ``failures``.
 
