@@ -175,7 +175,8 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/skaldo.toml logic`` at tt,
-on the model's first cut at its typical parameters.
+on the model's first cut at its typical parameters (10 substeps of each 1 ns
+step).
 
 .. list-table:: Logic bench, tt
    :header-rows: 1
@@ -197,7 +198,7 @@ on the model's first cut at its typical parameters.
      - 72
      - logic_unknown, missed
    * - run time
-     - 3 min 1 s
+     - 1 min 27 s
      - two simulations side by side
 
 All 72 unknown outputs come from the 18 copies in which en is low from the
