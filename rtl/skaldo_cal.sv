@@ -30,6 +30,7 @@ module skaldo_cal (
     logic [4:0] code;
     logic       calibrating, zeroing, finished;
     logic       gated_clk;
+    logic       en_level;
 
     // Outputs
     // en also forces the reset values here, so the outputs are defined before the
@@ -39,6 +40,11 @@ module skaldo_cal (
     assign cal  = calibrating | !en;
     assign az   = zeroing & en;
     assign done = finished & en;
+
+    // always_comb runs once at time zero, after the other processes have
+    // started, so an en that starts low still gives the registers a falling
+    // edge in simulation
+    always_comb en_level = en;
 
     // Clock gate
     sg13g2_lgcp_1 clock_gate (
@@ -50,8 +56,8 @@ module skaldo_cal (
     // Start synchroniser
     // vinok is asynchronous to clk. started holds once set, which is where
     // vinok stops mattering.
-    always_ff @(posedge gated_clk or negedge en) begin
-        if (!en) begin
+    always_ff @(posedge gated_clk or negedge en_level) begin
+        if (!en_level) begin
             start_meta <= 1'b0;
             started    <= 1'b0;
         end else begin
@@ -64,8 +70,8 @@ module skaldo_cal (
     // step counts the periods since the search started. Odd steps from 3 on
     // are trial periods and even steps from 4 on end with a decision. trial
     // holds the one-hot bit under test.
-    always_ff @(posedge gated_clk or negedge en) begin
-        if (!en) begin
+    always_ff @(posedge gated_clk or negedge en_level) begin
+        if (!en_level) begin
             step        <= 4'd0;
             trial       <= TRIM_RESET;
             code        <= TRIM_RESET;
