@@ -10,12 +10,10 @@ cref VREF 0 1p
 xbias IBIAS 0 bias_sink
 .include $ROOT/benches/bias_sink.spice
 
-* EN high from 0.8 us, low at 40 us and high again at 42 us. With EN rising
-* at 0.1 us, before the first clock edge, the FSM in d_cosim never saw EN low
-* and its outputs stayed unknown, so EN rises after that edge.
+* EN high from 0.1 us, before the first clock edge, low at 40 us and high again at 42 us
 vclk CLKSRC 0 pulse(0 {vlogic} 0.5u 5n 5n 0.495u 1u)
 rclk CLKSRC CLK 200
-ven ENSRC 0 pwl(0 0 0.8u 0 0.805u {vlogic} 40u {vlogic} 40.005u 0 42u 0 42.005u {vlogic})
+ven ENSRC 0 pwl(0 0 0.1u 0 0.105u {vlogic} 40u {vlogic} 40.005u 0 42u 0 42.005u {vlogic})
 ren ENSRC EN 200
 
 cload VOUT 0 100p

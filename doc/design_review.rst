@@ -174,14 +174,23 @@ against the kit's model cards (F1 to F5).
      - EN high before VIN stores code 0, a VIN ramp lets VOUT reach 90 mV, and
        EN high while VDDL ramps leaves the FSM unknown.
      - moderate
-     - Not built yet: the vinok leaf holds the FSM before the search, and the
-       GATE hold is made to work from a low VIN.
-     - signoff/pending (vinok, powerup at three loads)
+     - The vinok leaf compares 3/8 of VIN (an rppd string) with VREF on the
+       VIN side and hands VINOK to the FSM through an inverter pair on VDDL.
+       The FSM waits before its search until it has seen VINOK. MNG, an hv
+       nMOS from VIN to GATE gated by CAL in the VDDL domain, holds GATE at
+       VIN below about 0.7 V, where the CAL shifter has not yet switched. EN
+       low while VDDL comes up is a datasheet condition, and the case with EN
+       high is run and recorded there.
+     - powerup at no load, 100 uA and 1 mA (rows supply_order_vin,
+       supply_order_vin_noload, supply_order_vin_100u and the three VDDL rows);
+       order (rows en_before_vin_vout, en_before_vin_code); vinok (four trip
+       rows, 1.5 to 1.7 V); ``make records`` for EN high while VDDL ramps
    * - C6
      - CLK, EN and CMP drive unloaded ideal bridges in the FSM's d_cosim view.
      - minor
-     - Not built yet: a kit standard cell in front of each bridge.
-     - signoff/pending (enable with loaded bridges)
+     - An sg13g2_buf_1 on VDDL in front of each input bridge (CLK, EN, VINOK,
+       CMP), as the outputs already had.
+     - enable, order, dropout_fsm and powerup, which run the FSM in d_cosim
    * - C7
      - Two planted slips in the margin measurement (last crossing, maximum in
        place of minimum) passed the tests, and a missing loop file passed.
@@ -207,15 +216,19 @@ against the kit's model cards (F1 to F5).
      - A VIN-good signal used as a reset would restart the search on a VIN dip
        into dropout.
      - serious
-     - Not built yet: VINOK only holds the FSM before the search and is
-       ignored once DONE is high.
-     - signoff/pending (dropout with the FSM and vinok acting)
+     - VINOK only holds the FSM before the search. The synchroniser's
+       second stage holds once set, so VINOK is ignored from the start of the
+       search on, and a dip neither clears the code nor clamps VOUT.
+     - dropout_fsm takes VIN to 1.2 V and back at 20 mA after calibration
+       (rows dropout_fsm, dip_done_kept, dip_code_change, dip_vout_error);
+       logic covers VIN dips after DONE on the model
    * - F4
      - An ideal 1 uA source pulls PB below ground during a VIN ramp, so the
        bias wakes about 0.4 V early.
      - moderate
-     - Not built yet: every bench draws IBIAS through an hv nMOS mirror.
-     - signoff/pending (powerup with that sink)
+     - Every bench draws IBIAS through an hv nMOS mirror (2/4 um, 1 uA from
+       its own rail), which leaves triode near 0.2 V.
+     - powerup, order and vinok with that sink, at every corner
    * - F5
      - The specification asks for LU.b and the wide-metal spacing rules to be
        measured by a script of the project's own.

@@ -235,12 +235,15 @@ EN high before the first clock edge
 
 The first order bench raised EN at 0.1 us, with VIN still at 0. Every output
 of the FSM stayed unknown, CAL sat at mid-rail in the VDDL domain, and VOUT
-followed VIN to 1.29 V during the ramp. The FSM in d_cosim had never seen EN
-low, so its registers were never reset. In silicon that is the case of EN high
-while VDDL comes up, which the datasheet excludes. The bench now raises EN at
-0.8 us, after the first clock edge, while VIN still rests at 0, and the search
-then waits for VINOK (1.63 V at tt), stores code 15 as a normal enable does,
-and VOUT stays at 2 mV during the ramp (order bench, tt).
+followed VIN to 1.29 V during the ramp. The registers reset on a falling edge
+of en or on a clock edge while en is low, and in this run they saw neither
+before EN rose, so they stayed unknown. The Icarus reset test found the same
+with the clock stopped. The registers now take their reset from a copy of en
+made by an always_comb block, which runs once at time zero and so gives an en
+that starts low its falling edge. Synthesis gives the same registers. With
+EN at 0.1 us the search now waits for VINOK (1.63 V at tt), stores code 15 as
+a normal enable does, and VOUT stays at 2 mV during the ramp (order bench,
+tt).
 
 VOUT at 80 mV during an unloaded VIN ramp
 -----------------------------------------
