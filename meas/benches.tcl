@@ -153,11 +153,8 @@ proc ::meas::bench::load_step {dir} {
     lassign [::meas::Transient [file join $dir load_step.raw] vout] time vout
 
     set records {}
-    foreach name {undershoot_mV overshoot_mV} t0 [list $t_up $t_down] t1 [list $t_down $t_end] {
-        set before [::meas::mean $time $vout [expr {$t0 - 2e-6}] $t0]
-        set range [::meas::extremes $time $vout $t0 $t1]
-        set excursion [expr {max($before - [dict get $range min], [dict get $range max] - $before)}]
-        lappend records [::meas::Figure $name [expr {max(0.0, 1e3 * $excursion)}]]
+    dict for {name value} [::meas::step_deviations $time $vout $t_up $t_down $t_end] {
+        lappend records [::meas::Figure $name $value]
     }
     return $records
 }

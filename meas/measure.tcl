@@ -7,6 +7,7 @@ namespace eval ::meas {
 }
 source [file join $::meas::here rawfile.tcl]
 source [file join $::meas::here benches.tcl]
+source [file join $::meas::here fit.tcl]
 
 proc ::meas::Check {condition message} {
     if {![uplevel 1 [list expr $condition]]} {
@@ -331,6 +332,30 @@ proc ::meas::step_response {times values t0 t1 level_before args} {
         dict set result settle_s [settling_time $times $values $t0 $t1 $final [dict get $options -band]]
     }
     return $result
+}
+
+# Load step up at t_up and down at t_down, record to t_end: undershoot_mV
+# and overshoot_mV, each the largest |VOUT - level before the step| in its
+# window, the level being the mean over the 2 us before the step
+proc ::meas::step_deviations {times values t_up t_down t_end} {
+    set result {}
+    foreach name {undershoot_mV overshoot_mV} t0 [list $t_up $t_down] t1 [list $t_down $t_end] {
+        set before [mean $times $values [expr {$t0 - 2e-6}] $t0]
+        set range [extremes $times $values $t0 $t1]
+        set excursion [expr {max($before - [dict get $range min], [dict get $range max] - $before)}]
+        dict set result $name [expr {max(0.0, 1e3 * $excursion)}]
+    }
+    return $result
+}
+
+# Rising slew rate in V/s: (high - low) over the time between the first
+# rising crossings of low and of high after t0
+proc ::meas::slew_rate {times values t0 low high} {
+    Check {$high > $low} "slew levels must rise"
+    set t_low [crossing $times $values $low $t0 rise]
+    set t_high [crossing $times $values $high $t_low rise]
+    Check {$t_high > $t_low} "the signal jumps from [format %.3g $low] to [format %.3g $high] V in no time"
+    return [expr {($high - $low) / ($t_high - $t_low)}]
 }
 
 # Ratio of the second to the first peak of the ringing after a step at t0.
