@@ -173,6 +173,56 @@ foreach load {100u 20m} ratio {10 100} {
     dict set loop $load [meas::pair_fit [meas::raw::scale $plot] [meas::raw::vector $plot loop] $ratio]
 }
 
+# Device currents and gm of stage 1 and stage 2 at 100 uA. The core is taken
+# from its schematic here, as in the bias bench, because extraction renumbers
+# the devices; it adds capacitance alone, so the operating point is the same.
+set channel [open $netlist r]
+set cells [read $channel]
+close $channel
+if {![regexp {(?w)^\.subckt core .*?^\.ends[^\n]*\n} $cells core_text]} {
+    error "no subcircuit core in $netlist"
+}
+write_file [file join $dir cells_core_schematic.spice] \
+    "[string map [list $core_text {}] $cells]\n.include $root/spice/core.spice"
+set devices {
+    tail_A       xstage1.xmp0.nsg13_hv_pmos ids
+    pair_gm_S    xstage1.xmpf.nsg13_hv_pmos gm
+    mirror_A     xstage1.xmn4.nsg13_hv_nmos ids
+    mirror_gm_S  xstage1.xmn4.nsg13_hv_nmos gm
+    pulldown_A   xstage2.xm08.nsg13_hv_nmos ids
+    pulldown_gm_S xstage2.xm08.nsg13_hv_nmos gm
+    stage2_A     xstage2.xm05.nsg13_hv_nmos ids
+    stage2_gm_S  xstage2.xm05.nsg13_hv_nmos gm
+    pullup_A     xstage2.xm06.nsg13_hv_pmos ids
+}
+set control {}
+foreach {name device quantity} $devices {
+    lappend control "let $name = @n.xdut.xcore.$device\[$quantity\]" "echo \"device $name \$&$name\""
+}
+write_file [file join $dir devices.sp] "* skaldo model bench: stage 1 and stage 2 devices at 100 uA
+.include $header
+.include $dir/cells_core_schematic.spice
+.include $root/spice/skaldo_analog.spice
+.include $root/benches/fixture.spice
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VFB VFB skaldo_analog_open
+cload VOUT 0 100p
+iload VOUT 0 dc 100u
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+op
+[join $control \n]
+.endc
+.end"
+set log [run_spice devices]
+foreach {name device quantity} $devices {
+    if {![regexp -line "^device $name (\\S+)\$" $log -> value]} {
+        error "no $name in devices.log"
+    }
+    meas::Numbers [list $value] $name
+    dict set device_at $name [expr {abs($value)}]
+}
+
 # Gate capacitances of the pass device at the gate voltages of 100 uA and 20 mA
 write_file [file join $dir gate.sp] "* skaldo model bench: pass device gate capacitance
 .include $header
@@ -232,24 +282,41 @@ lassign [meas::Transient [file join $dir transistor_step.raw] vout] time vout
 set transistor [meas::step_deviations $time $vout $t_up $t_down $t_end]
 
 # Parameters, in the model's own names
-set cm1 11.0e-12
-set integrator [dict get $loop 100u k]
-set parameters [dict create \
+set parameters [dict create integrator_Hz [dict get $loop 100u k]]
+foreach name {tail_A pair_gm_S mirror_A mirror_gm_S pulldown_A pulldown_gm_S stage2_A stage2_gm_S} {
+    dict set parameters $name [dict get $device_at $name]
+}
+dict set parameters pullup_ratio [expr {[dict get $device_at pullup_A] / [dict get $device_at stage2_A]}]
+dict set parameters pass_vt_V [dict get $pass vt]
+dict set parameters pass_slope_V [dict get $pass slope]
+dict set parameters pass_is_A [dict get $pass is]
+dict set parameters ron_ohm $ron
+dict set parameters rout_ohm $rout
+dict set parameters line_reg $line_reg
+dict set parameters vin_nominal_V $vdd
+dict set parameters cgate_vin_F [expr {$total_100u - $vout_100u}]
+dict set parameters cgate_vout_F $vout_100u
+
+# Checks of the model against loop figures that it does not take: the
+# feed-forward zero and the start-up slew
+set pi [expr {acos(-1)}]
+set cm1 [expr {0.5 * [dict get $parameters pair_gm_S] / (2 * $pi * [dict get $parameters integrator_Hz])}]
+set gm2 [expr {[dict get $parameters pullup_ratio] * [dict get $parameters stage2_gm_S]}]
+set gm_forward [expr {[dict get $parameters pulldown_gm_S] * [dict get $parameters pair_gm_S] \
+    / (2 * [dict get $parameters mirror_gm_S])}]
+set checks [dict create \
     crossing_Hz [dict get $loop 100u crossing] \
-    integrator_Hz $integrator \
     zero_Hz [dict get $loop 100u fz] \
+    model_zero_Hz [expr {[dict get $parameters pair_gm_S] * $gm2 / (2 * $pi * $cm1 * $gm_forward)}] \
     pair_Hz [dict get $loop 100u f0] \
     pair_q [dict get $loop 100u q] \
+    crossing_20m_Hz [dict get $loop 20m crossing] \
+    pair_20m_Hz [dict get $loop 20m f0] \
+    pair_20m_q [dict get $loop 20m q] \
+    cm1_pF [expr {$cm1 * 1e12}] \
     slew_V_per_us [expr {$slew * 1e-6}] \
-    pass_vt_V [dict get $pass vt] \
-    pass_slope_V [dict get $pass slope] \
-    pass_is_A [dict get $pass is] \
-    ron_ohm $ron \
-    rout_ohm $rout \
-    line_reg $line_reg \
-    vin_nominal_V $vdd \
-    cgate_vin_F [expr {$total_100u - $vout_100u}] \
-    cgate_vout_F $vout_100u]
+    model_slew_V_per_us [expr {[dict get $parameters tail_A] / $cm1 * 1e-6}] \
+    dropout_mV [dict get $dropout dropout_mV]]
 
 # Model step
 set model_dir [file join $dir model]
@@ -284,10 +351,9 @@ puts [format "note: pair fit misfit %.3f at 100 uA, %.3f at 20 mA" \
 dict for {name value} $parameters {
     puts [format "%s = %.6g" $name $value]
 }
-puts [format "crossing_20m_Hz = %.6g" [dict get $loop 20m crossing]]
-puts [format "pair_20m_Hz = %.6g" [dict get $loop 20m f0]]
-puts [format "pair_20m_q = %.6g" [dict get $loop 20m q]]
-puts [format "dropout_mV = %.6g" [dict get $dropout dropout_mV]]
+dict for {name value} $checks {
+    puts [format "%s = %.6g" $name $value]
+}
 foreach name {undershoot_mV overshoot_mV} {
     puts [format "transistor_%s = %.6g" $name [dict get $transistor $name]]
     puts [format "model_%s = %.6g" $name [dict get $model $name]]

@@ -42,13 +42,20 @@ module skaldo_model (
 
     // Figures of the model bench (typical corner)
     real integrator_Hz = 2.17e5;     // loop gain K / f below the crossing, 100 uA
-    real zero_Hz = 4.05e5;           // feed-forward zero of the loop gain, 100 uA
-    real slew_V_per_us = 0.45;       // VOUT rising after CAL falls
+    real tail_A = 5.03e-6;           // stage 1 tail (MP0)
+    real pair_gm_S = 30.2e-6;        // gm of each input device (MPF)
+    real mirror_A = 2.91e-6;         // MN4, the diode on M
+    real mirror_gm_S = 35.3e-6;
+    real pulldown_A = 7.64e-6;       // M08, stage 2 pull-down
+    real pulldown_gm_S = 115.0e-6;
+    real stage2_A = 3.83e-6;         // M05, stage 2 input
+    real stage2_gm_S = 21.1e-6;
+    real pullup_ratio = 2.0;         // M06 / M05
     real pass_vt_V = 0.567;          // pass device EKV threshold (Vsg)
     real pass_slope_V = 0.0699;      // 2 n Ut of the pass device
     real pass_is_A = 4.08e-4;        // EKV specific current
-    real ron_ohm = 7.5;              // pass device at the dropout point, 20 mA
-    real rout_ohm = 1.5e-3;          // DC output resistance (load regulation)
+    real ron_ohm = 6.0;              // pass device at the dropout point, 20 mA
+    real rout_ohm = 1.3e-3;          // DC output resistance (load regulation)
     real line_reg = 1.0e-4;          // dVOUT / dVIN above dropout
     real vin_nominal_V = 1.8;        // VIN of the figures
     real cgate_vin_F = 2.09e-12;     // GATE to VIN (pass Cgs and Cgb)
@@ -58,12 +65,11 @@ module skaldo_model (
     real cout_F = 100.5e-12;         // domain load and VOUT wiring
     real rdiv_ohm = 150.0e3;
     real beta = 0.5;
-    real cm1_F = 11.0e-12;           // Cm1 and Ccf, V1 to VOUT
     real cv1_F = 0.3e-12;            // V1 to ground
     real cgate_F = 0.4e-12;          // GATE to ground (stage 2 drains, wiring)
 
-    // Derived loop figures
-    real gm1, gm2, itail, istage2;
+    // Derived figures
+    real cm1, pulldown_exponent;
 
     // Node states (v1 is V1 less its level at rest) and the inverse of the
     // capacitance matrix
@@ -115,8 +121,15 @@ module skaldo_model (
         trim_step_v = take("trim_step_v", trim_step_v);
         vinok_trip_V = take("vinok_trip_V", vinok_trip_V);
         integrator_Hz = take("integrator_Hz", integrator_Hz);
-        zero_Hz = take("zero_Hz", zero_Hz);
-        slew_V_per_us = take("slew_V_per_us", slew_V_per_us);
+        tail_A = take("tail_A", tail_A);
+        pair_gm_S = take("pair_gm_S", pair_gm_S);
+        mirror_A = take("mirror_A", mirror_A);
+        mirror_gm_S = take("mirror_gm_S", mirror_gm_S);
+        pulldown_A = take("pulldown_A", pulldown_A);
+        pulldown_gm_S = take("pulldown_gm_S", pulldown_gm_S);
+        stage2_A = take("stage2_A", stage2_A);
+        stage2_gm_S = take("stage2_gm_S", stage2_gm_S);
+        pullup_ratio = take("pullup_ratio", pullup_ratio);
         pass_vt_V = take("pass_vt_V", pass_vt_V);
         pass_slope_V = take("pass_slope_V", pass_slope_V);
         pass_is_A = take("pass_is_A", pass_is_A);
@@ -128,44 +141,41 @@ module skaldo_model (
         cgate_vout_F = take("cgate_vout_F", cgate_vout_F);
         cout_F = take("cout_F", cout_F);
         rdiv_ohm = take("rdiv_ohm", rdiv_ohm);
-        cm1_F = take("cm1_F", cm1_F);
         cv1_F = take("cv1_F", cv1_F);
         cgate_F = take("cgate_F", cgate_F);
     end
 
     // Derived figures
-    // Stage 1 is the integrator beta gm1 / (2 pi f cm1) of the loop and slews
-    // VOUT at itail / cm1. M08 mirrors half the tail with a ratio of 6, so
-    // stage 2 runs at 3 itail and the feed-forward gm is 3 gm1; the zero
-    // where the feed-forward path meets the Miller path is then at
-    // gm2 / (2 pi 3 cm1).
+    // Stage 1 is the integrator beta gm / (2 pi f cm1) of the loop, so the
+    // Miller capacitance (Cm1 and Ccf) comes from the measured crossing. M08
+    // and MN4 are near weak inversion, so M08's current goes as MN4's to the
+    // power of the ratio of their gm/Id.
     task automatic derive();
         real a11, a22, a33, det;
-        gm1 = 2.0 * PI * integrator_Hz * cm1_F / beta;
-        itail = slew_V_per_us * 1.0e6 * cm1_F;
-        istage2 = 3.0 * itail;
-        gm2 = 2.0 * PI * zero_Hz * 3.0 * cm1_F;
+        cm1 = beta * pair_gm_S / (2.0 * PI * integrator_Hz);
+        pulldown_exponent = (pulldown_gm_S / pulldown_A) / (mirror_gm_S / mirror_A);
 
         // C dv/dt = i, C = [a11 0 -cm1; 0 a22 -cgo; -cm1 -cgo a33]
-        a11 = cv1_F + cm1_F;
+        a11 = cv1_F + cm1;
         a22 = cgate_F + cgate_vin_F + cgate_vout_F;
-        a33 = cout_F + cm1_F + cgate_vout_F;
-        det = a11 * (a22 * a33 - cgate_vout_F ** 2) - cm1_F ** 2 * a22;
+        a33 = cout_F + cm1 + cgate_vout_F;
+        det = a11 * (a22 * a33 - cgate_vout_F ** 2) - cm1 ** 2 * a22;
         m11 = (a22 * a33 - cgate_vout_F ** 2) / det;
-        m12 = cm1_F * cgate_vout_F / det;
-        m13 = cm1_F * a22 / det;
-        m22 = (a11 * a33 - cm1_F ** 2) / det;
+        m12 = cm1 * cgate_vout_F / det;
+        m13 = cm1 * a22 / det;
+        m22 = (a11 * a33 - cm1 ** 2) / det;
         m23 = a11 * cgate_vout_F / det;
         m33 = a11 * a22 / det;
     endtask
 
     // Loop
-    // Stage 1 drives V1 with itail tanh(gm1 e / itail), e being the feedback
-    // error against the reference, moved by the residual offset and by the
-    // static load and line regulation. Stage 2 pulls GATE up through M06,
-    // twice M05's square law on V1, and down through M08, which follows
-    // MPF's half of the tail and so carries the feed-forward path.
-    real dt, target, error_v, i1, drive, i_up, i_down, i_pass;
+    // The error e is the feedback against the reference, moved by the
+    // residual offset and by the static load and line regulation. The pair
+    // splits the tail, each side moving by tail_A / 2 tanh(gm e / tail_A),
+    // and the mirror hands V1 twice that. M05 follows a square law on V1 and
+    // M06 mirrors it onto GATE; M08 pulls GATE down from MN4's current,
+    // which is the feed-forward path.
+    real dt, target, error_v, split, i1, mirror, drive, i_up, i_down, i_pass;
     real f1, fg, fo, vin_now, iload_now;
 
     initial begin
@@ -190,10 +200,12 @@ module skaldo_model (
                 - 0.5 * (rout_ohm * iload_now - line_reg * (vin_now - vin_nominal_V));
             for (int k = 0; k < substeps; k++) begin
                 error_v = beta * vo - target;
-                i1 = itail * $tanh(gm1 * error_v / itail);
-                drive = 1.0 + gm2 * v1 / (2.0 * istage2);
-                i_up = drive > 0.0 ? istage2 * drive * drive : 0.0;
-                i_down = istage2 * (1.0 - i1 / itail);
+                split = 0.5 * tail_A * $tanh(pair_gm_S * error_v / tail_A);
+                i1 = 2.0 * split;
+                mirror = mirror_A - split;
+                i_down = mirror > 0.0 ? pulldown_A * (mirror / mirror_A) ** pulldown_exponent : 0.0;
+                drive = 1.0 + stage2_gm_S * v1 / (2.0 * stage2_A);
+                i_up = drive > 0.0 ? pullup_ratio * stage2_A * drive * drive : 0.0;
                 i_pass = pass_current(vin_now - vg, vin_now - vo);
 
                 f1 = i1;
