@@ -297,8 +297,8 @@ dict set parameters vin_nominal_V $vdd
 dict set parameters cgate_vin_F [expr {$total_100u - $vout_100u}]
 dict set parameters cgate_vout_F $vout_100u
 
-# Checks of the model against loop figures that it does not take: the
-# feed-forward zero and the start-up slew
+# Checks of the model against figures that it does not take: the
+# feed-forward zero, the pair and the start-up slew
 set pi [expr {acos(-1)}]
 set cm1 [expr {0.5 * [dict get $parameters pair_gm_S] / (2 * $pi * [dict get $parameters integrator_Hz])}]
 set gm2 [expr {[dict get $parameters pullup_ratio] * [dict get $parameters stage2_gm_S]}]
@@ -315,7 +315,6 @@ set checks [dict create \
     pair_20m_q [dict get $loop 20m q] \
     cm1_pF [expr {$cm1 * 1e12}] \
     slew_V_per_us [expr {$slew * 1e-6}] \
-    model_slew_V_per_us [expr {[dict get $parameters tail_A] / $cm1 * 1e-6}] \
     dropout_mV [dict get $dropout dropout_mV]]
 
 # Model step
@@ -339,9 +338,11 @@ set time {}
 set vout {}
 foreach line [split [string trim [read_file [file join $model_dir model_step.txt]]] \n] {
     lassign $line t v
-    lappend time [expr {$t - $model_shift}]
+    lappend time $t
     lappend vout $v
 }
+dict set checks model_slew_V_per_us [expr {[meas::slew_rate $time $vout 1e-6 0.3 0.9] * 1e-6}]
+set time [lmap t $time {expr {$t - $model_shift}}]
 set model [meas::step_deviations $time $vout $t_up $t_down $t_end]
 
 # Figures

@@ -43,6 +43,6 @@ module model_step;
         $finish;
     end
 
-    always #1 if ($realtime >= 35000) $fwrite(file, "%.4e %.7e\n", $realtime * 1.0e-9, vout);
+    always #1 if ($realtime >= 1000) $fwrite(file, "%.4e %.7e\n", $realtime * 1.0e-9, vout);
 
 endmodule
