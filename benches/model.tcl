@@ -168,10 +168,10 @@ if {[llength $above] >= 3} {
 }
 
 # Loop: integrator, zero and pair
-foreach load {100u 20m} ratio {10 100} {
-    set plot [meas::raw::load [file join $dir loop_$load.raw] "AC*"]
-    dict set loop $load [meas::pair_fit [meas::raw::scale $plot] [meas::raw::vector $plot loop] $ratio]
-}
+set plot [meas::raw::load [file join $dir loop_100u.raw] "AC*"]
+dict set loop 100u [meas::pair_fit [meas::raw::scale $plot] [meas::raw::vector $plot loop] 10]
+set plot [meas::raw::load [file join $dir loop_20m.raw] "AC*"]
+dict set loop 20m [meas::loop_gain [meas::raw::scale $plot] [meas::raw::vector $plot loop]]
 
 # Device currents and gm of stage 1 and stage 2 at 100 uA. The core is taken
 # from its schematic here, as in the bias bench, because extraction renumbers
@@ -297,6 +297,13 @@ dict set parameters vin_nominal_V $vdd
 dict set parameters cgate_vin_F [expr {$total_100u - $vout_100u}]
 dict set parameters cgate_vout_F $vout_100u
 
+# Design values: the domain's 100 pF with the VOUT wiring, the divider, and
+# estimates of the V1 and GATE capacitance to ground beyond the devices above
+dict set parameters cout_F 100.5e-12
+dict set parameters rdiv_ohm 150e3
+dict set parameters cv1_F 0.3e-12
+dict set parameters cgate_F 0.4e-12
+
 # Checks of the model against figures that it does not take: the
 # feed-forward zero, the pair and the start-up slew
 set pi [expr {acos(-1)}]
@@ -310,12 +317,86 @@ set checks [dict create \
     model_zero_Hz [expr {[dict get $parameters pair_gm_S] * $gm2 / (2 * $pi * $cm1 * $gm_forward)}] \
     pair_Hz [dict get $loop 100u f0] \
     pair_q [dict get $loop 100u q] \
-    crossing_20m_Hz [dict get $loop 20m crossing] \
-    pair_20m_Hz [dict get $loop 20m f0] \
-    pair_20m_q [dict get $loop 20m q] \
+    crossing_20m_Hz [dict get $loop 20m ugf] \
+    cgate_vin_20m_F [expr {$total_20m - $vout_20m}] \
+    cgate_vout_20m_F $vout_20m \
     cm1_pF [expr {$cm1 * 1e12}] \
     slew_V_per_us [expr {$slew * 1e-6}] \
     dropout_mV [dict get $dropout dropout_mV]]
+
+# Small-signal loop gain of the model at a load, broken at FB as on the
+# transistors: the node equations of skaldo_model linearised, solved for VOUT
+# with a unit error at stage 1's input
+proc model_loop {parameters cm1 load} {
+    dict with parameters {}
+    set pi [expr {acos(-1)}]
+    set gm2 [expr {$pullup_ratio * $stage2_gm_S}]
+    set gm_forward [expr {$pulldown_gm_S * $pair_gm_S / (2 * $mirror_gm_S)}]
+    set gmp [meas::ekv_gm [dict create vt $pass_vt_V slope $pass_slope_V is $pass_is_A] \
+        [expr {$load + 1.2 / $rdiv_ohm}]]
+    set freqs {}
+    set loop {}
+    for {set i 0} {$i <= 320} {incr i} {
+        set f [expr {10.0 * 10 ** ($i / 40.0)}]
+        set w [expr {2 * $pi * $f}]
+        # rows: V1, GATE, VOUT; columns: v1, vg, vo; right side: the error's currents
+        set a [list \
+            [list [list 0 [expr {$w * ($cv1_F + $cm1)}]] {0 0} [list 0 [expr {-$w * $cm1}]]] \
+            [list [list [expr {-$gm2}] 0] [list 0 [expr {$w * ($cgate_F + $cgate_vin_F + $cgate_vout_F)}]] \
+                [list 0 [expr {-$w * $cgate_vout_F}]]] \
+            [list [list 0 [expr {-$w * $cm1}]] [list $gmp [expr {-$w * $cgate_vout_F}]] \
+                [list [expr {1 / $rdiv_ohm}] [expr {$w * ($cout_F + $cm1 + $cgate_vout_F)}]]]]
+        set b [list [list $pair_gm_S 0] [list $gm_forward 0] {0 0}]
+        set solved $a
+        for {set row 0} {$row < 3} {incr row} {
+            lset solved $row 2 [lindex $b $row]
+        }
+        lassign [Cdiv [Det3 $solved] [Det3 $a]] re im
+        lappend freqs $f
+        lappend loop [list [expr {-0.5 * $re}] [expr {-0.5 * $im}]]
+    }
+    return [list $freqs $loop]
+}
+
+proc Cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc Cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+proc Det3 {m} {
+    lassign $m r0 r1 r2
+    lassign $r0 a b c
+    lassign $r1 d e f
+    lassign $r2 g h i
+    set terms [list [Cmul $a [Csub [Cmul $e $i] [Cmul $f $h]]] \
+        [Cmul $b [Csub [Cmul $d $i] [Cmul $f $g]]] \
+        [Cmul $c [Csub [Cmul $d $h] [Cmul $e $g]]]]
+    lassign $terms t0 t1 t2
+    return [list [expr {[lindex $t0 0] - [lindex $t1 0] + [lindex $t2 0]}] \
+        [expr {[lindex $t0 1] - [lindex $t1 1] + [lindex $t2 1]}]]
+}
+
+proc Csub {a b} {
+    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+}
+
+# At 20 mA the pair lies beyond the band that one pair and one zero describe,
+# so only the crossing is compared there
+lassign [model_loop $parameters $cm1 100e-6] freqs values
+set fit [meas::pair_fit $freqs $values 10]
+dict set checks model_crossing_Hz [dict get $fit crossing]
+dict set checks model_pair_Hz [dict get $fit f0]
+dict set checks model_pair_q [dict get $fit q]
+lassign [model_loop $parameters $cm1 20e-3] freqs values
+dict set checks model_crossing_20m_Hz [dict get [meas::loop_gain $freqs $values] ugf]
 
 # Model step
 set model_dir [file join $dir model]
@@ -347,8 +428,7 @@ set model [meas::step_deviations $time $vout $t_up $t_down $t_end]
 
 # Figures
 puts [format "note: pass device EKV fit within %.2f%% over %s" [dict get $pass error_pct] $loads]
-puts [format "note: pair fit misfit %.3f at 100 uA, %.3f at 20 mA" \
-    [dict get $loop 100u misfit] [dict get $loop 20m misfit]]
+puts [format "note: pair fit misfit %.3f at 100 uA" [dict get $loop 100u misfit]]
 dict for {name value} $parameters {
     puts [format "%s = %.6g" $name $value]
 }
