@@ -104,6 +104,7 @@ foreach load {100u 20m} {
     lappend control "alter iload dc = $load" \
         "alter vinj ac = 1" "alter iinj ac = 0" "ac dec 40 10 1g" \
         "let tv = -v(VFBD)/v(VFBS)" "set voltage_plot = \$curplot" \
+        "let forward = v(xdut.xcore.M)/v(VFBS)" "write forward_$load.raw forward" \
         "alter vinj ac = 0" "alter iinj ac = 1" "ac dec 40 10 1g" \
         "let ti = i(vinj)/i(vsense)" \
         "let loop = (\{\$voltage_plot\}.tv*ti - 1)/(\{\$voltage_plot\}.tv + ti + 2)" \
@@ -170,6 +171,8 @@ if {[llength $above] >= 3} {
 # Loop: integrator, zero and pair
 set plot [meas::raw::load [file join $dir loop_100u.raw] "AC*"]
 dict set loop 100u [meas::pair_fit [meas::raw::scale $plot] [meas::raw::vector $plot loop] 10]
+set plot [meas::raw::load [file join $dir forward_100u.raw] "AC*"]
+set mirror_pole [meas::pole_fit [meas::raw::scale $plot] [meas::raw::vector $plot forward]]
 set plot [meas::raw::load [file join $dir loop_20m.raw] "AC*"]
 dict set loop 20m [meas::loop_gain [meas::raw::scale $plot] [meas::raw::vector $plot loop]]
 
@@ -286,6 +289,7 @@ set parameters [dict create integrator_Hz [dict get $loop 100u k]]
 foreach name {tail_A pair_gm_S mirror_A mirror_gm_S pulldown_A pulldown_gm_S stage2_A stage2_gm_S} {
     dict set parameters $name [dict get $device_at $name]
 }
+dict set parameters mirror_pole_Hz $mirror_pole
 dict set parameters pullup_ratio [expr {[dict get $device_at pullup_A] / [dict get $device_at stage2_A]}]
 dict set parameters pass_vt_V [dict get $pass vt]
 dict set parameters pass_slope_V [dict get $pass slope]
@@ -346,7 +350,7 @@ proc model_loop {parameters cm1 load} {
                 [list 0 [expr {-$w * $cgate_vout_F}]]] \
             [list [list 0 [expr {-$w * $cm1}]] [list $gmp [expr {-$w * $cgate_vout_F}]] \
                 [list [expr {1 / $rdiv_ohm}] [expr {$w * ($cout_F + $cm1 + $cgate_vout_F)}]]]]
-        set b [list [list $pair_gm_S 0] [list $gm_forward 0] {0 0}]
+        set b [list [list $pair_gm_S 0] [Cdiv [list $gm_forward 0] [list 1 [expr {$f / $mirror_pole_Hz}]]] {0 0}]
         set solved $a
         for {set row 0} {$row < 3} {incr row} {
             lset solved $row 2 [lindex $b $row]

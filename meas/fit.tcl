@@ -148,6 +148,41 @@ proc ::meas::ekv_gm {fit current} {
     return [expr {2.0 * [dict get $fit is] * $root * (1.0 - exp(-$root)) / [dict get $fit slope]}]
 }
 
+# First pole of a transfer ({re im} pairs over ascending frequencies): the
+# frequency, interpolated in log f, where the magnitude first falls 3 dB
+# below its value at the lowest frequency. The transfer must be flat there
+# (within 0.1 dB over the first decade).
+proc ::meas::pole_fit {freqs transfer} {
+    Numbers $freqs "frequency" 3
+    Check {[llength $freqs] == [llength $transfer]} \
+        "[llength $freqs] frequencies but [llength $transfer] transfer points"
+    Ascending $freqs "frequency"
+    Check {[lindex $freqs 0] > 0} "frequency must be positive"
+    set gains {}
+    foreach pair $transfer {
+        Check {[llength $pair] == 2} "transfer is not complex"
+        Numbers $pair "transfer"
+        set magnitude [Magnitude $pair]
+        Check {$magnitude > 0} "transfer is zero at some frequency"
+        lappend gains [expr {20.0 * log10($magnitude)}]
+    }
+    set start [lindex $gains 0]
+    set f0 [lindex $freqs 0]
+    foreach f $freqs gain $gains {
+        if {$f > 10 * $f0} break
+        Check {abs($gain - $start) < 0.1} "transfer is not flat over the first decade of the sweep"
+    }
+    set level [expr {$start - 20.0 * log10(sqrt(2.0))}]
+    for {set i 1} {$i < [llength $freqs]} {incr i} {
+        if {[lindex $gains $i] < $level} {
+            set x0 [expr {log10([lindex $freqs $i-1])}]
+            set x1 [expr {log10([lindex $freqs $i])}]
+            return [expr {10 ** [Lerp [lindex $gains $i-1] $x0 [lindex $gains $i] $x1 $level]}]
+        }
+    }
+    error "transfer never falls 3 dB below its low-frequency value"
+}
+
 # Complex pair
 
 proc ::meas::PairCost {freqs shape point} {

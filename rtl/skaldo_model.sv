@@ -23,7 +23,7 @@ module skaldo_model (
     // The always block runs every step_ns and integrates over substeps,
     // because the output node's fastest time constant at 20 mA is about 2 ns
     parameter real step_ns = 1.0;
-    parameter int  substeps = 20;
+    parameter int  substeps = 10;
 
     // Offset and trim
     // offset_v is stage 1's input-referred offset, positive when it raises
@@ -46,6 +46,7 @@ module skaldo_model (
     real pair_gm_S = 30.2e-6;        // gm of each input device (MPF)
     real mirror_A = 2.91e-6;         // MN4, the diode on M
     real mirror_gm_S = 35.3e-6;
+    real mirror_pole_Hz = 14.0e6;    // node M, FB to M
     real pulldown_A = 7.64e-6;       // M08, stage 2 pull-down
     real pulldown_gm_S = 115.0e-6;
     real stage2_A = 3.83e-6;         // M05, stage 2 input
@@ -125,6 +126,7 @@ module skaldo_model (
         pair_gm_S = take("pair_gm_S", pair_gm_S);
         mirror_A = take("mirror_A", mirror_A);
         mirror_gm_S = take("mirror_gm_S", mirror_gm_S);
+        mirror_pole_Hz = take("mirror_pole_Hz", mirror_pole_Hz);
         pulldown_A = take("pulldown_A", pulldown_A);
         pulldown_gm_S = take("pulldown_gm_S", pulldown_gm_S);
         stage2_A = take("stage2_A", stage2_A);
@@ -174,7 +176,7 @@ module skaldo_model (
     // splits the tail, each side moving by tail_A / 2 tanh(gm e / tail_A),
     // and the mirror hands V1 twice that. M05 follows a square law on V1 and
     // M06 mirrors it onto GATE; M08 pulls GATE down from MN4's current,
-    // which is the feed-forward path.
+    // which is the feed-forward path, delayed by the pole of node M.
     real dt, target, error_v, split, i1, mirror, drive, i_up, i_down, i_pass;
     real f1, fg, fo, vin_now, iload_now;
 
@@ -185,6 +187,7 @@ module skaldo_model (
         v1 = 0.0;
         vg = 0.0;
         vo = 0.0;
+        mirror = mirror_A;
     end
 
     always #(step_ns) begin
@@ -195,6 +198,7 @@ module skaldo_model (
             v1 = 0.0;
             vg = vin_now;
             vo = 0.0;
+            mirror = mirror_A;
         end else begin
             target = VREF + offset_v - ($itor(trim) - 16.0) * trim_step_v
                 - 0.5 * (rout_ohm * iload_now - line_reg * (vin_now - vin_nominal_V));
@@ -202,7 +206,7 @@ module skaldo_model (
                 error_v = beta * vo - target;
                 split = 0.5 * tail_A * $tanh(pair_gm_S * error_v / tail_A);
                 i1 = 2.0 * split;
-                mirror = mirror_A - split;
+                mirror = mirror + dt * 2.0 * PI * mirror_pole_Hz * (mirror_A - split - mirror);
                 i_down = mirror > 0.0 ? pulldown_A * (mirror / mirror_A) ** pulldown_exponent : 0.0;
                 drive = 1.0 + stage2_gm_S * v1 / (2.0 * stage2_A);
                 i_up = drive > 0.0 ? pullup_ratio * stage2_A * drive * drive : 0.0;

@@ -57,6 +57,34 @@ fails fit.pair.no_integrator {meas::pair_fit $pair_freqs [lmap pair $pair_values
 fails fit.pair.real_vector {meas::pair_fit {1 2 3} {1 2 3}} "*not complex*"
 fails fit.pair.garbled {meas::pair_fit {1 2 x} {{1 0} {1 0} {1 0}}} "*not a number*"
 
+# First pole: gain 3 with a pole at 5 MHz and a second one at 200 MHz
+proc pole_transfer {gain poles} {
+    set freqs {}
+    set values {}
+    for {set i 0} {$i <= 240} {incr i} {
+        set f [expr {1e3 * 10 ** ($i / 40.0)}]
+        set value [list $gain 0.0]
+        foreach pole $poles {
+            lassign $value re im
+            set x [expr {$f / $pole}]
+            # times 1 / (1 + j x)
+            set value [list [expr {($re + $im * $x) / (1 + $x * $x)}] [expr {($im - $re * $x) / (1 + $x * $x)}]]
+        }
+        lappend freqs $f
+        lappend values $value
+    }
+    return [list $freqs $values]
+}
+lassign [pole_transfer 3.0 {5e6 200e6}] pole_freqs pole_values
+near fit.pole.first {expr {[meas::pole_fit $pole_freqs $pole_values] / 5e6}} 1 0.01
+lassign [pole_transfer -0.5 {1e6}] pole_freqs pole_values
+near fit.pole.inverting {expr {[meas::pole_fit $pole_freqs $pole_values] / 1e6}} 1 0.01
+lassign [pole_transfer 3.0 {20e3}] pole_freqs pole_values
+fails fit.pole.not_flat {meas::pole_fit $pole_freqs $pole_values} "*not flat*"
+lassign [pole_transfer 3.0 {1e12}] pole_freqs pole_values
+fails fit.pole.never {meas::pole_fit $pole_freqs $pole_values} "*never falls*"
+fails fit.pole.garbled {meas::pole_fit {1 2 3} {{1 0} {1 x} {1 0}}} "*not a number*"
+
 # Straight line and slew
 near fit.line.slope {dict get [meas::line_fit {1 2 3 4} {3.1 5.1 7.1 9.1}] slope} 2 1e-9
 near fit.line.intercept {dict get [meas::line_fit {1 2 3 4} {3.1 5.1 7.1 9.1}] intercept} 1.1 1e-9
