@@ -93,26 +93,29 @@ write $dir/transistor_step.raw vout
 set ::env(ROOT) $root
 set step_run [start_spice transistor_step]
 
-# Operating points, loop gain at 100 uA and 20 mA (broken at FB as in the
-# stability bench) and the VIN sweep at 20 mA
-set control {}
-foreach load $loads {
-    lappend control "alter iload dc = $load" "op" \
-        "echo \"point $load \$&v(VOUT) \$&v(xdut.GATE) \$&i(vin)\""
-}
-foreach load {100u 20m} {
-    lappend control "alter iload dc = $load" \
-        "alter vinj ac = 1" "alter iinj ac = 0" "ac dec 40 10 1g" \
-        "let tv = -v(VFBD)/v(VFBS)" "set voltage_plot = \$curplot" \
-        "let forward = v(xdut.xcore.M)/v(VFBS)" "write forward_$load.raw forward" \
-        "alter vinj ac = 0" "alter iinj ac = 1" "ac dec 40 10 1g" \
-        "let ti = i(vinj)/i(vsense)" \
-        "let loop = (\{\$voltage_plot\}.tv*ti - 1)/(\{\$voltage_plot\}.tv + ti + 2)" \
-        "write loop_$load.raw loop"
-}
-lappend control "alter iinj ac = 0" "alter iload dc = 20m" \
-    "dc vin $vdd 1.0 -5m" "let vin = v(vin)" "write vin_sweep.raw vin vout"
-write_file [file join $dir blocks.sp] "* skaldo model bench: operating points, loop gain, VIN sweep
+# The transistor step runs beside the block benches, and is stopped when
+# anything else fails so that no ngspice is left behind
+try {
+    # Operating points, loop gain at 100 uA and 20 mA (broken at FB as in the
+    # stability bench) and the VIN sweep at 20 mA
+    set control {}
+    foreach load $loads {
+        lappend control "alter iload dc = $load" "op" "let vout_uV = (v(VOUT) - 1.2) * 1e6" \
+            "echo \"point $load \$&vout_uV \$&v(xdut.GATE)\""
+    }
+    foreach load {100u 20m} {
+        lappend control "alter iload dc = $load" \
+            "alter vinj ac = 1" "alter iinj ac = 0" "ac dec 40 10 1g" \
+            "let tv = -v(VFBD)/v(VFBS)" "set voltage_plot = \$curplot" \
+            "let forward = v(xdut.xcore.M)/v(VFBS)" "write forward_$load.raw forward" \
+            "alter vinj ac = 0" "alter iinj ac = 1" "ac dec 40 10 1g" \
+            "let ti = i(vinj)/i(vsense)" \
+            "let loop = (\{\$voltage_plot\}.tv*ti - 1)/(\{\$voltage_plot\}.tv + ti + 2)" \
+            "write loop_$load.raw loop"
+    }
+    lappend control "alter iinj ac = 0" "alter iload dc = 20m" \
+        "dc vin $vdd 1.0 -5m" "let vin = v(vin)" "write vin_sweep.raw vin vout"
+    write_file [file join $dir blocks.sp] "* skaldo model bench: operating points, loop gain, VIN sweep
 $fixture
 xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VFBD VFBS skaldo_analog_open
 vinj BX VFBD dc 0 ac 0
@@ -127,82 +130,82 @@ cd $dir
 [join $control \n]
 .endc
 .end"
-set log [run_spice blocks]
+    set log [run_spice blocks]
 
-set vsg {}
-set currents {}
-set vout_at {}
-set vin_current {}
-foreach line [split $log \n] {
-    if {[regexp {^point (\S+) (\S+) (\S+) (\S+)$} [string trim $line] -> load vout gate supply]} {
-        meas::Numbers [list $vout $gate $supply] "operating point at $load"
-        lappend vsg [expr {$vdd - $gate}]
-        dict set gate_at $load $gate
-        dict set vout_at $load $vout
-        dict set supply_at $load [expr {-$supply}]
+    set vsg {}
+    set currents {}
+    set vout_at {}
+    foreach line [split $log \n] {
+        if {[regexp {^point (\S+) (\S+) (\S+)$} [string trim $line] -> load vout_uV gate]} {
+            meas::Numbers [list $vout_uV $gate] "operating point at $load"
+            # VOUT is printed as its difference from 1.2 V, because echo keeps six digits
+            set vout [expr {1.2 + 1e-6 * $vout_uV}]
+            lappend vsg [expr {$vdd - $gate}]
+            dict set gate_at $load $gate
+            dict set vout_at $load $vout
+        }
     }
-}
-meas::Check {[dict size $vout_at] == [llength $loads]} \
-    "[dict size $vout_at] of [llength $loads] operating points found in blocks.log"
-foreach load $loads {
-    lappend currents [expr {[si $load] + [dict get $vout_at $load] / 150e3}]
-}
+    meas::Check {[dict size $vout_at] == [llength $loads]} \
+        "[dict size $vout_at] of [llength $loads] operating points found in blocks.log"
+    foreach load $loads {
+        lappend currents [expr {[si $load] + [dict get $vout_at $load] / 150e3}]
+    }
 
-# Pass device and regulation
-set pass [meas::ekv_fit $vsg $currents]
-set regulation [meas::line_fit [lmap load {100u 1m 20m} {si $load}] \
-    [lmap load {100u 1m 20m} {dict get $vout_at $load}]]
-set rout [expr {-[dict get $regulation slope]}]
+    # Pass device and regulation
+    set pass [meas::ekv_fit $vsg $currents]
+    set regulation [meas::line_fit [lmap load {100u 1m 20m} {si $load}] \
+        [lmap load {100u 1m 20m} {dict get $vout_at $load}]]
+    set rout [expr {-[dict get $regulation slope]}]
 
-set plot [meas::raw::load [file join $dir vin_sweep.raw] "DC*"]
-set vin [meas::raw::vector $plot vin]
-set vout [meas::raw::vector $plot vout]
-set dropout [meas::dropout $vin $vout]
-set ron [expr {([dict get $dropout vin] - [dict get $dropout vout]) / 20e-3}]
-set above [lmap v $vin o $vout {expr {$v >= [dict get $dropout vin] + 0.1 ? [list $v $o] : [continue]}}]
-if {[llength $above] >= 3} {
-    set line [meas::line_fit [lmap p $above {lindex $p 0}] [lmap p $above {lindex $p 1}]]
-    set line_reg [dict get $line slope]
-} else {
-    # VIN too close to dropout for a slope
-    set line_reg 0.0
-}
+    set plot [meas::raw::load [file join $dir vin_sweep.raw] "DC*"]
+    set vin [meas::raw::vector $plot vin]
+    set vout [meas::raw::vector $plot vout]
+    set dropout [meas::dropout $vin $vout]
+    set ron [expr {([dict get $dropout vin] - [dict get $dropout vout]) / 20e-3}]
+    set above [lmap v $vin o $vout {expr {$v >= [dict get $dropout vin] + 0.1 ? [list $v $o] : [continue]}}]
+    if {[llength $above] >= 3} {
+        set line [meas::line_fit [lmap p $above {lindex $p 0}] [lmap p $above {lindex $p 1}]]
+        set line_reg [dict get $line slope]
+    } else {
+        # VIN too close to dropout for a slope
+        set line_reg 0.0
+    }
 
-# Loop: integrator, zero and pair
-set plot [meas::raw::load [file join $dir loop_100u.raw] "AC*"]
-dict set loop 100u [meas::pair_fit [meas::raw::scale $plot] [meas::raw::vector $plot loop] 10]
-set plot [meas::raw::load [file join $dir forward_100u.raw] "AC*"]
-set mirror_pole [meas::pole_fit [meas::raw::scale $plot] [meas::raw::vector $plot forward]]
-set plot [meas::raw::load [file join $dir loop_20m.raw] "AC*"]
-dict set loop 20m [meas::loop_gain [meas::raw::scale $plot] [meas::raw::vector $plot loop]]
+    # Loop: integrator, zero and pair
+    set plot [meas::raw::load [file join $dir loop_100u.raw] "AC*"]
+    dict set loop 100u [meas::pair_fit [meas::raw::scale $plot] [meas::raw::vector $plot loop] 10]
+    set plot [meas::raw::load [file join $dir forward_100u.raw] "AC*"]
+    set mirror_pole [meas::pole_fit [meas::raw::scale $plot] [meas::raw::vector $plot forward]]
+    set plot [meas::raw::load [file join $dir loop_20m.raw] "AC*"]
+    dict set loop 20m [meas::loop_gain [meas::raw::scale $plot] [meas::raw::vector $plot loop]]
 
-# Device currents and gm of stage 1 and stage 2 at 100 uA. The core is taken
-# from its schematic here, as in the bias bench, because extraction renumbers
-# the devices; it adds capacitance alone, so the operating point is the same.
-set channel [open $netlist r]
-set cells [read $channel]
-close $channel
-if {![regexp {(?w)^\.subckt core .*?^\.ends[^\n]*\n} $cells core_text]} {
-    error "no subcircuit core in $netlist"
-}
-write_file [file join $dir cells_core_schematic.spice] \
-    "[string map [list $core_text {}] $cells]\n.include $root/spice/core.spice"
-set devices {
-    tail_A       xstage1.xmp0.nsg13_hv_pmos ids
-    pair_gm_S    xstage1.xmpf.nsg13_hv_pmos gm
-    mirror_A     xstage1.xmn4.nsg13_hv_nmos ids
-    mirror_gm_S  xstage1.xmn4.nsg13_hv_nmos gm
-    pulldown_A   xstage2.xm08.nsg13_hv_nmos ids
-    pulldown_gm_S xstage2.xm08.nsg13_hv_nmos gm
-    stage2_A     xstage2.xm05.nsg13_hv_nmos ids
-    stage2_gm_S  xstage2.xm05.nsg13_hv_nmos gm
-    pullup_A     xstage2.xm06.nsg13_hv_pmos ids
-}
-set control {}
-foreach {name device quantity} $devices {
-    lappend control "let $name = @n.xdut.xcore.$device\[$quantity\]" "echo \"device $name \$&$name\""
-}
-write_file [file join $dir devices.sp] "* skaldo model bench: stage 1 and stage 2 devices at 100 uA
+    # Device currents and gm of stage 1 and stage 2 at 100 uA. The core is taken
+    # from its schematic here, as in the bias bench, because extraction renumbers
+    # the devices; it adds capacitance alone, so the operating point is the same.
+    set channel [open $netlist r]
+    set cells [read $channel]
+    close $channel
+    if {![regexp {(?w)^\.subckt core .*?^\.ends[^\n]*\n} $cells core_text]} {
+        error "no subcircuit core in $netlist"
+    }
+    write_file [file join $dir cells_core_schematic.spice] \
+        "[string map [list $core_text {}] $cells]\n.include $root/spice/core.spice"
+    set devices {
+        tail_A       xstage1.xmp0.nsg13_hv_pmos ids
+        pair_gm_S    xstage1.xmpf.nsg13_hv_pmos gm
+        mirror_A     xstage1.xmn4.nsg13_hv_nmos ids
+        mirror_gm_S  xstage1.xmn4.nsg13_hv_nmos gm
+        pulldown_A   xstage2.xm08.nsg13_hv_nmos ids
+        pulldown_gm_S xstage2.xm08.nsg13_hv_nmos gm
+        stage2_A     xstage2.xm05.nsg13_hv_nmos ids
+        stage2_gm_S  xstage2.xm05.nsg13_hv_nmos gm
+        pullup_A     xstage2.xm06.nsg13_hv_pmos ids
+    }
+    set control {}
+    foreach {name device quantity} $devices {
+        lappend control "let $name = @n.xdut.xcore.$device\[$quantity\]" "echo \"device $name \$&$name\""
+    }
+    write_file [file join $dir devices.sp] "* skaldo model bench: stage 1 and stage 2 devices at 100 uA
 .include $header
 .include $dir/cells_core_schematic.spice
 .include $root/spice/skaldo_analog.spice
@@ -217,17 +220,17 @@ op
 [join $control \n]
 .endc
 .end"
-set log [run_spice devices]
-foreach {name device quantity} $devices {
-    if {![regexp -line "^device $name (\\S+)\$" $log -> value]} {
-        error "no $name in devices.log"
+    set log [run_spice devices]
+    foreach {name device quantity} $devices {
+        if {![regexp -line "^device $name (\\S+)\$" $log -> value]} {
+            error "no $name in devices.log"
+        }
+        meas::Numbers [list $value] $name
+        dict set device_at $name [expr {abs($value)}]
     }
-    meas::Numbers [list $value] $name
-    dict set device_at $name [expr {abs($value)}]
-}
 
-# Gate capacitances of the pass device at the gate voltages of 100 uA and 20 mA
-write_file [file join $dir gate.sp] "* skaldo model bench: pass device gate capacitance
+    # Gate capacitances of the pass device at the gate voltages of 100 uA and 20 mA
+    write_file [file join $dir gate.sp] "* skaldo model bench: pass device gate capacitance
 .include $header
 .include $netlist
 xpass VIN GATE VOUT pass
@@ -245,14 +248,14 @@ foreach gate [dict get $gate_at 100u] [dict get $gate_at 20m]
 end
 .endc
 .end"
-set log [run_spice gate]
-set gate_caps [regexp -all -inline -line {^gate (\S+) (\S+)$} $log]
-meas::Check {[llength $gate_caps] == 6} "gate capacitances missing from gate.log"
-lassign $gate_caps - total_100u vout_100u - total_20m vout_20m
-meas::Numbers [list $total_100u $vout_100u $total_20m $vout_20m] "gate capacitance"
+    set log [run_spice gate]
+    set gate_caps [regexp -all -inline -line {^gate (\S+) (\S+)$} $log]
+    meas::Check {[llength $gate_caps] == 6} "gate capacitances missing from gate.log"
+    lassign $gate_caps - total_100u vout_100u - total_20m vout_20m
+    meas::Numbers [list $total_100u $vout_100u $total_20m $vout_20m] "gate capacitance"
 
-# Start-up slew after CAL falls, at 100 uA
-write_file [file join $dir startup.sp] "* skaldo model bench: output slew after calibration
+    # Start-up slew after CAL falls, at 100 uA
+    write_file [file join $dir startup.sp] "* skaldo model bench: output slew after calibration
 .include $header
 .include $netlist
 .include $root/spice/skaldo_analog.spice
@@ -275,175 +278,180 @@ tran 2n 6u
 write $dir/startup.raw vout
 .endc
 .end"
-run_spice startup
-lassign [meas::Transient [file join $dir startup.raw] vout] time vout
-set slew [meas::slew_rate $time $vout 1e-6 0.3 0.9]
+    run_spice startup
+    lassign [meas::Transient [file join $dir startup.raw] vout] time vout
+    set slew [meas::slew_rate $time $vout 1e-6 0.3 0.9]
 
-# Transistor step
-finish_spice $step_run transistor_step
-lassign [meas::Transient [file join $dir transistor_step.raw] vout] time vout
-set transistor [meas::step_deviations $time $vout $t_up $t_down $t_end]
+    # Transistor step
+    finish_spice $step_run transistor_step
+    lassign [meas::Transient [file join $dir transistor_step.raw] vout] time vout
+    set transistor [meas::step_deviations $time $vout $t_up $t_down $t_end]
 
-# Parameters, in the model's own names
-set parameters [dict create integrator_Hz [dict get $loop 100u k]]
-foreach name {tail_A pair_gm_S mirror_A mirror_gm_S pulldown_A pulldown_gm_S stage2_A stage2_gm_S} {
-    dict set parameters $name [dict get $device_at $name]
-}
-dict set parameters mirror_pole_Hz $mirror_pole
-dict set parameters pullup_ratio [expr {[dict get $device_at pullup_A] / [dict get $device_at stage2_A]}]
-dict set parameters pass_vt_V [dict get $pass vt]
-dict set parameters pass_slope_V [dict get $pass slope]
-dict set parameters pass_is_A [dict get $pass is]
-dict set parameters ron_ohm $ron
-dict set parameters rout_ohm $rout
-dict set parameters line_reg $line_reg
-dict set parameters vin_nominal_V $vdd
-dict set parameters cgate_vin_F [expr {$total_100u - $vout_100u}]
-dict set parameters cgate_vout_F $vout_100u
-
-# Design values: the domain's 100 pF with the VOUT wiring, the divider, and
-# estimates of the V1 and GATE capacitance to ground beyond the devices above
-dict set parameters cout_F 100.5e-12
-dict set parameters rdiv_ohm 150e3
-dict set parameters cv1_F 0.3e-12
-dict set parameters cgate_F 0.4e-12
-
-# Checks of the model against figures that it does not take: the
-# feed-forward zero, the pair and the start-up slew
-set pi [expr {acos(-1)}]
-set cm1 [expr {0.5 * [dict get $parameters pair_gm_S] / (2 * $pi * [dict get $parameters integrator_Hz])}]
-set gm2 [expr {[dict get $parameters pullup_ratio] * [dict get $parameters stage2_gm_S]}]
-set gm_forward [expr {[dict get $parameters pulldown_gm_S] * [dict get $parameters pair_gm_S] \
-    / (2 * [dict get $parameters mirror_gm_S])}]
-set checks [dict create \
-    crossing_Hz [dict get $loop 100u crossing] \
-    zero_Hz [dict get $loop 100u fz] \
-    model_zero_Hz [expr {[dict get $parameters pair_gm_S] * $gm2 / (2 * $pi * $cm1 * $gm_forward)}] \
-    pair_Hz [dict get $loop 100u f0] \
-    pair_q [dict get $loop 100u q] \
-    crossing_20m_Hz [dict get $loop 20m ugf] \
-    cgate_vin_20m_F [expr {$total_20m - $vout_20m}] \
-    cgate_vout_20m_F $vout_20m \
-    cm1_pF [expr {$cm1 * 1e12}] \
-    slew_V_per_us [expr {$slew * 1e-6}] \
-    dropout_mV [dict get $dropout dropout_mV]]
-
-# Small-signal loop gain of the model at a load, broken at FB as on the
-# transistors: the node equations of skaldo_model linearised, solved for VOUT
-# with a unit error at stage 1's input
-proc model_loop {parameters cm1 load} {
-    dict with parameters {}
-    set pi [expr {acos(-1)}]
-    set gm2 [expr {$pullup_ratio * $stage2_gm_S}]
-    set gm_forward [expr {$pulldown_gm_S * $pair_gm_S / (2 * $mirror_gm_S)}]
-    set gmp [meas::ekv_gm [dict create vt $pass_vt_V slope $pass_slope_V is $pass_is_A] \
-        [expr {$load + 1.2 / $rdiv_ohm}]]
-    set freqs {}
-    set loop {}
-    for {set i 0} {$i <= 320} {incr i} {
-        set f [expr {10.0 * 10 ** ($i / 40.0)}]
-        set w [expr {2 * $pi * $f}]
-        # rows: V1, GATE, VOUT; columns: v1, vg, vo; right side: the error's currents
-        set a [list \
-            [list [list 0 [expr {$w * ($cv1_F + $cm1)}]] {0 0} [list 0 [expr {-$w * $cm1}]]] \
-            [list [list [expr {-$gm2}] 0] [list 0 [expr {$w * ($cgate_F + $cgate_vin_F + $cgate_vout_F)}]] \
-                [list 0 [expr {-$w * $cgate_vout_F}]]] \
-            [list [list 0 [expr {-$w * $cm1}]] [list $gmp [expr {-$w * $cgate_vout_F}]] \
-                [list [expr {1 / $rdiv_ohm}] [expr {$w * ($cout_F + $cm1 + $cgate_vout_F)}]]]]
-        set b [list [list $pair_gm_S 0] [Cdiv [list $gm_forward 0] [list 1 [expr {$f / $mirror_pole_Hz}]]] {0 0}]
-        set solved $a
-        for {set row 0} {$row < 3} {incr row} {
-            lset solved $row 2 [lindex $b $row]
-        }
-        lassign [Cdiv [Det3 $solved] [Det3 $a]] re im
-        lappend freqs $f
-        lappend loop [list [expr {-0.5 * $re}] [expr {-0.5 * $im}]]
+    # Parameters, in the model's own names
+    set parameters [dict create integrator_Hz [dict get $loop 100u k]]
+    foreach name {tail_A pair_gm_S mirror_A mirror_gm_S pulldown_A pulldown_gm_S stage2_A stage2_gm_S} {
+        dict set parameters $name [dict get $device_at $name]
     }
-    return [list $freqs $loop]
-}
+    dict set parameters mirror_pole_Hz $mirror_pole
+    dict set parameters pullup_ratio [expr {[dict get $device_at pullup_A] / [dict get $device_at stage2_A]}]
+    dict set parameters pass_vt_V [dict get $pass vt]
+    dict set parameters pass_slope_V [dict get $pass slope]
+    dict set parameters pass_is_A [dict get $pass is]
+    dict set parameters ron_ohm $ron
+    dict set parameters rout_ohm $rout
+    dict set parameters line_reg $line_reg
+    dict set parameters vin_nominal_V $vdd
+    dict set parameters cgate_vin_F [expr {$total_100u - $vout_100u}]
+    dict set parameters cgate_vout_F $vout_100u
 
-proc Cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
+    # Design values: the domain's 100 pF with the VOUT wiring, the divider, and
+    # estimates of the V1 and GATE capacitance to ground beyond the devices above
+    dict set parameters cout_F 100.5e-12
+    dict set parameters rdiv_ohm 150e3
+    dict set parameters cv1_F 0.3e-12
+    dict set parameters cgate_F 0.4e-12
 
-proc Cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
-    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
-}
+    # Checks of the model against figures that it does not take: the
+    # feed-forward zero, the pair and the start-up slew
+    set pi [expr {acos(-1)}]
+    set cm1 [expr {0.5 * [dict get $parameters pair_gm_S] / (2 * $pi * [dict get $parameters integrator_Hz])}]
+    set gm2 [expr {[dict get $parameters pullup_ratio] * [dict get $parameters stage2_gm_S]}]
+    set gm_forward [expr {[dict get $parameters pulldown_gm_S] * [dict get $parameters pair_gm_S] \
+        / (2 * [dict get $parameters mirror_gm_S])}]
+    set checks [dict create \
+        crossing_Hz [dict get $loop 100u crossing] \
+        zero_Hz [dict get $loop 100u fz] \
+        model_zero_Hz [expr {[dict get $parameters pair_gm_S] * $gm2 / (2 * $pi * $cm1 * $gm_forward)}] \
+        pair_Hz [dict get $loop 100u f0] \
+        pair_q [dict get $loop 100u q] \
+        crossing_20m_Hz [dict get $loop 20m ugf] \
+        cgate_vin_20m_F [expr {$total_20m - $vout_20m}] \
+        cgate_vout_20m_F $vout_20m \
+        cm1_pF [expr {$cm1 * 1e12}] \
+        slew_V_per_us [expr {$slew * 1e-6}] \
+        dropout_mV [dict get $dropout dropout_mV]]
 
-proc Det3 {m} {
-    lassign $m r0 r1 r2
-    lassign $r0 a b c
-    lassign $r1 d e f
-    lassign $r2 g h i
-    set terms [list [Cmul $a [Csub [Cmul $e $i] [Cmul $f $h]]] \
-        [Cmul $b [Csub [Cmul $d $i] [Cmul $f $g]]] \
-        [Cmul $c [Csub [Cmul $d $h] [Cmul $e $g]]]]
-    lassign $terms t0 t1 t2
-    return [list [expr {[lindex $t0 0] - [lindex $t1 0] + [lindex $t2 0]}] \
-        [expr {[lindex $t0 1] - [lindex $t1 1] + [lindex $t2 1]}]]
-}
+    # Small-signal loop gain of the model at a load, broken at FB as on the
+    # transistors: the node equations of skaldo_model linearised, solved for VOUT
+    # with a unit error at stage 1's input
+    proc model_loop {parameters cm1 load} {
+        dict with parameters {}
+        set pi [expr {acos(-1)}]
+        set gm2 [expr {$pullup_ratio * $stage2_gm_S}]
+        set gm_forward [expr {$pulldown_gm_S * $pair_gm_S / (2 * $mirror_gm_S)}]
+        set gmp [meas::ekv_gm [dict create vt $pass_vt_V slope $pass_slope_V is $pass_is_A] \
+            [expr {$load + 1.2 / $rdiv_ohm}]]
+        set freqs {}
+        set loop {}
+        for {set i 0} {$i <= 320} {incr i} {
+            set f [expr {10.0 * 10 ** ($i / 40.0)}]
+            set w [expr {2 * $pi * $f}]
+            # rows: V1, GATE, VOUT; columns: v1, vg, vo; right side: the error's currents
+            set a [list \
+                [list [list 0 [expr {$w * ($cv1_F + $cm1)}]] {0 0} [list 0 [expr {-$w * $cm1}]]] \
+                [list [list [expr {-$gm2}] 0] [list 0 [expr {$w * ($cgate_F + $cgate_vin_F + $cgate_vout_F)}]] \
+                    [list 0 [expr {-$w * $cgate_vout_F}]]] \
+                [list [list 0 [expr {-$w * $cm1}]] [list $gmp [expr {-$w * $cgate_vout_F}]] \
+                    [list [expr {1 / $rdiv_ohm}] [expr {$w * ($cout_F + $cm1 + $cgate_vout_F)}]]]]
+            set b [list [list $pair_gm_S 0] [Cdiv [list $gm_forward 0] [list 1 [expr {$f / $mirror_pole_Hz}]]] {0 0}]
+            set solved $a
+            for {set row 0} {$row < 3} {incr row} {
+                lset solved $row 2 [lindex $b $row]
+            }
+            lassign [Cdiv [Det3 $solved] [Det3 $a]] re im
+            lappend freqs $f
+            lappend loop [list [expr {-0.5 * $re}] [expr {-0.5 * $im}]]
+        }
+        return [list $freqs $loop]
+    }
 
-proc Csub {a b} {
-    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
-}
+    proc Cmul {a b} {
+        lassign $a ar ai
+        lassign $b br bi
+        return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+    }
 
-# At 20 mA the pair lies beyond the band that one pair and one zero describe,
-# so only the crossing is compared there
-lassign [model_loop $parameters $cm1 100e-6] freqs values
-set fit [meas::pair_fit $freqs $values 10]
-dict set checks model_crossing_Hz [dict get $fit crossing]
-dict set checks model_pair_Hz [dict get $fit f0]
-dict set checks model_pair_q [dict get $fit q]
-lassign [model_loop $parameters $cm1 20e-3] freqs values
-dict set checks model_crossing_20m_Hz [dict get [meas::loop_gain $freqs $values] ugf]
+    proc Cdiv {a b} {
+        lassign $a ar ai
+        lassign $b br bi
+        set d [expr {$br * $br + $bi * $bi}]
+        return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+    }
 
-# Model step
-set model_dir [file join $dir model]
-file mkdir $model_dir
-set vvp [file join $model_dir model_step.vvp]
-if {[catch {exec iverilog -g2012 -o $vvp -s model_step \
-        [file join $root benches model_step.sv] [file join $root rtl skaldo_model.sv] \
-        [file join $root rtl skaldo_cal.sv] [file join $root build rtl kit_cells.v] 2>@1} message]} {
-    error "iverilog failed: $message"
-}
-set plusargs [list +vin=$vdd +out=[file join $model_dir model_step.txt]]
-dict for {name value} $parameters {
-    lappend plusargs +$name=$value
-}
-if {[catch {exec vvp -n $vvp {*}$plusargs 2>@1} message]} {
-    error "vvp failed: $message"
-}
-write_file [file join $model_dir vvp.log] $message
-set time {}
-set vout {}
-foreach line [split [string trim [read_file [file join $model_dir model_step.txt]]] \n] {
-    lassign $line t v
-    lappend time $t
-    lappend vout $v
-}
-dict set checks model_slew_V_per_us [expr {[meas::slew_rate $time $vout 1e-6 0.3 0.9] * 1e-6}]
-set time [lmap t $time {expr {$t - $model_shift}}]
-set model [meas::step_deviations $time $vout $t_up $t_down $t_end]
+    proc Det3 {m} {
+        lassign $m r0 r1 r2
+        lassign $r0 a b c
+        lassign $r1 d e f
+        lassign $r2 g h i
+        set terms [list [Cmul $a [Csub [Cmul $e $i] [Cmul $f $h]]] \
+            [Cmul $b [Csub [Cmul $d $i] [Cmul $f $g]]] \
+            [Cmul $c [Csub [Cmul $d $h] [Cmul $e $g]]]]
+        lassign $terms t0 t1 t2
+        return [list [expr {[lindex $t0 0] - [lindex $t1 0] + [lindex $t2 0]}] \
+            [expr {[lindex $t0 1] - [lindex $t1 1] + [lindex $t2 1]}]]
+    }
 
-# Figures
-puts [format "note: pass device EKV fit within %.2f%% over %s" [dict get $pass error_pct] $loads]
-puts [format "note: pair fit misfit %.3f at 100 uA" [dict get $loop 100u misfit]]
-dict for {name value} $parameters {
-    puts [format "%s = %.6g" $name $value]
+    proc Csub {a b} {
+        return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+    }
+
+    # At 20 mA the pair lies beyond the band that one pair and one zero describe,
+    # so only the crossing is compared there
+    lassign [model_loop $parameters $cm1 100e-6] freqs values
+    set fit [meas::pair_fit $freqs $values 10]
+    dict set checks model_crossing_Hz [dict get $fit crossing]
+    dict set checks model_pair_Hz [dict get $fit f0]
+    dict set checks model_pair_q [dict get $fit q]
+    lassign [model_loop $parameters $cm1 20e-3] freqs values
+    dict set checks model_crossing_20m_Hz [dict get [meas::loop_gain $freqs $values] ugf]
+
+    # Model step
+    set model_dir [file join $dir model]
+    file mkdir $model_dir
+    set vvp [file join $model_dir model_step.vvp]
+    if {[catch {exec iverilog -g2012 -o $vvp -s model_step \
+            [file join $root benches model_step.sv] [file join $root rtl skaldo_model.sv] \
+            [file join $root rtl skaldo_cal.sv] [file join $root build rtl kit_cells.v] 2>@1} message]} {
+        error "iverilog failed: $message"
+    }
+    set plusargs [list +vin=$vdd +out=[file join $model_dir model_step.txt]]
+    dict for {name value} $parameters {
+        lappend plusargs +$name=$value
+    }
+    if {[catch {exec vvp -n $vvp {*}$plusargs 2>@1} message]} {
+        error "vvp failed: $message"
+    }
+    write_file [file join $model_dir vvp.log] $message
+    set time {}
+    set vout {}
+    foreach line [split [string trim [read_file [file join $model_dir model_step.txt]]] \n] {
+        lassign $line t v
+        lappend time $t
+        lappend vout $v
+    }
+    dict set checks model_slew_V_per_us [expr {[meas::slew_rate $time $vout 1e-6 0.3 0.9] * 1e-6}]
+    set time [lmap t $time {expr {$t - $model_shift}}]
+    set model [meas::step_deviations $time $vout $t_up $t_down $t_end]
+
+    # Figures
+    puts [format "note: pass device EKV fit within %.2f%% over %s" [dict get $pass error_pct] $loads]
+    puts [format "note: pair fit misfit %.3f at 100 uA" [dict get $loop 100u misfit]]
+    dict for {name value} $parameters {
+        puts [format "%s = %.6g" $name $value]
+    }
+    dict for {name value} $checks {
+        puts [format "%s = %.6g" $name $value]
+    }
+    foreach name {undershoot_mV overshoot_mV} {
+        puts [format "transistor_%s = %.6g" $name [dict get $transistor $name]]
+        puts [format "model_%s = %.6g" $name [dict get $model $name]]
+    }
+    set errors [lmap name {undershoot_mV overshoot_mV} {
+        meas::Check {[dict get $transistor $name] > 0} "the transistors' $name is zero"
+        expr {abs([dict get $model $name] - [dict get $transistor $name]) / [dict get $transistor $name] * 100.0}
+    }]
+    puts [format "step_error_pct = %.6g" [tcl::mathfunc::max {*}$errors]]
+} on error {message} {
+    catch {exec kill {*}[pid $step_run]}
+    error $message
 }
-dict for {name value} $checks {
-    puts [format "%s = %.6g" $name $value]
-}
-foreach name {undershoot_mV overshoot_mV} {
-    puts [format "transistor_%s = %.6g" $name [dict get $transistor $name]]
-    puts [format "model_%s = %.6g" $name [dict get $model $name]]
-}
-set errors [lmap name {undershoot_mV overshoot_mV} {
-    expr {abs([dict get $model $name] - [dict get $transistor $name]) / [dict get $transistor $name] * 100.0}
-}]
-puts [format "step_error_pct = %.6g" [tcl::mathfunc::max {*}$errors]]

@@ -1,0 +1,290 @@
+Real-number model
+=================
+
+``skaldo_model`` (rtl/skaldo_model.sv) stands for the whole regulator in the
+processor chip's simulations. It contains the real calibration FSM,
+``skaldo_cal``, and around it a model of the loop with three nodes: V1 (stage
+1's output), GATE and VOUT. Stage 1, stage 2 and the pass device are written
+as the currents that their devices carry, so the model keeps the large-signal
+behaviour that sets the load-step deviation: stage 2 running out of pull-down
+current, the feed-forward path through M08, and the pass device's gm moving
+by a factor of thirty between 100 uA and 20 mA. Its figures come from block
+simulations at the same corner, made by the model bench (benches/model.tcl),
+which then compares the model's load step with the transistors'.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - VIN
+     - input real (V)
+     - supply of the pass device
+   * - VREF
+     - input real (V)
+     - reference, 0.6 V
+   * - ILOAD
+     - input real (A)
+     - current drawn from VOUT
+   * - VOUT
+     - output real (V)
+     - regulated output
+   * - VDDL
+     - input logic
+     - 1 while the logic supply is up
+   * - CLK
+     - input logic
+     - 1 MHz calibration clock
+   * - EN
+     - input logic
+     - rising edge starts calibration
+   * - DONE
+     - output logic
+     - high once the code is stored and the loop released
+
+Equations
+---------
+
+The nodes are integrated with a fixed step of 0.1 ns (ten substeps in an
+``always`` block that runs every 1 ns). With the capacitance matrix C of the
+three nodes and the currents into them,
+
+::
+
+    C d[v1 vg vo]/dt = [i1, i_up - i_down, i_pass - ILOAD - vo / rdiv_ohm]
+
+    C = [ cv1_F + cm1      0                                -cm1
+          0                cgate_F + cgate_vin_F + cgate_vout_F   -cgate_vout_F
+          -cm1             -cgate_vout_F                    cout_F + cm1 + cgate_vout_F ]
+
+v1 is V1 less its level at rest. The error of the loop is
+``e = beta vo - target`` with beta = 0.5 and
+
+::
+
+    target = VREF + offset_v - (code - 16) trim_step_v - (rout_ohm ILOAD - line_reg (VIN - vin_nominal_V)) / 2
+
+so the static load and line regulation are written into the reference and
+the loop itself has no static error. The stages are:
+
+::
+
+    split  = tail_A / 2 tanh(pair_gm_S e / tail_A)          each side of the pair
+    i1     = 2 split                                          into V1
+    mirror = MN4's current, mirror_A - split through the pole mirror_pole_Hz of node M
+    i_down = pulldown_A (mirror / mirror_A) ^ (pulldown_gm_S / pulldown_A) / (mirror_gm_S / mirror_A)
+    i_up   = pullup_ratio stage2_A (1 + stage2_gm_S v1 / (2 stage2_A))^2,   0 below cut-off
+    i_sat  = pass_is_A (ln(1 + exp((VIN - vg - pass_vt_V) / pass_slope_V)))^2
+    i_pass = i_sat tanh((VIN - vo) / (i_sat ron_ohm))
+
+M08 and MN4 sit near weak inversion, so M08's current follows MN4's to the
+power of the ratio of their gm/Id (1.25 at tt). The pass device is an EKV
+curve fitted to its Vsg from 100 uA to 20 mA, and the tanh gives the triode
+region, so that in dropout VOUT = VIN - ILOAD x ron_ohm. GATE is kept between
+0 and VIN.
+
+The Miller capacitance (Cm1 with Ccf) is not a design value in the model. It
+is taken from the measured loop gain, whose integrator below the crossing is
+beta gm / (2 pi f cm1), so ``cm1 = beta pair_gm_S / (2 pi integrator_Hz)``
+(11.0 pF at tt, 12.1 pF at slow_hot with the worst-case capacitors).
+
+While CAL is high, or EN or VDDL is low, VOUT is held at 0, GATE at VIN and V1
+at its level at rest. When CAL falls the output rises as the loop pulls GATE
+down, at about 0.6 V/us between 0.3 and 0.9 V.
+
+Calibration
+-----------
+
+``offset_v`` is stage 1's input-referred offset, positive when it raises VOUT
+before calibration, and ``trim_step_v`` is the input-referred trim step
+(1.1 mV by default, the budget's figure at tt). VOUT settles at
+2 (VREF + offset_v - (code - 16) trim_step_v), so code 16 (10000) is
+mid-scale and a higher code lowers VOUT. During CAL the half-step unit takes
+half a step off the correction, and cmp (1 keeps the trial bit) is
+``offset_v - (code - 16.5) trim_step_v > 0``. The search therefore stores
+
+::
+
+    code = round(offset_v / trim_step_v) + 16, clamped to 0..31
+
+with an exact half step rounded down. For example, an offset of +2.6 mV with
+the default step (2.36 steps) gives code 18 and leaves 0.4 mV, so VOUT reads
+1.2008 V. vinok is VIN above ``vinok_trip_V`` (1.6 V). A testbench sets
+``offset_v`` and ``trim_step_v`` by hierarchical assignment before EN rises,
+for example ``dut.offset_v = 2.6e-3;``. A check of every quarter step from
+-20 to +20 steps stored the expected code each time.
+
+Parameters
+----------
+
+Every parameter is a ``real`` of the module with the typical corner's figure
+as default, and a plusarg of the same name overrides it
+(``+pass_vt_V=0.54``). The model bench prints each one under that name and
+passes them all to the model. Device figures are at 100 uA, mid code, from
+the schematic core, because extraction renumbers the devices; the extraction
+adds capacitance only, so the operating point is the same. Everything else
+uses the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Source in the model bench
+     - tt
+   * - integrator_Hz
+     - K of the loop gain K / f below the crossing, 100 uA
+     - loop broken at FB as in the stability bench, fit of K / (j f) x (1 + j f/fz) / (pair)
+     - 217 kHz
+   * - tail_A, pair_gm_S
+     - stage 1 tail current, gm of each input device
+     - operating point, MP0 and MPF
+     - 5.03 uA, 30.2 uA/V
+   * - mirror_A, mirror_gm_S
+     - MN4, the diode on M
+     - operating point
+     - 2.91 uA, 35.3 uA/V
+   * - mirror_pole_Hz
+     - pole of node M
+     - v(M) / v(FB) in the loop-gain run, 3 dB point
+     - 20.5 MHz
+   * - pulldown_A, pulldown_gm_S
+     - M08
+     - operating point
+     - 7.64 uA, 115 uA/V
+   * - stage2_A, stage2_gm_S, pullup_ratio
+     - M05, and M06 / M05
+     - operating point
+     - 3.83 uA, 21.1 uA/V, 1.99
+   * - pass_vt_V, pass_slope_V, pass_is_A
+     - EKV curve of the pass device
+     - Vsg at eight loads from 100 uA to 20 mA, closed loop (fit within 1.7%)
+     - 0.567 V, 69.8 mV, 0.408 mA
+   * - ron_ohm
+     - pass device at the dropout point
+     - VIN sweep at 20 mA, (VIN - VOUT) / 20 mA where VOUT is 2% low
+     - 6.0 Ohm
+   * - rout_ohm
+     - DC output resistance
+     - VOUT at 100 uA, 1 mA and 20 mA, fitted line
+     - 1.3 mOhm
+   * - line_reg
+     - dVOUT / dVIN above dropout
+     - VIN sweep at 20 mA, from 0.1 V above dropout to the corner's VIN
+     - -1.4e-4
+   * - vin_nominal_V
+     - VIN of the figures
+     - the corner
+     - 1.8 V
+   * - cgate_vin_F, cgate_vout_F
+     - GATE to VIN and to VOUT (Cm2 and Cgd)
+     - AC on the pass cell at the gate voltage of 100 uA
+     - 2.09 pF, 6.33 pF
+   * - cout_F, rdiv_ohm
+     - domain capacitance with the VOUT wiring, divider
+     - design
+     - 100.5 pF, 150 kOhm
+   * - cv1_F, cgate_F
+     - V1 and GATE to ground beyond the devices above
+     - design estimates
+     - 0.3 pF, 0.4 pF
+
+The bench also prints figures that the model does not take, as checks: the
+transistors' crossing, zero and complex pair at 100 uA beside the model's own
+(its node equations linearised at the same load), the crossing at 20 mA, the
+pass device's gate capacitance at 20 mA, and the start-up slew of both.
+
+Agreement
+---------
+
+The model bench runs the transistors' load step as the load_step bench does
+(100 uA to 20 mA at 20 us and back at 40 us, 1 us edges, 100 pF) and the same
+step on the model after calibration. Each deviation is the largest
+|VOUT - level before the step| in its window, and ``step_error_pct`` is the
+larger over both directions of |model - transistors| / transistors. The
+specification's limit is 20% at every corner. The figures below come from
+``signoff sim signoff/skaldo.toml model --corner C --samples 0``, one corner a
+run, with the core extracted and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Undershoot, transistors / model (mV)
+     - Overshoot, transistors / model (mV)
+     - step_error_pct
+     - Pair at 100 uA, transistors / model
+     - Run time
+   * - tt
+     - TT_U
+     - TT_O
+     - TT_E
+     - TT_P
+     - TT_T
+   * - slow_cold
+     - SC_U
+     - SC_O
+     - SC_E
+     - SC_P
+     - SC_T
+   * - slow_hot
+     - SH_U
+     - SH_O
+     - SH_E
+     - SH_P
+     - SH_T
+   * - fast_hot
+     - FH_U
+     - FH_O
+     - FH_E
+     - FH_P
+     - FH_T
+
+The model's deviations are about 10% smaller than the transistors' at every
+corner, in both directions.
+
+Use in the chip's simulations
+-----------------------------
+
+Instantiate the module with real nets, take the parameters of the corner from
+the model bench's printout and pass them as plusargs:
+
+::
+
+    skaldo_model ldo (.VIN(vin), .VREF(vref), .ILOAD(iload), .VOUT(vout),
+                      .VDDL(vddl), .CLK(clk), .EN(en), .DONE(done));
+
+    vvp sim.vvp +integrator_Hz=1.62e5 +tail_A=5.02e-6 ...
+
+Compile it with rtl/skaldo_cal.sv and build/rtl/kit_cells.v (the kit's
+clock-gate cell, see mk/rtl.mk). The module needs a timescale of 1 ns or finer.
+It costs about 0.1 s of Icarus time for each microsecond simulated while the
+loop runs, and almost nothing during calibration. ILOAD and VIN are sampled
+every 1 ns, so a load edge must be at least a few ns long to be seen as a
+ramp. benches/model_step.sv is a short example.
+
+Limits
+------
+
+- The device figures are taken at 100 uA and mid code. At 20 mA the pass
+  device's gate capacitance is about 30% larger than the model's, and the
+  transistors' loop gain has more phase lag above a few MHz than the model's,
+  so the model is not meant for stability studies at heavy load.
+- Stage 2's and stage 1's output resistances are left out: the static load and
+  line regulation are written into the reference instead, so they hold for DC
+  and slow changes only.
+- V1 has no rails. In the transistors it cannot go below the cascode floor;
+  the load steps of the bench stay well inside, but a fault that drives the
+  loop far from regulation is not modelled.
+- The start-up after calibration is a transient of the loop, not a slew at
+  I_tail / (Cm1 + Ccf). VOUT first dips about 0.2 V below ground on the
+  transistors as the clamp lets go, which the model (clamping at 0) does not
+  show, and the model rises more slowly between 0.3 and 0.9 V (0.6 against
+  0.8 V/us at tt).
+- Supply rejection beyond the static line regulation, noise, the dropout
+  recovery transient and temperature drift within a run are not modelled.
+- The DAC's nonlinearity is not modelled; the trim step is one constant.
