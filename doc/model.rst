@@ -171,7 +171,7 @@ uses the extracted core.
    * - rout_ohm
      - DC output resistance
      - VOUT at 100 uA, 1 mA and 20 mA, fitted line
-     - 1.3 mOhm
+     - 1.37 mOhm
    * - line_reg
      - dVOUT / dVIN above dropout
      - VIN sweep at 20 mA, from 0.1 V above dropout to the corner's VIN
@@ -204,11 +204,13 @@ Agreement
 The model bench runs the transistors' load step as the load_step bench does
 (100 uA to 20 mA at 20 us and back at 40 us, 1 us edges, 100 pF) and the same
 step on the model after calibration. Each deviation is the largest
-|VOUT - level before the step| in its window, and ``step_error_pct`` is the
-larger over both directions of |model - transistors| / transistors. The
+``|VOUT - level before the step|`` in its window, and ``step_error_pct`` is the
+larger over both directions of ``|model - transistors| / transistors``. The
 specification's limit is 20% at every corner. The figures below come from
 ``signoff sim signoff/skaldo.toml model --corner C --samples 0``, one corner a
 run, with the core extracted and the other blocks as schematics.
+``make model-tt`` (or any other corner's name) makes the same run into
+build/model.
 
 .. list-table::
    :header-rows: 1
@@ -220,32 +222,34 @@ run, with the core extracted and the other blocks as schematics.
      - Pair at 100 uA, transistors / model
      - Run time
    * - tt
-     - TT_U
-     - TT_O
-     - TT_E
-     - TT_P
-     - TT_T
+     - 175.9 / 159.8
+     - 151.9 / 140.3
+     - 9.18
+     - 1.53 MHz, Q 0.76 / 1.53 MHz, Q 0.71
+     - 2 min 43 s
    * - slow_cold
-     - SC_U
-     - SC_O
-     - SC_E
-     - SC_P
-     - SC_T
+     - 146.4 / 131.9
+     - 130.5 / 119.4
+     - 9.90
+     - 1.68 MHz, Q 0.70 / 1.69 MHz, Q 0.65
+     - 3 min 42 s
    * - slow_hot
-     - SH_U
-     - SH_O
-     - SH_E
-     - SH_P
-     - SH_T
+     - 228.0 / 211.0
+     - 211.8 / 197.4
+     - 7.44
+     - 1.19 MHz, Q 0.71 / 1.20 MHz, Q 0.66
+     - 2 min 17 s
    * - fast_hot
-     - FH_U
-     - FH_O
-     - FH_E
-     - FH_P
-     - FH_T
+     - 208.0 / 191.1
+     - 172.3 / 159.3
+     - 8.14
+     - 1.44 MHz, Q 0.88 / 1.44 MHz, Q 0.83
+     - 2 min 28 s
 
-The model's deviations are about 10% smaller than the transistors' at every
-corner, in both directions.
+The model's deviations are 7 to 10% smaller than the transistors' at every
+corner and in both directions, so some slowness of the transistors is still
+missing from it. The run time is for one thread, of which the transistors'
+load step takes about two minutes; the model's own step takes about 8 s.
 
 Use in the chip's simulations
 -----------------------------
@@ -283,8 +287,8 @@ Limits
 - The start-up after calibration is a transient of the loop, not a slew at
   I_tail / (Cm1 + Ccf). VOUT first dips about 0.2 V below ground on the
   transistors as the clamp lets go, which the model (clamping at 0) does not
-  show, and the model rises more slowly between 0.3 and 0.9 V (0.6 against
-  0.8 V/us at tt).
+  show, and its rise between 0.3 and 0.9 V is 0.52 to 0.71 V/us against the
+  transistors' 0.67 to 0.86 V/us over the four corners.
 - Supply rejection beyond the static line regulation, noise, the dropout
   recovery transient and temperature drift within a run are not modelled.
 - The DAC's nonlinearity is not modelled; the trim step is one constant.

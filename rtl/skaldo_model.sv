@@ -1,12 +1,12 @@
 `timescale 1ns/1ps
 
 // Real-number model of the whole skaldo regulator for the processor chip's
-// simulations. The calibration FSM is the real skaldo_cal. Around it we model
-// the three nodes of the loop (V1, GATE and VOUT) with their capacitors,
-// stage 1 and stage 2 as saturating transconductors and the pass device as a
-// fitted EKV curve, integrated with a fixed step. Every parameter can be set
-// by a plusarg of its own name (+integrator_Hz=2.2e5), as the model bench
-// prints it; the defaults are the figures of the typical corner.
+// simulations. The real calibration FSM runs inside it, and around it we
+// integrate the three nodes of the loop (V1, GATE and VOUT) with a fixed step,
+// writing stage 1, stage 2 and the pass device as the currents of their
+// devices. Every parameter is a variable with the typical corner's figure as
+// default, set by a plusarg of its own name (+integrator_Hz=2.2e5) as the
+// model bench prints it.
 module skaldo_model (
     input  real  VIN,
     input  real  VREF,
@@ -46,18 +46,18 @@ module skaldo_model (
     real pair_gm_S = 30.2e-6;        // gm of each input device (MPF)
     real mirror_A = 2.91e-6;         // MN4, the diode on M
     real mirror_gm_S = 35.3e-6;
-    real mirror_pole_Hz = 14.0e6;    // node M, FB to M
+    real mirror_pole_Hz = 20.5e6;    // node M, FB to M
     real pulldown_A = 7.64e-6;       // M08, stage 2 pull-down
     real pulldown_gm_S = 115.0e-6;
     real stage2_A = 3.83e-6;         // M05, stage 2 input
     real stage2_gm_S = 21.1e-6;
-    real pullup_ratio = 2.0;         // M06 / M05
+    real pullup_ratio = 1.99;        // M06 / M05
     real pass_vt_V = 0.567;          // pass device EKV threshold (Vsg)
     real pass_slope_V = 0.0699;      // 2 n Ut of the pass device
     real pass_is_A = 4.08e-4;        // EKV specific current
     real ron_ohm = 6.0;              // pass device at the dropout point, 20 mA
-    real rout_ohm = 1.3e-3;          // DC output resistance (load regulation)
-    real line_reg = 1.0e-4;          // dVOUT / dVIN above dropout
+    real rout_ohm = 1.37e-3;         // DC output resistance (load regulation)
+    real line_reg = -1.4e-4;         // dVOUT / dVIN above dropout
     real vin_nominal_V = 1.8;        // VIN of the figures
     real cgate_vin_F = 2.09e-12;     // GATE to VIN (pass Cgs and Cgb)
     real cgate_vout_F = 6.33e-12;    // GATE to VOUT (Cm2 and Cgd)
