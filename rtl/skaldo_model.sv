@@ -1,0 +1,231 @@
+`timescale 1ns/1ps
+
+// Real-number model of the whole skaldo regulator for the processor chip's
+// simulations. The real calibration FSM runs inside it, and around it we
+// integrate the three nodes of the loop (V1, GATE and VOUT) with a fixed step,
+// writing stage 1, stage 2 and the pass device as the currents of their
+// devices. Every parameter is a variable with the typical corner's figure as
+// default, set by a plusarg of its own name (+integrator_Hz=2.2e5) as the
+// model bench prints it.
+module skaldo_model (
+    input  real  VIN,
+    input  real  VREF,
+    input  real  ILOAD,
+    output real  VOUT,
+    input  logic VDDL,
+    input  logic CLK,
+    input  logic EN,
+    output logic DONE
+);
+
+    localparam real PI = 3.141592653589793;
+
+    // The always block runs every step_ns and integrates over substeps,
+    // because the output node's fastest time constant at 20 mA is about 2 ns
+    parameter real step_ns = 1.0;
+    parameter int  substeps = 10;
+
+    // Offset and trim
+    // offset_v is stage 1's input-referred offset, positive when it raises
+    // VOUT before calibration: VOUT = 2 (VREF + offset_v - correction), with
+    // the trim correction (code - 16) x trim_step_v. Code 16 (10000) is
+    // mid-scale and a higher code lowers VOUT. During CAL one more DAC unit
+    // takes half a step off the correction, and cmp is 1 (keep the trial
+    // bit) while offset_v - (code - 16.5) x trim_step_v is positive. The
+    // search therefore stores round(offset_v / trim_step_v) + 16, clamped to
+    // 0..31, with an exact half step rounded down.
+    real offset_v = 0.0;
+    real trim_step_v = 1.1e-3;
+
+    // VIN-present trip
+    real vinok_trip_V = 1.6;
+
+    // Figures of the model bench (typical corner)
+    real integrator_Hz = 2.17e5;     // loop gain K / f below the crossing, 100 uA
+    real tail_A = 5.03e-6;           // stage 1 tail (MP0)
+    real pair_gm_S = 30.2e-6;        // gm of each input device (MPF)
+    real mirror_A = 2.91e-6;         // MN4, the diode on M
+    real mirror_gm_S = 35.3e-6;
+    real mirror_pole_Hz = 20.5e6;    // node M, FB to M
+    real pulldown_A = 7.64e-6;       // M08, stage 2 pull-down
+    real pulldown_gm_S = 115.0e-6;
+    real stage2_A = 3.83e-6;         // M05, stage 2 input
+    real stage2_gm_S = 21.1e-6;
+    real pullup_ratio = 1.99;        // M06 / M05
+    real pass_vt_V = 0.567;          // pass device EKV threshold (Vsg)
+    real pass_slope_V = 0.0699;      // 2 n Ut of the pass device
+    real pass_is_A = 4.08e-4;        // EKV specific current
+    real ron_ohm = 6.0;              // pass device at the dropout point, 20 mA
+    real rout_ohm = 1.37e-3;         // DC output resistance (load regulation)
+    real line_reg = -1.4e-4;         // dVOUT / dVIN above dropout
+    real vin_nominal_V = 1.8;        // VIN of the figures
+    real cgate_vin_F = 2.09e-12;     // GATE to VIN (pass Cgs and Cgb)
+    real cgate_vout_F = 6.33e-12;    // GATE to VOUT (Cm2 and Cgd)
+
+    // Design values
+    real cout_F = 100.5e-12;         // domain load and VOUT wiring
+    real rdiv_ohm = 150.0e3;
+    real beta = 0.5;
+    real cv1_F = 0.3e-12;            // V1 to ground
+    real cgate_F = 0.4e-12;          // GATE to ground (stage 2 drains, wiring)
+
+    // Derived figures
+    real cm1, pulldown_exponent;
+
+    // Node states (v1 is V1 less its level at rest) and the inverse of the
+    // capacitance matrix
+    real v1, vg, vo;
+    real m11, m12, m13, m22, m23, m33;
+
+    // Calibration FSM
+    logic       vinok, cmp, cal, az;
+    logic [4:0] trim;
+
+    skaldo_cal fsm (
+        .clk   (CLK & VDDL),
+        .en    (EN & VDDL),
+        .vinok (vinok),
+        .cmp   (cmp),
+        .trim  (trim),
+        .cal   (cal),
+        .az    (az),
+        .done  (DONE)
+    );
+
+    always_comb begin
+        vinok = VIN > vinok_trip_V;
+        cmp = offset_v - ($itor(trim) - 16.5) * trim_step_v > 0.0;
+    end
+
+    // Pass device
+    // EKV saturation current, and a tanh for the triode region that gives
+    // VOUT = VIN - ILOAD x ron_ohm in dropout
+    function automatic real pass_current(input real vsg, input real vsd);
+        real x, saturated;
+        x = (vsg - pass_vt_V) / pass_slope_V;
+        saturated = x > 40.0 ? pass_is_A * x * x : pass_is_A * $ln(1.0 + $exp(x)) ** 2;
+        if (vsd <= 0.0)
+            return 0.0;
+        return saturated * $tanh(vsd / (saturated * ron_ohm));
+    endfunction
+
+    // Parameters from plusargs
+    function automatic real take(input string name, input real value);
+        real given;
+        if ($value$plusargs({name, "=%f"}, given))
+            return given;
+        return value;
+    endfunction
+
+    initial begin
+        offset_v = take("offset_v", offset_v);
+        trim_step_v = take("trim_step_v", trim_step_v);
+        vinok_trip_V = take("vinok_trip_V", vinok_trip_V);
+        integrator_Hz = take("integrator_Hz", integrator_Hz);
+        tail_A = take("tail_A", tail_A);
+        pair_gm_S = take("pair_gm_S", pair_gm_S);
+        mirror_A = take("mirror_A", mirror_A);
+        mirror_gm_S = take("mirror_gm_S", mirror_gm_S);
+        mirror_pole_Hz = take("mirror_pole_Hz", mirror_pole_Hz);
+        pulldown_A = take("pulldown_A", pulldown_A);
+        pulldown_gm_S = take("pulldown_gm_S", pulldown_gm_S);
+        stage2_A = take("stage2_A", stage2_A);
+        stage2_gm_S = take("stage2_gm_S", stage2_gm_S);
+        pullup_ratio = take("pullup_ratio", pullup_ratio);
+        pass_vt_V = take("pass_vt_V", pass_vt_V);
+        pass_slope_V = take("pass_slope_V", pass_slope_V);
+        pass_is_A = take("pass_is_A", pass_is_A);
+        ron_ohm = take("ron_ohm", ron_ohm);
+        rout_ohm = take("rout_ohm", rout_ohm);
+        line_reg = take("line_reg", line_reg);
+        vin_nominal_V = take("vin_nominal_V", vin_nominal_V);
+        cgate_vin_F = take("cgate_vin_F", cgate_vin_F);
+        cgate_vout_F = take("cgate_vout_F", cgate_vout_F);
+        cout_F = take("cout_F", cout_F);
+        rdiv_ohm = take("rdiv_ohm", rdiv_ohm);
+        cv1_F = take("cv1_F", cv1_F);
+        cgate_F = take("cgate_F", cgate_F);
+    end
+
+    // Derived figures
+    // Stage 1 is the integrator beta gm / (2 pi f cm1) of the loop, so the
+    // Miller capacitance (Cm1 and Ccf) comes from the measured crossing. M08
+    // and MN4 are near weak inversion, so M08's current goes as MN4's to the
+    // power of the ratio of their gm/Id.
+    task automatic derive();
+        real a11, a22, a33, det;
+        cm1 = beta * pair_gm_S / (2.0 * PI * integrator_Hz);
+        pulldown_exponent = (pulldown_gm_S / pulldown_A) / (mirror_gm_S / mirror_A);
+
+        // C dv/dt = i, C = [a11 0 -cm1; 0 a22 -cgo; -cm1 -cgo a33]
+        a11 = cv1_F + cm1;
+        a22 = cgate_F + cgate_vin_F + cgate_vout_F;
+        a33 = cout_F + cm1 + cgate_vout_F;
+        det = a11 * (a22 * a33 - cgate_vout_F ** 2) - cm1 ** 2 * a22;
+        m11 = (a22 * a33 - cgate_vout_F ** 2) / det;
+        m12 = cm1 * cgate_vout_F / det;
+        m13 = cm1 * a22 / det;
+        m22 = (a11 * a33 - cm1 ** 2) / det;
+        m23 = a11 * cgate_vout_F / det;
+        m33 = a11 * a22 / det;
+    endtask
+
+    // Loop
+    // The error e is the feedback against the reference, moved by the
+    // residual offset and by the static load and line regulation. The pair
+    // splits the tail, each side moving by tail_A / 2 tanh(gm e / tail_A),
+    // and the mirror hands V1 twice that. M05 follows a square law on V1 and
+    // M06 mirrors it onto GATE; M08 pulls GATE down from MN4's current,
+    // which is the feed-forward path, delayed by the pole of node M.
+    real dt, target, error_v, split, i1, mirror, drive, i_up, i_down, i_pass;
+    real f1, fg, fo, vin_now, iload_now;
+
+    initial begin
+        #0;
+        derive();
+        dt = step_ns * 1.0e-9 / substeps;
+        v1 = 0.0;
+        vg = 0.0;
+        vo = 0.0;
+        mirror = mirror_A;
+    end
+
+    always #(step_ns) begin
+        vin_now = VIN;
+        iload_now = ILOAD;
+        if (cal || !EN || !VDDL) begin
+            // pass device held off, VOUT clamped, V1 reset
+            v1 = 0.0;
+            vg = vin_now;
+            vo = 0.0;
+            mirror = mirror_A;
+        end else begin
+            target = VREF + offset_v - ($itor(trim) - 16.0) * trim_step_v
+                - 0.5 * (rout_ohm * iload_now - line_reg * (vin_now - vin_nominal_V));
+            for (int k = 0; k < substeps; k++) begin
+                error_v = beta * vo - target;
+                split = 0.5 * tail_A * $tanh(pair_gm_S * error_v / tail_A);
+                i1 = 2.0 * split;
+                mirror = mirror + dt * 2.0 * PI * mirror_pole_Hz * (mirror_A - split - mirror);
+                i_down = mirror > 0.0 ? pulldown_A * (mirror / mirror_A) ** pulldown_exponent : 0.0;
+                drive = 1.0 + stage2_gm_S * v1 / (2.0 * stage2_A);
+                i_up = drive > 0.0 ? pullup_ratio * stage2_A * drive * drive : 0.0;
+                i_pass = pass_current(vin_now - vg, vin_now - vo);
+
+                f1 = i1;
+                fg = i_up - i_down;
+                fo = i_pass - iload_now - vo / rdiv_ohm;
+                v1 = v1 + dt * (m11 * f1 + m12 * fg + m13 * fo);
+                vg = vg + dt * (m12 * f1 + m22 * fg + m23 * fo);
+                vo = vo + dt * (m13 * f1 + m23 * fg + m33 * fo);
+
+                // stage 2 cannot drive GATE past its rails
+                if (vg > vin_now) vg = vin_now;
+                if (vg < 0.0) vg = 0.0;
+                if (vo < 0.0) vo = 0.0;
+            end
+        end
+        VOUT = vo;
+    end
+
+endmodule
