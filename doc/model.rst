@@ -85,7 +85,9 @@ M08 and MN4 sit near weak inversion, so M08's current follows MN4's to the
 power of the ratio of their gm/Id (1.25 at tt). The pass device is an EKV
 curve fitted to its Vsg from 100 uA to 20 mA, and the tanh gives the triode
 region, so that in dropout VOUT = VIN - ILOAD x ron_ohm. GATE is kept between
-0 and VIN.
+0 and VIN, and V1 between 0 and VIN (V1 rests at ``v1_rest_V``, 0.9 V, a
+design value from the bias bench's 0.80 to 0.96 V), so the loop does not
+wind up while VIN is in dropout.
 
 The Miller capacitance (Cm1 with Ccf) is not a design value in the model. It
 is taken from the measured loop gain, whose integrator below the crossing is
@@ -192,6 +194,10 @@ uses the extracted core.
      - V1 and GATE to ground beyond the devices above
      - design estimates
      - 0.3 pF, 0.4 pF
+   * - v1_rest_V
+     - V1 in regulation, the level that v1 is counted from
+     - design value, bias bench's 0.80 to 0.96 V
+     - 0.9 V
 
 The bench also prints figures that the model does not take, as checks: the
 transistors' crossing, zero and complex pair at 100 uA beside the model's own

@@ -68,6 +68,7 @@ module skaldo_model (
     real beta = 0.5;
     real cv1_F = 0.3e-12;            // V1 to ground
     real cgate_F = 0.4e-12;          // GATE to ground (stage 2 drains, wiring)
+    real v1_rest_V = 0.9;            // V1 in regulation, 0.80 to 0.96 V (bias bench)
 
     // Derived figures
     real cm1, pulldown_exponent;
@@ -145,6 +146,7 @@ module skaldo_model (
         rdiv_ohm = take("rdiv_ohm", rdiv_ohm);
         cv1_F = take("cv1_F", cv1_F);
         cgate_F = take("cgate_F", cgate_F);
+        v1_rest_V = take("v1_rest_V", v1_rest_V);
     end
 
     // Derived figures
@@ -219,7 +221,10 @@ module skaldo_model (
                 vg = vg + dt * (m12 * f1 + m22 * fg + m23 * fo);
                 vo = vo + dt * (m13 * f1 + m23 * fg + m33 * fo);
 
-                // stage 2 cannot drive GATE past its rails
+                // V1 and GATE stay within their rails, so the loop does not
+                // wind up in dropout
+                if (v1 > vin_now - v1_rest_V) v1 = vin_now - v1_rest_V;
+                if (v1 < -v1_rest_V) v1 = -v1_rest_V;
                 if (vg > vin_now) vg = vin_now;
                 if (vg < 0.0) vg = 0.0;
                 if (vo < 0.0) vo = 0.0;
