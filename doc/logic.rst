@@ -175,8 +175,7 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/skaldo.toml logic`` at tt,
-on the model's first cut at its typical parameters (10 substeps of each 1 ns
-step).
+on the model at its typical parameters (10 substeps of each 1 ns step).
 
 .. list-table:: Logic bench, tt
    :header-rows: 1
@@ -195,29 +194,22 @@ step).
      - 54
      -
    * - unknown_outputs
-     - 72
-     - logic_unknown, missed
+     - 0
+     - logic_unknown, met
    * - run time
-     - 1 min 27 s
+     - about 1.5 min
      - two simulations side by side
 
-All 72 unknown outputs come from the 18 copies in which en is low from the
-start and the clock is stopped. While en is low the outputs are defined,
-because en forces them. After en rises trim, cal, az and done all stay
-unknown. The registers never saw a falling edge of en, and the first clock
-edges (rises from unknown through the clock gate, whose latch holds an
-unknown enable) find en already high, where the unknown state keeps the search
-from starting. With the clock running while en is low, those same edges take
-the reset branch and the registers are reset.
-
-In silicon en low resets the registers whatever the clock does, so this is a
+The first run of the reset test printed 72 unknown outputs, all from the 18
+copies in which en is low from the start and the clock is stopped. After en
+rose, trim, cal, az and done all stayed unknown. The registers never saw a
+falling edge of en, and the first clock edges found en already high. In
+silicon en low resets the registers whatever the clock does, so this was a
 miss of the simulation model that a chip simulation with a stopped clock
-would meet. Feeding the asynchronous reset from a copy of en made by
+would meet. The registers now take their reset from a copy of en made by
 ``always_comb``, which runs once at time zero after the other processes have
-started, gives the registers their falling edge. Yosys infers the same
-registers with asynchronous reset from it. With that change applied to a copy
-of the FSM the bench printed failures = 0 and unknown_outputs = 0 at tt, but
-the change has not been made to the FSM itself.
+started and so gives an en that starts low its falling edge. Yosys infers the
+same registers with asynchronous reset from it.
 
 The planted fault ``logic_trim_swap`` exchanges bits 1 and 0 of trim at the
 FSM's output. Applied to a copy, it gave failures = 99 at tt (logic_bench
