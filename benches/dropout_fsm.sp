@@ -2,8 +2,8 @@
 xdut VIN 0 VOUT VREF IBIAS VDDL CLK EN DONE skaldo
 cdone DONE 0 5f
 
-* VIN from vdd down to 1.2 V in 40 us, held, and back
-vin VIN 0 pwl(0 {vdd} 25u {vdd} 65u 1.2 70u 1.2 80u {vdd})
+* VIN from vdd down to 1.2 V in 24 us, held, and back
+vin VIN 0 pwl(0 {vdd} 28u {vdd} 52u 1.2 54u 1.2 60u {vdd})
 vddl VDDL 0 {vlogic}
 vref REFSRC 0 0.6
 rref REFSRC VREF 1k
@@ -28,28 +28,28 @@ iload VOUT 0 pwl(0 0 20u 0 21u 19m)
 
 .control
 set num_threads=1
-tran 5n 90u
+tran 5n 70u
 let half = v(VDDL)[0] / 2
 
-* dropout on the falling ramp: VIN - VOUT where VOUT is 2% below its level at 24 us
-meas tran vout_regulated find v(VOUT) at=24u
+* dropout on the falling ramp: VIN - VOUT where VOUT is 2% below its level at 27.5 us
+meas tran vout_regulated find v(VOUT) at=27.5u
 let vout_limit = 0.98 * vout_regulated
 meas tran vin_drop find v(VIN) when v(VOUT)=$&vout_limit fall=1
 meas tran vout_drop find v(VOUT) when v(VOUT)=$&vout_limit fall=1
 let dropout_fsm_mV = 1000 * (vin_drop - vout_drop)
 
 * below the trip: DONE kept, VOUT not clamped, same code after VIN returns
-meas tran done_low min v(DONE) from=18u to=90u
+meas tran done_low min v(DONE) from=18u to=70u
 let done_kept = done_low gt half
-meas tran vout_dip min v(VOUT) from=25u to=90u
-meas tran vout_final find v(VOUT) at=89u
+meas tran vout_dip min v(VOUT) from=28u to=70u
+meas tran vout_final find v(VOUT) at=69u
 let dip_vout_error_mV = 1000 * abs(vout_final - vout_regulated)
 let code_before = 0
 let code_after = 0
 let weight = 1
 foreach node t0 t1 t2 t3 t4
-  meas tran before find v(xdut.$node) at=24u
-  meas tran after find v(xdut.$node) at=89u
+  meas tran before find v(xdut.$node) at=27.5u
+  meas tran after find v(xdut.$node) at=69u
   let code_before = code_before + (before gt half) * weight
   let code_after = code_after + (after gt half) * weight
   let weight = 2 * weight

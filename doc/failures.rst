@@ -273,3 +273,15 @@ flow's metal fill. Each was a density rule (metal, Activ, GatPoly, TopMetal),
 which a block of 100 um cannot meet on its own. The flow bench runs the kit's
 full deck without the density rules and with the antenna rules, which reports
 none.
+
+VOUT at 53 mV during an unloaded VIN ramp at slow_cold
+------------------------------------------------------
+
+With MNG in place, the first run of the powerup bench at every corner still
+let VOUT reach 52.6 mV with no load at slow_cold (33 mV at fast_hot). At
+-40 C the CAL shifter switches at a higher VIN, and until then the VOUT clamp
+MNC, whose gate is CAL in the VIN domain, is off, while MNG passes little with
+1.08 V on its gate. A second clamp, MNCL (20/0.45 um), with its gate on CAL in
+the VDDL domain, now holds VOUT from the start of the ramp whenever VDDL is
+up. VOUT peaks at 2.0 mV with no load, 1.9 mV at 100 uA and 1.6 mV at 1 mA
+(powerup bench, slow_cold).
