@@ -28,7 +28,7 @@ iload VOUT 0 pwl(0 0 20u 0 21u 19m)
 
 .control
 set num_threads=1
-tran 5n 70u
+tran 20n 70u
 let half = v(VDDL)[0] / 2
 
 * dropout on the falling ramp: VIN - VOUT where VOUT is 2% below its level at 27.5 us

@@ -26,7 +26,7 @@ rload VOUT 0 1.2k
 
 .control
 set num_threads=1
-tran 5n 46u
+tran 20n 46u
 
 * VOUT while VIN ramps with the search held, and when the search started
 meas tran peak_held max v(VOUT) from=0 to=11u

@@ -35,7 +35,7 @@ vlon1m ON1M 0 pwl(0 0 58.5u 0 58.51u 1)
 
 .control
 set num_threads=1
-tran 5n 90u
+tran 20n 90u
 meas tran peak_vin_none max v(VOUT) from=0 to=12u
 meas tran peak_vddl_none max v(VOUT) from=12u to=25u
 meas tran peak_vin_100u max v(VOUT) from=30u to=42u

@@ -28,7 +28,7 @@ rload VOUT 0 1.2k
 
 .control
 set num_threads=1
-tran 10n 105u
+tran 20n 105u
 let half = v(VDDL)[0] / 2
 meas tran vinok_rise_V find v(VIN) when v(VINOK)=$&half rise=1
 meas tran vinok_fall_V find v(VIN) when v(VINOK)=$&half fall=1

@@ -287,9 +287,10 @@ Limits
 - Stage 2's and stage 1's output resistances are left out: the static load and
   line regulation are written into the reference instead, so they hold for DC
   and slow changes only.
-- V1 has no rails. In the transistors it cannot go below the cascode floor;
-  the load steps of the bench stay well inside, but a fault that drives the
-  loop far from regulation is not modelled.
+- V1 is held between 0 and VIN only. In the transistors it cannot go below
+  the cascode floor. The load steps of the bench stay well inside, but the
+  recovery from a fault that drives the loop far from regulation is only
+  roughly modelled.
 - The start-up after calibration is a transient of the loop, not a slew at
   I_tail / (Cm1 + Ccf). VOUT first dips about 0.2 V below ground on the
   transistors as the clamp lets go, which the model (clamping at 0) does not
