@@ -285,3 +285,37 @@ MNC, whose gate is CAL in the VIN domain, is off, while MNG passes little with
 the VDDL domain, now holds VOUT from the start of the ramp whenever VDDL is
 up. VOUT peaks at 2.0 mV with no load, 1.9 mV at 100 uA and 1.6 mV at 1 mA
 (powerup bench, slow_cold).
+
+Model load step a third short
+-----------------------------
+
+The first cut of the real-number model took stage 1 and stage 2 from the
+budgets of the architecture (currents and gm as planned), and its load-step
+deviations came out about 34% smaller than the transistors' at tt (model
+bench of that cut). The built stages differ from the plan: M08 and MN4 sit
+near weak inversion, stage 2 runs on less current than budgeted, and the
+Miller capacitance of the loop is not Cm1 alone. The model now takes each
+stage's current and gm from the operating point of its devices, and the
+Miller capacitance from the integrator of the measured loop gain. The miss is
+7.4 to 9.9% over the four corners (model bench, see the real-number model's
+agreement table).
+
+Start-up taken as a slew
+------------------------
+
+The model bench first printed the start-up slew that the architecture
+predicts, I_tail / (Cm1 + Ccf), about 0.45 V/us at tt (5.0 uA into 11 pF),
+beside the transistors' rise. The transistors rise faster, 0.67 to 0.86 V/us
+between 0.3 and 0.9 V over the corners, because the start-up after CAL falls
+is a transient of the whole loop, with GATE pulled down through stage 2, and
+not a slew of V1 alone. The bench now measures the rise on the model's own output
+in the same window as on the transistors, 0.52 to 0.71 V/us.
+
+Load regulation lost in echo's digits
+-------------------------------------
+
+The model bench read VOUT at 100 uA, 1 mA and 20 mA from ngspice's echo,
+which keeps six significant digits, so VOUT came in steps of 10 uV against a
+load regulation of a few tens of microvolts over the range, and rout_ohm
+moved by tens of percent with the last digit. The deck now prints VOUT less
+1.2 V in microvolts, and the fit of rout_ohm uses the full precision.
