@@ -73,7 +73,7 @@ rload VOUT 0 1.2k
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 5n 30u
+tran 20n 30u
 meas tran vout_mean avg v(VOUT) from=28u to=30u
 let half = v(VDDL)\[0\] / 2
 let code = 0
