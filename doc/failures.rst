@@ -305,11 +305,12 @@ Start-up taken as a slew
 
 The model bench first printed the start-up slew that the architecture
 predicts, I_tail / (Cm1 + Ccf), about 0.45 V/us at tt (5.0 uA into 11 pF),
-beside the transistors' rise. The transistors rise faster, 0.67 to 0.86 V/us
+beside the transistors' rise. The transistors rise faster, 0.67 to 0.92 V/us
 between 0.3 and 0.9 V over the corners, because the start-up after CAL falls
 is a transient of the whole loop, with GATE pulled down through stage 2, and
 not a slew of V1 alone. The bench now measures the rise on the model's own output
-in the same window as on the transistors, 0.52 to 0.71 V/us.
+in the same window as on the transistors, 0.52 to 0.71 V/us (model bench
+in CI, four corners).
 
 Load regulation lost in echo's digits
 -------------------------------------

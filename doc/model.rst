@@ -129,7 +129,8 @@ as default, and a plusarg of the same name overrides it
 passes them all to the model. Device figures are at 100 uA, mid code, from
 the schematic core, because extraction renumbers the devices; the extraction
 adds capacitance only, so the operating point is the same. Everything else
-uses the extracted core.
+uses the extracted core. The defaults, and the tt column below, are the model
+bench's figures at tt in .ci/run on a clean clone of the present design.
 
 .. list-table::
    :header-rows: 1
@@ -145,11 +146,11 @@ uses the extracted core.
    * - tail_A, pair_gm_S
      - stage 1 tail current, gm of each input device
      - operating point, MP0 and MPF
-     - 5.03 uA, 30.2 uA/V
+     - 5.05 uA, 30.2 uA/V
    * - mirror_A, mirror_gm_S
      - MN4, the diode on M
      - operating point
-     - 2.91 uA, 35.3 uA/V
+     - 2.92 uA, 35.3 uA/V
    * - mirror_pole_Hz
      - pole of node M
      - v(M) / v(FB) in the loop-gain run, 3 dB point
@@ -157,11 +158,11 @@ uses the extracted core.
    * - pulldown_A, pulldown_gm_S
      - M08
      - operating point
-     - 7.64 uA, 115 uA/V
+     - 7.66 uA, 115 uA/V
    * - stage2_A, stage2_gm_S, pullup_ratio
      - M05, and M06 / M05
      - operating point
-     - 3.83 uA, 21.1 uA/V, 1.99
+     - 3.85 uA, 21.2 uA/V, 1.99
    * - pass_vt_V, pass_slope_V, pass_is_A
      - EKV curve of the pass device
      - Vsg at eight loads from 100 uA to 20 mA, closed loop (fit within 1.7%)
@@ -173,11 +174,11 @@ uses the extracted core.
    * - rout_ohm
      - DC output resistance
      - VOUT at 100 uA, 1 mA and 20 mA, fitted line
-     - 1.37 mOhm
+     - 1.38 mOhm
    * - line_reg
      - dVOUT / dVIN above dropout
      - VIN sweep at 20 mA, from 0.1 V above dropout to the corner's VIN
-     - -1.4e-4
+     - -9.6e-5
    * - vin_nominal_V
      - VIN of the figures
      - the corner
@@ -213,10 +214,10 @@ step on the model after calibration. Each deviation is the largest
 ``|VOUT - level before the step|`` in its window, and ``step_error_pct`` is the
 larger over both directions of ``|model - transistors| / transistors``. The
 specification's limit is 20% at every corner. The figures below come from
-``signoff sim signoff/skaldo.toml model --corner C --samples 0``, one corner a
-run, with the core extracted and the other blocks as schematics.
-``make model-tt`` (or any other corner's name) makes the same run into
-build/model.
+the model bench in ``signoff run signoff/skaldo.toml`` of .ci/run on a clean
+clone of the present design, one corner a job, with the core extracted and the
+other blocks as schematics. ``make model-tt`` (or any other corner's name)
+makes the same run into build/model.
 
 .. list-table::
    :header-rows: 1
@@ -226,36 +227,37 @@ build/model.
      - Overshoot, transistors / model (mV)
      - step_error_pct
      - Pair at 100 uA, transistors / model
-     - Run time
+     - Run time in CI
    * - tt
-     - 175.9 / 159.8
-     - 151.9 / 140.3
-     - 9.18
+     - 175.8 / 159.6
+     - 151.7 / 140.1
+     - 9.20
      - 1.53 MHz, Q 0.76 / 1.53 MHz, Q 0.71
-     - 2 min 43 s
+     - 3 min 24 s
    * - slow_cold
-     - 146.4 / 131.9
-     - 130.5 / 119.4
-     - 9.90
-     - 1.68 MHz, Q 0.70 / 1.69 MHz, Q 0.65
-     - 3 min 42 s
+     - 146.8 / 132.2
+     - 130.9 / 119.8
+     - 9.92
+     - 1.68 MHz, Q 0.70 / 1.68 MHz, Q 0.65
+     - 4 min 45 s
    * - slow_hot
      - 228.0 / 211.0
      - 211.8 / 197.4
-     - 7.44
+     - 7.47
      - 1.19 MHz, Q 0.71 / 1.20 MHz, Q 0.66
-     - 2 min 17 s
+     - 3 min 33 s
    * - fast_hot
-     - 208.0 / 191.1
-     - 172.3 / 159.3
-     - 8.14
-     - 1.44 MHz, Q 0.88 / 1.44 MHz, Q 0.83
-     - 2 min 28 s
+     - 205.9 / 189.1
+     - 169.8 / 156.7
+     - 8.15
+     - 1.47 MHz, Q 0.90 / 1.46 MHz, Q 0.84
+     - 3 min 35 s
 
 The model's deviations are 7 to 10% smaller than the transistors' at every
 corner and in both directions, so some slowness of the transistors is still
-missing from it. The run time is for one thread, of which the transistors'
-load step takes about two minutes; the model's own step takes about 8 s.
+missing from it. The run time is for one thread with eight jobs sharing the
+machine's eight cores; in the tt run the transistors' load step took 3 min 15 s
+beside the block benches, and the model's own step 8 s.
 
 Use in the chip's simulations
 -----------------------------
@@ -295,7 +297,7 @@ Limits
   I_tail / (Cm1 + Ccf). VOUT first dips about 0.2 V below ground on the
   transistors as the clamp lets go, which the model (clamping at 0) does not
   show, and its rise between 0.3 and 0.9 V is 0.52 to 0.71 V/us against the
-  transistors' 0.67 to 0.86 V/us over the four corners.
+  transistors' 0.67 to 0.92 V/us over the four corners (same run).
 - Supply rejection beyond the static line regulation, noise, the dropout
   recovery transient and temperature drift within a run are not modelled.
 - The DAC's nonlinearity is not modelled; the trim step is one constant.

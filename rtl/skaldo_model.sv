@@ -42,22 +42,22 @@ module skaldo_model (
 
     // Figures of the model bench (typical corner)
     real integrator_Hz = 2.17e5;     // loop gain K / f below the crossing, 100 uA
-    real tail_A = 5.03e-6;           // stage 1 tail (MP0)
+    real tail_A = 5.05e-6;           // stage 1 tail (MP0)
     real pair_gm_S = 30.2e-6;        // gm of each input device (MPF)
-    real mirror_A = 2.91e-6;         // MN4, the diode on M
+    real mirror_A = 2.92e-6;         // MN4, the diode on M
     real mirror_gm_S = 35.3e-6;
     real mirror_pole_Hz = 20.5e6;    // node M, FB to M
-    real pulldown_A = 7.64e-6;       // M08, stage 2 pull-down
+    real pulldown_A = 7.66e-6;       // M08, stage 2 pull-down
     real pulldown_gm_S = 115.0e-6;
-    real stage2_A = 3.83e-6;         // M05, stage 2 input
-    real stage2_gm_S = 21.1e-6;
+    real stage2_A = 3.85e-6;         // M05, stage 2 input
+    real stage2_gm_S = 21.2e-6;
     real pullup_ratio = 1.99;        // M06 / M05
     real pass_vt_V = 0.567;          // pass device EKV threshold (Vsg)
     real pass_slope_V = 0.0699;      // 2 n Ut of the pass device
     real pass_is_A = 4.08e-4;        // EKV specific current
     real ron_ohm = 6.0;              // pass device at the dropout point, 20 mA
-    real rout_ohm = 1.37e-3;         // DC output resistance (load regulation)
-    real line_reg = -1.4e-4;         // dVOUT / dVIN above dropout
+    real rout_ohm = 1.38e-3;         // DC output resistance (load regulation)
+    real line_reg = -9.6e-5;         // dVOUT / dVIN above dropout
     real vin_nominal_V = 1.8;        // VIN of the figures
     real cgate_vin_F = 2.09e-12;     // GATE to VIN (pass Cgs and Cgb)
     real cgate_vout_F = 6.33e-12;    // GATE to VOUT (Cm2 and Cgd)
