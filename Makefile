@@ -69,3 +69,9 @@ plots: all
 	signoff sim signoff/skaldo.toml $(PLOT_BENCHES) --corner tt --samples 0 -j 5 --out build/plots
 	tclsh tools/plots/data.tcl build/plots/spec build/plots/data
 	gnuplot -e "data='build/plots/data'; out='doc'" tools/plots/plots.gp
+
+# The datasheet's table of electrical characteristics, typed out from the
+# values of the last `make signoff` (or CI's signoff run) in build/signoff
+.PHONY: datasheet-table
+datasheet-table:
+	tclsh tools/datasheet/table.tcl build/signoff/skaldo/spec/values.csv tools/datasheet/rows.txt doc/datasheet.rst

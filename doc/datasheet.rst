@@ -152,4 +152,534 @@ with VIN up VDDL may fall and return, and in both cases the pass device stays
 off. EN may also rise before VIN is present, because the search waits for
 VINOK and then stores the same code as a normal enable.
 
-EOF_PLACEHOLDER
+With EN high while VDDL comes up, the case that the condition excludes, the
+records run (``make records``, vddl_en bench at tt, run on the present
+design, VDDL from 0 to 1.2 V between 1 and 11 us with EN tied to it, VIN at
+1.8 V, 1 mA load) printed: VOUT rose before the logic held it and peaked at
+1.255 V (4.6% high) within the first 12 us, the FSM then ran one calibration,
+DONE rose at 19.5 us with code 15, the code of a normal enable at tt, and VOUT
+read 1.1989 V at 39 us. The output is thus not held off while VDDL is absent,
+which is why the condition asks for EN low until VDDL is up. The case was run
+at tt only.
+
+Voltage stress
+~~~~~~~~~~~~~~
+
+The hv devices are rated for 3.3 V, and the kit's model cards check 3.0 V on
+Vds, Vgs, Vgd and Vgb and 1.6 V on the junctions when SWSOA is set. At VIN
+3.6 V the held-off pass device sees all of VIN from source to drain before
+calibration and in dropout, and the level shifters, the GATE pull-up, the
+sense stage and parts of the core exceed the checked values, which cannot be
+avoided at that supply. The enable bench was run at fast_hot (VIN 3.6 V) with
+SWSOA = 1 (``make records``, run on the present design). It calibrated as
+the CI run does: code 14, DONE at 14.51 us, VOUT within 0.36% at every load
+and 0.39% at 20 us after EN, 41.4 uA of ground current. The largest values
+that the warnings printed during the transient, for each block, are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Block
+     - Largest value warned (limit)
+   * - pass device
+     - Vds and Vgd 3.61 V (3.0 V), drain junction 3.61 V (1.6 V)
+   * - core (stage 1, buffer, stage 2, trim DAC)
+     - Vgb 4.42 V, Vgs 3.79 V, Vds and Vgd 3.61 V (3.0 V); junctions 3.80 V (1.6 V)
+   * - level shifters (seven)
+     - Vgb and Vgs 3.69 to 4.42 V, Vgd 3.77 to 4.17 V, Vds 3.62 to 3.85 V (3.0 V); junctions up to 4.43 V (1.6 V)
+   * - sense stage
+     - Vgd 3.93 V, Vgs 3.93 V, Vds 3.91 V (3.0 V); junctions 3.91 V (1.6 V)
+   * - calswitch
+     - Vgb and Vgs 3.90 V, Vgd 3.89 V (3.0 V); junctions 3.61 V (1.6 V)
+   * - vinok
+     - drain junction 1.92 V (1.6 V)
+   * - FSM input buffer (kit cell on VDDL)
+     - Vgd 1.94 V, Vgs, Vds and Vgb 1.85 V (1.6 V)
+
+The bench's own bias sink (an hv nMOS mirror) warned 2.84 V on its drain
+junction. The warnings come from every time point that ngspice evaluates, Newton
+iterates and rejected steps included, so values above VIN (4.42 V against
+3.6 V) are upper bounds and not voltages that the circuit holds; the
+summary (tools/soa_summary.awk) drops the operating-point iterations only.
+The run shows that at VIN 3.6 V every block on VIN stresses its hv devices
+beyond the kit's checked values, so VIN above 3.3 V is a condition of the
+specification that the kit's rating does not cover. The kit's lifetime
+models are not part of this run, and no ageing figure is given.
+
+Electrical characteristics
+--------------------------
+
+The figures come from ``signoff run signoff/skaldo.toml`` in .ci/run on a
+clean clone of the present design, the same run as the README's results
+(values.csv of that run, typed out by ``make datasheet-table``). Min and Max
+are taken over the four corners (tt, slow_cold, slow_hot and fast_hot, see
+Corners) and over every load or case that a row holds; for the rows over
+the mismatch set they are taken over the 30 samples at tt, and Typ is their
+median. Otherwise Typ is the value at tt, the worst of its loads or cases.
+The last column names the row of the sign-off, whose bench and view of the
+core are listed in the README. The core is simulated extracted, except in
+the bias, dac and offset benches, which take its schematic.
+
+.. begin characteristics
+.. typed out by tools/datasheet/table.tcl from the signoff run's values.csv
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Specification
+     - Row
+   * - Output error after calibration
+     - 0.1, 1 and 20 mA, FSM acting
+     - 0.07594
+     - 0.09199
+     - 0.3638
+     - %
+     - at most 2 %
+     - regulation
+   * - Phase margin
+     - 100 uA to 20 mA
+     - 105.5
+     - 107.6
+     - 110.9
+     - deg
+     - at least 45 deg
+     - phase_margin
+   * - Phase margin
+     - 50 uA (stretch)
+     - 108.2
+     - 109.2
+     - 110.8
+     - deg
+     - at least 45 deg
+     - phase_margin_50u
+   * - Gain margin
+     - 100 uA to 20 mA
+     - 19.92
+     - 21.6
+     - 33.98
+     - dB
+     - at least 10 dB (project)
+     - gain_margin
+   * - Gain margin
+     - 50 uA (stretch)
+     - 17.36
+     - 19.23
+     - 20.43
+     - dB
+     - at least 10 dB (project)
+     - gain_margin_50u
+   * - Second to first peak after a 10% load step
+     - 100 uA to 20 mA
+     - 0.07869
+     - 0.2214
+     - 0.2844
+     - 
+     - at most 0.45 (project)
+     - step_decay
+   * - Second to first peak after a 10% load step
+     - 50 uA (stretch)
+     - 0.3161
+     - 0.3719
+     - 0.4431
+     - 
+     - at most 0.45 (project)
+     - step_decay_50u
+   * - Load-step undershoot
+     - 100 uA to 20 mA in 1 us, 100 pF
+     - 146.8
+     - 175.8
+     - 228.0
+     - mV
+     - at most 250 mV
+     - load_step_undershoot
+   * - Load-step overshoot
+     - 20 mA to 100 uA in 1 us, 100 pF
+     - 130.9
+     - 151.7
+     - 211.8
+     - mV
+     - at most 250 mV
+     - load_step_overshoot
+   * - Dropout voltage
+     - 20 mA, VOUT 2% low
+     - 109.4
+     - 120.2
+     - 150.5
+     - mV
+     - at most 350 mV
+     - dropout
+   * - Dropout voltage, FSM acting
+     - 20 mA, VIN ramped down
+     - 167.3
+     - 170.2
+     - 267.2
+     - mV
+     - at most 350 mV (project)
+     - dropout_fsm
+   * - Output error after calibration
+     - 1 mA, trim search
+     - 0.3473
+     - 1.087
+     - 1.087
+     - mV
+     - at most 12 mV
+     - vout_calibrated
+   * - Output error after calibration
+     - 1 mA, 30 mismatch samples at tt
+     - 0.0537
+     - 0.7891
+     - 3.448
+     - mV
+     - at most 12 mV
+     - vout_calibrated_mismatch
+   * - Output error before calibration
+     - 1 mA, code 10000
+     - 2.292
+     - 2.292
+     - 2.931
+     - mV
+     - reported (stretch)
+     - vout_uncalibrated
+   * - Output error before calibration
+     - 1 mA, 30 mismatch samples at tt
+     - 0.0537
+     - 3.27
+     - 10.54
+     - mV
+     - reported (stretch)
+     - vout_uncalibrated_mismatch
+   * - Output error after calibration
+     - about +5 mV of input offset added
+     - 0.22
+     - 0.22
+     - 4.05
+     - mV
+     - at most 12 mV (project)
+     - offset_plus
+   * - Output error after calibration
+     - about -5 mV of input offset added
+     - 0.22
+     - 2.3
+     - 4.45
+     - mV
+     - at most 12 mV (project)
+     - offset_minus
+   * - EN to DONE
+     - 1 mA, VIN present
+     - 14.51
+     - 14.51
+     - 14.51
+     - us
+     - at most 20 us
+     - calibration_done
+   * - Output error 20 us after EN
+     - 1 mA
+     - 0.3888
+     - 0.6608
+     - 1.965
+     - %
+     - at most 2 %
+     - startup_settling
+   * - Ground current
+     - 1.8 V, 100 uA load
+     - 34.97
+     - 34.97
+     - 34.97
+     - uA
+     - at most 70 uA
+     - ground_current
+   * - Supply rejection
+     - 1 kHz, 10 mA (stretch)
+     - 75.15
+     - 78.72
+     - 79.3
+     - dB
+     - at least 45 dB
+     - psrr_1k
+   * - Trim DAC DNL
+     - 32 codes
+     - 4.31e-07
+     - 4.31e-07
+     - 3.50e-06
+     - LSB
+     - below 0.5 LSB
+     - dac_dnl
+   * - Trim DAC DNL
+     - 30 mismatch samples at tt
+     - 0.02334
+     - 0.06248
+     - 0.133
+     - LSB
+     - below 0.5 LSB
+     - dac_dnl_mismatch
+   * - Trim DAC monotonic (1 when it is)
+     - 32 codes
+     - 1
+     - 1
+     - 1
+     - 
+     - 1
+     - dac_monotonic
+   * - Smallest Vds - Vdsat in the core
+     - 100 uA and 20 mA, codes 0 and 31
+     - 104.6
+     - 114.5
+     - 137.2
+     - mV
+     - at least 100 mV (project)
+     - headroom
+   * - V1 reset error
+     - one auto-zero period, from VSS
+     - 0
+     - 1.30e-03
+     - 0.0964
+     - mV
+     - at most 2.5 mV (project)
+     - v1_reset_from_low
+   * - V1 reset error
+     - one auto-zero period, from VIN
+     - 0
+     - 2.00e-04
+     - 0.0373
+     - mV
+     - at most 2.5 mV (project)
+     - v1_reset_from_high
+   * - VINOK trip, VIN rising
+     - VIN ramped at 0.04 to 0.07 V/us
+     - 1.608
+     - 1.609
+     - 1.617
+     - V
+     - 1.5 to 1.7 V (project, with vinok_trip_rise_high)
+     - vinok_trip_rise_low
+   * - VINOK trip, VIN falling
+     - VIN ramped down
+     - 1.583
+     - 1.587
+     - 1.587
+     - V
+     - 1.5 to 1.7 V (project, with vinok_trip_fall_high)
+     - vinok_trip_fall_low
+   * - VOUT while VIN ramps, EN low
+     - 1 mA
+     - 0.3306
+     - 0.3306
+     - 1.581
+     - mV
+     - at most 50 mV (project)
+     - supply_order_vin
+   * - VOUT while VIN ramps, EN low
+     - 12 kOhm (100 uA at 1.2 V)
+     - 0.3853
+     - 0.3853
+     - 1.925
+     - mV
+     - at most 50 mV (project)
+     - supply_order_vin_100u
+   * - VOUT while VIN ramps, EN low
+     - no load
+     - 0.3964
+     - 0.3964
+     - 2.019
+     - mV
+     - at most 50 mV (project)
+     - supply_order_vin_noload
+   * - VOUT while VDDL falls and returns, EN low
+     - 1 mA
+     - 2.48e-03
+     - 2.48e-03
+     - 0.01296
+     - mV
+     - at most 50 mV (project)
+     - supply_order_vddl
+   * - VOUT while VDDL falls and returns, EN low
+     - 12 kOhm
+     - 4.22e-03
+     - 4.22e-03
+     - 0.01394
+     - mV
+     - at most 50 mV (project)
+     - supply_order_vddl_100u
+   * - VOUT while VDDL falls and returns, EN low
+     - no load
+     - 9.62e-03
+     - 9.62e-03
+     - 0.01685
+     - mV
+     - at most 50 mV (project)
+     - supply_order_vddl_noload
+   * - VOUT while VIN ramps, EN high
+     - 1 mA
+     - 0.3337
+     - 0.3337
+     - 4.452
+     - mV
+     - at most 50 mV (project)
+     - en_before_vin_vout
+   * - Code change, EN before VIN
+     - against a normal enable
+     - 0
+     - 0
+     - 0
+     - 
+     - 0 (project)
+     - en_before_vin_code
+   * - DONE kept through a VIN dip
+     - 20 mA, VIN to 1.2 V and back
+     - 1
+     - 1
+     - 1
+     - 
+     - 1 (project)
+     - dip_done_kept
+   * - Code change through a VIN dip
+     - 20 mA
+     - 0
+     - 0
+     - 0
+     - 
+     - 0 (project)
+     - dip_code_change
+   * - Output error after a VIN dip
+     - 20 mA
+     - 0.014
+     - 0.032
+     - 0.056
+     - mV
+     - at most 12 mV (project)
+     - dip_vout_error
+   * - Code change on re-enable
+     - VOUT still up
+     - 0
+     - 0
+     - 0
+     - 
+     - 0 (project)
+     - reenable_code
+   * - Model load step against the transistors
+     - 100 uA to 20 mA and back
+     - 7.472
+     - 9.205
+     - 9.922
+     - %
+     - at most 20 %
+     - model_agreement
+
+.. end characteristics
+
+Corners
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - VIN
+     - VDDL
+     - Temperature
+     - Resistors, capacitors
+   * - tt
+     - typical
+     - 1.8 V
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - slow
+     - 1.7 V
+     - 1.08 V
+     - -40 C
+     - worst case
+   * - slow_hot
+     - slow
+     - 1.7 V
+     - 1.08 V
+     - 105 C
+     - worst case
+   * - fast_hot
+     - fast
+     - 3.6 V
+     - 1.32 V
+     - 105 C
+     - best case
+
+Not given: the load regulation and line regulation as separate figures (they
+are inside the output error after calibration at 0.1, 1 and 20 mA, and the
+model bench prints rout_ohm and line_reg at each corner, see the real-number
+model), noise, and ageing. Mismatch was run at tt only (trim and dac benches, 30
+samples each), not at the other corners.
+
+Typical curves
+--------------
+
+``make plots`` runs the stability, load_step, dropout, dac and enable benches
+at tt and draws these with gnuplot (tools/plots/). The figures of the
+table above come from CI, not from these runs.
+
+.. figure:: loop_gain.png
+
+   Loop gain and phase at 100 uA and 20 mA, loop broken at FB (stability
+   bench, tt).
+
+.. figure:: load_step.png
+
+   VOUT for a load step from 100 uA to 20 mA at 20 us and back at 40 us, 1 us
+   edges, 100 pF (load_step bench, tt).
+
+.. figure:: dropout.png
+
+   VOUT against VIN at 20 mA (dropout bench, tt). The load is an ideal 20 mA
+   sink, which pulls VOUT below ground once the pass device can no longer
+   carry it, below about 1.05 V of VIN.
+
+.. figure:: dac.png
+
+   Trim DAC output current against code (dac bench, tt).
+
+.. figure:: enable.png
+
+   The whole regulator from enable (enable bench, tt): EN rises at 2 us and
+   DONE at 16.5 us; the load steps from 1 to 20 mA at 30 us and to 100 uA at
+   40 us, and EN falls at 51 us and rises again at 56 us for the re-enable.
+
+Layout
+------
+
+.. figure:: core_layout.png
+
+   The core (stage 1, buffer, stage 2, trim DAC, Cm1 and Ccf), 160 by 340 um,
+   drawn by layout/core.tcl in Magic (``make layout-png``).
+
+.. figure:: skaldo_cal_layout.png
+
+   The calibration FSM routed by the OpenROAD flow on sg13g2_stdcell, 140 um
+   square (``make flow-png``).
+
+The pass device, divider, level shifters, switches, sense stage and vinok are
+not drawn.
+
+Real-number model
+-----------------
+
+``skaldo_model`` (rtl/skaldo_model.sv) has the pins of the regulator with
+reals for VIN, VREF, VOUT and the load current, and contains the real
+calibration FSM. The chip's simulations instantiate it and pass the figures of
+a corner as plusargs, which the model bench prints (``make model-tt`` and the
+other corners). Its load step is within 7.4 to 9.9% of the transistors' over
+the four corners (row model_agreement), smaller than theirs in every case.
+Its limits, in short: the device figures are taken at 100 uA and mid code, so
+it is not for stability studies at heavy load; the static load and line
+regulation hold for DC and slow changes only; supply rejection beyond the
+static line regulation, noise, the dropout recovery transient, the DAC's
+nonlinearity and temperature drift within a run are not modelled; and VOUT
+does not show the dip below ground of the transistors when the clamp lets go.
+The real-number model document gives its equations, parameters, use and
+limits in full.

@@ -178,9 +178,10 @@ against the kit's model cards (F1 to F5).
        VIN side and hands VINOK to the FSM through an inverter pair on VDDL.
        The FSM waits before its search until it has seen VINOK. MNG, an hv
        nMOS from VIN to GATE gated by CAL in the VDDL domain, holds GATE at
-       VIN below about 0.7 V, where the CAL shifter has not yet switched. EN
-       low while VDDL comes up is a datasheet condition, and the case with EN
-       high is run and recorded there.
+       VIN below about 0.7 V, where the CAL shifter has not yet switched, and
+       MNCL (20/0.45 um), an hv nMOS from VOUT to VSS gated by the same CAL,
+       holds VOUT there. EN low while VDDL comes up is a datasheet condition,
+       and the case with EN high is run and recorded there.
      - powerup at no load, 100 uA and 1 mA (rows supply_order_vin,
        supply_order_vin_noload, supply_order_vin_100u and the three VDDL rows);
        order (rows en_before_vin_vout, en_before_vin_code); vinok (four trip

@@ -119,8 +119,9 @@ Results
 -------
 
 The figures below come from ``make flow`` on 8 shared cores, with OpenROAD
-26Q2 and the kit's views of release 0.1.4. The same figures were printed by
-``signoff sim signoff/skaldo.toml flow``.
+26Q2 and the kit's views of release 0.1.4. The timing figures are those of the
+flow bench in .ci/run on a clean clone of the present design; an earlier
+``make flow`` gave the same to within 5 ps.
 
 .. list-table:: Routed block
    :header-rows: 1
@@ -149,10 +150,10 @@ The figures below come from ``make flow`` on 8 shared cores, with OpenROAD
      - slow (1.08 V, 125 C)
      - fast (1.32 V, -40 C)
    * - setup slack (ns)
-     - 398.656
-     - 399.438
+     - 398.651
+     - 399.436
    * - hold slack (ns)
-     - 0.380
+     - 0.379
      - 0.142
    * - clock latency at the registers (ns)
      - 0.47 to 0.54
@@ -161,7 +162,7 @@ The figures below come from ``make flow`` on 8 shared cores, with OpenROAD
      - 0
      - 0
 
-The bench printed ``violations = 0``, ``setup_slack_ns = 398.656`` and
+The bench printed ``violations = 0``, ``setup_slack_ns = 398.651`` and
 ``hold_slack_ns = 0.142``. The setup figure is the path from en through the
 output logic to az, which only has the 400 ns that the port budgets leave.
 Every path between registers has more than 998 ns. The shortest hold margin

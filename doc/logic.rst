@@ -197,7 +197,7 @@ on the model at its typical parameters (10 substeps of each 1 ns step).
      - 0
      - logic_unknown, met
    * - run time
-     - about 1.5 min
+     - 1 min 44 s (make logic)
      - two simulations side by side
 
 The first run of the reset test printed 72 unknown outputs, all from the 18
