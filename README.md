@@ -101,8 +101,6 @@ go, is 1.96% short of its final value 20 us after EN against the 2% limit.
 The flow's hold slack of 0.142 ns is the removal check of EN at the first
 synchroniser stage at the fast corner (doc/flow.rst).
 
-CI_TIME
-
 ## Getting started
 
 Two commands do all the set-up on a fresh machine of this kind, from a clone:
