@@ -179,21 +179,9 @@ proc ::meas::Magnitude {pair} {
     return [expr {hypot($re, $im)}]
 }
 
-# Analyses the loop gain T(f) given as {re im} pairs over ascending
-# frequencies. T is the return ratio, -v(return)/v(injected), so a loop with
-# negative feedback has T > 0 at DC and the closed loop is A / (1 + T). The
-# phase margin is 180 + arg T at every 0 dB crossing, and the smallest one is
-# reported. The gain margin is -|T| in dB at every crossing of -180 deg (and
-# -540 and so on), smallest first. When the phase never reaches -180 deg in
-# the sweep, gm_db is the margin at the last frequency and gm_at_end is 1.
-# ugf is the last 0 dB crossing.
-proc ::meas::loop_gain {freqs loop} {
-    Numbers $freqs "frequency" 3
-    Check {[llength $freqs] == [llength $loop]} \
-        "[llength $freqs] frequencies but [llength $loop] loop-gain points"
-    Ascending $freqs "frequency"
-    Check {[lindex $freqs 0] > 0} "frequency must be positive"
-
+# Gain in dB and phase in degrees of complex points {re im}, the phase
+# unwrapped from the first point so that it runs on past -180 deg
+proc ::meas::bode {loop} {
     set gains {}
     set phases {}
     set previous {}
@@ -210,6 +198,25 @@ proc ::meas::loop_gain {freqs loop} {
         lappend phases $phase
         set previous $phase
     }
+    return [list $gains $phases]
+}
+
+# Analyses the loop gain T(f) given as {re im} pairs over ascending
+# frequencies. T is the return ratio, -v(return)/v(injected), so a loop with
+# negative feedback has T > 0 at DC and the closed loop is A / (1 + T). The
+# phase margin is 180 + arg T at every 0 dB crossing, and the smallest one is
+# reported. The gain margin is -|T| in dB at every crossing of -180 deg (and
+# -540 and so on), smallest first. When the phase never reaches -180 deg in
+# the sweep, gm_db is the margin at the last frequency and gm_at_end is 1.
+# ugf is the last 0 dB crossing.
+proc ::meas::loop_gain {freqs loop} {
+    Numbers $freqs "frequency" 3
+    Check {[llength $freqs] == [llength $loop]} \
+        "[llength $freqs] frequencies but [llength $loop] loop-gain points"
+    Ascending $freqs "frequency"
+    Check {[lindex $freqs 0] > 0} "frequency must be positive"
+
+    lassign [bode $loop] gains phases
 
     lassign [lindex $loop 0] re0
     Check {$re0 > 0} "loop gain is negative at [format %.4g [lindex $freqs 0]] Hz:\

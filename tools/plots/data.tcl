@@ -19,23 +19,11 @@ proc write_columns {path header columns} {
     close $channel
 }
 
-# Loop gain and phase, phase unwrapped from the lowest frequency
+# Loop gain and phase, phase unwrapped from the lowest frequency (meas::bode)
 foreach load {100 20000} {
     set plot [meas::raw::load [file join $runs stability tt stab_$load.raw]]
     set frequency [meas::raw::scale $plot]
-    set gain {}
-    set phase {}
-    set previous {}
-    foreach pair [meas::raw::vector $plot loop] {
-        lassign $pair re im
-        lappend gain [expr {20.0 * log10(hypot($re, $im))}]
-        set angle [expr {atan2($im, $re) * 180.0 / acos(-1)}]
-        if {$previous ne ""} {
-            set angle [expr {$angle - 360.0 * round(($angle - $previous) / 360.0)}]
-        }
-        lappend phase $angle
-        set previous $angle
-    }
+    lassign [meas::bode [meas::raw::vector $plot loop]] gain phase
     write_columns [file join $out loop_$load.dat] "frequency_Hz gain_dB phase_deg" [list $frequency $gain $phase]
 }
 
