@@ -25,7 +25,7 @@ iload VOUT 0 pwl(0 0 30u 0 31u 19m 40u 19m 41u 100u 50u 100u 50.01u 0)
 
 .control
 set num_threads=1
-tran 5n 74u
+tran 20n 74u
 let vin_current = -i(vin)
 let done = v(DONE)
 write enable.raw vout done vin_current
