@@ -171,7 +171,8 @@ Vds, Vgs, Vgd and Vgb and 1.6 V on the junctions when SWSOA is set. At VIN
 calibration and in dropout, and the level shifters, the GATE pull-up, the
 sense stage and parts of the core exceed the checked values, which cannot be
 avoided at that supply. The enable bench was run at fast_hot (VIN 3.6 V) with
-SWSOA = 1 (``make records``, run on the present design). It calibrated as
+SWSOA = 1 (``make records``, run on the present circuit while the enable
+bench still printed every 5 ns; it now prints every 20 ns). It calibrated as
 the CI run does: code 14, DONE at 14.51 us, VOUT within 0.36% at every load
 and 0.39% at 20 us after EN, 41.4 uA of ground current. The largest values
 that the warnings printed during the transient, for each block, are:
@@ -237,7 +238,7 @@ the bias, dac and offset benches, which take its schematic.
      - Row
    * - Output error after calibration
      - 0.1, 1 and 20 mA, FSM acting
-     - 0.07594
+     - 0.07595
      - 0.09199
      - 0.3638
      - %
@@ -381,8 +382,8 @@ the bias, dac and offset benches, which take its schematic.
      - calibration_done
    * - Output error 20 us after EN
      - 1 mA
-     - 0.3888
-     - 0.6608
+     - 0.3887
+     - 0.6606
      - 1.965
      - %
      - at most 2 %
@@ -622,7 +623,9 @@ Typical curves
 
 ``make plots`` runs the stability, load_step, dropout, dac and enable benches
 at tt and draws these with gnuplot (tools/plots/). The figures of the
-table above come from CI, not from these runs.
+table above come from CI, not from these runs. The plots were made while the
+enable bench printed every 5 ns, where it now prints every 20 ns; at slow_hot
+its figures moved by less than 0.001 percentage points.
 
 .. figure:: loop_gain.png
 
