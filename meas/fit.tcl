@@ -153,19 +153,8 @@ proc ::meas::ekv_gm {fit current} {
 # below its value at the lowest frequency. The transfer must be flat there
 # (within 0.1 dB over the first decade).
 proc ::meas::pole_fit {freqs transfer} {
-    Numbers $freqs "frequency" 3
-    Check {[llength $freqs] == [llength $transfer]} \
-        "[llength $freqs] frequencies but [llength $transfer] transfer points"
-    Ascending $freqs "frequency"
-    Check {[lindex $freqs 0] > 0} "frequency must be positive"
-    set gains {}
-    foreach pair $transfer {
-        Check {[llength $pair] == 2} "transfer is not complex"
-        Numbers $pair "transfer"
-        set magnitude [Magnitude $pair]
-        Check {$magnitude > 0} "transfer is zero at some frequency"
-        lappend gains [expr {20.0 * log10($magnitude)}]
-    }
+    Sweep $freqs $transfer "transfer"
+    lassign [bode $transfer "transfer"] gains
     set start [lindex $gains 0]
     set f0 [lindex $freqs 0]
     foreach f $freqs gain $gains {

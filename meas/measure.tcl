@@ -179,17 +179,28 @@ proc ::meas::Magnitude {pair} {
     return [expr {hypot($re, $im)}]
 }
 
+# Checks a frequency sweep and its points: at least three ascending,
+# positive frequencies and one point for each
+proc ::meas::Sweep {freqs points what} {
+    Numbers $freqs "frequency" 3
+    Check {[llength $freqs] == [llength $points]} \
+        "[llength $freqs] frequencies but [llength $points] $what points"
+    Ascending $freqs "frequency"
+    Check {[lindex $freqs 0] > 0} "frequency must be positive"
+}
+
 # Gain in dB and phase in degrees of complex points {re im}, the phase
 # unwrapped from the first point so that it runs on past -180 deg
-proc ::meas::bode {loop} {
+proc ::meas::bode {points {what "loop gain"}} {
     set gains {}
     set phases {}
     set previous {}
-    foreach pair $loop {
-        Check {[llength $pair] == 2} "loop gain is not complex"
+    foreach pair $points {
+        Check {[llength $pair] == 2} "$what is not complex"
+        Numbers $pair $what
         lassign $pair re im
         set magnitude [Magnitude $pair]
-        Check {$magnitude > 0} "loop gain is zero at some frequency"
+        Check {$magnitude > 0} "$what is zero at some frequency"
         lappend gains [expr {20.0 * log10($magnitude)}]
         set phase [expr {atan2($im, $re) * 180.0 / acos(-1)}]
         if {$previous ne ""} {
@@ -210,11 +221,7 @@ proc ::meas::bode {loop} {
 # the sweep, gm_db is the margin at the last frequency and gm_at_end is 1.
 # ugf is the last 0 dB crossing.
 proc ::meas::loop_gain {freqs loop} {
-    Numbers $freqs "frequency" 3
-    Check {[llength $freqs] == [llength $loop]} \
-        "[llength $freqs] frequencies but [llength $loop] loop-gain points"
-    Ascending $freqs "frequency"
-    Check {[lindex $freqs 0] > 0} "frequency must be positive"
+    Sweep $freqs $loop "loop-gain"
 
     lassign [bode $loop] gains phases
 
