@@ -154,6 +154,7 @@ proc ::meas::ekv_gm {fit current} {
 # (within 0.1 dB over the first decade).
 proc ::meas::pole_fit {freqs transfer} {
     Sweep $freqs $transfer "transfer"
+    Numbers [concat {*}$transfer] "transfer"
     lassign [bode $transfer "transfer"] gains
     set start [lindex $gains 0]
     set f0 [lindex $freqs 0]

@@ -195,12 +195,13 @@ proc ::meas::bode {points {what "loop gain"}} {
     set gains {}
     set phases {}
     set previous {}
+    set not_complex "$what is not complex"
+    set zero "$what is zero at some frequency"
     foreach pair $points {
-        Check {[llength $pair] == 2} "$what is not complex"
-        Numbers $pair $what
+        Check {[llength $pair] == 2} $not_complex
         lassign $pair re im
         set magnitude [Magnitude $pair]
-        Check {$magnitude > 0} "$what is zero at some frequency"
+        Check {$magnitude > 0} $zero
         lappend gains [expr {20.0 * log10($magnitude)}]
         set phase [expr {atan2($im, $re) * 180.0 / acos(-1)}]
         if {$previous ne ""} {
