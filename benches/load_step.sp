@@ -9,7 +9,9 @@ iload VOUT 0 pwl(0 100u 20u 100u 21u 20m 40u 20m 41u 100u 60u 100u)
 
 .control
 set num_threads=1
-tran 2n 60u 15u
+* 5 ns steps: at slow_hot the undershoot reads 228.02 mV at 2 ns, 228.30 at 5 ns
+* and 228.66 at 10 ns, so at 5 ns it reads about 0.5 mV above the small-step limit
+tran 5n 60u 15u
 write load_step.raw vout
 echo "20e-6 40e-6 60e-6" > load_step.times
 .endc

@@ -86,7 +86,7 @@ iload VOUT 0 pwl(0 100u $t_up 100u [expr {$t_up + 1e-6}] 20m $t_down 20m [expr {
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 2n $t_end 15u
+tran 5n $t_end 15u
 write $dir/transistor_step.raw vout
 .endc
 .end"

@@ -10,7 +10,7 @@ iinj 0 BX dc 0 ac 0
 
 * domain load: 100 pF and the load current with a 10% step at 5 us
 cload VOUT 0 100p
-iload VOUT 0 pwl(0 {iload} 5u {iload} 5.1u {iload+istep} 35u {iload+istep})
+iload VOUT 0 pwl(0 {iload} 5u {iload} 5.1u {iload+istep} 20u {iload+istep})
 
 .include $ROOT/benches/fixture.spice
 .include $ROOT/spice/skaldo_analog.spice
@@ -43,10 +43,15 @@ foreach load 50 100 200 500 1000 2000 5000 10000 20000
   let loop = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
   write stab_{$load}.raw loop
 
-  * small load step at the same load
+  * small load step at the same load, recorded for 15 us: from 2 us after the
+  * step, VOUT stays within 4% of the first peak's size of its final value (at
+  * 50 uA, 100 uA and 20 mA, every corner), and the worst decay ratios moved by
+  * less than 0.0003 from those of a 30 us record. The 10 ns step keeps the
+  * decay ratio within 0.002 of its value at 5 ns (fast_hot, 50 uA: 0.442 at
+  * 5 ns, 0.443 at 10, 0.449 at 20 and 0.469 at 50 ns)
   alter vinj ac = 0
   alter iinj ac = 0
-  tran 10n 35u 5u
+  tran 10n 20u 5u
   write stepdecay_{$load}.raw vout
 end
 .endc

@@ -69,7 +69,7 @@ foreach load 50 100 200 500 1000 2000 5000 10000 20000
 end
 write stab_extra/stab_300.raw loop
 
-tran 5n 35u 0 5n
+tran 5n 20u 0 5n
 foreach load 50 100 200 500 1000 2000 5000 10000 20000
   let vout = v(damped)
   if $load = 50
