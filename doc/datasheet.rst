@@ -278,33 +278,33 @@ the bias, dac and offset benches, which take its schematic.
      - gain_margin_50u
    * - Second to first peak after a 10% load step
      - 100 uA to 20 mA
-     - 0.07869
-     - 0.2214
-     - 0.2844
+     - 0.07811
+     - 0.2212
+     - 0.2842
      - 
      - at most 0.45 (project)
      - step_decay
    * - Second to first peak after a 10% load step
      - 50 uA (stretch)
-     - 0.3161
-     - 0.3719
-     - 0.4431
+     - 0.3159
+     - 0.3717
+     - 0.4429
      - 
      - at most 0.45 (project)
      - step_decay_50u
    * - Load-step undershoot
      - 100 uA to 20 mA in 1 us, 100 pF
-     - 146.8
-     - 175.8
-     - 228.0
+     - 147.1
+     - 176.1
+     - 228.3
      - mV
      - at most 250 mV
      - load_step_undershoot
    * - Load-step overshoot
      - 20 mA to 100 uA in 1 us, 100 pF
-     - 130.9
-     - 151.7
-     - 211.8
+     - 131.2
+     - 151.9
+     - 212.1
      - mV
      - at most 250 mV
      - load_step_overshoot
@@ -566,9 +566,9 @@ the bias, dac and offset benches, which take its schematic.
      - reenable_code
    * - Model load step against the transistors
      - 100 uA to 20 mA and back
-     - 7.472
-     - 9.205
-     - 9.922
+     - 7.586
+     - 9.382
+     - 10.14
      - %
      - at most 20 %
      - model_agreement
@@ -623,9 +623,7 @@ Typical curves
 
 ``make plots`` runs the stability, load_step, dropout, dac and enable benches
 at tt and draws these with gnuplot (tools/plots/). The figures of the
-table above come from CI, not from these runs. The plots were made while the
-enable bench printed every 5 ns, where it now prints every 20 ns; at slow_hot
-its figures moved by less than 0.001 percentage points.
+table above come from CI, not from these runs.
 
 .. figure:: loop_gain.png
 
@@ -676,7 +674,7 @@ Real-number model
 reals for VIN, VREF, VOUT and the load current, and contains the real
 calibration FSM. The chip's simulations instantiate it and pass the figures of
 a corner as plusargs, which the model bench prints (``make model-tt`` and the
-other corners). Its load step is within 7.4 to 9.9% of the transistors' over
+other corners). Its load step is within 7.6 to 10.1% of the transistors' over
 the four corners (row model_agreement), smaller than theirs in every case.
 Its limits, in short: the device figures are taken at 100 uA and mid code, so
 it is not for stability studies at heavy load; the static load and line

@@ -297,7 +297,7 @@ near weak inversion, stage 2 runs on less current than budgeted, and the
 Miller capacitance of the loop is not Cm1 alone. The model now takes each
 stage's current and gm from the operating point of its devices, and the
 Miller capacitance from the integrator of the measured loop gain. The miss is
-7.4 to 9.9% over the four corners (model bench, see the real-number model's
+7.6 to 10.1% over the four corners (model bench, see the real-number model's
 agreement table).
 
 Start-up taken as a slew

@@ -229,35 +229,36 @@ makes the same run into build/model.
      - Pair at 100 uA, transistors / model
      - Run time in CI
    * - tt
-     - 175.8 / 159.6
-     - 151.7 / 140.1
-     - 9.20
+     - 176.1 / 159.6
+     - 151.9 / 140.1
+     - 9.38
      - 1.53 MHz, Q 0.76 / 1.53 MHz, Q 0.71
-     - 3 min 24 s
+     - 1 min 49 s
    * - slow_cold
-     - 146.8 / 132.2
-     - 130.9 / 119.8
-     - 9.92
+     - 147.1 / 132.2
+     - 131.2 / 119.8
+     - 10.14
      - 1.68 MHz, Q 0.70 / 1.68 MHz, Q 0.65
-     - 4 min 45 s
+     - 2 min 37 s
    * - slow_hot
-     - 228.0 / 211.0
-     - 211.8 / 197.4
-     - 7.47
+     - 228.3 / 211.0
+     - 212.1 / 197.4
+     - 7.59
      - 1.19 MHz, Q 0.71 / 1.20 MHz, Q 0.66
-     - 3 min 33 s
+     - 2 min 10 s
    * - fast_hot
-     - 205.9 / 189.1
-     - 169.8 / 156.7
-     - 8.15
+     - 206.3 / 189.1
+     - 170.0 / 156.7
+     - 8.34
      - 1.47 MHz, Q 0.90 / 1.46 MHz, Q 0.84
-     - 3 min 35 s
+     - 1 min 40 s
 
-The model's deviations are 7 to 10% smaller than the transistors' at every
-corner and in both directions, so some slowness of the transistors is still
-missing from it. The run time is for one thread with eight jobs sharing the
-machine's eight cores; in the tt run the transistors' load step took 3 min 15 s
-beside the block benches, and the model's own step 8 s.
+The model's deviations are 7.6 to 10.1% smaller than the transistors' at
+every corner and in both directions, so some slowness of the transistors is
+still missing from it. The run time is for one thread with eight jobs sharing
+the machine's eight cores; in the tt run the transistors' load step, at 5 ns
+steps as in the load_step bench, took 1 min 40 s beside the block benches, and
+the model's own step 7 s.
 
 Use in the chip's simulations
 -----------------------------

@@ -56,8 +56,8 @@ doc/datasheet.rst gives minimum, typical and maximum of each row.
 | step_decay (project) | second to first peak at most 0.45, 100 uA to 20 mA | 0.284 | fast_hot | stability, extracted core |
 | step_decay_50u (stretch) | the same at 50 uA | 0.443 | fast_hot | stability, extracted core |
 | headroom (project) | Vds - Vdsat at least 100 mV | 104.6 mV | slow_cold | bias, core schematic |
-| load_step_undershoot | at most 250 mV, 100 uA to 20 mA in 1 us | 228.0 mV | slow_hot | load_step, extracted core |
-| load_step_overshoot | at most 250 mV, 20 mA to 100 uA in 1 us | 211.8 mV | slow_hot | load_step, extracted core |
+| load_step_undershoot | at most 250 mV, 100 uA to 20 mA in 1 us | 228.3 mV | slow_hot | load_step, extracted core |
+| load_step_overshoot | at most 250 mV, 20 mA to 100 uA in 1 us | 212.1 mV | slow_hot | load_step, extracted core |
 | dropout | at most 350 mV at 20 mA | 150.5 mV | slow_hot | dropout, extracted core |
 | dropout_fsm (project) | the same with the FSM and vinok acting, VIN ramped down | 267.2 mV | slow_cold | dropout_fsm, extracted core |
 | vout_calibrated | within 12 mV at 1 mA | 1.09 mV | tt | trim, extracted core |
@@ -78,7 +78,7 @@ doc/datasheet.rst gives minimum, typical and maximum of each row.
 | vinok_trip_rise_low, _high (project) | VINOK rises between 1.5 and 1.7 V | 1.608 to 1.617 V | slow_cold; fast_hot | vinok, extracted core |
 | vinok_trip_fall_low, _high (project) | VINOK falls between 1.5 and 1.7 V | 1.583 to 1.588 V | fast_hot; tt | vinok, extracted core |
 | dip_done_kept, dip_code_change, dip_vout_error (project) | a VIN dip to 1.2 V keeps DONE and the code, VOUT returns within 12 mV | 1; 0; 0.056 mV | fast_hot | dropout_fsm, extracted core |
-| model_agreement | model's load step within 20% of the transistors' | 9.92% | slow_cold | model, extracted core |
+| model_agreement | model's load step within 20% of the transistors' | 10.14% | slow_cold | model, extracted core |
 | logic_bench, logic_unknown | no failure, no unknown output after reset | 0; 0 | | logic (model around the FSM; Icarus reset test) |
 | flow_violations, flow_setup_slack, flow_hold_slack | routed clean, no negative slack with 5% derate | 0; 398.651 ns; 0.142 ns | | flow (OpenROAD on sg13g2_stdcell) |
 | core_gain (core alone) | at least 60 dB | 85.9 dB | fast_hot | core, extracted (signoff/core.toml) |
