@@ -54,5 +54,7 @@ foreach load 50 100 200 500 1000 2000 5000 10000 20000
   tran 10n 20u 5u
   write stepdecay_{$load}.raw vout
 end
+* the step and the end of its record, for the post script
+echo "5e-6 20e-6" > stability.times
 .endc
 .end

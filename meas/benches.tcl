@@ -75,9 +75,9 @@ namespace eval ::meas::bench {
 }
 
 # stab_LOAD.raw (AC, vector loop) and stepdecay_LOAD.raw (transient, vout,
-# a 10% load step at t_step) for each load. A load whose small step does not
-# decay gets a margin of 0 so that its row fails.
-proc ::meas::bench::stability {dir {t_step 20e-6} {t_end 60e-6}} {
+# a 10% load step) for each load, and stability.times (t_step t_end). A load
+# whose small step does not decay gets a margin of 0 so that its row fails.
+proc ::meas::bench::stability {dir} {
     variable stability_loads
     foreach prefix {stab stepdecay} {
         set expected [lmap load $stability_loads {format %s_%d.raw $prefix $load}]
@@ -89,6 +89,7 @@ proc ::meas::bench::stability {dir {t_step 20e-6} {t_end 60e-6}} {
             ::meas::Check {$name in $found} "[file join $dir $name] does not exist"
         }
     }
+    lassign [::meas::read_times [file join $dir stability.times] 2] t_step t_end
 
     set records {}
     foreach load $stability_loads {

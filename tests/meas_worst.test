@@ -63,3 +63,4 @@ fails worst.missing_step {post stability stab_missing} "*stepdecay_100.raw does 
 fails worst.missing_loop {post stability stab_short} "*stab_20000.raw does not exist*"
 fails worst.extra_loop {post stability stab_extra} "*unexpected stability file stab_300.raw*"
 fails worst.extra_step {post stability stab_extra_step} "*unexpected stability file stepdecay_300.raw*"
+fails worst.missing_times {post stability stab_notimes} "*stability.times does not exist*"

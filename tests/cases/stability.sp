@@ -34,10 +34,12 @@ c8 tank 0 {cr}
 
 .control
 set num_threads=1
-set folders = ( stab_light stab_heavy stab_ringing stab_missing stab_short stab_extra stab_extra_step )
+set folders = ( stab_light stab_heavy stab_ringing stab_missing stab_short stab_extra stab_extra_step stab_notimes )
 foreach folder $folders
   shell mkdir -p $folder
+  echo 5e-6 20e-6 > $folder/stability.times
 end
+shell rm stab_notimes/stability.times
 
 * light: the worst margin and the lightest damping at 100 uA; heavy: at 20 mA
 ac dec 50 10 1g
@@ -50,6 +52,7 @@ foreach load 50 100 200 500 1000 2000 5000 10000 20000
     let loop = v(d1)
   end
   write stab_light/stab_{$load}.raw loop
+  write stab_notimes/stab_{$load}.raw loop
   write stab_ringing/stab_{$load}.raw loop
   write stab_missing/stab_{$load}.raw loop
   write stab_extra/stab_{$load}.raw loop
@@ -79,6 +82,7 @@ foreach load 50 100 200 500 1000 2000 5000 10000 20000
     let vout = v(light)
   end
   write stab_light/stepdecay_{$load}.raw vout
+  write stab_notimes/stepdecay_{$load}.raw vout
   write stab_short/stepdecay_{$load}.raw vout
   write stab_extra/stepdecay_{$load}.raw vout
   write stab_extra_step/stepdecay_{$load}.raw vout
