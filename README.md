@@ -112,7 +112,7 @@ Two commands do all the set-up on a fresh machine of this kind, from a clone:
 compiles the FSM for d_cosim, then simulates the whole regulator with the FSM
 acting; the simulation took 4 min 6 s on one thread (245 s for `make enable`
 with the build already made). `make test` prints
-`N passed, N failed` as its last line (257 passed, 0 failed, in 7.5 s).
+`N passed, N failed` as its last line (258 passed, 0 failed, in 5.7 s).
 CI (`.ci/run`) builds everything, runs `make test` and then `signoff run` on
 each configuration in `signoff/`.
 
