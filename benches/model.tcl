@@ -101,7 +101,7 @@ try {
     set control {}
     foreach load $loads {
         lappend control "alter iload dc = $load" "op" "let vout_uV = (v(VOUT) - 1.2) * 1e6" \
-            "echo \"point $load \$&vout_uV \$&v(xdut.GATE)\""
+            "echo \"point $load \$&vout_uV \$&v(GATE)\""
     }
     foreach load {100u 20m} {
         lappend control "alter iload dc = $load" \
@@ -117,7 +117,7 @@ try {
         "dc vin $vdd 1.0 -5m" "let vin = v(vin)" "write vin_sweep.raw vin vout"
     write_file [file join $dir blocks.sp] "* skaldo model bench: operating points, loop gain, VIN sweep
 $fixture
-xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFBD VFBS skaldo_analog_open
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFBD VFBS GATE GATE skaldo_analog_open
 vinj BX VFBD dc 0 ac 0
 vsense BX VFBS dc 0
 iinj 0 BX dc 0 ac 0
@@ -210,7 +210,7 @@ cd $dir
 .include $dir/cells_core_schematic.spice
 .include $root/spice/skaldo_analog.spice
 .include $root/benches/fixture.spice
-xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFB VFB skaldo_analog_open
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFB VFB GATE GATE skaldo_analog_open
 cload VOUT 0 100p
 iload VOUT 0 dc 100u
 .options method=gear reltol=1e-4

@@ -1,5 +1,5 @@
 * skaldo sense: V1 reset to VR1 in one AZ period, from either rail
-xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFB VFB skaldo_analog_open
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFB VFB GATE GATE skaldo_analog_open
 ccmp CMP 0 5f
 cvinok VINOK 0 5f
 

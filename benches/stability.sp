@@ -1,12 +1,17 @@
-* skaldo stability: loop broken at FB by Tian's method, every load
+* skaldo stability: loop broken at FB and at GATE by Tian's method, every load
 .param iload=100u istep=10u
 
-xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFBD VFBS skaldo_analog_open
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFBD VFBS GATED GATES skaldo_analog_open
 
-* loop break: series voltage and shunt current injection at FB
+* break at FB: series voltage and shunt current injection
 vinj BX VFBD dc 0 ac 0
 vsense BX VFBS dc 0
 iinj 0 BX dc 0 ac 0
+
+* break at GATE, between stage 2 and the pass device with Cm2
+vinjg BG GATED dc 0 ac 0
+vsenseg BG GATES dc 0
+iinjg 0 BG dc 0 ac 0
 
 * domain load: 100 pF and the load current with a 10% step at 5 us
 cload VOUT 0 100p
@@ -28,20 +33,32 @@ foreach load 50 100 200 500 1000 2000 5000 10000 20000
   alterparam istep = $&is
   reset
 
-  * voltage injection
+  * FB: voltage, then current injection
   alter vinj ac = 1
   alter iinj ac = 0
   ac dec 40 10 1g
   let tv = -v(VFBD)/v(VFBS)
   set voltage_plot = $curplot
-
-  * current injection
   alter vinj ac = 0
   alter iinj ac = 1
   ac dec 40 10 1g
   let ti = i(vinj)/i(vsense)
   let loop = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
   write stab_{$load}.raw loop
+  alter iinj ac = 0
+
+  * GATE: voltage, then current injection
+  alter vinjg ac = 1
+  alter iinjg ac = 0
+  ac dec 40 10 1g
+  let tv = -v(GATED)/v(GATES)
+  set voltage_plot = $curplot
+  alter vinjg ac = 0
+  alter iinjg ac = 1
+  ac dec 40 10 1g
+  let ti = i(vinjg)/i(vsenseg)
+  let loop = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
+  write stabgate_{$load}.raw loop
 
   * small load step at the same load, recorded for 15 us: from 2 us after the
   * step, VOUT stays within 4% of the first peak's size of its final value (at
@@ -49,8 +66,7 @@ foreach load 50 100 200 500 1000 2000 5000 10000 20000
   * less than 0.0003 from those of a 30 us record. The 10 ns step keeps the
   * decay ratio within 0.002 of its value at 5 ns (fast_hot, 50 uA: 0.442 at
   * 5 ns, 0.443 at 10, 0.449 at 20 and 0.469 at 50 ns)
-  alter vinj ac = 0
-  alter iinj ac = 0
+  alter iinjg ac = 0
   tran 10n 20u 5u
   write stepdecay_{$load}.raw vout
 end

@@ -30,7 +30,7 @@ vcal CALL 0 0
 vaz AZL 0 0
 ccmp CMP 0 5f
 cvinok VINOK 0 5f
-xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFB VFB skaldo_analog_open
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFB VFB GATE GATE skaldo_analog_open
 rload VOUT 0 1.2k
 $hints
 .options method=gear reltol=1e-4 itl1=500
@@ -41,7 +41,7 @@ $hints
 set search_deck [file join $dir trim_search.sp]
 set regulated_deck [file join $dir trim_regulated.sp]
 write_deck $search_deck ""
-write_deck $regulated_deck ".nodeset v(VOUT)=1.2 v(VREF)=0.6 v(xdut.FB)=0.6 v(xdut.V1)=0.88 v(xdut.GATE)={vdd-0.6} v(xdut.xcore.M)=0.67 v(xdut.xcore.X)=0.2 v(xdut.xcore.Y)=0.2"
+write_deck $regulated_deck ".nodeset v(VOUT)=1.2 v(VREF)=0.6 v(xdut.FB)=0.6 v(xdut.V1)=0.88 v(GATE)={vdd-0.6} v(xdut.xcore.M)=0.67 v(xdut.xcore.X)=0.2 v(xdut.xcore.Y)=0.2"
 
 # ngspice in pipe mode keeps one mismatch sample for a whole series of points
 proc start {deck} {

@@ -74,12 +74,15 @@ namespace eval ::meas::bench {
     variable stability_loads {50 100 200 500 1000 2000 5000 10000 20000}
 }
 
-# stab_LOAD.raw (AC, vector loop) and stepdecay_LOAD.raw (transient, vout,
-# a 10% load step) for each load, and stability.times (t_step t_end). A load
-# whose small step does not decay gets a margin of 0 so that its row fails.
+# stab_LOAD.raw and stabgate_LOAD.raw (AC, vector loop, the loop broken at FB
+# and at GATE), stepdecay_LOAD.raw (transient, vout, a 10% load step) for
+# each load, and stability.times (t_step t_end). Phase and gain margin are the
+# smallest over both breaks and every crossing. A load whose small step does
+# not decay gets a margin of 0 so that its row fails.
 proc ::meas::bench::stability {dir} {
     variable stability_loads
-    foreach prefix {stab stepdecay} {
+    set breaks {stab fb stabgate gate}
+    foreach prefix [list {*}[dict keys $breaks] stepdecay] {
         set expected [lmap load $stability_loads {format %s_%d.raw $prefix $load}]
         set found [lmap path [glob -nocomplain -directory $dir ${prefix}_*.raw] {file tail $path}]
         foreach name [lsort $found] {
@@ -93,11 +96,15 @@ proc ::meas::bench::stability {dir} {
 
     set records {}
     foreach load $stability_loads {
-        set path [file join $dir stab_$load.raw]
-        set plot [::meas::raw::load $path "AC*"]
-        set gain [::meas::raw::vector $plot loop]
-        if {[catch {::meas::loop_gain [::meas::raw::scale $plot] $gain} loop]} {
-            error "$path: $loop"
+        set margins {}
+        dict for {prefix break} $breaks {
+            set path [file join $dir ${prefix}_$load.raw]
+            set plot [::meas::raw::load $path "AC*"]
+            set gain [::meas::raw::vector $plot loop]
+            if {[catch {::meas::loop_gain [::meas::raw::scale $plot] $gain} loop]} {
+                error "$path: $loop"
+            }
+            dict set margins $break $loop
         }
 
         set path [file join $dir stepdecay_$load.raw]
@@ -109,39 +116,39 @@ proc ::meas::bench::stability {dir} {
             error "$path: $decay"
         }
 
-        set pm [dict get $loop pm_deg]
+        set pm [tcl::mathfunc::min {*}[lmap {break loop} $margins {dict get $loop pm_deg}]]
+        set gm [tcl::mathfunc::min {*}[lmap {break loop} $margins {dict get $loop gm_db}]]
         if {![dict get $step decays]} {
             lappend records [::meas::Note [format "%d uA: the small load step does not decay\
                 (envelope ratio %.2f), so the margin of %.1f deg is printed as 0" \
                 $load [dict get $step envelope_ratio] $pm]]
             set pm 0.0
         }
-        set summary [format "%d uA: %d unity-gain crossing(s), %d phase crossing(s), DC gain %.1f dB" \
-            $load [llength [dict get $loop crossings]] [llength [dict get $loop phase_crossings]] \
-            [dict get $loop dc_gain_db]]
-        if {[dict get $loop gm_at_end]} {
-            append summary ", phase above -180 deg over the whole sweep, so the gain margin is taken at its end"
+        dict for {break loop} $margins {
+            set summary [format "%d uA, break at %s: %d unity-gain crossing(s), %d phase crossing(s),\
+                DC gain %.1f dB, PM %.1f deg, GM %.1f dB, UGF %.1f kHz" \
+                $load [string toupper $break] [llength [dict get $loop crossings]] \
+                [llength [dict get $loop phase_crossings]] [dict get $loop dc_gain_db] \
+                [dict get $loop pm_deg] [dict get $loop gm_db] [expr {[dict get $loop ugf] / 1e3}]]
+            if {[dict get $loop gm_at_end]} {
+                append summary ", phase above -180 deg over the whole sweep, so the gain margin is taken at its end"
+            }
+            lappend records [::meas::Note $summary]
         }
         if {[dict exists $decay second]} {
-            append summary [format ", step peaks %.3g and %.3g mV" \
-                [expr {1e3 * [dict get $decay first]}] [expr {1e3 * [dict get $decay second]}]]
+            lappend records [::meas::Note [format "%d uA: step peaks %.3g and %.3g mV" $load \
+                [expr {1e3 * [dict get $decay first]}] [expr {1e3 * [dict get $decay second]}]]]
         }
-        lappend records [::meas::Note $summary]
 
-        set ugf_kHz [expr {[dict get $loop ugf] / 1e3}]
-        if {$load == 50} {
-            lappend records \
-                [::meas::Figure pm_50u_deg $pm] \
-                [::meas::Figure ugf_50u_kHz $ugf_kHz] \
-                [::meas::Figure gm_50u_dB [dict get $loop gm_db]] \
-                [::meas::Figure decay_50u [dict get $decay ratio]]
-        } else {
-            lappend records \
-                [::meas::Figure pm_deg $pm] \
-                [::meas::Figure ugf_kHz $ugf_kHz] \
-                [::meas::Figure gm_dB [dict get $loop gm_db]] \
-                [::meas::Figure decay_ratio [dict get $decay ratio]]
-        }
+        set ugf_kHz [expr {[dict get $margins fb ugf] / 1e3}]
+        set suffix [expr {$load == 50 ? "_50u" : ""}]
+        lappend records \
+            [::meas::Figure pm${suffix}_deg $pm] \
+            [::meas::Figure pm_fb${suffix}_deg [dict get $margins fb pm_deg]] \
+            [::meas::Figure pm_gate${suffix}_deg [dict get $margins gate pm_deg]] \
+            [::meas::Figure ugf${suffix}_kHz $ugf_kHz] \
+            [::meas::Figure gm${suffix}_dB $gm] \
+            [::meas::Figure [expr {$load == 50 ? "decay_50u" : "decay_ratio"}] [dict get $decay ratio]]
     }
     return $records
 }

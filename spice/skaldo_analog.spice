@@ -1,17 +1,17 @@
 * skaldo analog part: every analog block, level shifters and switches
 
-* Open view: the divider output VFBD and the switch input VFBS are separate
-* ports so that the stability bench can break the loop between them with
-* the real load on both sides.
-.subckt skaldo_analog_open VIN VSS VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFBD VFBS
+* Open view: the loop can be broken at FB (divider output VFBD, switch input
+* VFBS) and at GATE (stage 2 output GATED, pass side GATES with Cm2), each
+* with the real load on both sides.
+.subckt skaldo_analog_open VIN VSS VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFBD VFBS GATED GATES
 
 * core (stage 1, buffer, stage 2, trim DAC), pass device and divider
-xcore VIN VSS IBIAS VREF FB V1 GATE VOUT CAL CALB D4 D3 D2 D1 D0 DB4 DB3 DB2 DB1 DB0 core
-xpass VIN GATE VOUT pass
+xcore VIN VSS IBIAS VREF FB V1 GATED VOUT CAL CALB D4 D3 D2 D1 D0 DB4 DB3 DB2 DB1 DB0 core
+xpass VIN GATES VOUT pass
 xdivider VOUT VFBD VSS divider
 
 * calibration path
-xcalswitch VIN VSS CAL CALB CALL VREF VFBS FB GATE VOUT calswitch
+xcalswitch VIN VSS CAL CALB CALL VREF VFBS FB GATES VOUT calswitch
 xsense VIN VDDL VSS IBIAS V1 CALB AZ AZB CMP sense
 xvinok VIN VDDL VSS IBIAS VREF VINOK vinok
 
@@ -25,10 +25,10 @@ xshiftcal VDDL VIN VSS CALL CAL CALB levelshift
 xshiftaz VDDL VIN VSS AZL AZ AZB levelshift
 
 * estimated wire loads on the nets that leave the drawn core
-cwire_gate GATE VSS 200f
+cwire_gate GATES VSS 200f
 cwire_vout VOUT VSS 500f
 .ends skaldo_analog_open
 
 .subckt skaldo_analog VIN VSS VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK
-xopen VIN VSS VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFB VFB skaldo_analog_open
+xopen VIN VSS VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFB VFB GATE GATE skaldo_analog_open
 .ends skaldo_analog
