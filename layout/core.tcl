@@ -29,7 +29,7 @@ array set part {
   M05  {nmos 2 3 1 VSS V1 D5}
   M07  {pmos 10 1 1 VIN D5 D5}
   M06  {pmos 10 1 2 VIN D5 GATE}
-  M08  {nmos 16 1 1 VSS M GATE}
+  M08  {nmos 16 1 1 VSS MG GATE}
   MU   {pmos 0.5 22 32}
   MS   {pmos 0.5 0.4 64}
 }
@@ -38,7 +38,24 @@ array set part {
 # The generator stops at 75 um a side, so Cm1 is two halves of its area.
 array set cap {
   Cm1 {46.705 75 2 V1 VOUT}
-  Ccf {18.3 18.3 1 VOUT X}
+  Ccf {36.5 36.5 1 VOUT CF}
+  Cf {18.3 18.3 1 MG VSS}
+}
+
+# resistors: type, width, length (um), top and bottom nets, drawn as straight
+# bars beside the capacitors. The kit's snake option extracts as a short, so
+# the filter is a chain of bars, odd in number so that M and MG end on
+# opposite sides.
+set resistors {Rcf RF1 RF2 RF3 RF4 RF5 RF6 RF7}
+array set res {
+  Rcf {rppd 0.5 40 Y CF}
+  RF1 {rhigh 0.5 84 M F1}
+  RF2 {rhigh 0.5 84 F2 F1}
+  RF3 {rhigh 0.5 84 F2 F3}
+  RF4 {rhigh 0.5 84 F4 F3}
+  RF5 {rhigh 0.5 84 F4 F5}
+  RF6 {rhigh 0.5 84 F6 F5}
+  RF7 {rhigh 0.5 84 F6 MG}
 }
 
 # routing grid
@@ -46,7 +63,7 @@ array set cap {
 # coupled by 33 fF, which reaches the diode side of the mirror.
 set pitch 0.6
 set wire 0.3
-set spines {PB NT NR PW NB NB6 D5 GATE REF FB TAIL VOUT V1 VSS M PT X VIN Y}
+set spines {PB NT NR PW NB NB6 MG D5 GATE REF FB TAIL VOUT V1 VSS M PT X VIN Y}
 
 # geometry helpers
 proc fmt {value} {format %.3f $value}
@@ -276,6 +293,14 @@ proc group {kind bulk x bands} {
   set cursor [expr {$cursor + 3.0}]
 }
 
+# resistor cells from the kit's KLayout PCells, read as they are
+set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+set sizes {}
+foreach name $resistors {lappend sizes {*}[lrange $res($name) 0 2]}
+exec $python [file join [file dirname [info script]] resistors.py] resistors.gds {*}$sizes
+gds readonly true
+gds read resistors.gds
+
 load core
 box 0 0 0 0
 
@@ -463,7 +488,7 @@ set dacend [expr {$high + 3 * $pitch}]
 set cursor [expr {$dacend + 2.0}]
 
 # nMOS: stage 1 mirror, the tail and buffer bias mirrors, and stage 2's input and pull-down
-group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {GATE D5 VSS X PT Y PW V1} {NT M NR} [concat \
+group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {GATE D5 VSS X PT Y PW V1} {NT M NR MG} [concat \
   [dummy MN5 VSS] [interleave MN5 MN4] [dummy MN5 VSS] \
   [dummy MNT1 VSS] [fingers MNT2] [fingers MNT1] [fingers MNR1] [fingers MNR2] [dummy MNR1 VSS] gap \
   [dummy M05 VSS] [fingers M05] [dummy M05 VSS] [dummy M08 VSS] [fingers M08] [dummy M08 VSS]]]]
@@ -504,18 +529,37 @@ proc mim {x y w l topnet bottomnet} {
   }
 }
 
-set nets {V1 VOUT X}
-set cursor [tracks $nets $cursor]
+# resistor bar with its body's lower left corner at (x - w/2, y)
+proc resistor {x y type w l topnet bottomnet} {
+  getcell [string map {. p} ${type}_w${w}_l$l] child 0 0 parent [fmt [expr {$x - $w / 2.0}]]um [fmt $y]um
+  term $topnet $x [expr {$y + $l + 0.28}] 1
+  term $bottomnet $x [expr {$y - 0.28}] 1
+}
+
+set below {V1 VOUT CF MG VSS F1 F3 F5}
+set above {Y M F2 F4 F6}
+set cursor [tracks $below $cursor]
 set x [expr {$x0 + 4.0}]
 set bottom [expr {$cursor + 8.0}]
-foreach name {Cm1 Ccf} {
+set top $bottom
+foreach name {Cm1 Ccf Cf} {
   lassign $cap($name) w l copies topnet bottomnet
   for {set i 0} {$i < $copies} {incr i} {
     mim [expr {$x + $w / 2.0}] [expr {$bottom + $l / 2.0}] $w $l $topnet $bottomnet
     set x [expr {$x + $w + 6.0}]
+    set top [expr {max($top, $bottom + $l)}]
   }
 }
-drawtracks $nets
+foreach name $resistors {
+  set top [expr {max($top, $bottom + [lindex $res($name) 2] + 1.0)}]
+}
+set cursor [tracks $above [expr {$top + 3.0}]]
+foreach name $resistors {
+  lassign $res($name) type w l topnet bottomnet
+  resistor $x [expr {$bottom + 1.0}] $type $w $l $topnet $bottomnet
+  set x [expr {$x + 2.5}]
+}
+drawtracks [concat $below $above]
 
 # spines and port labels
 foreach net $spines {

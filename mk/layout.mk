@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 layout: build/gds/core.gds
 
 # Magic waits on its console after a script error, so it reads from /dev/null
-build/gds/core.gds: layout/core.tcl $(NETLISTS)
+build/gds/core.gds: layout/core.tcl layout/resistors.py $(NETLISTS)
 	@mkdir -p build/gds
 	rm -f $@
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > core.log 2>&1
