@@ -46,7 +46,7 @@ schematics:
 # Crossings of the ranges, outside CI: each block's shortest bench once
 .PHONY: crossings
 crossings: all
-	signoff sim benches/crossings/crossings.toml levelshift calswitch dac sense trim stability bias \
+	signoff sim benches/crossings/crossings.toml levelshift calswitch dac sense trim stability bias enable \
 	  -j $(shell nproc) --samples 0 --out build/crossings | tee build/crossings.log
 
 # Runs recorded in the datasheet, outside CI: SOA warnings at fast_hot, EN high while VDDL ramps
