@@ -54,7 +54,7 @@ lappend control "alter iload dc = 100u" "alter vt4 dc = $vlogic" \
 lappend control \
     "let v1_floor_margin_mV = 1000*(v(xdut.V1) - @n.xdut.xcore.xbuffer.xmn3.nsg13_hv_nmos\[vdss\] - @n.xdut.xcore.xstage1.xmn5.nsg13_hv_nmos\[vdss\])" \
     "let v1_edge_margin_mV = 1000*(v(xdut.xcore.xstage1.TAIL) - v(xdut.V1) - abs(@n.xdut.xcore.xstage1.xmpr.nsg13_hv_pmos\[vdss\]))" \
-    "let gm2_uA_per_V = 2e6 * @n.xdut.xcore.xstage2.xm05.nsg13_hv_nmos\[gm\]" \
+    "let gm2_uA_per_V = 1e6 * @n.xdut.xcore.xstage2.xm05.nsg13_hv_nmos\[gm\] * @n.xdut.xcore.xstage2.xm06.nsg13_hv_pmos\[gm\] / @n.xdut.xcore.xstage2.xm07.nsg13_hv_pmos\[gm\]" \
     "print v1_floor_margin_mV v1_edge_margin_mV gm2_uA_per_V"
 
 set deck [file join $dir bias.sp]

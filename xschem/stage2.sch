@@ -4,37 +4,63 @@ K {}
 V {}
 S {}
 E {}
-T {stage2: non-inverting push-pull with feed-forward M08} -400 -560 0 0 0.4 0.4 {}
-C {iopin.sym} -400 -480 0 0 {name=p1 lab=VIN}
-C {iopin.sym} -400 -460 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -400 -440 0 0 {name=p3 lab=V1}
-C {iopin.sym} -400 -420 0 0 {name=p4 lab=M}
-C {iopin.sym} -400 -400 0 0 {name=p5 lab=GATE}
-
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M05 l=3u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=D5}
-C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=V1}
-C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=VSS}
-T {long and narrow: V1 near 0.94 V, and gm2 near 42 uA/V keeps the GATE-VOUT pair low at 50 uA} 50 -120 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 1 {name=M07 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -330 0 0 {name=l5 lab=VIN}
-C {lab_pin.sym} 20 -300 0 0 {name=l6 lab=D5}
-C {lab_pin.sym} -20 -270 0 0 {name=l7 lab=D5}
-C {lab_pin.sym} -20 -300 0 0 {name=l8 lab=VIN}
-T {3.8 uA diode} 50 -320 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=M06 l=1u w=10u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -330 0 0 {name=l9 lab=VIN}
-C {lab_pin.sym} 280 -300 0 0 {name=l10 lab=D5}
-C {lab_pin.sym} 320 -270 0 0 {name=l11 lab=GATE}
-C {lab_pin.sym} 320 -300 0 0 {name=l12 lab=VIN}
-T {ratio 2 onto GATE, 7.6 uA} 350 -320 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -100 0 0 {name=M08 l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -130 0 0 {name=l13 lab=GATE}
-C {lab_pin.sym} 280 -100 0 0 {name=l14 lab=M}
-C {lab_pin.sym} 320 -70 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 320 -100 0 0 {name=l16 lab=VSS}
-T {short L keeps the gate on M small, so M stays fast; 7.6 uA, about 2.6 times MN4, sets the load-step pull-down} 350 -120 0 0 0.2 0.2 {}
+T {stage2: non-inverting stage with M08 behind a low-pass} -300 -560 0 0 0.4 0.4 {}
+C {iopin.sym} -300 -420 0 0 {name=p1 lab=VIN}
+C {iopin.sym} -300 100 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -300 -50 0 0 {name=p3 lab=V1}
+C {iopin.sym} 460 -140 0 1 {name=p4 lab=M}
+C {iopin.sym} 460 -200 0 1 {name=p5 lab=GATE}
+N -300 -420 -150 -420 {lab=VIN}
+N -150 -420 -120 -420 {lab=VIN}
+N -120 -420 120 -420 {lab=VIN}
+N 120 -420 150 -420 {lab=VIN}
+N 150 -420 160 -420 {lab=VIN}
+N -300 100 -120 100 {lab=VSS}
+N -120 100 -90 100 {lab=VSS}
+N -90 100 90 100 {lab=VSS}
+N 90 100 120 100 {lab=VSS}
+N 120 100 240 100 {lab=VSS}
+N 240 100 260 100 {lab=VSS}
+N -120 -420 -120 -360 {lab=VIN}
+N 120 -420 120 -360 {lab=VIN}
+N -150 -330 -120 -330 {lab=VIN}
+N -150 -420 -150 -330 {lab=VIN}
+N 120 -330 150 -330 {lab=VIN}
+N 150 -420 150 -330 {lab=VIN}
+N -80 -330 -60 -330 {lab=D5}
+N -60 -330 0 -330 {lab=D5}
+N 0 -330 80 -330 {lab=D5}
+N -120 -300 -120 -260 {lab=D5}
+N -120 -260 -60 -260 {lab=D5}
+N -60 -330 -60 -260 {lab=D5}
+N -120 -260 -120 -80 {lab=D5}
+N -300 -50 -160 -50 {lab=V1}
+N -120 -20 -120 100 {lab=VSS}
+N -120 -50 -90 -50 {lab=VSS}
+N -90 -50 -90 100 {lab=VSS}
+N 120 -300 120 -200 {lab=GATE}
+N 120 -200 120 -80 {lab=GATE}
+N 120 -200 460 -200 {lab=GATE}
+N 120 -20 120 100 {lab=VSS}
+N 90 -50 120 -50 {lab=VSS}
+N 90 -50 90 100 {lab=VSS}
+N 160 -50 200 -50 {lab=MF}
+N 200 -50 240 -50 {lab=MF}
+N 240 -50 340 -50 {lab=MF}
+N 240 -50 240 -30 {lab=MF}
+N 240 30 240 100 {lab=VSS}
+N 340 -140 340 -110 {lab=M}
+N 340 -140 460 -140 {lab=M}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 -330 0 1 {name=M07 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -330 0 0 {name=M06 l=1u w=10u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 -50 0 0 {name=M05 l=3u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 -50 0 1 {name=M08 l=1u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=Cf model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 340 -80 0 0 {name=Rf w=0.5e-6 l=134.6e-6 model=rhigh body=VSS b=39 m=1 spiceprefix=X}
+C {lab_wire.sym} 0 -330 0 0 {name=l1 sig_type=std_logic lab=D5}
+C {lab_wire.sym} 200 -50 0 0 {name=l2 sig_type=std_logic lab=MF}
+T {diode} -220 -360 0 0 0.2 0.2 {}
+T {ratio 3 onto GATE, 18 uA} 170 -360 0 0 0.2 0.2 {}
+T {gm2 is gm/Id of M05 times the M08 current: 81 to 89 uA/V; any narrower and V1 crowds MPR at fast_hot} -300 20 0 0 0.2 0.2 {}
+T {about six times MN4} 160 -110 0 0 0.2 0.2 {}
+T {16 MOhm and 0.25 pF: the Ccf current on M stays off GATE at the pair} 270 30 0 0 0.2 0.2 {}
