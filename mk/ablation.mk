@@ -1,15 +1,16 @@
 # Ablation of the compensation, outside CI: each variant is a patched copy of
-# the sources under build/ablation, run through the stability bench.
+# the sources under build/ablation, run through the stability bench on its
+# schematics.
 # A variant that misses a row makes signoff exit 1, which must not stop the table.
-ABLATION_VARIANTS := baseline ccf_out cm2_out mn3_half mn3_wide
+ABLATION_VARIANTS := baseline ccf_out rcf_short cm2_out filter_out
 ABLATION_CORNERS := tt fast_hot
 ABLATION_SOURCES := Makefile xschem spice benches meas signoff mk tests tools
 
 ablation_patch_baseline :=
 ablation_patch_ccf_out := tests/faults/ccf_missing.patch
+ablation_patch_rcf_short := tests/ablation/rcf_short.patch
 ablation_patch_cm2_out := tests/ablation/cm2_out.patch
-ablation_patch_mn3_half := tests/ablation/mn3_half.patch
-ablation_patch_mn3_wide := tests/ablation/mn3_wide.patch
+ablation_patch_filter_out := tests/ablation/filter_out.patch
 
 .PHONY: ablation
 ablation: $(ABLATION_VARIANTS:%=build/ablation/%/.netlist)
@@ -17,9 +18,9 @@ ablation: $(ABLATION_VARIANTS:%=build/ablation/%/.netlist)
 	mkdir -p build/ablation/runs
 	for variant in $(ABLATION_VARIANTS); do for corner in $(ABLATION_CORNERS); do \
 	  echo $$variant $$corner; done; done | \
-	  xargs -P 2 -n 2 sh -c 'cd build/ablation/$$0 && signoff sim signoff/skaldo.toml stability \
-	    --corner $$1 --samples 0 --out ../runs/$$0_$$1 > ../runs/$$0_$$1.log 2>&1; true'
-	tclsh tools/ablation/table.tcl build/ablation/runs $(ABLATION_VARIANTS) -- $(ABLATION_CORNERS) \
+	  xargs -P 3 -n 2 sh -c 'cd build/ablation/$$0 && signoff sim signoff/skaldo.toml stability \
+	    --schematic --corner $$1 --samples 0 --out ../runs/$$0_$$1 > ../runs/$$0_$$1.log 2>&1; true'
+	tclsh tools/ablation/table.tcl build/ablation $(ABLATION_VARIANTS) -- $(ABLATION_CORNERS) \
 	  | tee build/ablation/table.txt
 
 # The copy is made afresh each time, so a stale patch never stacks

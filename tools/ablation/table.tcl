@@ -1,85 +1,58 @@
 #!/usr/bin/env tclsh
 # Ablation table from the stability runs under build/ablation/runs
-# usage: tclsh tools/ablation/table.tcl RUNS_DIR VARIANT... -- CORNER...
+# usage: tclsh tools/ablation/table.tcl ABLATION_DIR VARIANT... -- CORNER...
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path [file join $root meas]
 package require skaldo_meas
 
-# First and next opposite extremum of VOUT after the small load step.
-# Extrema smaller than 1% of the largest, or 20 uV, are ripple and skipped.
-proc decay_ratio {times vout {t_step 20e-6} {t_end 60e-6}} {
-    set final [::meas::mean $times $vout 50e-6 $t_end]
-    set t {}
-    set d {}
-    foreach time $times value $vout {
-        if {$time > $t_step} {
-            lappend t $time
-            lappend d [expr {$value - $final}]
+# Nominal cap_cmim of every capacitor in the variant's stage and pass
+# netlists, area only (1.5 fF/um2)
+proc compensation_pF {netlists} {
+    set total 0.0
+    foreach cell {stage1 buffer stage2 pass} {
+        set channel [open [file join $netlists $cell.spice]]
+        foreach line [split [read $channel] \n] {
+            if {[regexp -nocase {^x\S+\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)} $line -> width length]} {
+                set total [expr {$total + $width * $length * 1e12 * 1.5e-3}]
+            }
         }
+        close $channel
     }
-    set extrema {}
-    for {set i 1} {$i < [llength $d] - 1} {incr i} {
-        set previous [lindex $d [expr {$i - 1}]]
-        set here [lindex $d $i]
-        set next [lindex $d [expr {$i + 1}]]
-        if {($here - $previous) * ($next - $here) < 0} {
-            lappend extrema $here
-        }
-    }
-    if {[llength $extrema] == 0} {
-        return 0.0
-    }
-    set largest [tcl::mathfunc::max {*}[lmap e $extrema {expr {abs($e)}}]]
-    set floor [expr {max(0.01 * $largest, 20e-6)}]
-    set kept [lmap e $extrema {if {abs($e) > $floor} {set e} else continue}]
-    if {[llength $kept] == 0} {
-        return 0.0
-    }
-    set first [lindex $kept 0]
-    foreach e [lrange $kept 1 end] {
-        if {$e * $first < 0} {
-            return [expr {abs($e) / abs($first)}]
-        }
-    }
-    return 0.0
+    return $total
 }
 
+# Smallest PM and GM and largest decay ratio over 100 uA to 20 mA, and the
+# 50 uA figures, as the stability bench defines them
 proc row {dir} {
-    set pm_light {}
-    set pms {}
-    set gms {}
-    set decays {}
-    foreach path [glob -directory $dir stab_*.raw] {
-        regexp {stab_([0-9]+)\.raw$} $path -> load
-        set plot [::meas::raw::load $path "AC*"]
-        set loop [::meas::loop_gain [::meas::raw::scale $plot] [::meas::raw::vector $plot loop]]
-        set step [::meas::raw::load [file join $dir stepdecay_$load.raw] "Transient*"]
-        lappend decays [decay_ratio [::meas::raw::scale $step] [::meas::raw::vector $step vout]]
-        if {$load == 50} {
-            set pm_light [dict get $loop pm_deg]
-        } else {
-            lappend pms [dict get $loop pm_deg]
-            lappend gms [dict get $loop gm_db]
+    set figures {}
+    foreach record [::meas::bench::stability $dir] {
+        lassign $record kind name value
+        if {$kind eq "figure"} {
+            dict lappend figures $name $value
         }
     }
-    return [list [tcl::mathfunc::min {*}$pms] $pm_light \
-        [tcl::mathfunc::min {*}$gms] [tcl::mathfunc::max {*}$decays]]
+    return [list \
+        [tcl::mathfunc::min {*}[dict get $figures pm_deg]] \
+        [tcl::mathfunc::min {*}[dict get $figures gm_dB]] \
+        [tcl::mathfunc::max {*}[dict get $figures decay_ratio]] \
+        [dict get $figures pm_50u_deg] [dict get $figures gm_50u_dB] [dict get $figures decay_50u]]
 }
 
 set split [lsearch -exact $argv --]
-set runs [lindex $argv 0]
+set base [lindex $argv 0]
 set variants [lrange $argv 1 [expr {$split - 1}]]
 set corners [lrange $argv [expr {$split + 1}] end]
 
-puts [format "%-10s %-10s %10s %10s %10s %10s" variant corner pm_deg pm_50u_deg gm_dB decay]
+puts [format "%-11s %-9s %6s %7s %6s %6s %7s %7s %6s" variant corner C_pF pm_deg gm_dB decay pm_50u gm_50u dec_50u]
 foreach variant $variants {
+    set capacitance [compensation_pF [file join $base $variant build netlist]]
     foreach corner $corners {
-        set dir [file join $runs ${variant}_$corner spec stability $corner]
+        set dir [file join $base runs ${variant}_$corner spec stability $corner]
         if {[catch {row $dir} figures]} {
-            puts [format "%-10s %-10s %s" $variant $corner "no result: $figures"]
+            puts [format "%-11s %-9s %6.2f %s" $variant $corner $capacitance "no result: $figures"]
             continue
         }
-        lassign $figures pm pm_light gm decay
-        puts [format "%-10s %-10s %10.1f %10.1f %10.1f %10.3f" $variant $corner $pm $pm_light $gm $decay]
+        puts [format "%-11s %-9s %6.2f %7.1f %6.1f %6.3f %7.1f %7.1f %6.3f" \
+            $variant $corner $capacitance {*}$figures]
     }
 }

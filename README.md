@@ -142,7 +142,7 @@ Other targets, none of them run by CI:
 | `make records` | the runs that the datasheet records: SOA warnings at fast_hot, EN high while VDDL ramps |
 | `make plots` | the datasheet's plots in doc/ from the benches at tt, with gnuplot |
 | `make datasheet-table` | the datasheet's table of characteristics from build/signoff (after `make signoff`) |
-| `make ablation` | stability of five variants (as built, Ccf out, Cm2 out, MN3 half and twice as wide) at tt and fast_hot |
+| `make ablation` | stability of five variants (as built, Ccf out, Rcf shorted, Cm2 out, M08 filter out) at tt and fast_hot, on schematics, with each variant's compensation capacitance |
 | `make crossings` | each block's shortest bench over the crossings of its ranges |
 | `make schematics`, `make layout-png`, `make flow-png` | the typed-out schematics and the layout pictures |
 
