@@ -26,36 +26,27 @@ array set part {
   MPW  {pmos 20 2 4 VIN PW PW}
   MPB3 {pmos 20 2 4 VIN PW NB}
   MPB6 {pmos 20 2 4 VIN PW NB6}
-  M05  {nmos 2 3 1 VSS V1 D5}
+  M05  {nmos 2.5 3 1 VSS V1 D5}
   M07  {pmos 10 1 1 VIN D5 D5}
-  M06  {pmos 10 1 2 VIN D5 GATE}
-  M08  {nmos 16 1 1 VSS MG GATE}
+  M06  {pmos 10 1 3 VIN D5 GATE}
+  M08  {nmos 16 1 2 VSS MF GATE}
   MU   {pmos 0.5 22 32}
   MS   {pmos 0.5 0.4 64}
 }
 
 # capacitors: width, length (um), copies, top plate, bottom plate
-# The generator stops at 75 um a side, so Cm1 is two halves of its area.
 array set cap {
-  Cm1 {46.705 75 2 V1 VOUT}
-  Ccf {36.5 36.5 1 VOUT CF}
-  Cf {18.3 18.3 1 MG VSS}
+  Cm1 {69.5 69.5 1 V1 VOUT}
+  Ccf {44.7 44.7 1 VOUT CF}
+  Cf {12.9 12.9 1 MF VSS}
 }
 
-# resistors: type, width, length (um), top and bottom nets, drawn as straight
-# bars beside the capacitors. The kit's snake option extracts as a short, so
-# the filter is a chain of bars, odd in number so that M and MG end on
-# opposite sides.
-set resistors {Rcf RF1 RF2 RF3 RF4 RF5 RF6 RF7}
+# resistors: type, width, length (um), top and bottom nets, bars. Each is drawn
+# as straight bars beside the capacitors, Rf as a chain joined end to end, odd
+# in number so that M and MF end on opposite sides; LVS adds their lengths.
 array set res {
-  Rcf {rppd 0.5 40 Y CF}
-  RF1 {rhigh 0.5 84 M F1}
-  RF2 {rhigh 0.5 84 F2 F1}
-  RF3 {rhigh 0.5 84 F2 F3}
-  RF4 {rhigh 0.5 84 F4 F3}
-  RF5 {rhigh 0.5 84 F4 F5}
-  RF6 {rhigh 0.5 84 F6 F5}
-  RF7 {rhigh 0.5 84 F6 MG}
+  Rcf {rppd 1 57.7 Y CF 1}
+  Rf {rhigh 0.5 131.32 M MF 41}
 }
 
 # routing grid
@@ -63,7 +54,7 @@ array set res {
 # coupled by 33 fF, which reaches the diode side of the mirror.
 set pitch 0.6
 set wire 0.3
-set spines {PB NT NR PW NB NB6 MG D5 GATE REF FB TAIL VOUT V1 VSS M PT X VIN Y}
+set spines {PB NT NR PW NB NB6 MF D5 GATE REF FB TAIL VOUT V1 VSS M PT X VIN Y}
 
 # geometry helpers
 proc fmt {value} {format %.3f $value}
@@ -296,7 +287,7 @@ proc group {kind bulk x bands} {
 # resistor cells from the kit's KLayout PCells, read as they are
 set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 set sizes {}
-foreach name $resistors {lappend sizes {*}[lrange $res($name) 0 2]}
+foreach name [array names res] {lappend sizes {*}[lrange $res($name) 0 2]}
 exec $python [file join [file dirname [info script]] resistors.py] resistors.gds {*}$sizes
 gds readonly true
 gds read resistors.gds
@@ -488,7 +479,7 @@ set dacend [expr {$high + 3 * $pitch}]
 set cursor [expr {$dacend + 2.0}]
 
 # nMOS: stage 1 mirror, the tail and buffer bias mirrors, and stage 2's input and pull-down
-group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {GATE D5 VSS X PT Y PW V1} {NT M NR MG} [concat \
+group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {GATE D5 VSS X PT Y PW V1} {NT M NR MF} [concat \
   [dummy MN5 VSS] [interleave MN5 MN4] [dummy MN5 VSS] \
   [dummy MNT1 VSS] [fingers MNT2] [fingers MNT1] [fingers MNR1] [fingers MNR2] [dummy MNR1 VSS] gap \
   [dummy M05 VSS] [fingers M05] [dummy M05 VSS] [dummy M08 VSS] [fingers M08] [dummy M08 VSS]]]]
@@ -500,7 +491,7 @@ group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {X VSS Y S6 V1 S3 M} {NB NB6} 
 
 # pMOS: stage 2's mirror, and the tail source with its diode MPT2 among its fingers
 group ntap VIN [expr {$x0 + 4.0}] [list [list 2.5 {VIN D5 GATE PT TAIL} {} [concat \
-  [dummy M06 VIN] [fingers M06 0 0] [fingers M07] [fingers M06 1 1] [dummy M06 VIN] gap \
+  [dummy M06 VIN] [fingers M06 0 0] [fingers M07] [fingers M06 1 2] [dummy M06 VIN] gap \
   [dummy MP0 VIN] [fingers MP0 0 1] [fingers MPT2] [fingers MP0 2 end] [dummy MP0 VIN]]]]
 
 # input pair, common centroid in its own well on TAIL
@@ -530,14 +521,32 @@ proc mim {x y w l topnet bottomnet} {
 }
 
 # resistor bar with its body's lower left corner at (x - w/2, y)
-proc resistor {x y type w l topnet bottomnet} {
+proc bar {x y type w l} {
   getcell [string map {. p} ${type}_w${w}_l$l] child 0 0 parent [fmt [expr {$x - $w / 2.0}]]um [fmt $y]um
-  term $topnet $x [expr {$y + $l + 0.28}] 1
-  term $bottomnet $x [expr {$y - 0.28}] 1
 }
 
-set below {V1 VOUT CF MG VSS F1 F3 F5}
-set above {Y M F2 F4 F6}
+# A chain of bars joined on alternate ends by metal1 straps over their heads,
+# from topnet at the first bar's top to bottomnet at the last bar's free end.
+# Returns the x after the chain.
+set barpitch 2.0
+proc resistor {x y type w l topnet bottomnet bars} {
+  global barpitch
+  if {$bars == 0} {return $x}
+  for {set i 0} {$i < $bars} {incr i} {
+    bar [expr {$x + $i * $barpitch}] $y $type $w $l
+    if {$i == $bars - 1} break
+    set head [expr {$i % 2 ? $y + $l + 0.28 : $y - 0.28}]
+    rect metal1 [expr {$x + $i * $barpitch - 0.23}] [expr {$head - 0.13}] \
+      [expr {$x + ($i + 1) * $barpitch + 0.23}] [expr {$head + 0.13}]
+  }
+  term $topnet $x [expr {$y + $l + 0.28}] 1
+  set last [expr {$x + ($bars - 1) * $barpitch}]
+  term $bottomnet $last [expr {$bars % 2 ? $y - 0.28 : $y + $l + 0.28}] 1
+  expr {$x + $bars * $barpitch}
+}
+
+set below {V1 VOUT CF MF VSS}
+set above {Y M}
 set cursor [tracks $below $cursor]
 set x [expr {$x0 + 4.0}]
 set bottom [expr {$cursor + 8.0}]
@@ -550,14 +559,12 @@ foreach name {Cm1 Ccf Cf} {
     set top [expr {max($top, $bottom + $l)}]
   }
 }
-foreach name $resistors {
+foreach name {Rcf Rf} {
   set top [expr {max($top, $bottom + [lindex $res($name) 2] + 1.0)}]
 }
 set cursor [tracks $above [expr {$top + 3.0}]]
-foreach name $resistors {
-  lassign $res($name) type w l topnet bottomnet
-  resistor $x [expr {$bottom + 1.0}] $type $w $l $topnet $bottomnet
-  set x [expr {$x + 2.5}]
+foreach name {Rcf Rf} {
+  set x [expr {[resistor $x [expr {$bottom + 1.0}] {*}$res($name)] + 2.0}]
 }
 drawtracks [concat $below $above]
 

@@ -56,7 +56,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 100 -330 0 0 {name=M06 l=1u w=10u ng=1 m=3 model=
 C {sg13g2_pr/sg13_hv_nmos.sym} -140 -50 0 0 {name=M05 l=3u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 140 -50 0 1 {name=M08 l=1u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=Cf model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 340 -80 0 0 {name=Rf w=0.5e-6 l=134.6e-6 model=rhigh body=VSS b=39 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 340 -80 0 0 {name=Rf w=0.5e-6 l=5384e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
 C {lab_wire.sym} 0 -330 0 0 {name=l1 sig_type=std_logic lab=D5}
 C {lab_wire.sym} 200 -50 0 0 {name=l2 sig_type=std_logic lab=MF}
 T {diode} -220 -360 0 0 0.2 0.2 {}
