@@ -2,134 +2,140 @@ Compensation
 ============
 
 The loop has three stages: the pMOS pair into V1, the non-inverting stage 2
-into GATE, and the pass device into VOUT with 100 pF of load capacitance. Three
-cap_cmim capacitors set it, and the cascode biases decide how much headroom the
-gain devices keep.
+into GATE, and the pass device into VOUT with 100 pF of load capacitance. Cm1
+splits the poles, Cm2 and the Ccf branch damp the complex pair that GATE and
+VOUT form, and a low-pass on M08's gate keeps the feed-forward transistor from
+undoing that damping.
 
 .. list-table:: Compensation capacitors (nominal cap_cmim, 1.5 fF/um2)
    :header-rows: 1
 
    * - Capacitor
+     - Cell
      - Nodes
      - Side (um)
      - Value (pF)
    * - Cm1
+     - stage1
      - V1 to VOUT
-     - 83.7
-     - 10.5
+     - 69.5
+     - 7.25
    * - Ccf
-     - VOUT to X, the source of MN3
-     - 18.3
-     - 0.5
+     - buffer
+     - VOUT to CF
+     - 44.7
+     - 3.0
    * - Cm2
+     - pass
      - GATE to VOUT
-     - 63.2
-     - 6.0
+     - 36.5
+     - 2.0
+   * - Cf
+     - stage2
+     - MF to VSS
+     - 12.9
+     - 0.25
    * - Total
      -
      -
-     - 17.0
+     -
+     - 12.5
 
-The first cut had 14.5 pF (4, 0.5 and 10 pF). The total went up, not down, and
-the reason is the light-load decay row, explained below.
-
-Poles and zeros
----------------
-
-Cm1 makes V1 the dominant node. The loop crosses unity at beta gm1 / (2 pi Cm1),
-about 230 kHz at tt and 264 kHz at slow_cold (beta = 0.5), and the stability
-bench measures 184 to 287 kHz over the corners and loads.
-
-GATE and VOUT form the complex pair. Both nodes integrate: stage 2 drives GATE
-as a current into C2 + Cm2, and the pass device drives VOUT as a current into
-C3. The pair sits near f_O = sqrt(gm2 gm3 / ((Cgd + C2) C3)) from section II of
-"A Low-Dropout Regulator for SoC With Q-Reduction", with Cgd taken as Cm2 plus
-the pass device's own overlap (tens of fF). What damps it is a path that makes
-GATE follow VOUT without integration, and here Cm2 is that path: it
-acts as a conductance of about gm3 Cm2 / (C2 + Cm2) at VOUT. The main loop works
-against it, because the error current that reaches V1 is integrated on Cm1, and
-at the pair that shows up as a negative conductance of about beta gm1 C3 / Cm1.
-At 50 uA, where gm3 is smallest, the two nearly balance, which is why Cm1 grew
-to 10.5 pF and stage 2 runs at a low gm2.
-
-The feed-forward path (MPF, MN4 and M08) gives the left-half-plane zero of the
-reference design and moves GATE with VOUT through the mirror ratio of M08. Its
-gate on node M used to be 0.99 pF (M08 at 4 um), which put a pole near 4 MHz,
-right on the pair. M08 is now 16/1 um, and node M is well above 10 MHz.
-
-Ccf feeds VOUT into X, the low-impedance source of MN3, so its current reaches
-V1 with Cm1's sign. Below gmcf / (2 pi Ccf), about 17 MHz, it is an extra
-Miller capacitor that is only one-way. Above that corner it is a
-transconductance gmcf from VOUT into V1. Neither adds phase lead at the pair,
-and the reference design's own Q formula (its equation 5) gives the two Ccf
-terms 7 to 8% of the damping at every corner. A small gmcf would shunt the
-mirror's half of the error current into Ccf at high frequency, but MN3 then
-needs a large overdrive and NB rises above what VIN 1.7 V leaves at -40 C (see
-Attempts).
-
-.. list-table:: Complex pair at 100 uA, from operating points (Q from equation 5 of the reference, UGF = beta gm1 / (2 pi Cm1))
+.. list-table:: Resistors of the compensation
    :header-rows: 1
 
-   * - Corner
-     - gm1 (uA/V)
-     - gm2 (uA/V)
-     - gm3 (mS)
-     - gmcf (uA/V)
-     - C2 (pF)
-     - f_O (MHz)
-     - Q
-     - UGF (kHz)
-     - f_O / (Q UGF)
-     - -180 deg at (MHz, bench)
-   * - tt
-     - 30.3
-     - 42.3
-     - 2.48
-     - 54.7
-     - 1.78
-     - 1.84
-     - 0.57
-     - 230
-     - 14.0
-     - 4.54
-   * - slow_cold
-     - 34.8
-     - 47.6
-     - 3.00
-     - 60.2
-     - 1.85
-     - 2.14
-     - 0.55
-     - 264
-     - 14.7
-     - 5.19
-   * - slow_hot
-     - 24.9
-     - 33.8
-     - 1.96
-     - 46.5
-     - 1.71
-     - 1.47
-     - 0.58
-     - 188
-     - 13.6
-     - 3.76
-   * - fast_hot
-     - 26.8
-     - 41.6
-     - 2.03
-     - 49.8
-     - 1.77
-     - 1.65
-     - 0.63
-     - 203
-     - 13.0
-     - 3.95
+   * - Resistor
+     - Cell
+     - Nodes
+     - Size
+     - Value at tt
+   * - Rcf (rppd)
+     - buffer
+     - CF to Y
+     - 1 by 57.7 um
+     - 14.9 kOhm
+   * - Rf (rhigh)
+     - stage2
+     - M to MF
+     - 0.5 um, 40 segments of 134.6 um
+     - 17.5 MOhm
 
-The rule f_O >= 3.2 Q UGF holds with a factor of four to spare at slow_cold,
-the corner with the highest UGF. Note that the bench finds the -180 degree
-point two to three times above f_O, because the feed-forward path adds to gm2,
-so the formula is the conservative side.
+Stage 2 runs at about 18 uA, set by M08 as a mirror of MN4 (32/1 um against
+16/4 um). Its gain gm2 is the gm/Id of M05 times that current, because M06
+returns M05's current three times over. The bias bench gives 64.4 uA/V at
+slow_hot, 80.3 at tt, 80.9 at fast_hot and 89.2 at slow_cold.
+
+Main loop
+---------
+
+Cm1 makes V1 the dominant node. Below the corner of the Ccf branch, Ccf takes
+its share of the Miller current away from Cm1, so the crossing sits near
+beta gm1 / (2 pi (Cm1 - Ccf)), about 0.5 MHz for beta = 0.5. Broken at FB, the
+stability bench finds 419 to 447 kHz at slow_hot and 597 to 635 kHz at
+fast_hot, with 66 to 71 degrees of phase margin from 100 uA to 20 mA at every
+corner.
+
+Complex pair
+------------
+
+GATE and VOUT both integrate, and they form a pair near
+f_O = sqrt(gm2 gm3 / ((C2 + Cm2) C3)) / (2 pi). Broken at GATE, the loop
+crosses unity close to f_O, 2.3 MHz at 100 uA and 4.4 MHz at 20 mA at tt
+(2.8 and 4.3 MHz at slow_cold), and its phase margin is a direct reading of
+the pair's damping. Three terms set it:
+
+* Cm2. While VOUT integrates, Cm2 loads GATE with a conductance of about
+  gm3 Cm2 / C3, which turns stage 2 into a flat gain near the pair. This term
+  grows with the load and carries the pair from a few mA up.
+* The Ccf branch. A current that Ccf pushes into Y flows through MN6 into the
+  diode node M and leaves MN5 at V1 with the opposite sign to Cm1's. Above the
+  branch's corner, 1 / (2 pi Ccf (Rcf + 1/gm6)), about 1.6 MHz with 1/gm6
+  near 18 kOhm, this current is resistive, and at V1 it rotates the signal that
+  Cm1 brings from VOUT by a lead of roughly 1 / (2 pi f (Rcf + 1/gm6) Cm1). This term
+  matters most at light load, where gm3 and Cm2's share are small. It is the
+  Q-reduction of "A Low-Dropout Regulator for SoC With Q-Reduction" (section
+  II), whose current buffer is likewise the mirror's diode.
+* The main loop, which works against both: the error current integrated on Cm1
+  acts at the pair like a negative conductance of about beta gm1 C3 / Cm1.
+
+Ccf above the corner and the main loop reach V1 with opposite signs, so Rcf
+must keep 1 / (Rcf + 1/gm6) well above beta gm1 (about 30 against
+13 uA/V). A lower Rcf raises that margin but moves the corner up toward the
+pair, where the branch no longer leads. In trials at fast_hot with 2 pF of Ccf
+the decay ratio at 100 uA was 0.56 at 0.5 kOhm, 0.47 at 8 kOhm, 0.42 at
+20 kOhm and 0.44 at 40 kOhm. With 3 pF, 15 kOhm keeps the corner below the
+pair.
+
+M08 filter
+----------
+
+M carries the Ccf current as well, and M08 (gm about 230 uA/V, seven times
+MN4's) would turn it into a current into GATE one integration earlier than the
+path through V1. That current undamps the pair: with the filter corner near
+1 MHz the loop oscillated at every load in a trial at fast_hot. Rf and Cf,
+with M08's own gate, put the corner near 20 kHz, well below the main loop's
+crossing, so that at 2 MHz M08 passes well under a tenth of the Ccf current.
+The lower the corner, the better the light-load damping: in a trial at
+fast_hot with 4 pF of Ccf the decay ratio at 100 uA was 0.39 with the corner
+near 150 kHz and 0.25 near 100 kHz. The resistor is long so that the
+capacitor stays small, since Cf counts toward the 12.5 pF.
+
+The filter also removes the feed-forward zero that M08 used to place near the
+crossing. The main loop keeps 66 degrees or more at FB without it.
+
+Rcf and the load step
+---------------------
+
+Rcf also limits the Ccf current during a load step, which should stay below
+the 2.5 uA that the diode branch carries, or the branch starves and the damping
+goes when it is needed. It does not. VOUT moves at up to 4.7 V/us in the load
+step at slow_hot, and the current across Rcf (taken at its nominal 15 kOhm)
+peaks at about 7 uA out of Y during the rising load edge, above 2.5 uA for
+110 ns, and at about 2.7 uA into Y for 215 ns of the ring-back after the
+release. Keeping it under 2.5 uA would take Rcf + 1/gm6 near 80 kOhm, and
+its inverse would then fall below beta gm1, where the branch no longer
+damps. The load step still meets its rows at slow_hot (236.4 mV under,
+158.8 mV over).
 
 Cascode and tail biases
 -----------------------
@@ -138,305 +144,254 @@ MN3 and MN6 each get their own gate bias from a stack of two diodes: a replica
 of the cascode over a wide diode that stands in for its mirror device (MNB3
 over MNB5 for NB, MNB6 over MNB4 for NB6). MN6 is wide and in weak inversion,
 so its Vdsat is about 0.1 V and Y fits between Vdsat(MN4) + 0.1 V and
-M - Vdsat(MN6) - 0.1 V, a window of only 50 mV at fast_hot. X has more room,
-since V1 sits near 0.9 V.
+M - Vdsat(MN6) - 0.1 V. The stacks and the tail are fed from wide pMOS diodes
+in weak inversion (MPW in the buffer, MPT2 in stage 1), each carrying 1 uA
+copied from PB, because a direct mirror of PB needs about 0.18 V at slow_cold
+and VIN 1.7 V leaves no room for it.
 
-The stacks and the tail are fed from wide pMOS diodes in weak inversion (MPW in
-the buffer, MPT2 in stage 1), each carrying 1 uA copied from PB through an nMOS
-mirror. A direct mirror of PB needs about 0.18 V at slow_cold, and at VIN 1.7 V
-that left the tail 39 mV from triode and the NB source in triode. The wide
-diodes saturate at about 0.1 V. Both generators together cost 4 uA.
+V1 sits at Vgs of M05 and must stay below MPR's edge, TAIL - Vdsat(MPR). A
+narrower M05 lowers gm2 but raises V1, and at 2/3 um MPR kept only 82 mV at
+fast_hot, so M05 is 2.5/3 um.
 
-.. list-table:: Smallest headroom |Vds| - |Vdsat| over stage 1, buffer and stage 2, including the bias devices, at codes 0 and 31 and loads of 100 uA and 20 mA
+.. list-table:: Smallest |Vds| - |Vdsat| over stage 1, the buffer and stage 2 at codes 0 and 31, 100 uA and 20 mA, and V1's margins at 100 uA, mid code (bias bench)
    :header-rows: 1
 
    * - Corner
      - Smallest (mV)
-     - Next
+     - Next (mV)
+     - V1 above the cascode floor (mV)
+     - V1 below MPR's edge (mV)
    * - tt
-     - 114 (MN6)
-     - 263 (MPR)
+     - 115 (MN6)
+     - 259 (MPR)
+     - 665
+     - 268
    * - slow_cold
      - 105 (MN6)
-     - 111 (MPB3), 120 (MP0)
+     - 111 (MPB3)
+     - 781
+     - 329
    * - slow_hot
      - 137 (MN6)
-     - 179 (MPR)
+     - 173 (MPR)
+     - 628
+     - 184
    * - fast_hot
      - 112 (MN4)
-     - 134 (MN6), 135 (MN5)
+     - 128 (MPR)
+     - 578
+     - 138
 
-Ablation
---------
+Figures
+-------
 
-``make ablation`` copies the sources into build/ablation/VARIANT, applies the
-variant's patch, netlists the copy and runs the stability bench at tt and
-fast_hot, two simulations at a time. It writes the table below to
-build/ablation/table.txt. The Ccf variant uses the planted fault
-tests/faults/ccf_missing.patch, the others the patches in tests/ablation. MN3
-cannot reach twice its gm at 2.5 uA, because it already runs near weak
-inversion (gm/Id about 22 /V), so the widest variant gives 1.6 times. Each MN3
-variant scales the replica MNB3 alike, so X stays where it was. The columns are
-the smallest phase margin from 100 uA to 20 mA, the phase margin at 50 uA, the
-smallest gain margin from 100 uA to 20 mA and the largest decay ratio over all
-loads.
-
-.. list-table:: Ablation, stability bench (make ablation)
-   :header-rows: 1
-
-   * - Variant
-     - Corner
-     - PM, 100 uA to 20 mA (deg)
-     - PM at 50 uA (deg)
-     - GM, 100 uA to 20 mA (dB)
-     - Largest decay ratio
-   * - baseline
-     - tt
-     - 107.3
-     - 108.7
-     - 22.0
-     - 0.363
-   * - baseline
-     - fast_hot
-     - 109.4
-     - 110.1
-     - 20.4
-     - 0.425
-   * - ccf_out
-     - tt
-     - 107.5
-     - 108.9
-     - 21.9
-     - 0.361
-   * - ccf_out
-     - fast_hot
-     - 109.9
-     - 110.4
-     - 20.3
-     - 0.424
-   * - cm2_out
-     - tt
-     - -6.8
-     - -7.3
-     - -2.7
-     - 0.963
-   * - cm2_out
-     - fast_hot
-     - -6.1
-     - -5.1
-     - -2.3
-     - 1.443
-   * - mn3_half
-     - tt
-     - 107.0
-     - 108.5
-     - 22.1
-     - 0.363
-   * - mn3_half
-     - fast_hot
-     - 109.2
-     - 109.9
-     - 20.6
-     - 0.425
-   * - mn3_wide
-     - tt
-     - 107.4
-     - 108.9
-     - 21.9
-     - 0.362
-   * - mn3_wide
-     - fast_hot
-     - 109.6
-     - 110.3
-     - 20.4
-     - 0.425
-
-Ccf out moves nothing by more than a few tenths, so the planted fault is not
-caught by any stability row. Without Cm2 the loop has three unity crossings and
-a negative margin from 50 uA to 2 mA at both corners, so Cm2 carries the
-damping (the decay ratio of that variant means little, because the output
-oscillates). Halving the buffer gm or raising it by 1.6 times moves no figure
-by more than 0.4 deg or 0.2 dB.
-
-Attempts
---------
-
-Three attempts tried to move the damping onto Ccf and the buffer. The figures
-are from the stability deck with the design's leaves, at the loads named.
-
-1. Cm2 cut, Ccf and a small-gm MN3 left to damp. With Cm2 removed and the first
-   cut otherwise unchanged, the loop is unstable from 50 uA to 1 mA at tt (three
-   unity crossings, gain margin -16.7 dB at 50 uA). Without Ccf as well it is
-   -9.3 dB, so Ccf makes it worse. Ccf at 2 pF with MN3 at 1/8 um gave -16.3 dB.
-   With node M made fast (as in attempt 2), 3 pF of Cm2, 2 pF of Cm1 and 2 pF of Ccf (7 pF in all) the phase margin
-   at 50 uA is 26 deg, the gain margin 4.2 dB and the small step does not decay
-   (ratio 1.01).
-2. Node M made fast (M08 at short L), Ccf at 2 pF, MN3 at 1/2 um (gmcf
-   18.7 uA/V at tt), Cm1 6 pF and Cm2 8 pF (16 pF). Gain margin is 15 to
-   17 dB at 50 uA, but the decay ratio at 50 uA is 0.54 at tt and 0.60 at
-   fast_hot. With Ccf removed it improves to 0.50 and 0.555. At fast_hot and
-   50 uA, 2 pF more Ccf raised the ratio by 0.05, while 2 pF more Cm1 lowered it
-   by 0.08 and 4 pF more Cm2 by 0.08. A gmcf of 13.7 instead of 16.5 uA/V moved
-   it by 0.006.
-3. Smaller gmcf by a low-current, long MN3. An MN3 at 1/8 um (gmcf 7.6 uA/V)
-   with 2 pF of Ccf gave a ratio of 0.33 at 50 uA, but the run had MPR pushed
-   toward triode (gm1 fell from 30 to 21 uA/V), which explains most of it. With
-   the bias corrected, NB = X + Vgs(MN3) needs about 1.6 V at slow_cold, and VIN
-   1.7 V leaves 1.5 V for the NB source. MN3 had to become wide (8/1 um, gmcf
-   55 uA/V) to give every device 100 mV, and Ccf was set back to 0.5 pF, where
-   it does little harm.
-
-Ccf therefore does not carry the damping. The design that meets every row keeps
-Cm2 as the damping element and spends its capacitance on Cm1 instead. Two other
-trials were kept out: a 20 uA bleeder at VOUT (an ideal 60 kOhm in the trial)
-lowered the decay ratio at fast_hot and 50 uA by 0.09, about what 2 pF more
-Cm1 gives, and a degenerated M05 (50 kOhm of rppd) kept gm2 low at a higher stage-2
-current but let the load release overshoot 258 mV at slow_hot.
-
-Ccf on the diode side
----------------------
-
-A fourth attempt looked at the sign of the Ccf path. On a three-node model
-(V1, GATE, VOUT) the Routh test gives the pair a damping term proportional to
--a Ccf gm2 Rcf, where a is +1 when the Ccf current reaches V1 with Cm1's sign
-and -1 when it reaches V1 inverted. X is on the output side of the mirror, so
-a = +1 there and Ccf on X can only take damping away, which is what the
-attempts above saw. Equation 5 of the reference assumes the inverted sign.
-
-With Ccf moved to Y, the source of MN6 on the diode side, its current reaches
-V1 through MN5 with the sign reversed. The trial used Ccf of 2 pF in series
-with 21 kOhm of rppd (Rcf about 37 kOhm with MN6's 1/gm), Cm1 9.5 pF, Cm2 1 pF
-(12.5 pF in all), and stage 2 at a gm2 of about 210 uA/V (M06 four times M07).
-Node M then also drives M08, whose gm is about nine times MN4's, and that path
-undamped the pair (gain margin -4.95 dB at 50 uA, tt) until M08's gate was fed
-from M through a 1.6 MOhm rhigh and 0.5 pF low-pass near 0.2 MHz. On the
-schematics, with the stability and bias benches, it gave:
-
-.. list-table:: Ccf on Y, schematics (stability, bias)
+.. list-table:: Stability bench on schematics, smallest over both breaks, 100 uA to 20 mA (signoff sim)
    :header-rows: 1
 
    * - Corner
      - PM (deg)
      - GM (dB)
-     - Largest decay ratio, 100 uA to 20 mA
+     - Largest decay ratio
+     - PM at 50 uA (deg)
+     - GM at 50 uA (dB)
      - Decay ratio at 50 uA
-     - Headroom (mV)
    * - tt
-     - 89.2
-     - 14.6
-     - 0.421
-     - 0.468
-     - 114
+     - 50.8
+     - 14.1
+     - 0.220
+     - 39.5
+     - 10.7
+     - 0.404
    * - slow_cold
-     - 87.4
-     - 15.6
-     - 0.383
-     - 0.451
-     - 105
+     - 51.1
+     - 15.5
+     - 0.162
+     - 43.6
+     - 12.4
+     - 0.298
    * - slow_hot
-     - 90.7
-     - 15.1
-     - 0.428
-     - 0.460
-     - 137
+     - 53.2
+     - 14.8
+     - 0.203
+     - 40.3
+     - 11.0
+     - 0.385
    * - fast_hot
-     - 93.3
-     - 13.8
-     - 0.392
-     - 0.421
-     - 112
+     - 47.7
+     - 12.5
+     - 0.283
+     - 33.9
+     - 8.8
+     - 0.481
 
-Here Ccf carries the damping. With Ccf left out at tt the gain margin fell from
-14.6 to 11.7 dB and the decay ratio rose from 0.421 to 0.696, which fails the
-step_decay row, and without the M08 filter the loop oscillated. The load step
-at slow_hot was 168 mV down and 80 mV up, the ground current at tt 47.3 uA.
-The dac rows, the load step at the other corners, the mismatch set and a
-layout were not run for it.
+The smallest phase margin is always the GATE break at 100 uA. At 50 uA the
+phase margin misses 45 degrees at every corner, the gain margin misses 10 dB
+at fast_hot, and the decay ratio stays above 0.30 except at slow_cold.
 
-It is not the design that is built. It puts a signal on the diode side of the
-mirror and filters M08's gate, so the push-pull stage no longer acts as the
-feed-forward path at the crossing. Both change the architecture (sections
-Compensation and Blocks), which needs its own review, and the core would have
-to be drawn again with two more resistors and a capacitor. The built design
-keeps Cm2 as the damping element, and q_reduction stays open with these
-figures as its best lead.
-
-Figures of the design
----------------------
-
-The stability bench ran at all four corners, and the load-step bench at tt and
-slow_hot. The decay ratio and the both-ways load-step figures were taken from
-the benches' raw files by the definition of the stability and load-step rows,
-ahead of their landing in the measurement package. Headroom comes from
-operating points at codes 0 and 31 with loads of 100 uA and 20 mA.
-
-.. list-table:: Figures at the four corners
+.. list-table:: Other rows on schematics (signoff sim)
    :header-rows: 1
 
-   * - Figure
+   * - Bench
+     - Corner
+     - Figures
+   * - enable
      - tt
+     - ground current 43.9 uA, code 15, VOUT error 0.05 to 0.11%, settled to 0.007% at 20 us, peak 1.204 V
+   * - load_step
+     - tt
+     - undershoot 182.0 mV, overshoot 116.7 mV
+   * - load_step
      - slow_cold
+     - undershoot 149.0 mV, overshoot 100.6 mV
+   * - load_step
      - slow_hot
+     - undershoot 236.4 mV, overshoot 158.8 mV
+   * - load_step
      - fast_hot
-   * - PM, 100 uA to 20 mA (deg)
-     - 107.3
-     - 108.4
-     - 105.2
-     - 109.4
-   * - PM at 50 uA (deg)
-     - 108.7
-     - 110.4
-     - 107.8
-     - 110.1
-   * - GM, 100 uA to 20 mA (dB)
-     - 22.0
-     - 22.1
-     - 23.4
-     - 20.4
-   * - GM at 50 uA (dB)
-     - 19.4
-     - 19.8
-     - 20.5
-     - 17.7
-   * - Largest decay ratio (at 50 uA)
-     - 0.363
-     - 0.310
-     - 0.328
-     - 0.425
-   * - Decay ratio at 100 uA
-     - 0.215
-     - 0.180
-     - 0.180
-     - 0.268
-   * - UGF (kHz)
-     - 252 to 270
-     - 268 to 287
-     - 184 to 198
-     - 251 to 272
-   * - gm2 (uA/V)
-     - 42.3
-     - 47.6
-     - 33.8
-     - 41.6
-   * - V1 floor / edge margin (mV)
-     - 660 / 272
-     - 779 / 330
-     - 622 / 190
-     - 563 / 152
-   * - Smallest headroom (mV)
-     - 114
-     - 105
-     - 137
-     - 112
-   * - Load step up / down, both ways (mV)
-     - 170.6 / 148.2
-     - not run
-     - 221.8 / 206.8
-     - not run
+     - undershoot 211.7 mV, overshoot 132.2 mV
+   * - dropout
+     - slow_hot
+     - 150.5 mV
+   * - trim
+     - tt
+     - code 15, VOUT error 1.04 mV (2.34 mV before calibration), trim step 3.38 mV
+   * - dac
+     - tt
+     - DNL 4e-7 LSB, monotonic, LSB 51.3 nA
 
-The other rows that the rework touches were run once at tt: trim
-(vout_error_mV 1.05, code 15, trim step 3.38 mV at VOUT, uncalibrated 2.33 mV),
-dac (DNL 4e-7 LSB, monotonic), enable (ground current 32.4 uA, done after
-14.5 us, stored code 15, VOUT error 0.089%, start-up peak 1.199 V) and, at
-slow_hot, dropout (150.5 mV). The enable bench was not run at the other
-corners, and trim, dac and dropout were not run at the other corners either.
+The load step misses the 200 mV aimed at in the budgets at slow_hot and
+fast_hot, although it meets the 250 mV limit. The enable bench ran at tt only,
+and trim, dac and dropout at the corners named. The mismatch samples were not
+run.
+
+Ablation
+--------
+
+``make ablation`` copies the sources into build/ablation/VARIANT, applies the
+variant's patch, netlists the copy and runs the stability bench on its
+schematics at tt and fast_hot, three simulations at a time. It writes the
+table below to build/ablation/table.txt. Ccf out uses the planted fault
+tests/faults/ccf_missing.patch, which takes Ccf and Rcf out of the buffer, the
+others the patches in tests/ablation. The capacitance column is the nominal
+cap_cmim total of each copy's netlists.
+
+.. list-table:: Ablation, stability bench on schematics (make ablation); PM, GM and decay ratio over 100 uA to 20 mA, then at 50 uA
+   :header-rows: 1
+
+   * - Variant
+     - Corner
+     - Compensation (pF)
+     - PM (deg)
+     - GM (dB)
+     - Decay ratio
+     - PM at 50 uA (deg)
+     - GM at 50 uA (dB)
+     - Decay ratio at 50 uA
+   * - baseline
+     - tt
+     - 12.49
+     - 50.8
+     - 14.1
+     - 0.220
+     - 39.5
+     - 10.7
+     - 0.404
+   * - baseline
+     - fast_hot
+     - 12.49
+     - 47.7
+     - 12.5
+     - 0.283
+     - 33.9
+     - 8.8
+     - 0.481
+   * - ccf_out
+     - tt
+     - 9.49
+     - 27.8
+     - 13.7
+     - 0.493
+     - 19.6
+     - 10.0
+     - 0.629
+   * - ccf_out
+     - fast_hot
+     - 9.49
+     - 23.6
+     - 12.0
+     - 0.542
+     - 16.8
+     - 8.5
+     - 0.653
+   * - rcf_short
+     - tt
+     - 12.49
+     - 37.3
+     - 10.9
+     - 0.514
+     - 23.8
+     - 7.2
+     - 0.701
+   * - rcf_short
+     - fast_hot
+     - 12.49
+     - 32.5
+     - 9.3
+     - 0.565
+     - 19.4
+     - 5.7
+     - 0.750
+   * - cm2_out
+     - tt
+     - 10.49
+     - 11.8
+     - 6.3
+     - 0.404
+     - 25.2
+     - -93.6
+     - 0.432
+   * - cm2_out
+     - fast_hot
+     - 10.49
+     - 11.9
+     - 6.1
+     - 0.344
+     - 29.2
+     - -81.4
+     - 0.398
+   * - filter_out
+     - tt
+     - 12.24
+     - 0.0
+     - -17.7
+     - 1.571
+     - 0.0
+     - -18.8
+     - 0.895
+   * - filter_out
+     - fast_hot
+     - 12.24
+     - 0.0
+     - -18.8
+     - 4.286
+     - 0.0
+     - -19.5
+     - 1.000
+
+Without Ccf the decay ratio exceeds 0.45 at both corners (0.493 at tt and
+0.542 at fast_hot) and the GATE break falls to 24 to 28 degrees, so the Ccf
+branch carries the light-load damping and the planted fault is caught by
+step_decay on schematics. With Rcf shorted the decay ratio is larger still (0.514 and
+0.565), although the phase margin is better than without Ccf: the branch's
+corner, about 2.9 MHz on 1/gm6 alone, then sits above the pair, where Ccf
+still takes Miller current from Cm1 but no longer leads. Without Cm2 the GATE
+break falls to 12 to 27 degrees from 100 uA to 20 mA, worst from 500 uA up,
+where Cm2's share of the damping grows with gm3. Without the filter the loop
+oscillates at every load (the bench prints a phase margin of 0 when the small
+step does not decay), which is why M08 cannot see M directly.
+
+Attempts
+--------
+
+The attempts that led here, with their figures, are in the design failures
+notes (section "Q-reduction on the diode side").

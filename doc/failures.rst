@@ -146,9 +146,10 @@ from 50 uA to 1 mA and a gain margin of -16.7 dB at 50 uA (tt), -9.3 dB with
 Ccf removed as well, and -16.3 dB with 2 pF of Ccf and MN3 at 1/8 um. GATE and
 VOUT both integrate, and Ccf on X reaches V1 with Cm1's sign, so it adds lag at
 the pair instead of damping. A larger Ccf (2 pF) made the decay ratio at 50 uA
-worse (0.54 against 0.50 without it at tt). Cm2 stays as the damping element,
-and the three attempts to move the damping onto Ccf are recorded in
-doc/compensation.rst.
+worse (0.54 against 0.50 without it at tt). Three attempts to let Ccf on X
+carry the damping (Cm2 cut to 3 pF, a small-gm MN3 at 1/8 um, Ccf up to 2 pF)
+failed the same way, and Cm2 grew to 6 pF. The cause was the side of the
+mirror (see "Q-reduction on the diode side").
 
 Pole on node M
 --------------
@@ -320,3 +321,39 @@ which keeps six significant digits, so VOUT came in steps of 10 uV against a
 load regulation of a few tens of microvolts over the range, and rout_ohm
 moved by tens of percent with the last digit. The deck now prints VOUT less
 1.2 V in microvolts, and the fit of rout_ohm uses the full precision.
+
+Q-reduction on the diode side
+-----------------------------
+
+With Ccf on Y the Ccf current reaches V1 inverted, as in the reference design,
+but four things went wrong on the way to the built compensation. The figures
+are from the stability bench on schematics (signoff sim at fast_hot for the
+first, a copy of the same deck with fewer loads for the others, all at
+fast_hot).
+
+1. The trial as first rebuilt (Ccf 2 pF with 21 kOhm, Cm1 9.5, Cm2 1,
+   M06 four times M07, M08 32/1 um, filter 1.6 MOhm and 0.5 pF, 13.0 pF with
+   the filter) showed 93 to 95 degrees at FB but 22 to 44 degrees at GATE from
+   100 uA to 20 mA, 7.6 dB of gain margin and a decay ratio of 0.53 at 100 uA.
+   The FB break had hidden the pair. Its filter corner, near 150 kHz, still
+   let M08 (about 230 uA/V, seven times MN4) pass about a quarter of the Ccf
+   current into GATE at the pair, which was enough to undamp it. With the filter at 4 MOhm and
+   0.25 pF, and Ccf at 4 pF with 8 kOhm, the decay ratio at 100 uA fell to
+   0.25, and a corner near 1 MHz made the loop oscillate at every load.
+2. At gm2 near 150 uA/V the GATE loop crossed at 7 to 11 MHz from 500 uA to
+   2 mA with 19 to 24 degrees, because 1 pF of Cm2 loads GATE too little there.
+   M06 at twice M07 lowered gm2 only to about 110 uA/V (38 degrees at 1 mA),
+   since gm2 is the gm/Id of M05 times the M08 current whatever the ratio.
+   Cm2 at 2 pF gave 42 degrees at 1 mA, and a narrower M05 did the rest.
+3. Within 12.5 pF the decay ratio at 100 uA depended mostly on Ccf
+   (0.47 with 2 pF, 0.33 with 3 pF, Cm1 8 and Cm2 2) and little on Cm1
+   (0.44 with 9.5 pF). A 16 MOhm, 0.25 pF filter in place of 8 MOhm and
+   0.5 pF freed a quarter pF for Cm1 and lowered the ratio from 0.315 to
+   0.25. M05 at 2/3 um lowered gm2 further but put V1 within 82 mV of MPR's
+   edge at fast_hot, and a narrower M08 (24 or 20 um) lowered V1 but raised the ratio
+   to 0.32 to 0.36.
+
+The built design takes M05 at 2.5/3 um with M08 at 32/1 um, Cm1 7.25, Ccf 3,
+Cm2 2 and Cf 0.25 pF, and Rcf 15 kOhm. Without Ccf it fails: at fast_hot the
+decay ratio at 100 uA rises to 0.54 and the GATE break falls to 24 degrees.
+

@@ -63,4 +63,4 @@ T {diode} -220 -360 0 0 0.2 0.2 {}
 T {ratio 3 onto GATE, 18 uA} 170 -360 0 0 0.2 0.2 {}
 T {gm2 is gm/Id of M05 times the M08 current: 81 to 89 uA/V; any narrower and V1 crowds MPR at fast_hot} -300 20 0 0 0.2 0.2 {}
 T {about six times MN4} 160 -110 0 0 0.2 0.2 {}
-T {16 MOhm and 0.25 pF: the Ccf current on M stays off GATE at the pair} 270 30 0 0 0.2 0.2 {}
+T {corner near 20 kHz: the Ccf current on M stays off GATE at the pair} 270 30 0 0 0.2 0.2 {}
