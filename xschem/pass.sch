@@ -19,4 +19,4 @@ T {32 mA at 0.3 V and ss 105 C, so the 2% point sits near 0.2 V} 50 -270 0 0 0.2
 C {sg13g2_pr/cap_cmim.sym} 300 -250 0 0 {name=Cm2 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -280 0 0 {name=l5 lab=GATE}
 C {lab_pin.sym} 300 -220 0 0 {name=l6 lab=VOUT}
-T {2 pF: GATE follows VOUT through it, which damps the pair at every load} 330 -260 0 0 0.2 0.2 {}
+T {2 pF: GATE follows VOUT through it, damping the pair} 330 -260 0 0 0.2 0.2 {}

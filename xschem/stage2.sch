@@ -61,6 +61,6 @@ C {lab_wire.sym} 0 -330 0 0 {name=l1 sig_type=std_logic lab=D5}
 C {lab_wire.sym} 200 -50 0 0 {name=l2 sig_type=std_logic lab=MF}
 T {diode} -220 -360 0 0 0.2 0.2 {}
 T {ratio 3 onto GATE, 18 uA} 170 -360 0 0 0.2 0.2 {}
-T {gm2 is gm/Id of M05 times the M08 current: 81 to 89 uA/V; any narrower and V1 crowds MPR at fast_hot} -300 20 0 0 0.2 0.2 {}
+T {gm2 = gm/Id(M05) x I(M08), 64 to 89 uA/V; narrower lifts V1 into MPR} -300 20 0 0 0.2 0.2 {}
 T {about six times MN4} 160 -110 0 0 0.2 0.2 {}
 T {corner near 20 kHz: the Ccf current on M stays off GATE at the pair} 270 30 0 0 0.2 0.2 {}
