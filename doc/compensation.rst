@@ -237,6 +237,15 @@ at fast_hot, and the decay ratio stays above 0.30 except at slow_cold.
    * - enable
      - tt
      - ground current 43.9 uA, code 15, VOUT error 0.05 to 0.11%, settled to 0.007% at 20 us, peak 1.204 V
+   * - enable
+     - slow_cold
+     - ground current 43.0 uA, code 15, VOUT error 0.06 to 0.10%, settled to 0.012%, peak 1.207 V
+   * - enable
+     - slow_hot
+     - ground current 41.4 uA, code 15, VOUT error 0.04 to 0.12%, settled to 0.004%, peak 1.203 V
+   * - enable
+     - fast_hot
+     - ground current 52.5 uA, code 14, VOUT error 0.33 to 0.38%, settled to 0.022%, peak 1.196 V
    * - load_step
      - tt
      - undershoot 182.0 mV, overshoot 116.7 mV
@@ -260,9 +269,8 @@ at fast_hot, and the decay ratio stays above 0.30 except at slow_cold.
      - DNL 4e-7 LSB, monotonic, LSB 51.3 nA
 
 The load step misses the 200 mV aimed at in the budgets at slow_hot and
-fast_hot, although it meets the 250 mV limit. The enable bench ran at tt only,
-and trim, dac and dropout at the corners named. The mismatch samples were not
-run.
+fast_hot, although it meets the 250 mV limit. Trim, dac and dropout ran at
+the corners named only, and the mismatch samples were not run.
 
 Ablation
 --------
