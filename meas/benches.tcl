@@ -74,16 +74,11 @@ namespace eval ::meas::bench {
     variable stability_loads {50 100 200 500 1000 2000 5000 10000 20000}
 }
 
-# stab_LOAD.raw and stabgate_LOAD.raw (AC, vector loop, the loop broken at FB
-# and at GATE), stepdecay_LOAD.raw (transient, vout, a 10% load step) for
-# each load, and stability.times (t_step t_end). Phase and gain margin are the
-# smallest over both breaks and every crossing. A load whose small step does
-# not decay gets a margin of 0 so that its row fails.
-proc ::meas::bench::stability {dir} {
-    variable stability_loads
-    set breaks {stab fb stabgate gate}
-    foreach prefix [list {*}[dict keys $breaks] stepdecay] {
-        set expected [lmap load $stability_loads {format %s_%d.raw $prefix $load}]
+# Checks that dir holds PREFIX_LOAD.raw for every prefix and load, and no
+# file of those prefixes for any other load
+proc ::meas::bench::ExpectFiles {dir prefixes loads} {
+    foreach prefix $prefixes {
+        set expected [lmap load $loads {format %s_%d.raw $prefix $load}]
         set found [lmap path [glob -nocomplain -directory $dir ${prefix}_*.raw] {file tail $path}]
         foreach name [lsort $found] {
             ::meas::Check {$name in $expected} "unexpected stability file $name in $dir"
@@ -92,61 +87,71 @@ proc ::meas::bench::stability {dir} {
             ::meas::Check {$name in $found} "[file join $dir $name] does not exist"
         }
     }
+}
+
+proc ::meas::bench::Margins {path} {
+    set plot [::meas::raw::load $path "AC*"]
+    if {[catch {::meas::loop_gain [::meas::raw::scale $plot] [::meas::raw::vector $plot loop]} loop]} {
+        error "$path: $loop"
+    }
+    return $loop
+}
+
+proc ::meas::bench::MarginNote {load name loop} {
+    set text [format "%d uA, break at %s: %d unity-gain crossing(s), %d phase crossing(s),\
+        DC gain %.1f dB, PM %.1f deg, GM %.1f dB, UGF %.1f kHz" \
+        $load $name [llength [dict get $loop crossings]] [llength [dict get $loop phase_crossings]] \
+        [dict get $loop dc_gain_db] [dict get $loop pm_deg] [dict get $loop gm_db] \
+        [expr {[dict get $loop ugf] / 1e3}]]
+    if {[dict get $loop gm_at_end]} {
+        append text ", phase above -180 deg over the whole sweep, so the gain margin is taken at its end"
+    }
+    return [::meas::Note $text]
+}
+
+# stab_LOAD.raw and stabgate_LOAD.raw (AC, vector loop, the loop broken at FB
+# and at GATE), stepdecay_LOAD.raw (transient, vout, a 10% load step) for
+# each load, and stability.times (t_step t_end). pm_deg and gm_dB are the
+# smaller of the two breaks, each over every crossing. A load whose small
+# step does not decay gets a margin of 0 so that its row fails.
+proc ::meas::bench::stability {dir} {
+    variable stability_loads
+    ExpectFiles $dir {stab stabgate stepdecay} $stability_loads
     lassign [::meas::read_times [file join $dir stability.times] 2] t_step t_end
 
     set records {}
     foreach load $stability_loads {
-        set margins {}
-        dict for {prefix break} $breaks {
-            set path [file join $dir ${prefix}_$load.raw]
-            set plot [::meas::raw::load $path "AC*"]
-            set gain [::meas::raw::vector $plot loop]
-            if {[catch {::meas::loop_gain [::meas::raw::scale $plot] $gain} loop]} {
-                error "$path: $loop"
-            }
-            dict set margins $break $loop
-        }
+        set fb [Margins [file join $dir stab_$load.raw]]
+        set gate [Margins [file join $dir stabgate_$load.raw]]
+        set pm [expr {min([dict get $fb pm_deg], [dict get $gate pm_deg])}]
+        set gm [expr {min([dict get $fb gm_db], [dict get $gate gm_db])}]
+        lappend records [MarginNote $load FB $fb] [MarginNote $load GATE $gate]
 
+        # only the envelope is used, so a record that starts at the step will do
         set path [file join $dir stepdecay_$load.raw]
         lassign [::meas::Transient $path vout] time vout
-        # only the envelope is used, so a record that starts at the step will do
         set before [::meas::value_at $time $vout $t_step]
         set step [::meas::step_response $time $vout $t_step $t_end $before]
         if {[catch {::meas::decay_ratio $time $vout $t_step $t_end} decay]} {
             error "$path: $decay"
         }
-
-        set pm [tcl::mathfunc::min {*}[lmap {break loop} $margins {dict get $loop pm_deg}]]
-        set gm [tcl::mathfunc::min {*}[lmap {break loop} $margins {dict get $loop gm_db}]]
+        if {[dict exists $decay second]} {
+            lappend records [::meas::Note [format "%d uA: step peaks %.3g and %.3g mV" $load \
+                [expr {1e3 * [dict get $decay first]}] [expr {1e3 * [dict get $decay second]}]]]
+        }
         if {![dict get $step decays]} {
             lappend records [::meas::Note [format "%d uA: the small load step does not decay\
                 (envelope ratio %.2f), so the margin of %.1f deg is printed as 0" \
                 $load [dict get $step envelope_ratio] $pm]]
             set pm 0.0
         }
-        dict for {break loop} $margins {
-            set summary [format "%d uA, break at %s: %d unity-gain crossing(s), %d phase crossing(s),\
-                DC gain %.1f dB, PM %.1f deg, GM %.1f dB, UGF %.1f kHz" \
-                $load [string toupper $break] [llength [dict get $loop crossings]] \
-                [llength [dict get $loop phase_crossings]] [dict get $loop dc_gain_db] \
-                [dict get $loop pm_deg] [dict get $loop gm_db] [expr {[dict get $loop ugf] / 1e3}]]
-            if {[dict get $loop gm_at_end]} {
-                append summary ", phase above -180 deg over the whole sweep, so the gain margin is taken at its end"
-            }
-            lappend records [::meas::Note $summary]
-        }
-        if {[dict exists $decay second]} {
-            lappend records [::meas::Note [format "%d uA: step peaks %.3g and %.3g mV" $load \
-                [expr {1e3 * [dict get $decay first]}] [expr {1e3 * [dict get $decay second]}]]]
-        }
 
-        set ugf_kHz [expr {[dict get $margins fb ugf] / 1e3}]
         set suffix [expr {$load == 50 ? "_50u" : ""}]
         lappend records \
             [::meas::Figure pm${suffix}_deg $pm] \
-            [::meas::Figure pm_fb${suffix}_deg [dict get $margins fb pm_deg]] \
-            [::meas::Figure pm_gate${suffix}_deg [dict get $margins gate pm_deg]] \
-            [::meas::Figure ugf${suffix}_kHz $ugf_kHz] \
+            [::meas::Figure pm_fb${suffix}_deg [dict get $fb pm_deg]] \
+            [::meas::Figure pm_gate${suffix}_deg [dict get $gate pm_deg]] \
+            [::meas::Figure ugf${suffix}_kHz [expr {[dict get $fb ugf] / 1e3}]] \
             [::meas::Figure gm${suffix}_dB $gm] \
             [::meas::Figure [expr {$load == 50 ? "decay_50u" : "decay_ratio"}] [dict get $decay ratio]]
     }

@@ -64,3 +64,40 @@ fails worst.missing_loop {post stability stab_short} "*stab_20000.raw does not e
 fails worst.extra_loop {post stability stab_extra} "*unexpected stability file stab_300.raw*"
 fails worst.extra_step {post stability stab_extra_step} "*unexpected stability file stepdecay_300.raw*"
 fails worst.missing_times {post stability stab_notimes} "*stability.times does not exist*"
+
+# two breaks: at each load pm_deg and gm_dB are the smaller of FB and GATE.
+# The smaller PM is at FB at 100 uA and at GATE at 1 and 20 mA, the smaller
+# GM the other way round; d4's GM is at its phase crossing, the others' at
+# the end of the sweep.
+proc break_margins {loop} {
+    set gm [lindex [analytic::gain_margins $loop] 0]
+    if {$gm eq ""} {
+        set gm [expr {-20 * log10([lindex [{*}$loop 1e9] 0])}]
+    }
+    return [list [meas::smallest [analytic::margins $loop]] $gm]
+}
+set test_loops [dict create \
+    d1 [break_margins {analytic::poles 1000 {1e3 0.5e6}}] \
+    d2 [break_margins {analytic::poles 1000 {1e3 1e6}}] \
+    d3 [break_margins {analytic::poles 1000 {1e3 3e6}}] \
+    d4 [break_margins {analytic::poles 1000 {1e3 1e6 10e6}}]]
+near breaks.d4_gm {lindex [dict get $test_loops d4] 1} 20.84 0.01
+foreach {k fb gate pm_from gm_from} {
+    0 d1 d4 fb   gate
+    1 d3 d3 fb   fb
+    3 d3 d2 gate fb
+    7 d4 d1 gate fb
+} {
+    lassign [dict get $test_loops $fb] pm_fb gm_fb
+    lassign [dict get $test_loops $gate] pm_gate gm_gate
+    near breaks.pm_fb$k [list lindex [dict get [post stability stab_breaks] pm_fb_deg] $k] $pm_fb 0.5
+    near breaks.pm_gate$k [list lindex [dict get [post stability stab_breaks] pm_gate_deg] $k] $pm_gate 0.5
+    near breaks.pm$k [list lindex [dict get [post stability stab_breaks] pm_deg] $k] [set pm_$pm_from] 0.5
+    near breaks.gm$k [list lindex [dict get [post stability stab_breaks] gm_dB] $k] [set gm_$gm_from] 0.05
+}
+near breaks.pm_50u {dict get [post stability stab_breaks] pm_50u_deg} [lindex [dict get $test_loops d3] 0] 0.5
+same breaks.notes {
+    lmap name {FB GATE} {llength [lsearch -all [dict get [post stability stab_breaks] notes] "*break at $name:*"]}
+} {9 9}
+fails breaks.missing_gate {post stability stab_nogate} "*stabgate_1000.raw does not exist*"
+fails breaks.garbled_gate {post stability stab_garbled} "*stabgate_1000.raw*truncated*"
