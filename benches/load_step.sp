@@ -12,7 +12,8 @@ set num_threads=1
 * 5 ns steps: at slow_hot the undershoot reads 228.02 mV at 2 ns, 228.30 at 5 ns
 * and 228.66 at 10 ns, so at 5 ns it reads about 0.5 mV above the small-step limit
 tran 5n 60u 15u
-write load_step.raw vout
+let gate = v(xdut.gate)
+write load_step.raw vout gate
 echo "20e-6 40e-6 60e-6" > load_step.times
 .endc
 .end

@@ -159,8 +159,9 @@ proc ::meas::bench::stability {dir} {
 }
 
 # load_step.raw (time, vout) and load_step.times (t_up t_down t_end). Each
-# figure is the largest |VOUT - level before the step| in its window, so an
-# excursion against the usual direction counts as well.
+# window's excursions below and above the level before its step, and the
+# larger of the two as undershoot_mV (rising load) and overshoot_mV
+# (falling load), so an excursion against the usual direction counts as well.
 proc ::meas::bench::load_step {dir} {
     lassign [::meas::read_times [file join $dir load_step.times] 3] t_up t_down t_end
     lassign [::meas::Transient [file join $dir load_step.raw] vout] time vout

@@ -349,17 +349,23 @@ proc ::meas::step_response {times values t0 t1 level_before args} {
     return $result
 }
 
-# Load step up at t_up and down at t_down, record to t_end: undershoot_mV
-# and overshoot_mV, each the largest |VOUT - level before the step| in its
-# window, the level being the mean over the 2 us before the step
+# Load step up at t_up and down at t_down, record to t_end. In each window
+# VOUT is taken against the level before its step (the mean over the 2 us
+# before it): load_up_below_mV and load_up_above_mV are its largest
+# excursions below and above that level after the rising load edge,
+# load_down_below_mV and load_down_above_mV after the falling one, each 0
+# when VOUT never crosses to that side. undershoot_mV and overshoot_mV are
+# the larger side of the rising and of the falling edge's window.
 proc ::meas::step_deviations {times values t_up t_down t_end} {
     set result {}
-    foreach name {undershoot_mV overshoot_mV} t0 [list $t_up $t_down] t1 [list $t_down $t_end] {
+    foreach edge {up down} t0 [list $t_up $t_down] t1 [list $t_down $t_end] {
         set before [mean $times $values [expr {$t0 - 2e-6}] $t0]
         set range [extremes $times $values $t0 $t1]
-        set excursion [expr {max($before - [dict get $range min], [dict get $range max] - $before)}]
-        dict set result $name [expr {max(0.0, 1e3 * $excursion)}]
+        dict set result load_${edge}_below_mV [expr {max(0.0, 1e3 * ($before - [dict get $range min]))}]
+        dict set result load_${edge}_above_mV [expr {max(0.0, 1e3 * ([dict get $range max] - $before))}]
     }
+    dict set result undershoot_mV [expr {max([dict get $result load_up_below_mV], [dict get $result load_up_above_mV])}]
+    dict set result overshoot_mV [expr {max([dict get $result load_down_below_mV], [dict get $result load_down_above_mV])}]
     return $result
 }
 

@@ -72,12 +72,15 @@ near enable.peak_V {dict get [post enable enable_ok] peak_V} [{*}$vout 31.0005e-
 fails enable.done_never_rises {post enable enable_nodone} "*never crosses*"
 fails enable.current_sign {post enable enable_reversed} "*not positive*"
 
-# load step: the largest excursion from the level before each step, either way
-foreach {folder undershoot overshoot} {
-    load_step_ok    140 100
-    load_step_late  150 130
-    load_step_early 110 120
+# load step: each side of the level before each step, and the larger side
+foreach {folder up_below up_above down_below down_above undershoot overshoot} {
+    load_step_ok    140  40  50 100 140 100
+    load_step_late   80 150 130  70 150 130
+    load_step_early  60 110 120  40 110 120
 } {
+    foreach name {up_below up_above down_below down_above} {
+        near load_step.$folder.$name [list dict get [post load_step $folder] load_${name}_mV] [set $name] 0.05
+    }
     near load_step.$folder.undershoot_mV [list dict get [post load_step $folder] undershoot_mV] $undershoot 0.05
     near load_step.$folder.overshoot_mV [list dict get [post load_step $folder] overshoot_mV] $overshoot 0.05
 }
