@@ -38,3 +38,47 @@ C {lab_pin.sym} 280 -100 0 0 {name=l14 lab=M}
 C {lab_pin.sym} 320 -70 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 320 -100 0 0 {name=l16 lab=VSS}
 T {short L keeps the gate on M small, so M stays fast; 7.6 uA, about 2.6 times MN4, sets the load-step pull-down} 350 -120 0 0 0.2 0.2 {}
+
+T {class-AB pull-down: M11 sinks 20 x (PULLREF - M13's current), off while M05 carries more than 65% of its rest current} 860 -460 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -100 0 1 {name=M10 l=1u w=5.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -100 0 1 {name=l17 lab=M}
+C {lab_pin.sym} 880 -70 0 0 {name=l18 lab=VSS}
+C {lab_pin.sym} 880 -100 0 0 {name=l19 lab=VSS}
+T {M08 x 0.33, about 2.4 uA} 700 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 1 {name=M12 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 -330 0 0 {name=l20 lab=VIN}
+C {lab_pin.sym} 880 -300 0 0 {name=l21 lab=VIN}
+N 880 -270 880 -200 {lab=PULLREF}
+N 880 -200 880 -130 {lab=PULLREF}
+N 880 -200 1000 -200 {lab=PULLREF}
+N 1000 -200 1000 -300 {lab=PULLREF}
+N 920 -300 1000 -300 {lab=PULLREF}
+N 1000 -300 1080 -300 {lab=PULLREF}
+C {lab_wire.sym} 960 -200 0 0 {name=l22 lab=PULLREF}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -300 0 0 {name=M09 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -330 0 0 {name=l23 lab=VIN}
+C {lab_pin.sym} 1120 -300 0 0 {name=l24 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -100 0 0 {name=M13 l=3u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 -100 0 0 {name=l25 lab=V1}
+C {lab_pin.sym} 1120 -70 0 0 {name=l26 lab=VSS}
+C {lab_pin.sym} 1120 -100 0 0 {name=l27 lab=VSS}
+T {copy of M05: takes all of PULLREF while M05 carries more than 65% of its rest current, because at rest I(M05) = I(M08) / 2} 1150 -40 0 0 0.2 0.2 {}
+N 1120 -270 1120 -200 {lab=PULL}
+N 1120 -200 1120 -130 {lab=PULL}
+N 1120 -200 1280 -200 {lab=PULL}
+N 1280 -200 1280 -130 {lab=PULL}
+N 1280 -200 1400 -200 {lab=PULL}
+N 1400 -200 1400 -100 {lab=PULL}
+N 1320 -100 1400 -100 {lab=PULL}
+N 1400 -100 1480 -100 {lab=PULL}
+C {lab_wire.sym} 1200 -200 0 0 {name=l28 lab=PULL}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -100 0 1 {name=M14 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 -70 0 0 {name=l29 lab=VSS}
+C {lab_pin.sym} 1280 -100 0 0 {name=l30 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -100 0 0 {name=M11 l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -130 0 0 {name=l31 lab=GATE}
+C {lab_pin.sym} 1520 -70 0 0 {name=l32 lab=VSS}
+C {lab_pin.sym} 1520 -100 0 0 {name=l33 lab=VSS}
+T {M14 x 20, at most about 50 uA at any VIN; short L keeps PULL fast} 1550 -120 0 0 0.2 0.2 {}
