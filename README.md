@@ -53,7 +53,7 @@ doc/datasheet.rst gives minimum, typical and maximum of each row.
 | phase_margin_50u (stretch) | at least 45 deg at 50 uA | 108.2 deg | slow_hot | stability, extracted core |
 | gain_margin (project) | at least 10 dB, 100 uA to 20 mA | 19.9 dB | fast_hot | stability, extracted core |
 | gain_margin_50u (stretch) | at least 10 dB at 50 uA | 17.4 dB | fast_hot | stability, extracted core |
-| step_decay (project) | second to first peak at most 0.45, 100 uA to 20 mA | 0.284 | fast_hot | stability, extracted core |
+| step_decay (project) | second to first peak at most 0.30, 100 uA to 20 mA | 0.284 | fast_hot | stability, extracted core |
 | step_decay_50u (stretch) | the same at 50 uA | 0.443 | fast_hot | stability, extracted core |
 | headroom (project) | Vds - Vdsat at least 100 mV | 104.6 mV | slow_cold | bias, core schematic |
 | load_step_undershoot | at most 250 mV, 100 uA to 20 mA in 1 us | 228.3 mV | slow_hot | load_step, extracted core |
@@ -66,6 +66,7 @@ doc/datasheet.rst gives minimum, typical and maximum of each row.
 | offset_plus, offset_minus (project) | within 12 mV with about 5 mV of added offset | 4.05; 4.45 mV | fast_hot | offset, core schematic |
 | calibration_done | at most 20 us | 14.51 us | slow_cold | enable, extracted core |
 | startup_settling | within 2% at 20 us | 1.96% | slow_hot | enable, extracted core |
+| startup_settling_1pct (project) | within 1% at 20 us | 1.96% (not met) | slow_hot | enable, extracted core |
 | reenable_code (project) | same code on re-enable | 0 | every corner | enable, extracted core |
 | dac_dnl, dac_monotonic | below 0.5 LSB, monotonic | 3.5e-6 LSB, 1 | fast_hot | dac, core schematic |
 | dac_dnl_mismatch | the same over 30 samples | 0.133 LSB | sample 5 | dac, core schematic |
@@ -112,7 +113,7 @@ Two commands do all the set-up on a fresh machine of this kind, from a clone:
 compiles the FSM for d_cosim, then simulates the whole regulator with the FSM
 acting; the simulation took 4 min 6 s on one thread (245 s for `make enable`
 with the build already made). `make test` prints
-`N passed, N failed` as its last line (258 passed, 0 failed, in 5.7 s).
+`N passed, N failed` as its last line (291 passed, 0 failed).
 CI (`.ci/run`) builds everything, runs `make test` and then `signoff run` on
 each configuration in `signoff/`.
 
