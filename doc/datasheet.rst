@@ -282,7 +282,7 @@ the bias, dac and offset benches, which take its schematic.
      - 0.2212
      - 0.2842
      - 
-     - at most 0.45 (project)
+     - at most 0.30 (project)
      - step_decay
    * - Second to first peak after a 10% load step
      - 50 uA (stretch)
@@ -290,7 +290,7 @@ the bias, dac and offset benches, which take its schematic.
      - 0.3717
      - 0.4429
      - 
-     - at most 0.45 (project)
+     - at most 0.30 (project)
      - step_decay_50u
    * - Load-step undershoot
      - 100 uA to 20 mA in 1 us, 100 pF
