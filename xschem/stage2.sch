@@ -82,3 +82,32 @@ C {lab_pin.sym} 1520 -130 0 0 {name=l31 lab=GATE}
 C {lab_pin.sym} 1520 -70 0 0 {name=l32 lab=VSS}
 C {lab_pin.sym} 1520 -100 0 0 {name=l33 lab=VSS}
 T {M14 x 20, at most about 50 uA at any VIN; short L keeps PULL fast} 1550 -120 0 0 0.2 0.2 {}
+
+T {class-AB push on GATE: M18 sources 10 x (M16's current - 2.3 PULLREF), off until M05 carries 1.5 times its rest current} 1660 -460 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -300 0 0 {name=M15 l=1u w=11.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -330 0 0 {name=l34 lab=VIN}
+C {lab_pin.sym} 1680 -300 0 0 {name=l35 lab=PULLREF}
+C {lab_pin.sym} 1720 -300 0 0 {name=l36 lab=VIN}
+T {M12 x 2.3, about 5.5 uA} 1750 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -100 0 0 {name=M16 l=3u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 -100 0 0 {name=l37 lab=V1}
+C {lab_pin.sym} 1720 -70 0 0 {name=l38 lab=VSS}
+C {lab_pin.sym} 1720 -100 0 0 {name=l39 lab=VSS}
+T {copy of M05, about 3.8 uA at rest} 1750 -40 0 0 0.2 0.2 {}
+N 1720 -270 1720 -200 {lab=PUSH}
+N 1720 -200 1720 -130 {lab=PUSH}
+N 1720 -200 1880 -200 {lab=PUSH}
+N 1880 -270 1880 -200 {lab=PUSH}
+N 1880 -200 2000 -200 {lab=PUSH}
+N 2000 -200 2000 -300 {lab=PUSH}
+N 1920 -300 2000 -300 {lab=PUSH}
+N 2000 -300 2080 -300 {lab=PUSH}
+C {lab_wire.sym} 1800 -200 0 0 {name=l40 lab=PUSH}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -300 0 1 {name=M17 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 -330 0 0 {name=l41 lab=VIN}
+C {lab_pin.sym} 1880 -300 0 0 {name=l42 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -300 0 0 {name=M18 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -330 0 0 {name=l43 lab=VIN}
+C {lab_pin.sym} 2120 -270 0 0 {name=l44 lab=GATE}
+C {lab_pin.sym} 2120 -300 0 0 {name=l45 lab=VIN}
+T {M17 x 10; twice as wide sends GATE past its light-load level and deepens the ring-back} 2150 -320 0 0 0.2 0.2 {}
