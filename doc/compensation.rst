@@ -440,3 +440,120 @@ dac (DNL 4e-7 LSB, monotonic), enable (ground current 32.4 uA, done after
 14.5 us, stored code 15, VOUT error 0.089%, start-up peak 1.199 V) and, at
 slow_hot, dropout (150.5 mV). The enable bench was not run at the other
 corners, and trim, dac and dropout were not run at the other corners either.
+
+Class-AB drive of GATE
+----------------------
+
+In the class-A stage 2, M06 pulls GATE up with a current that follows M05,
+and M08 pulls it down with about 8 uA whatever V1 does. When the load steps
+up, VOUT drops and Cm1 takes V1 down with it, so M06 turns off and GATE
+falls only at M08's rate while the pass device is still at its light-load
+current. The same rate holds GATE near VIN for about 0.4 us after CAL falls at
+start-up. When the load steps down, M06 lifts GATE with only about twice
+M05's current, and VOUT rises 208 mV above regulation at slow_hot.
+
+Ten devices in their own corner of stage 2 add a pull-down and a push that
+are both off at rest. Each compares a copy of M05's current with a
+reference taken from M08's current and drives GATE with a multiple of the
+difference:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drain, gate
+     - W/L (um)
+     - Role
+   * - M10
+     - PULLREF, M
+     - 5.2/1
+     - a third of M08's current, about 2.4 uA
+   * - M12
+     - PULLREF, PULLREF
+     - 5/1
+     - pMOS diode of the reference
+   * - M09, M13
+     - PULL; PULLREF, V1
+     - 5/1, 2/3
+     - the reference against a copy of M05
+   * - M14, M11
+     - PULL, PULL; GATE, PULL
+     - 0.5/0.5, 10/0.5
+     - M13's shortfall, twenty times onto GATE
+   * - M15, M16
+     - PUSH; PULLREF, V1
+     - 11.5/1, 2/3
+     - 2.3 times the reference against a copy of M05
+   * - M17, M18
+     - PUSH, PUSH; GATE, PUSH
+     - 0.5/0.5, 5/0.5
+     - M16's excess, ten times onto GATE
+
+At rest M05 carries half of M08's current, because GATE balances there, so
+the thresholds are ratios of currents that are already in the stage and
+follow the corners. The pull-down conducts once M05's current falls below
+65% of its rest value (about 80 mV of V1 below rest at slow_hot) and sinks at
+most twenty times the reference, about 50 uA, at any VIN. The push conducts
+once M05's current exceeds 1.5 times its rest value. Both add about 8.6 uA
+of standing current: the reference and the two copies of M05.
+
+During CAL the pull-up of the calibration switch holds GATE at VIN against
+M11. In the first three periods V1 has not been reset yet and sits near
+0.54 V, so M11 sinks its full current there (the enable bench at slow_hot
+draws 112 uA from VIN instead of 64 uA, with GATE 25 mV below VIN). During
+the search V1 sits near VR1, at about 70% of the rest current at slow_hot
+and near the pull-down's threshold at fast_hot.
+
+A first version drove a large nMOS from a comparator through an inverter.
+Its gate went to VIN, and at fast_hot (VIN 3.6 V) the pass device turned on
+in bursts that pushed VOUT 338 mV above regulation after the rising load
+edge. The current-mode version has no such state. A push twice as strong
+(M18 10 um wide) took the overshoot at slow_hot down to 90 mV but sent GATE
+past its light-load level, and the ring-back grew to 144 mV.
+
+The load-step bench on the schematic core, in mV, before and after the
+ten devices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rising load, below
+     - rising load, above
+     - falling load, above
+     - falling load, below
+   * - tt
+     - 171.0 / 131.9
+     - 34.9 / 17.3
+     - 149.1 / 79.5
+     - 115.2 / 110.6
+   * - slow_cold
+     - 143.2 / 114.9
+     - 29.2 / 15.0
+     - 128.8 / 68.9
+     - 88.0 / 93.0
+   * - slow_hot
+     - 222.3 / 167.3
+     - 46.4 / 17.6
+     - 208.4 / 109.2
+     - 144.6 / 139.1
+   * - fast_hot
+     - 199.5 / 143.1
+     - 34.0 / 17.6
+     - 166.6 / 93.8
+     - 134.2 / 119.6
+
+The ring-back after the falling edge changes least. V1 stays above its rest
+level until VOUT has crossed regulation, because Cm1 carries VOUT's
+overshoot onto V1, so the pull-down starts only near the minimum.
+
+At start-up the pull-down takes GATE from VIN to the pass device's threshold
+within 0.1 us of CAL falling, where M08 alone needed 0.4 us. What follows is
+the loop's own settling. At slow_hot and 1 mA the error after release falls
+as a single exponential with a time constant of 1.32 us from 0.5 us after
+release onward, so VOUT is 1.89% short of its final value 20 us after EN
+(1.93% before). That is a closed-loop pole near 120 kHz, below the 188 kHz
+crossing of the loop broken at FB at 1 mA. The FB break shows 108 deg of
+phase margin, more than a single pole gives, so the loop has a zero below
+its crossing, and the slow closed-loop pole sits near it. Start-up within 1%
+at slow_hot therefore waits for the compensation, not for stage 2's drive.
