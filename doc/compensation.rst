@@ -549,9 +549,10 @@ overshoot onto V1, so the pull-down starts only near the minimum.
 
 At start-up the pull-down takes GATE from VIN to the pass device's threshold
 within 0.1 us of CAL falling, where M08 alone needed 0.4 us. What follows is
-the loop's own settling. At slow_hot and 1 mA the error after release falls
-as a single exponential with a time constant of 1.32 us from 0.5 us after
-release onward, so VOUT is 1.89% short of its final value 20 us after EN
+the loop's own settling. At slow_hot and 1 mA VOUT first rises at about
+0.4 V/us, the slew rate that the tail current sets on Cm1, and from about
+1.7 us after release the error falls as a single exponential with a time
+constant of 1.3 us, so VOUT is 1.89% short of its final value 20 us after EN
 (1.93% before). That is a closed-loop pole near 120 kHz, below the 188 kHz
 crossing of the loop broken at FB at 1 mA. The FB break shows 108 deg of
 phase margin, more than a single pole gives, so the loop has a zero below
