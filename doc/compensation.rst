@@ -543,6 +543,14 @@ ten devices:
      - 166.6 / 93.8
      - 134.2 / 119.6
 
+The small-signal loop at rest is left alone. The stability bench on the
+schematic core at slow_hot and fast_hot, with and without the ten devices,
+moved the smallest phase margin by at most 0.13 deg, the gain margin by
+0.15 dB and the decay ratio by 0.0016 (fast_hot: 45.96 to 45.83 deg, 18.74 to
+18.59 dB, 0.272 to 0.273). The enable bench stored the same codes as before
+(15 at tt, slow_cold and slow_hot, 14 at fast_hot), and the ground current at
+tt is 43.9 uA.
+
 The ring-back after the falling edge changes least. V1 stays above its rest
 level until VOUT has crossed regulation, because Cm1 carries VOUT's
 overshoot onto V1, so the pull-down starts only near the minimum.
