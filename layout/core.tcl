@@ -30,6 +30,16 @@ array set part {
   M07  {pmos 10 1 1 VIN D5 D5}
   M06  {pmos 10 1 3 VIN D5 GATE}
   M08  {nmos 16 1 2 VSS MF GATE}
+  M10  {nmos 6.9 1 1 VSS M PULLREF}
+  M13  {nmos 2.5 3 1 VSS V1 PULL}
+  M16  {nmos 2.5 3 1 VSS V1 PUSH}
+  M14  {nmos 2 1 1 VSS PULL PULL}
+  M11  {nmos 20 1 2 VSS PULL GATE}
+  M12  {pmos 5 1 1 VIN PULLREF PULLREF}
+  M09  {pmos 5 1 1 VIN PULLREF PULL}
+  M15  {pmos 11.5 1 1 VIN PULLREF PUSH}
+  M17  {pmos 2 1 1 VIN PUSH PUSH}
+  M18  {pmos 20 1 1 VIN PUSH GATE}
   MU   {pmos 0.5 22 32}
   MS   {pmos 0.5 0.4 64}
 }
@@ -54,7 +64,7 @@ array set res {
 # coupled by 33 fF, which reaches the diode side of the mirror.
 set pitch 0.6
 set wire 0.3
-set spines {PB NT NR PW NB NB6 MF D5 GATE REF FB TAIL VOUT V1 VSS M PT X VIN Y}
+set spines {PB NT NR PW NB NB6 MF PULLREF PULL PUSH D5 GATE REF FB TAIL VOUT V1 VSS M PT X VIN Y}
 
 # geometry helpers
 proc fmt {value} {format %.3f $value}
@@ -479,10 +489,11 @@ set dacend [expr {$high + 3 * $pitch}]
 set cursor [expr {$dacend + 2.0}]
 
 # nMOS: stage 1 mirror, the tail and buffer bias mirrors, and stage 2's input and pull-down
-group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {GATE D5 VSS X PT Y PW V1} {NT M NR MF} [concat \
+group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {GATE D5 VSS X PT Y PW V1} {NT M NR MF PULLREF PULL PUSH} [concat \
   [dummy MN5 VSS] [interleave MN5 MN4] [dummy MN5 VSS] \
   [dummy MNT1 VSS] [fingers MNT2] [fingers MNT1] [fingers MNR1] [fingers MNR2] [dummy MNR1 VSS] gap \
-  [dummy M05 VSS] [fingers M05] [dummy M05 VSS] [dummy M08 VSS] [fingers M08] [dummy M08 VSS]]]]
+  [dummy M05 VSS] [fingers M13] [fingers M05] [fingers M16] [dummy M05 VSS] [dummy M08 VSS] [fingers M08] \
+  [fingers M10] [dummy M08 VSS] gap [dummy M11 VSS] [fingers M14] [fingers M11] [dummy M11 VSS]]]]
 
 # nMOS: buffer with MN6 on both sides of MN3, each beside its replica stack
 group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {X VSS Y S6 V1 S3 M} {NB NB6} [concat \
@@ -490,8 +501,10 @@ group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {X VSS Y S6 V1 S3 M} {NB NB6} 
   [fingers MN6 2 3] [dummy MN6 VSS] [fingers MNB6] [fingers MNB4] [dummy MNB4 VSS]]]]
 
 # pMOS: stage 2's mirror, and the tail source with its diode MPT2 among its fingers
-group ntap VIN [expr {$x0 + 4.0}] [list [list 2.5 {VIN D5 GATE PT TAIL} {} [concat \
+group ntap VIN [expr {$x0 + 4.0}] [list [list 2.5 {VIN D5 GATE PT TAIL PULLREF PULL PUSH} {} [concat \
   [dummy M06 VIN] [fingers M06 0 0] [fingers M07] [fingers M06 1 2] [dummy M06 VIN] gap \
+  [dummy M12 VIN] [fingers M12] [fingers M09] [fingers M15] [dummy M12 VIN] gap \
+  [dummy M18 VIN] [fingers M17] [fingers M18] [dummy M18 VIN] gap \
   [dummy MP0 VIN] [fingers MP0 0 1] [fingers MPT2] [fingers MP0 2 end] [dummy MP0 VIN]]]]
 
 # input pair, common centroid in its own well on TAIL

@@ -100,14 +100,14 @@ N 1320 -100 1400 -100 {lab=PULL}
 N 1400 -100 1480 -100 {lab=PULL}
 C {lab_wire.sym} 1200 -200 0 0 {name=l28 lab=PULL}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -100 0 1 {name=M14 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -100 0 1 {name=M14 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 -70 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 1280 -100 0 0 {name=l30 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -100 0 0 {name=M11 l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -100 0 0 {name=M11 l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -130 0 0 {name=l31 lab=GATE}
 C {lab_pin.sym} 1520 -70 0 0 {name=l32 lab=VSS}
 C {lab_pin.sym} 1520 -100 0 0 {name=l33 lab=VSS}
-T {M14 x 20, at most about 50 uA at any VIN; short L keeps PULL fast} 1550 -120 0 0 0.2 0.2 {}
+T {M14 x 20, at most about 50 uA at any VIN} 1550 -120 0 0 0.2 0.2 {}
 
 T {class-AB push on GATE: M18 sources 10 x (M16's current - 2.3 PULLREF), off until M05 carries 1.5 times its rest current} 1660 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -300 0 0 {name=M15 l=1u w=11.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -129,10 +129,10 @@ N 2000 -200 2000 -300 {lab=PUSH}
 N 1920 -300 2000 -300 {lab=PUSH}
 N 2000 -300 2080 -300 {lab=PUSH}
 C {lab_wire.sym} 1800 -200 0 0 {name=l40 lab=PUSH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -300 0 1 {name=M17 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -300 0 1 {name=M17 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 -330 0 0 {name=l41 lab=VIN}
 C {lab_pin.sym} 1880 -300 0 0 {name=l42 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -300 0 0 {name=M18 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -300 0 0 {name=M18 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -330 0 0 {name=l43 lab=VIN}
 C {lab_pin.sym} 2120 -270 0 0 {name=l44 lab=GATE}
 C {lab_pin.sym} 2120 -300 0 0 {name=l45 lab=VIN}
