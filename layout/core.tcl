@@ -30,7 +30,7 @@ array set part {
   M07  {pmos 10 1 1 VIN D5 D5}
   M06  {pmos 10 1 3 VIN D5 GATE}
   M08  {nmos 16 1 2 VSS MF GATE}
-  M10  {nmos 6.9 1 1 VSS M PULLREF}
+  M10  {nmos 6.9 1 1 VSS MF PULLREF}
   M13  {nmos 2.5 3 1 VSS V1 PULL}
   M16  {nmos 2.5 3 1 VSS V1 PUSH}
   M14  {nmos 2 1 1 VSS PULL PULL}

@@ -67,10 +67,10 @@ T {corner near 20 kHz: the Ccf current on M stays off GATE at the pair} 270 30 0
 
 T {class-AB pull-down: M11 sinks 20 x (PULLREF - M13's current), off while M05 carries more than 65% of its rest current} 860 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -100 0 1 {name=M10 l=1u w=6.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -100 0 1 {name=l17 lab=M}
+C {lab_pin.sym} 920 -100 0 1 {name=l17 lab=MF}
 C {lab_pin.sym} 880 -70 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 880 -100 0 0 {name=l19 lab=VSS}
-T {M08 x 0.22, about 3.9 uA} 700 -40 0 0 0.2 0.2 {}
+T {M08 x 0.22 behind the same filter, about 3.9 uA} 700 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 1 {name=M12 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -330 0 0 {name=l20 lab=VIN}
 C {lab_pin.sym} 880 -300 0 0 {name=l21 lab=VIN}
