@@ -78,10 +78,10 @@ C {lab_pin.sym} 820 -300 0 0 {name=l38 lab=VSS}
 T {opens after the V1 reset has settled, so the reset gate's charge on V1 is stored on CS} 850 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MAZD l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l39 lab=G}
-C {lab_pin.sym} 780 -200 0 0 {name=l40 lab=AZN}
+C {lab_pin.sym} 780 -200 0 0 {name=l40 lab=AZDB}
 C {lab_pin.sym} 820 -170 0 0 {name=l41 lab=G}
 C {lab_pin.sym} 820 -200 0 0 {name=l42 lab=VSS}
-T {half-size dummy cancels most of the channel charge of MAZ} 850 -220 0 0 0.2 0.2 {}
+T {half-size dummy on the inverse of AZD takes back the channel charge that MAZ leaves on G} 850 -220 0 0 0.2 0.2 {}
 
 T {second stage, trips at the auto-zero level of S1} 1100 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -500 0 0 {name=ME2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 1780 -300 0 0 {name=l72 lab=N1}
 C {lab_pin.sym} 1820 -270 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 1820 -300 0 0 {name=l74 lab=VSS}
 
-T {auto-zero release, delayed about 100 ns} 400 -100 0 0 0.3 0.3 {}
+T {auto-zero release, delayed 180 to 360 ns} 400 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MD1 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l75 lab=VIN}
 C {lab_pin.sym} 380 0 0 0 {name=l76 lab=PB}
@@ -147,10 +147,10 @@ C {lab_pin.sym} 380 200 0 0 {name=l84 lab=AZ}
 C {lab_pin.sym} 420 230 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 420 200 0 0 {name=l86 lab=VSS}
 T {fast pull-down: auto-zero starts with AZ} 450 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=CD model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=CD model=cap_cmim w=11.6e-6 l=11.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 70 0 0 {name=l87 lab=AZN}
 C {lab_pin.sym} 600 130 0 0 {name=l88 lab=VSS}
-T {0.1 pF: 90 ns at 1.7 V, 180 ns at 3.6 V} 630 90 0 0 0.2 0.2 {}
+T {0.2 pF: 180 ns at 1.7 V, 360 ns at 3.6 V, so G settles after the V1 reset lets go} 630 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MD4 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l89 lab=VIN}
 C {lab_pin.sym} 780 0 0 0 {name=l90 lab=AZN}
@@ -161,3 +161,14 @@ C {lab_pin.sym} 820 70 0 0 {name=l93 lab=AZD}
 C {lab_pin.sym} 780 100 0 0 {name=l94 lab=AZN}
 C {lab_pin.sym} 820 130 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 820 100 0 0 {name=l96 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MD6 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l194 lab=VIN}
+C {lab_pin.sym} 980 0 0 0 {name=l195 lab=AZD}
+C {lab_pin.sym} 1020 30 0 0 {name=l196 lab=AZDB}
+C {lab_pin.sym} 1020 0 0 0 {name=l197 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 100 0 0 {name=MD7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 70 0 0 {name=l198 lab=AZDB}
+C {lab_pin.sym} 980 100 0 0 {name=l199 lab=AZD}
+C {lab_pin.sym} 1020 130 0 0 {name=l200 lab=VSS}
+C {lab_pin.sym} 1020 100 0 0 {name=l201 lab=VSS}
+T {dummy drive, edge with MAZ's} 1050 -20 0 0 0.2 0.2 {}
