@@ -53,13 +53,13 @@ module logic_tb;
     );
 
     // Model internals
-    // OFFSET_SIGN is +1 when a positive offset_v needs a code above the
+    // OFFSET_SIGN is -1 because a positive offset_v needs a code below the
     // middle one.
     `define MODEL dut
     `define FSM dut.fsm
     `define OFFSET dut.offset_v
     `define STEP dut.trim_step_v
-    localparam real OFFSET_SIGN = 1.0;
+    localparam real OFFSET_SIGN = -1.0;
 
     always #(PERIOD / 2) clk = !clk;
 

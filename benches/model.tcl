@@ -2,6 +2,7 @@
 # Model parameters from block benches, then the load step on transistors and on the model
 
 source [file join [file dirname [info script]] command.tcl]
+source [file join [file dirname [info script]] trim_search.tcl]
 
 set root [pwd]
 lappend auto_path [file join $root meas]
@@ -282,6 +283,16 @@ write $dir/startup.raw vout
     lassign [meas::Transient [file join $dir startup.raw] vout] time vout
     set slew [meas::slew_rate $time $vout 1e-6 0.3 0.9]
 
+    # Trim: the transistors' code from the trim bench's search, and the offset
+    # and step that the model takes, from VOUT at 1 mA (1.2 kOhm) around mid-scale
+    lassign [write_trim_decks $dir] search_deck regulated_deck
+    set transistor_code [trim_search $search_deck]
+    start_trim_spice $regulated_deck
+    foreach code {15 16 17} {
+        dict set trim_vout $code [regulated $code]
+    }
+    stop_trim_spice
+
     # Transistor step
     finish_spice $step_run transistor_step
     lassign [meas::Transient [file join $dir transistor_step.raw] vout] time vout
@@ -303,6 +314,9 @@ write $dir/startup.raw vout
     dict set parameters vin_nominal_V $vdd
     dict set parameters cgate_vin_F [expr {$total_100u - $vout_100u}]
     dict set parameters cgate_vout_F $vout_100u
+    set vout_mid [dict get $trim_vout 16]
+    dict set parameters offset_v [expr {($vout_mid + $rout * $vout_mid / 1.2e3) / 2 - 0.6}]
+    dict set parameters trim_step_v [expr {([dict get $trim_vout 17] - [dict get $trim_vout 15]) / 4}]
 
     # Design values: the domain's 100 pF with the VOUT wiring, the divider, and
     # estimates of the V1 and GATE capacitance to ground beyond the devices above
@@ -422,6 +436,9 @@ write $dir/startup.raw vout
         error "vvp failed: $message"
     }
     write_file [file join $model_dir vvp.log] $message
+    if {![regexp -line {^code (\d+)$} $message -> model_code]} {
+        error "the model stored no code (see [file join $model_dir vvp.log])"
+    }
     set time {}
     set vout {}
     foreach line [split [string trim [read_file [file join $model_dir model_step.txt]]] \n] {
@@ -446,6 +463,9 @@ write $dir/startup.raw vout
         puts [format "transistor_%s = %.6g" $name [dict get $transistor $name]]
         puts [format "model_%s = %.6g" $name [dict get $model $name]]
     }
+    puts "transistor_code = $transistor_code"
+    puts "model_code = $model_code"
+    puts "code_difference = [expr {abs($model_code - $transistor_code)}]"
     set errors [lmap name {undershoot_mV overshoot_mV} {
         meas::Check {[dict get $transistor $name] > 0} "the transistors' $name is zero"
         expr {abs([dict get $model $name] - [dict get $transistor $name]) / [dict get $transistor $name] * 100.0}
@@ -453,5 +473,6 @@ write $dir/startup.raw vout
     puts [format "step_error_pct = %.6g" [tcl::mathfunc::max {*}$errors]]
 } on error {message} {
     catch {exec kill {*}[pid $step_run]}
+    catch stop_trim_spice
     error $message
 }

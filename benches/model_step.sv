@@ -45,4 +45,6 @@ module model_step;
 
     always #1 if ($realtime >= 1000) $fwrite(file, "%.4e %.7e\n", $realtime * 1.0e-9, vout);
 
+    always @(posedge done) $display("code %0d", dut.trim);
+
 endmodule

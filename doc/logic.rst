@@ -83,10 +83,10 @@ Testbench around the model
 ``skaldo_model`` at 1.8 V VIN, 0.6 V VREF and 1 mA load, with the model's
 default (typical) parameters. It sets the model's stage 1 offset
 (``offset_v``) while EN is low, calibrates, and checks every case against
-figures that it works out itself. In the model a positive
-offset raises VOUT and a higher code lowers it by ``trim_step_v`` per code at
-the input, so an offset of x steps needs code 16 + x, rounded and clamped to
-0 to 31. An offset exactly halfway between two codes leaves the comparator a
+figures that it works out itself. In the model, as on the transistors, a
+positive offset raises VOUT and a higher code raises it too, by
+``trim_step_v`` per code at the input, so an offset of x steps needs code
+16 - x, rounded and clamped to 0 to 31. An offset exactly halfway between two codes leaves the comparator a
 residual of zero, so the bench accepts either neighbour there.
 
 Every calibration is checked in the same way:
@@ -97,7 +97,7 @@ Every calibration is checked in the same way:
   below 50 mV from period 3 until DONE,
 * no clock edge through the clock gate after DONE,
 * cal and az low after DONE, and VOUT 11.5 us after DONE against
-  2 (VREF + offset - (code - 16) step).
+  2 (VREF + offset + (code - 16) step).
 
 The output check allows the model's load regulation (``rout_ohm`` times the
 load), its line regulation away from ``vin_nominal_V``, and 0.1 mV for what is
@@ -114,7 +114,7 @@ divider doubles it) plus the same allowance.
      - What else is checked
    * - offset sweep
      - 141
-     - offsets in quarter steps from -18 to +17 steps, beyond both ends of the code range
+     - offsets in quarter steps from +18 to -17 steps (codes -2 to 33 before clamping), beyond both ends of the code range
    * - re-enable
      - 3
      - EN low for one period after DONE, then high again: the same code.
@@ -122,9 +122,9 @@ divider doubles it) plus the same allowance.
        here as it is in the enable bench on transistors
    * - EN low during the search
      - 14
-     - EN falls in each period 0 to 13 of a search at +5.25 steps (code 21,
+     - EN falls in each period 0 to 13 of a search at -5.25 steps (code 21,
        10101). The outputs must take their reset values within 1 ns, and a
-       full search at -6.25 steps (code 10, 01010) follows
+       full search at +6.25 steps (code 10, 01010) follows
    * - EN before VIN
      - 2
      - EN high with VIN at 0 V and at 1.3 V for 20 periods. vinok must stay

@@ -66,7 +66,7 @@ v1 is V1 less its level at rest. The error of the loop is
 
 ::
 
-    target = VREF + offset_v - (code - 16) trim_step_v - (rout_ohm ILOAD - line_reg (VIN - vin_nominal_V)) / 2
+    target = VREF + offset_v + (code - 16) trim_step_v - (rout_ohm ILOAD - line_reg (VIN - vin_nominal_V)) / 2
 
 so the static load and line regulation are written into the reference and
 the loop itself has no static error. The stages are:
@@ -102,23 +102,27 @@ Calibration
 -----------
 
 ``offset_v`` is stage 1's input-referred offset, positive when it raises VOUT
-before calibration, and ``trim_step_v`` is the input-referred trim step
-(1.1 mV by default, the budget's figure at tt). VOUT settles at
-2 (VREF + offset_v - (code - 16) trim_step_v), so code 16 (10000) is
-mid-scale and a higher code lowers VOUT. During CAL the half-step unit takes
-half a step off the correction, and cmp (1 keeps the trial bit) is
-``offset_v - (code - 16.5) trim_step_v > 0``. The search therefore stores
+before calibration, and ``trim_step_v`` is the input-referred trim step. VOUT
+settles at 2 (VREF + offset_v + (code - 16) trim_step_v), so code 16 (10000)
+is mid-scale and a higher code raises VOUT, as it does on the transistors
+(code 16 reads +2.29 mV and code 15 -1.10 mV at tt in the trim bench). During
+CAL the half unit lowers the correction by half a step, and cmp (1 keeps the
+trial bit) is ``offset_v + (code - 16.5) trim_step_v < 0``, which says that
+VOUT would still be low. The search therefore stores
 
 ::
 
-    code = round(offset_v / trim_step_v) + 16, clamped to 0..31
+    code = 16 - round(offset_v / trim_step_v), clamped to 0..31
 
-with an exact half step rounded down. For example, an offset of +2.6 mV with
-the default step (2.36 steps) gives code 18 and leaves 0.4 mV, so VOUT reads
-1.2008 V. vinok is VIN above ``vinok_trip_V`` (1.6 V). A testbench sets
-``offset_v`` and ``trim_step_v`` by hierarchical assignment before EN rises,
-for example ``dut.offset_v = 2.6e-3;``. A check of every quarter step from
--20 to +20 steps stored the expected code each time.
+with an exact half step going to the lower code. For example, an offset of
++2.6 mV with a step of 1.1 mV (2.36 steps) gives code 14 and leaves 0.4 mV,
+so VOUT reads 1.2008 V. The defaults are the model bench's figures at tt,
+1.15 mV and 1.69 mV, which store code 15 as the transistors do.
+
+vinok is VIN above ``vinok_trip_V`` (1.6 V). A testbench sets ``offset_v`` and
+``trim_step_v`` by hierarchical assignment before EN rises, for example
+``dut.offset_v = 2.6e-3;``. The logic bench's sweep of quarter steps over the
+code range stores the expected code every time.
 
 Parameters
 ----------
@@ -191,6 +195,14 @@ bench's figures at tt in .ci/run on a clean clone of the present design.
      - domain capacitance with the VOUT wiring, divider
      - design
      - 100.5 pF, 150 kOhm
+   * - offset_v
+     - stage 1's offset, input-referred, positive when it raises VOUT
+     - operating points at 1 mA (1.2 kOhm), code 16: VOUT / 2 - VREF with the load regulation taken out
+     - 1.15 mV
+   * - trim_step_v
+     - trim step, input-referred, positive when a higher code raises VOUT
+     - the same points at codes 15 and 17: (VOUT(17) - VOUT(15)) / 4
+     - 1.69 mV
    * - cv1_F, cgate_F
      - V1 and GATE to ground beyond the devices above
      - design estimates
@@ -259,6 +271,57 @@ still missing from it. The run time is for one thread with eight jobs sharing
 the machine's eight cores; in the tt run the transistors' load step, at 5 ns
 steps as in the load_step bench, took 1 min 40 s beside the block benches, and
 the model's own step 7 s.
+
+The model bench also compares the code that the model stores with the
+transistors' code at the same corner (``code_difference``, at most one step).
+The transistors' code comes from the trim bench's search by operating points
+(V1 tied to VR1 through the reset switch, the sign of V1 - VR1 decides), run
+inside the model bench, and the model's from its own calibration at the start
+of its load step, with ``offset_v`` and ``trim_step_v`` taken from the same
+transistors. We use the search rather than the enable bench because it costs
+eight operating points against about 5 minutes of transient with the FSM, and
+since the comparator was mended (see the calibration notes) the FSM stores the
+search's code at tt, slow_hot and fast_hot, and one code above it at
+slow_cold. The figures below come from ``signoff sim signoff/skaldo.toml model
+--corner X --samples 0`` on the present design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - offset_v (mV)
+     - trim_step_v (mV)
+     - Transistors' code
+     - Model's code
+     - step_error_pct
+   * - tt
+     - 1.147
+     - 1.690
+     - 15
+     - 15
+     - 9.38
+   * - slow_cold
+     - 1.406
+     - 1.577
+     - 15
+     - 15
+     - 10.14
+   * - slow_hot
+     - 1.436
+     - 1.951
+     - 15
+     - 15
+     - 7.58
+   * - fast_hot
+     - 1.467
+     - 1.816
+     - 15
+     - 15
+     - 8.34
+
+With the trim running the other way, as the model had it before, the model
+stored code 17 with the tt figures (its Icarus step alone, same parameters),
+two steps from the transistors' 15, so the row catches the old sign.
 
 Use in the chip's simulations
 -----------------------------

@@ -27,15 +27,16 @@ module skaldo_model (
 
     // Offset and trim
     // offset_v is stage 1's input-referred offset, positive when it raises
-    // VOUT before calibration: VOUT = 2 (VREF + offset_v - correction), with
+    // VOUT before calibration: VOUT = 2 (VREF + offset_v + correction), with
     // the trim correction (code - 16) x trim_step_v. Code 16 (10000) is
-    // mid-scale and a higher code lowers VOUT. During CAL one more DAC unit
-    // takes half a step off the correction, and cmp is 1 (keep the trial
-    // bit) while offset_v - (code - 16.5) x trim_step_v is positive. The
-    // search therefore stores round(offset_v / trim_step_v) + 16, clamped to
-    // 0..31, with an exact half step rounded down.
-    real offset_v = 0.0;
-    real trim_step_v = 1.1e-3;
+    // mid-scale and a higher code raises VOUT, as on the transistors. During
+    // CAL one more DAC unit lowers the correction by half a step, and cmp is 1
+    // (keep the trial bit) while offset_v + (code - 16.5) x trim_step_v is
+    // negative, that is while VOUT would still be low. The search therefore
+    // stores 16 - round(offset_v / trim_step_v), clamped to 0..31, with an
+    // exact half step going to the lower code.
+    real offset_v = 1.15e-3;
+    real trim_step_v = 1.69e-3;
 
     // VIN-present trip
     real vinok_trip_V = 1.6;
@@ -95,7 +96,7 @@ module skaldo_model (
 
     always_comb begin
         vinok = VIN > vinok_trip_V;
-        cmp = offset_v - ($itor(trim) - 16.5) * trim_step_v > 0.0;
+        cmp = offset_v + ($itor(trim) - 16.5) * trim_step_v < 0.0;
     end
 
     // Pass device
@@ -202,7 +203,7 @@ module skaldo_model (
             vo = 0.0;
             mirror = mirror_A;
         end else begin
-            target = VREF + offset_v - ($itor(trim) - 16.0) * trim_step_v
+            target = VREF + offset_v + ($itor(trim) - 16.0) * trim_step_v
                 - 0.5 * (rout_ohm * iload_now - line_reg * (vin_now - vin_nominal_V));
             for (int k = 0; k < substeps; k++) begin
                 error_v = beta * vo - target;
