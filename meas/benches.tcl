@@ -220,8 +220,7 @@ proc ::meas::bench::psrr {dir} {
 }
 
 # enable.raw (time, vout, done, vin_current) and enable.times
-# (t_en t_load20m t_load100u t_end). The 1 mA load is on before t_load20m and
-# again before t_end, after the re-enable.
+# (t_en t_load20m t_load100u t_end). The load is 1 mA before t_load20m.
 proc ::meas::bench::enable {dir {target 1.2} {load 100e-6}} {
     lassign [::meas::read_times [file join $dir enable.times] 4] t_en t_20m t_100u t_end
     lassign [::meas::Transient [file join $dir enable.raw] {vout done vin_current}] \
@@ -240,11 +239,7 @@ proc ::meas::bench::enable {dir {target 1.2} {load 100e-6}} {
         lappend records [::meas::Figure vout_error_pct [expr {abs($level - $target) / $target * 100}]]
     }
 
-    # 1 mA windows, after the first calibration and after the re-enable
-    foreach t [list $t_20m $t_end] {
-        set level [::meas::mean $time $vout [expr {$t - 2e-6}] $t]
-        lappend records [::meas::Figure vout_error_1m_mV [expr {abs($level - $target) * 1e3}]]
-    }
+    lappend records [::meas::Figure vout_error_1m_mV [expr {abs($final - $target) * 1e3}]]
 
     set supply [::meas::mean $time $current [expr {$t_end - 2e-6}] $t_end]
     ::meas::Check {$supply > 0} "vin_current is not positive: it must be the current out of VIN"

@@ -67,11 +67,9 @@ foreach k {0 1 2} t {65e-6 105e-6 145e-6} {
     near enable.vout_error_pct$k [list lindex [dict get [post enable enable_ok] vout_error_pct] $k] \
         [expr {abs([analytic::mean $vout [expr {$t - 2e-6}] $t] - 1.2) / 1.2 * 100}] 1e-3
 }
-foreach k {0 1} t {65e-6 145e-6} {
-    near enable.vout_error_1m_mV$k [list lindex [dict get [post enable enable_ok] vout_error_1m_mV] $k] \
-        [expr {abs([analytic::mean $vout [expr {$t - 2e-6}] $t] - 1.2) * 1e3}] 1e-3
-}
-near enable.vout_error_1m_mV_given {lindex [dict get [post enable enable_ok] vout_error_1m_mV] 0} 5.0 0.05
+near enable.vout_error_1m_mV {dict get [post enable enable_ok] vout_error_1m_mV} \
+    [expr {abs($final - 1.2) * 1e3}] 1e-3
+near enable.vout_error_1m_mV_given {dict get [post enable enable_ok] vout_error_1m_mV} 5.0 0.05
 near enable.ground_uA {dict get [post enable enable_ok] ground_uA} 45 0.01
 near enable.peak_V {dict get [post enable enable_ok] peak_V} [{*}$vout 31.0005e-6] 1e-4
 fails enable.done_never_rises {post enable enable_nodone} "*never crosses*"
