@@ -129,7 +129,7 @@ C {lab_pin.sym} 1780 -300 0 0 {name=l72 lab=N1}
 C {lab_pin.sym} 1820 -270 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 1820 -300 0 0 {name=l74 lab=VSS}
 
-T {auto-zero release, delayed 180 to 360 ns} 400 -100 0 0 0.3 0.3 {}
+T {auto-zero release, delayed 190 to 320 ns} 400 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MD1 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l75 lab=VIN}
 C {lab_pin.sym} 380 0 0 0 {name=l76 lab=PB}
@@ -150,7 +150,7 @@ T {fast pull-down: auto-zero starts with AZ} 450 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=CD model=cap_cmim w=11.6e-6 l=11.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 70 0 0 {name=l87 lab=AZN}
 C {lab_pin.sym} 600 130 0 0 {name=l88 lab=VSS}
-T {0.2 pF: 180 ns at 1.7 V, 360 ns at 3.6 V, so G settles after the V1 reset lets go} 630 90 0 0 0.2 0.2 {}
+T {0.2 pF: 190 ns at 1.7 V, 320 ns at 3.6 V, so G settles after the V1 reset lets go} 630 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MD4 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l89 lab=VIN}
 C {lab_pin.sym} 780 0 0 0 {name=l90 lab=AZN}

@@ -144,6 +144,8 @@ Other targets, none of them run by CI:
 | `make datasheet-table` | the datasheet's table of characteristics from build/signoff (after `make signoff`) |
 | `make ablation` | stability of five variants (as built, Ccf out, Cm2 out, MN3 half and twice as wide) at tt and fast_hot |
 | `make crossings` | each block's shortest bench over the crossings of its ranges |
+| `make calibration-mismatch` | the enable bench over the 30 mismatch samples at tt, with a table of code and error per sample |
+| `make comparator-tt` (any corner) | the comparator alone at codes 13 to 17: one auto-zero period and one decision |
 | `make schematics`, `make layout-png`, `make flow-png` | the typed-out schematics and the layout pictures |
 
 ## Layout of the repository
@@ -158,9 +160,10 @@ Other targets, none of them run by CI:
 | `tests/` | known-answer tests; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
 | `layout/` | the Magic script that draws the core (`make layout`) |
 | `flow/` | the OpenROAD flow's configuration, constraints and scripts for `skaldo_cal` |
-| `mk/` | make fragments of the blocks (logic, model, flow, layout, tests) |
+| `mk/` | make fragments of the blocks (logic, model, calibration, flow, layout, tests) |
 | `tools/schematic/` | scripts that type out the regular schematics (divider, DAC, shifter, switches, vinok) |
 | `tools/plots/`, `tools/datasheet/` | generators of the datasheet's plots and table of characteristics |
+| `tools/calibration/` | the table of code and error per sample of `make calibration-mismatch` |
 | `tools/layout_png.py`, `tools/soa_summary.awk` | the layout pictures; the summary of the SOA run |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `doc/` | datasheet, model, logic, flow, compensation, design review, failures, crossings |
+| `doc/` | datasheet, model, logic, calibration, flow, compensation, design review, failures, crossings |
