@@ -3,25 +3,25 @@ Calibration through the comparator
 
 At enable the FSM finds the trim code with the amplifier itself as the
 comparator. GATE is held at VIN, VOUT is clamped to VSS and FB sits on VREF, so
-stage 1's output current at V1 is the residual offset current of the trial code
-(less the CAL half unit, which makes the search round instead of truncate).
-Each bit takes two clock periods. In the first, AZ is high: MSW1 and MSW2 tie
-V1 to VR1, the replica of V1's regulation level, and MAZ closes the sense
-stage's first gain stage (MS1) on its own gate G. In the second, V1 integrates
-the residual current on Cm1 and whatever else sits on V1, and the step that V1
-makes is coupled through CS onto G and amplified to CMP. The FSM samples CMP at
-the end of the period and keeps the bit when V1 has risen.
+stage 1's output current at V1 is the residual offset current of the trial code,
+less the CAL half unit, which makes the search round instead of truncate. Each
+bit takes two clock periods. In the first, AZ is high: MSW1 and MSW2 tie V1 to
+VR1, the replica of V1's regulation level, and MAZ closes the sense stage's
+first gain stage (MS1) on its own gate G. In the second, V1 integrates the
+residual current on Cm1, and the step that V1 makes is coupled through CS onto
+G and amplified to CMP. The FSM samples CMP at the end of the period and keeps
+the bit when V1 has risen.
 
 A code step is two DAC units, about 50 nA, so half a step moves V1 by about
 2.5 mV in a microsecond with Cm1 near 10 pF. At the end of the decision period
-that is about 3 mV at G per code (the comparator bench below).
+that is about 3 mV at G per code.
 
 Sequence inside the sense cell
 ------------------------------
 
-When AZ falls, the reset switches open at once. MAZ opens later, when AZD falls.
-AZD is the inverse of AZN, which CD charges from a 1 uA mirror of PB, so the
-delay grows with VIN.
+When AZ falls, the reset switches open at once and MAZ opens later, when AZD
+falls. AZD is the inverse of AZN, which CD charges from a 1 uA mirror of PB, so
+the delay grows with VIN.
 
 .. list-table::
    :header-rows: 1
@@ -31,123 +31,192 @@ delay grows with VIN.
      - Event
    * - 0
      - MSW1 and MSW2 open. Their channel charge steps V1 down (about 115 mV at
-       fast_hot with Cm1 of 10.5 pF, 5 to 25 mV at the other corners), and G
-       follows through CS
-   * - 0 to AZD
+       fast_hot with Cm1 at 10.5 pF, 190 mV with 6 pF, 10 to 15 mV at the
+       other corners), and G follows through CS
+   * - 0 to the fall of AZD
      - MS1 is still closed on G, so G returns to its auto-zero level with a
        time constant of about 35 ns
-   * - 180 ns (1.7 V) to 360 ns (3.6 V)
+   * - 191 ns at slow_cold (VIN 1.7 V), 318 ns at fast_hot (VIN 3.6 V)
      - AZD falls and MAZ opens. The half-size dummy MAZD, driven from AZDB (the
        inverse of AZD), takes back the charge that MAZ leaves on G
    * - 1 us
      - CMP is sampled
 
-V1 then sits below VR1 by the step of the reset switches for the whole decision.
-We tried an 80 kOhm rhigh resistor in each switch gate to let the channel charge
-run into VR1. It lowered the step from 115 to 71 mV at fast_hot, because VR1 is
-pulled down with V1, and left every decision as it was, so it was not kept.
-Stage 1's output current hardly depends on V1 over that range.
+Note that the delay has to cover the settling of G after the step of V1, which
+is largest at 3.6 V, and that the time before AZD falls is lost to the
+integration: at fast_hot AZD falls 318 ns after AZ, and V1 integrates for
+the remaining 680 ns of the period. V1 sits
+below VR1 by the step of the reset switches during the decision, but stage 1's
+output current hardly changes over that range.
 
-The one-step error at fast_hot
-------------------------------
+Comparator at fixed codes
+-------------------------
 
-Before this change the FSM stored code 14 at fast_hot (4.37 mV at 1 mA), while
-the search by operating points in the trim bench stores 15 (0.70 mV). Two
-errors at G, each about one code, added up:
+``make comparator-CORNER`` runs benches/comparator.sp on the analog part with
+the extracted core. It holds CAL, sets a code, runs one AZ period and one
+decision period, and prints G at the end of the decision less its auto-zero
+level. The FSM keeps a bit where this is positive.
 
-* MAZ opened about 165 ns after AZ fell, only five time constants after the
-  115 mV step of V1, and left G 3.4 mV below its auto-zero level.
-* As MAZ opened, its channel charge took G about 2.5 mV lower. The dummy was
-  driven from AZN, the slow ramp ahead of AZD, so most of its channel formed
-  while MAZ still conducted, and its correction came only as AZN finished rising
-  about 500 ns later.
-
-Both errors grow with VIN (the gate swing of every switch is VIN) and with
-the step of V1, so fast_hot at 3.6 V was the only corner that lost a code. With
-trial code 15, V1 rose 5.9 mV in the decision period, but G ended 0.2 mV below
-its auto-zero level and CMP rejected the bit.
-
-CD is now 0.2 pF (was 0.1 pF), so MAZ opens 360 ns after AZ at 3.6 V, and the
-dummy is driven from AZDB through an inverter of its own (MD6, MD7), so its
-channel forms on the same edge as MAZ's closes. Either change alone was not
-enough at fast_hot: with the new dummy and the old delay G still ended
-0.35 mV high at code 15 and CMP rejected the bit.
-
-The comparator bench (a debug deck, not in the configuration) holds CAL, sets a
-code, runs one AZ period and one decision period on the analog part with the
-extracted core, and prints G at the end of the decision against its auto-zero
-level.
-
-.. list-table:: G at the end of the decision less its auto-zero level (mV)
+.. list-table:: G at the end of the decision less its auto-zero level (mV), and the codes kept
    :header-rows: 1
 
    * - Code
-     - fast_hot, before
-     - fast_hot
-     - slow_hot
+     - tt
      - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_hot, Cm1 6 pF
+     - fast_hot, Cm1 11 pF
    * - 13
-     - 7.37
-     - 8.20
-     - 8.73
-     - 9.90
+     - 10.25
+     - 10.14
+     - 8.76
+     - 8.15
+     - 15.25
+     - 7.81
    * - 14
-     - 3.40
-     - 4.86
-     - 5.51
-     - 6.36
+     - 6.52
+     - 6.59
+     - 5.55
+     - 4.84
+     - 9.40
+     - 4.62
    * - 15
-     - -0.23 (rejected)
-     - 1.65
-     - 2.41
-     - 2.94
+     - 2.95
+     - 3.17
+     - 2.45
+     - 1.66
+     - 3.71
+     - 1.54
    * - 16
-     - -3.87
-     - -1.32
-     - -0.58
      - -0.46
+     - -0.18
+     - -0.53
+     - -1.27
+     - -1.48
+     - -1.29
    * - 17
-     - -7.47
-     - -4.37
-     - -3.58
-     -
+     - -3.88
+     - -3.52
+     - -3.53
+     - -4.29
+     - -6.64
+     - -4.21
+   * - Codes kept
+     - up to 15
+     - up to 16
+     - up to 15
+     - up to 15
+     - up to 15
+     - up to 15
 
-The zero of G lies at code 14.9 before the change and at 15.6, 15.8 and 15.9
-after it. The FSM keeps a bit where G is positive.
+The two columns with Cm1 at 6 and 11 pF (10.5 pF as drawn) take the core's
+schematic with Cm1 resized, the others the extracted core. The search by
+operating points in the trim bench keeps a trial code below 15.82 at tt,
+15.61 at slow_cold, 15.76 at slow_hot and 15.69 at fast_hot, worked out from
+its code, error and step. The zero of G lies at 15.86, 15.95, 15.82 and 15.57.
+At slow_cold the second stage still keeps code 16 with G at -0.18 mV, so the
+comparator there sits about 0.4 code above the search. Before the sense cell
+was changed, G crossed zero at code 14.94 at fast_hot (see the design
+failures).
 
 Results
 -------
 
-Enable bench (``signoff sim signoff/skaldo.toml enable --corner X --samples 0``)
-and trim bench at each corner, with the core extracted. The error is
-``vout_error_1m_mV``, the mean of \|VOUT - 1.2 V\| over the 2 us before the
-20 mA step, and the trim bench's ``vout_error_mV``.
+The enable bench (``signoff sim signoff/skaldo.toml enable --corner X --samples
+0``, extracted core) prints ``vout_error_1m_mV``, the mean of \|VOUT - 1.2 V\|
+at 1 mA over the 2 us before the 20 mA step, about 14 us after DONE.
+The trim bench's code and ``vout_error_mV`` come from its search by operating
+points at the same corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Enable before: code, error
-     - Enable: code, error (re-enable)
-     - Trim bench: code, error
+     - Enable: code
+     - vout_error_1m_mV
+     - Trim bench: code, vout_error_mV
    * - tt
      - 15
-     - 15, 1.10 mV (1.10 mV)
-     - 15, 1.09 mV
+     - 1.10
+     - 15, 1.09
    * - slow_cold
-     - not run
-     - 16, 1.98 mV (1.99 mV)
-     - 15, 0.34 mV
+     - 16
+     - 1.98
+     - 15, 0.34
    * - slow_hot
-     - not run
-     - 15, 1.18 mV (1.19 mV)
-     - 15, 1.03 mV
+     - 15
+     - 1.18
+     - 15, 1.03
    * - fast_hot
-     - 14, 4.37 mV
-     - 15, 0.70 mV (0.71 mV)
-     - 15, 0.70 mV
+     - 15
+     - 0.71
+     - 15, 0.70
 
-At slow_cold the FSM stores 16, one step above the trim bench. The comparator
-bench puts G at -0.46 mV for code 16 there, which is a tenth of a code, and in
-the enable bench the first decision (trial 16, after V1 has sat at a rail
-since power-up) kept the bit. The error of 1.98 mV is within the 3 mV row.
+The offset bench, which calibrates with the FSM after adding about 5 mV of
+offset either way, prints 0.45 and 0.78 mV at fast_hot (codes 18 and 12), where
+it read 4.05 and 4.45 mV before the sense cell was changed (README, CI run).
+
+At slow_cold the FSM stores 16, one step above the trim bench. From the trim
+bench's figures (code 15 leaves -0.34 mV, a step is 3.15 mV) the search keeps a
+trial code below 15.6, while the comparator keeps 16 (see the table above). With code 16 the enable bench reads 1.98 mV,
+changing by less than 0.02 mV/us at 30 us, while the trim bench's operating
+point for code 16 reads 2.81 mV. We have not found the cause of that 0.8 mV
+difference; at the other corners the two benches agree within 0.15 mV.
+
+Mismatch
+--------
+
+``make calibration-mismatch`` runs the enable bench at tt over the 30
+mismatch samples and the nominal point (``signoff sim ... --samples 30 -j 2``,
+``CALIBRATION_JOBS`` sets -j) and prints the code and ``vout_error_1m_mV`` of
+each run with tools/calibration/table.tcl. One run at -j 2 took 45 minutes on
+this machine. Its output:
+
+::
+
+    run                        code     error_mV
+    tt                           15        1.097
+    tt_sample_1                  14        0.012
+    tt_sample_2                  14        0.302
+    tt_sample_3                  17        1.277
+    tt_sample_4                  17        1.557
+    tt_sample_5                  15        0.812
+    tt_sample_6                  13        1.429
+    tt_sample_7                  14        0.174
+    tt_sample_8                  15        2.280
+    tt_sample_9                  16        0.507
+    tt_sample_10                 15        0.685
+    tt_sample_11                 16        1.715
+    tt_sample_12                 13        0.735
+    tt_sample_13                 16        0.167
+    tt_sample_14                 18        0.168
+    tt_sample_15                 14        1.513
+    tt_sample_16                 16        1.240
+    tt_sample_17                 16        0.508
+    tt_sample_18                 15        0.459
+    tt_sample_19                 15        2.036
+    tt_sample_20                 16        0.508
+    tt_sample_21                 15        1.275
+    tt_sample_22                 14        2.074
+    tt_sample_23                 17        0.413
+    tt_sample_24                 15        0.569
+    tt_sample_25                 16        0.211
+    tt_sample_26                 15        0.305
+    tt_sample_27                 15        1.014
+    tt_sample_28                 15        0.095
+    tt_sample_29                 15        3.094
+    tt_sample_30                 14        0.799
+    samples 30, runs without figures 0, largest error 3.094 mV, mean 0.931 mV, above 3 mV 1
+    codes: 13:2, 14:6, 15:11, 16:7, 17:3, 18:1
+
+The FSM stored codes 13 to 18 and the same code again at every re-enable
+(code_change 0 in every sample). The error is 0.93 mV on average. Sample 29
+reads 3.09 mV, above the 3 mV that the project row holds at the corners, and
+samples 8, 19 and 22 read 2.0 to 2.3 mV, more than half a step (about
+1.7 mV at tt). Besides the rounding, the error after trim holds the divider's
+ratio error, which the calibration does not see because FB is on VREF during
+CAL, and the DAC's nonlinearity. We have not yet run these samples through the
+trim bench or the comparator deck, so it is not known whether any of them
+stored a code one step off. The trim bench's worst error over the 30 samples
+is 3.45 mV (vout_calibrated_mismatch in the CI run).

@@ -320,3 +320,26 @@ which keeps six significant digits, so VOUT came in steps of 10 uV against a
 load regulation of a few tens of microvolts over the range, and rout_ohm
 moved by tens of percent with the last digit. The deck now prints VOUT less
 1.2 V in microvolts, and the fit of rout_ohm uses the full precision.
+
+One code off at fast_hot
+------------------------
+
+The FSM in the enable bench stored code 14 at fast_hot (4.37 mV at 1 mA, more
+than the 2.93 mV before calibration), while the trim bench's search by
+operating points stores 15 (0.70 mV). The comparator deck (``make
+comparator-fast_hot``) showed that with trial 15 V1 rose 5.9 mV in the
+decision period and CMP still rejected the bit, because G ended 0.2 mV below
+its auto-zero level. Two errors at G of about one code each added up. The
+reset switches step V1 by about 115 mV when AZ falls at VIN 3.6 V, G follows
+through CS, and MAZ opened only 165 ns later, which left G 3.4 mV short of its
+auto-zero level. As MAZ opened, its channel charge took G about 2.5 mV lower,
+because the dummy was driven from AZN, the slow ramp ahead of AZD, so most of
+its channel formed while MAZ still conducted. Both errors grow with the gate
+swing, VIN, so fast_hot was the only corner that lost a code.
+
+CD went from 0.1 to 0.2 pF, so MAZ opens 320 ns after AZ at 3.6 V, and the
+dummy now has an inverter of its own on AZD. With the new dummy alone G still
+ended 0.35 mV high at code 15 and CMP rejected the bit, so both changes are
+kept. An 80 kOhm rhigh resistor in each reset switch's gate lowered the step of
+V1 from 115 to 71 mV, because VR1 is pulled down with V1 while the switch
+conducts, but moved no decision, so it was not kept.
