@@ -117,8 +117,7 @@ operating points in the trim bench keeps a trial code below 15.82 at tt,
 its code, error and step. The zero of G lies at 15.86, 15.95, 15.82 and 15.57.
 At slow_cold the second stage still keeps code 16 with G at -0.18 mV, so the
 comparator there sits about 0.4 code above the search. Before the sense cell
-was changed, G crossed zero at code 14.94 at fast_hot (see the design
-failures).
+was changed, G crossed zero at code 14.94 at fast_hot (Design failures, section One code off at fast_hot).
 
 Results
 -------
@@ -155,7 +154,7 @@ points at the same corner.
 
 The offset bench, which calibrates with the FSM after adding about 5 mV of
 offset either way, prints 0.45 and 0.78 mV at fast_hot (codes 18 and 12), where
-it read 4.05 and 4.45 mV before the sense cell was changed (README, CI run).
+it read 4.05 and 4.45 mV before the sense cell was changed (CI run, results table of the read-me).
 
 At slow_cold the FSM stores 16, one step above the trim bench. From the trim
 bench's figures (code 15 leaves -0.34 mV, a step is 3.15 mV) the search keeps a
