@@ -152,6 +152,9 @@ points at the same corner.
      - 0.71
      - 15, 0.70
 
+With Cm1 at 6 and at 11 pF in the core's schematic the enable bench stores
+code 15 at fast_hot, with 0.64 and 0.65 mV.
+
 The offset bench, which calibrates with the FSM after adding about 5 mV of
 offset either way, prints 0.45 and 0.78 mV at fast_hot (codes 18 and 12), where
 it read 4.05 and 4.45 mV before the sense cell was changed (CI run, results table of the read-me).
