@@ -226,7 +226,7 @@ proc ::meas::bench::psrr {dir} {
 }
 
 # enable.raw (time, vout, done, vin_current) and enable.times
-# (t_en t_load20m t_load100u t_end)
+# (t_en t_load20m t_load100u t_end). The load is 1 mA before t_load20m.
 proc ::meas::bench::enable {dir {target 1.2} {load 100e-6}} {
     lassign [::meas::read_times [file join $dir enable.times] 4] t_en t_20m t_100u t_end
     lassign [::meas::Transient [file join $dir enable.raw] {vout done vin_current}] \
@@ -244,6 +244,8 @@ proc ::meas::bench::enable {dir {target 1.2} {load 100e-6}} {
         set level [::meas::mean $time $vout [expr {$t - 2e-6}] $t]
         lappend records [::meas::Figure vout_error_pct [expr {abs($level - $target) / $target * 100}]]
     }
+
+    lappend records [::meas::Figure vout_error_1m_mV [expr {abs($final - $target) * 1e3}]]
 
     set supply [::meas::mean $time $current [expr {$t_end - 2e-6}] $t_end]
     ::meas::Check {$supply > 0} "vin_current is not positive: it must be the current out of VIN"
