@@ -379,3 +379,38 @@ ended 0.35 mV high at code 15 and CMP rejected the bit, so both changes are
 kept. An 80 kOhm rhigh resistor in each reset switch's gate lowered the step of
 V1 from 115 to 71 mV, because VR1 is pulled down with V1 while the switch
 conducts, but moved no decision, so it was not kept.
+
+Class-AB reference on the unfiltered node M
+-------------------------------------------
+
+With the class-AB drive merged onto the Q-reduction stage 2, the load step at
+slow_hot went into a relaxation oscillation of about 7 us after the rising
+load (455 mV above and 700 mV below regulation on the schematic core). The
+reference M10 took its gate from M, where the Ccf current arrives, so a fast
+VOUT edge moved PULLREF and switched the 20-fold pull-down and the 10-fold
+push on GATE in turn. The gain of the filtered M08 path had been removed from
+GATE on purpose, and M10 put it back. M10 now takes its gate from MF, behind
+the same filter as M08, and the step reads 228 mV below and 40 mV above after
+the rising load and 157 mV above and 148 mV below after the falling one
+(load_step at slow_hot, schematic core). Leaving out the push alone did not
+help (441 and 666 mV).
+
+Resistors in the core layout
+----------------------------
+
+Magic's own rppd and rhigh generators write no EXTBlock layer, and no nSD for
+rhigh, into the GDS, so the extracted core had no resistor devices and the
+LVS failed. Their snake option also extracts as a short. The resistor bars
+are now made by the kit's KLayout PCells (layout/resistors.py) and read into
+Magic with ``gds readonly``, so they are written out as drawn. Rf is a chain
+of 41 straight bars joined on alternate ends, and the schematic gives it as
+one rhigh of the chain's total length at b = 0, because netgen adds the
+lengths of resistors in series and ignores b.
+
+Pull-down devices at 0.5 um length
+----------------------------------
+
+M11, M14, M17 and M18 were first drawn at 0.5 um, and the core's band
+routine put their gate pads within metal2 and metal4 spacing of the source
+and drain strips (M2.b and M4.b in the core's DRC). They are drawn at 1 um
+with the same W/L, so the mirror ratios of the class-AB drive are unchanged.
