@@ -238,3 +238,101 @@ against the kit's model cards (F1 to F5).
        the project writes no check of what signoff checks.
      - drc of the core (signoff/core.toml); the planted layout fault removes
        a substrate tie
+
+Review after the model, logic and core layout
+---------------------------------------------
+
+Once the model, the logic and the drawn core had landed, the design was read
+as a design review reads it: its netlists, the extracted core, a clean-clone
+CI run and its waveforms at the worst corners, with a stability bench that
+broke the loop at GATE as well (D1 to D7). The revised plan for the
+Q-reduction and the modes was then read once more (G1 to G4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - D1
+     - Ccf sat on X, the output side of the first-stage mirror, so its current
+       reached V1 with Cm1's sign. Ccf out moved no stability figure by more
+       than 0.5 deg, 0.1 dB or 0.001 of decay ratio, Cm2 carried the damping,
+       and the compensation had grown to 17.0 pF.
+     - serious
+     - Ccf in series with Rcf (rppd) from VOUT into Y, the diode side, as the
+       reference draws its current buffer, and M08's gate behind a low-pass
+       (Rf, Cf) well below the complex pair. Every compensation capacitor,
+       Cf included, adds up to at most 12.5 pF.
+     - ``make ablation`` (table in doc/compensation.rst); the planted fault
+       ccf_missing, caught by step_decay in CI
+   * - D2
+     - Broken at FB the loop showed 107 to 109 deg, broken at GATE 46 to
+       57 deg at 100 uA and 35 to 45 deg at 50 uA. The inner loops closed
+       by Cm1, Cm2 and Ccf stay closed at the FB break.
+     - serious
+     - The stability bench breaks the loop at FB and at GATE (stage 2's
+       output against the pass device with Cm2), and pm_deg and gm_dB are
+       the smallest over both breaks and every crossing. step_decay is
+       tightened to 0.30 from 100 uA to 20 mA, and to 0.30 at 50 uA as a
+       stretch row.
+     - stability at every corner, both breaks printed per load; known-answer
+       cases with the worse break at FB for some loads and at GATE for others
+   * - D3
+     - Start-up at slow_hot settled to 1.965% at 20 us against 2%.
+     - moderate
+     - The class-AB pull-down moves GATE within 0.1 us of CAL falling, and
+       the reworked loop crosses near 450 kHz, so the slow tail is gone.
+       Project row startup_settling_1pct at 1%.
+     - enable at every corner
+   * - D4
+     - After the 20 mA to 100 uA edge GATE returned at M08's class-A rate and
+       VOUT rang back 152 mV below regulation at slow_hot.
+     - moderate
+     - A class-AB drive on GATE (M09 to M18): a pull-down of twenty times the
+       shortfall of a copy of M05's current against a reference taken from
+       M08's current, and a push of ten times its excess, both off at rest.
+       The reference is taken behind M08's filter.
+     - load_step at every corner prints both sides of each window
+   * - D5
+     - At fast_hot the FSM stored code 14 (4.37 mV) where the search by
+       operating points found 15 (0.70 mV).
+     - serious
+     - The sense stage's auto-zero now opens well after the reset switches'
+       kick on V1 has settled at G, and the dummy switch takes its charge
+       after MAZ has opened (doc/calibration.rst). Project row
+       calibrated_error_1m at 3 mV.
+     - enable at every corner; ``make comparator-CORNER``; ``make
+       calibration-mismatch`` (doc/calibration.rst)
+   * - D6
+     - The model took a higher code to a lower VOUT, the opposite of the
+       transistors, and no row could see it.
+     - moderate
+     - The sign is corrected, and the model bench compares the model's
+       stored code with the transistors' code from the search by operating
+       points (project row model_code, one step at most).
+     - model at every corner
+   * - D7
+     - The leaf schematics had no wires and no symbols, and the README did
+       not open with a sign-off status or a list of views.
+     - moderate
+     - stage1, buffer and stage2 are drawn with wires. Symbols, the other
+       leaves' wires and the table of views are not done yet.
+     - open
+   * - G1
+     - M08 on a diode of its own, fed by a split of MPF, keeps a wideband
+       feed-forward that flattens the loop gain near -5 dB above its zero.
+     - serious
+     - Not used. M08 (and the class-AB reference M10) take their gates from
+       M through Rf and Cf.
+     - ``make ablation`` with the filter out
+   * - G2, G3, G4
+     - The vinok string's current in power-down, the bias restart in the
+       start-up and wake-up budgets, and a series switch in the divider.
+     - serious, serious, moderate
+     - Open: they belong to the power-down mode and the second output
+       voltage, which are not built yet.
+     - open
