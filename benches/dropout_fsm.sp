@@ -34,8 +34,9 @@ let half = v(VDDL)[0] / 2
 * dropout on the falling ramp: VIN - VOUT where VOUT is 2% below its level at 27.5 us
 meas tran vout_regulated find v(VOUT) at=27.5u
 let vout_limit = 0.98 * vout_regulated
-meas tran vin_drop find v(VIN) when v(VOUT)=$&vout_limit fall=1
-meas tran vout_drop find v(VOUT) when v(VOUT)=$&vout_limit fall=1
+* searched from the start of the ramp, so the dip of the 20 mA step is not taken
+meas tran vin_drop find v(VIN) when v(VOUT)=$&vout_limit fall=1 td=28u
+meas tran vout_drop find v(VOUT) when v(VOUT)=$&vout_limit fall=1 td=28u
 let dropout_fsm_mV = 1000 * (vin_drop - vout_drop)
 
 * below the trip: DONE kept, VOUT not clamped, same code after VIN returns

@@ -414,3 +414,12 @@ M11, M14, M17 and M18 were first drawn at 0.5 um, and the core's band
 routine put their gate pads within metal2 and metal4 spacing of the source
 and drain strips (M2.b and M4.b in the core's DRC). They are drawn at 1 um
 with the same W/L, so the mirror ratios of the class-AB drive are unchanged.
+
+Dropout read at the load step
+-----------------------------
+
+The dropout_fsm bench took the first fall of VOUT below 98% of its regulated
+level from time zero, and with the reworked loop the dip of the 1 mA to 20 mA
+step at 20 us is deeper than 2%, so the bench read 525 mV of dropout at
+slow_hot with VIN still at 1.7 V. The search now starts at 28 us, where VIN
+starts to fall, and the same run reads 170 mV.
