@@ -5,15 +5,18 @@ IHP SG13G2 for one processor core domain. It supplies 100 uA to 20 mA into the
 domain's 100 pF of on-chip capacitance, from VIN of 1.7 to 3.6 V and -40 to
 105 C, with every analog device an sg13_hv MOS. It follows the three-stage
 structure of "A Low-Dropout Regulator for SoC With Q-Reduction" (Lau, Mok and
-Leung, section II): a pMOS-input first stage with a common-gate current buffer
-and Ccf in its load, a non-inverting push-pull second stage that also forms the
-feed-forward path, and a common-source pMOS pass device. A 5-bit
-current-steering DAC trims the first stage's offset, and a SAR state machine
-in SystemVerilog, on the always-on logic supply VDDL, finds the code at every
-enable, using the amplifier as its own comparator. A vinok leaf holds the
-search until VIN is present. A real-number SystemVerilog model of the whole
-regulator stands in for it in the processor chip's simulations. The datasheet
-is doc/datasheet.rst.
+Leung, section II): a pMOS-input first stage whose mirror diode is the
+current buffer, with Ccf and Rcf from VOUT into that diode side, a
+non-inverting push-pull second stage with a class-AB drive of GATE, and a
+common-source pMOS pass device. Ccf's current reaches V1 inverted and damps
+the complex pair that moves with the pass device's gm; the second stage's
+pull-down M08 sees the mirror through a low-pass, so that current stays off
+GATE. A 5-bit current-steering DAC trims the first stage's offset, and a SAR
+state machine in SystemVerilog, on the always-on logic supply VDDL, finds the
+code at every enable, using the amplifier as its own comparator. A vinok leaf
+holds the search until VIN is present. A real-number SystemVerilog model of
+the whole regulator stands in for it in the processor chip's simulations. The
+datasheet is doc/datasheet.rst.
 
 ```
  VREF ──────────────┬───────────────────────────────┐
@@ -21,9 +24,9 @@ is doc/datasheet.rst.
  VFB ─── divider ───┤  GATE <- VIN, VOUT <- VSS)    │
    ^                v                                v
    │   IBIAS ─> stage1 ── V1 ──> stage2 ── GATE ──> pass ──┬── VOUT (100 pF, load)
-   │             │  ^  M ────────^ (feed-forward)   Cm2 ──┤
+   │             │  ^  M ─ Rf,Cf ─^ (M08, class AB) Cm2 ──┤
    │   trimdac ──┘  │ X,Y                                  │
-   │    ^           buffer (MN3/MN6, Ccf to VOUT) <────────┤
+   │    ^           buffer (MN3/MN6; Ccf+Rcf VOUT -> Y) <──┤
    │    │                     Cm1: V1 <-> VOUT <───────────┤
    │  levelshift x7 <── skaldo_cal (SV FSM, VDDL) <── CMP ── sense (V1 reset to VR1, CAL)
    │                        ^ VINOK <── vinok (3/8 VIN against VREF)
