@@ -558,7 +558,7 @@ proc resistor {x y type w l topnet bottomnet bars} {
   expr {$x + $bars * $barpitch}
 }
 
-set below {V1 VOUT CF MF VSS}
+set below {MF VSS V1 VOUT CF}
 set above {Y M}
 set cursor [tracks $below $cursor]
 set x [expr {$x0 + 4.0}]
