@@ -46,9 +46,10 @@ array set part {
 
 # capacitors: width, length (um), copies, top plate, bottom plate
 array set cap {
-  Cm1 {69.5 69.5 1 V1 VOUT}
+  Cm1 {67.06 67.06 1 V1 VOUT}
   Ccf {44.7 44.7 1 VOUT CF}
   Cf {12.9 12.9 1 MF VSS}
+  Cmm {18.26 18.26 1 M VSS}
 }
 
 # resistors: type, width, length (um), top and bottom nets, bars. Each is drawn
@@ -558,13 +559,13 @@ proc resistor {x y type w l topnet bottomnet bars} {
   expr {$x + $bars * $barpitch}
 }
 
-set below {MF VSS V1 VOUT CF}
-set above {Y M}
+set below {MF VSS V1 VOUT CF M}
+set above {Y}
 set cursor [tracks $below $cursor]
 set x [expr {$x0 + 4.0}]
 set bottom [expr {$cursor + 8.0}]
 set top $bottom
-foreach name {Cm1 Ccf Cf} {
+foreach name {Cm1 Ccf Cf Cmm} {
   lassign $cap($name) w l copies topnet bottomnet
   for {set i 0} {$i < $copies} {incr i} {
     mim [expr {$x + $w / 2.0}] [expr {$bottom + $l / 2.0}] $w $l $topnet $bottomnet

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {stage1: pMOS pair, nMOS mirror, Cm1} -1000 -740 0 0 0.4 0.4 {}
+T {stage1: pMOS pair, nMOS mirror, Cm1, Cmm} -1000 -740 0 0 0.4 0.4 {}
 C {iopin.sym} -1000 -600 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -1000 100 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -1000 -440 0 0 {name=p3 lab=PB}
@@ -117,7 +117,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -100 -300 0 0 {name=MPR l=2u w=20u ng=2 m=1 model
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 1 {name=MPF l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -100 0 0 1 {name=MN5 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=MN4 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -300 -140 0 0 {name=Cm1 model=cap_cmim w=69.5e-6 l=69.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 -140 0 0 {name=Cm1 model=cap_cmim w=67.06e-6 l=67.06e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -750 -500 0 0 {name=MPT1 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -750 -300 0 0 {name=MNT1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -600 -300 0 0 {name=MNT2 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -131,5 +131,9 @@ T {40 um2 a side: 2 mV offset sigma} -250 -350 0 0 0.2 0.2 {}
 T {matched to MPR} 130 -350 0 0 0.2 0.2 {}
 T {Vdsat near 0.12 V keeps the cascode floor low} -330 40 0 0 0.2 0.2 {}
 T {matched to MN5} 170 20 0 0 0.2 0.2 {}
-T {7.25 pF} -280 -150 0 0 0.2 0.2 {}
+T {6.75 pF} -280 -150 0 0 0.2 0.2 {}
 T {wide diode in weak inversion: MP0 keeps 100 mV at VIN 1.7 V, -40 C} -900 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -100 0 0 {name=Cmm model=cap_cmim w=18.26e-6 l=18.26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -130 0 0 {name=l4 lab=M}
+C {lab_pin.sym} 400 -70 0 0 {name=l5 lab=VSS}
+T {0.5 pF: the diode node's pole, below the pair's} 430 -110 0 0 0.2 0.2 {}
