@@ -36,7 +36,7 @@ array set part {
   M14  {nmos 2 1 1 VSS PULL PULL}
   M11  {nmos 20 1 2 VSS PULL GATE}
   M12  {pmos 5 1 1 VIN PULLREF PULLREF}
-  M09  {pmos 5 1 1 VIN PULLREF PULL}
+  M09  {pmos 6 1 1 VIN PULLREF PULL}
   M15  {pmos 11.5 1 1 VIN PULLREF PUSH}
   M17  {pmos 2 1 1 VIN PUSH PUSH}
   M18  {pmos 20 1 1 VIN PUSH GATE}

@@ -65,7 +65,7 @@ T {gm2 = gm/Id(M05) x I(M08), 64 to 89 uA/V; narrower lifts V1 into MPR} -300 20
 T {about six times MN4} 160 -110 0 0 0.2 0.2 {}
 T {corner near 20 kHz: the Ccf current on M stays off GATE at the pair} 270 30 0 0 0.2 0.2 {}
 
-T {class-AB pull-down: M11 sinks 20 x (PULLREF - M13's current), off while M05 carries more than 65% of its rest current} 860 -460 0 0 0.3 0.3 {}
+T {class-AB pull-down: M11 sinks 20 x (1.2 PULLREF - M13's current), off while M05 carries more than 78% of its rest current} 860 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -100 0 1 {name=M10 l=1u w=6.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -100 0 1 {name=l17 lab=MF}
 C {lab_pin.sym} 880 -70 0 0 {name=l18 lab=VSS}
@@ -82,14 +82,14 @@ N 920 -300 1000 -300 {lab=PULLREF}
 N 1000 -300 1080 -300 {lab=PULLREF}
 C {lab_wire.sym} 960 -200 0 0 {name=l22 lab=PULLREF}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -300 0 0 {name=M09 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -300 0 0 {name=M09 l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -330 0 0 {name=l23 lab=VIN}
 C {lab_pin.sym} 1120 -300 0 0 {name=l24 lab=VIN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -100 0 0 {name=M13 l=3u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 -100 0 0 {name=l25 lab=V1}
 C {lab_pin.sym} 1120 -70 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 1120 -100 0 0 {name=l27 lab=VSS}
-T {copy of M05: takes all of PULLREF while M05 carries more than 65% of its rest current, because at rest I(M05) = I(M08) / 3} 1150 -40 0 0 0.2 0.2 {}
+T {copy of M05: takes all of M09's 1.2 PULLREF while M05 carries more than 78% of its rest current, because at rest I(M05) = I(M08) / 3} 1150 -40 0 0 0.2 0.2 {}
 N 1120 -270 1120 -200 {lab=PULL}
 N 1120 -200 1120 -130 {lab=PULL}
 N 1120 -200 1280 -200 {lab=PULL}
