@@ -6,6 +6,10 @@ into GATE, and the pass device into VOUT with 100 pF of load capacitance. Cm1
 splits the poles, Cm2 and the Ccf branch damp the complex pair that GATE and
 VOUT form, and a low-pass on M08's gate keeps the feed-forward transistor from
 undoing that damping.
+Cmm loads the diode node M. It stands in for the body capacitance that the
+schematic's single Rf device puts on M and that the drawn chain of bars spreads
+along its length (see "Margin lost in the drawn core" in the design failures
+notes).
 
 .. list-table:: Compensation capacitors (nominal cap_cmim, 1.5 fF/um2)
    :header-rows: 1
@@ -18,8 +22,13 @@ undoing that damping.
    * - Cm1
      - stage1
      - V1 to VOUT
-     - 69.5
-     - 7.25
+     - 67.06
+     - 6.75
+   * - Cmm
+     - stage1
+     - M to VSS
+     - 18.26
+     - 0.5
    * - Ccf
      - buffer
      - VOUT to CF
@@ -272,6 +281,64 @@ The load step misses the 200 mV aimed at in the budgets at slow_hot and
 fast_hot, although it meets the 250 mV limit. Trim, dac and dropout ran at
 the corners named only, and the mismatch samples were not run.
 
+Figures on the extracted core
+-----------------------------
+
+The tables above are from the schematics before Cmm and the wider M09. The
+rows below are from the extracted core with Cmm, Cm1 at 6.75 pF and M09 at
+6 um (signoff sim, one corner a run). Phase margin, gain margin and decay
+ratio are the smallest over both breaks from 100 uA to 20 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PM (deg)
+     - GM (dB)
+     - Largest decay ratio
+     - Load step, rising load below (mV)
+     - Load step, falling load (mV)
+   * - tt
+     - see below
+     - see below
+     - see below
+     - 191.6
+     - 125.0
+   * - slow_cold
+     - 46.8
+     - 14.9
+     - 0.191
+     - 157.6
+     - 99.2
+   * - slow_hot
+     - 51.4
+     - 14.2
+     - 0.172
+     - 242.4
+     - 180.9
+   * - fast_hot
+     - 46.9
+     - 12.2
+     - 0.267
+     - 202.6
+     - 131.4
+
+The stability runs at slow_cold and slow_hot were made with M09 at 5 um,
+which is off at rest. At fast_hot the change moved the phase margin from
+46.93 to 46.90 deg and the decay ratio from 0.261 to 0.267. The smallest
+phase margin is the GATE break at 100 uA at every corner, so the room above
+45 degrees is under 2 degrees at slow_cold and fast_hot, short of the 48
+aimed at.
+
+At tt the stability bench's operating point failed at 5 mA with Cmm in place
+(the fallback transient operating point left VOUT at 0.38 V, and the post
+script stopped there). At 4 mA and 10 mA the loads around it gave 66.4 and
+66.3 deg at FB and 73.4 and 78.7 deg at GATE, and at 100 uA 48.4 deg at GATE.
+
+With the planted fault that leaves Ccf and Rcf out (schematic copy at
+fast_hot), the phase margin falls to 23.5 degrees and the decay ratio rises
+to 0.561, so the fault still fails both rows. The total is 12.49 pF.
+
 Ablation
 --------
 
@@ -437,8 +504,8 @@ difference:
      - pMOS diode of the reference
    * - M09, M13
      - PULL; PULLREF, V1
-     - 5/1, 2/3
-     - the reference against a copy of M05
+     - 6/1, 2.5/3
+     - 1.2 times the reference against a copy of M05
    * - M14, M11
      - PULL, PULL; GATE, PULL
      - 0.5/0.5, 10/0.5
@@ -455,7 +522,7 @@ difference:
 At rest M05 carries half of M08's current, because GATE balances there, so
 the thresholds are ratios of currents that are already in the stage and
 follow the corners. The pull-down conducts once M05's current falls below
-65% of its rest value (about 80 mV of V1 below rest at slow_hot) and sinks at
+78% of its rest value and sinks at
 most twenty times the reference, about 50 uA, at any VIN. The push conducts
 once M05's current exceeds 1.5 times its rest value. Both add about 8.6 uA
 of standing current: the reference and the two copies of M05.

@@ -357,6 +357,71 @@ The built design takes M05 at 2.5/3 um with M08 at 32/1 um, Cm1 7.25, Ccf 3,
 Cm2 2 and Cf 0.25 pF, and Rcf 15 kOhm. Without Ccf it fails: at fast_hot the
 decay ratio at 100 uA rises to 0.54 and the GATE break falls to 24 degrees.
 
+Margin lost in the drawn core
+-----------------------------
+
+The Q-reduction design met its stability rows on schematics (47.7 degrees
+at fast_hot, GATE break at 100 uA), but the extracted core gave 40.7 degrees
+and a decay ratio of 0.379 there, and the load step at slow_hot undershot
+261 mV. We took the extracted netlist of the stability bench at fast_hot,
+changed one thing at a time and ran 100 uA only. The figures below are the
+GATE break and the decay ratio at 100 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted core, changed
+     - PM (deg)
+     - Decay ratio
+   * - nothing
+     - 40.7
+     - 0.379
+   * - CF to MF (8.6 fF) and VOUT to MF (5.1 fF) removed
+     - 42.5
+     - 0.338
+   * - M to Y (38.6 fF) removed
+     - 40.6
+     - 0.382
+   * - every wiring capacitor removed
+     - 42.7
+     - 0.341
+   * - and junction areas as the schematic's (pre_layout=1)
+     - 44.2
+     - 0.280
+   * - and the 41 bars of Rf as one rhigh device
+     - 47.8
+     - 0.279
+
+Two causes were found. MF ran beside CF in the row below the capacitors and
+was crossed by the VOUT drops, so part of the Ccf signal reached M08's gate
+past the filter. The larger one is the schematic's Rf: the rhigh model puts
+half of the body capacitance, about 0.26 pF for 5384 um, on each end, so on
+schematics M carried about 0.26 pF that the drawn chain spreads along its
+bars. Added capacitance on M helps the GATE break (250 fF: 44.9 degrees and
+0.287, with the MF coupling removed), while 250 fF more on MF costs a little
+(41.9 degrees and 0.359).
+
+Within 12.5 pF, the other levers did less (MF coupling removed in each):
+
+* Rcf 10 or 22 kOhm: 38.7 and 40.1 degrees (with the coupling in).
+* Ccf 3.25 with Cm1 7.0 and Rcf 20 kOhm: 44.1 degrees, FB 63.9. Ccf 3.5
+  with Cm1 6.75 and Rcf 22 kOhm: 44.9, FB 58.1. Ccf 3.75 with Cm1 6.5:
+  46.6, but FB 51.8.
+* Cm2 2.5 with Cm1 6.75: 45.0 degrees and 0.367.
+* 0.5 pF on M with Cm1 6.75: 47.1 degrees and 0.256. With 0.75 pF and Cm1
+  6.5, 46.5 and 0.233. With 0.5 pF, Ccf 2.75 and Cm1 7.0, 44.4.
+
+MF now has the lowest track of that row, beside VSS only, which leaves 0.4 fF
+to CF and none to VOUT. A 0.5 pF cap_cmim (Cmm, in stage 1) from M to VSS
+takes 0.5 pF from Cm1, which is now 6.75 pF. The stability bench on the
+extracted core then gives 46.9 degrees and 0.261 at fast_hot.
+
+The load step at slow_hot still undershot 251.1 mV after the rising load. A
+wider M11 made it worse (253.0 mV with three 20 um fingers, 254.3 with four),
+so the pull-down's late start, not its size, was the limit. M09 at 6 um moves
+the start from 65% to 78% of M05's rest current and gives 242.4 mV. At 7 um it
+gave 221.9 mV, but the threshold would sit at 91% of the rest current.
+
 One code off at fast_hot
 ------------------------
 
