@@ -327,13 +327,18 @@ The stability runs at slow_cold and slow_hot were made with M09 at 5 um,
 which is off at rest. At fast_hot the change moved the phase margin from
 46.93 to 46.90 deg and the decay ratio from 0.261 to 0.267. The smallest
 phase margin is the GATE break at 100 uA at every corner, so the room above
-45 degrees is under 2 degrees at slow_cold and fast_hot, short of the 48
+45 degrees is under 2 degrees at slow_cold and fast_hot. The bias bench at
+fast_hot gives 111.6 mV of headroom, short of the 48
 aimed at.
 
 At tt the stability bench's operating point failed at 5 mA with Cmm in place
 (the fallback transient operating point left VOUT at 0.38 V, and the post
 script stopped there). At 4 mA and 10 mA the loads around it gave 66.4 and
 66.3 deg at FB and 73.4 and 78.7 deg at GATE, and at 100 uA 48.4 deg at GATE.
+With M09 at 6 um the same failure moved to 100 uA, so the tt row is still
+open. The operating point fails at every load there, and the singular-matrix
+warnings name nodes inside the Rf chain. Neither itl1=500, gminsteps=100 nor
+a nodeset on VOUT at 1.2 V helped at 5 mA.
 
 With the planted fault that leaves Ccf and Rcf out (schematic copy at
 fast_hot), the phase margin falls to 23.5 degrees and the decay ratio rises
