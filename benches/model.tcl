@@ -72,6 +72,11 @@ proc run_spice {name} {
     finish_spice [start_spice $name] $name
 }
 
+# Gmin and source stepping fail on the extracted rhigh chain, and ngspice's
+# fallback, a pseudo-transient of 10 us, leaves M08's filter (about 12 us)
+# far from rest, so every operating point runs that transient for 200 us
+set settle "optran 1 1 1 100n 200u 0"
+
 set fixture "
 .include $header
 .include $netlist
@@ -87,6 +92,7 @@ iload VOUT 0 pwl(0 100u $t_up 100u [expr {$t_up + 1e-6}] 20m $t_down 20m [expr {
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+$settle
 tran 5n $t_end 15u
 write $dir/transistor_step.raw vout
 .endc
@@ -104,11 +110,16 @@ try {
         lappend control "alter iload dc = $load" "op" "let vout_uV = (v(VOUT) - 1.2) * 1e6" \
             "echo \"point $load \$&vout_uV \$&v(GATE)\""
     }
+    # M08's gate node is flattened into the extracted core's own name
+    set channel [open $netlist r]
+    set cells [read $channel]
+    close $channel
+    set filtered [expr {[regexp -nocase {\mxstage2_mf\M} $cells] ? "xstage2_mf" : "xstage2.mf"}]
     foreach load {100u 20m} {
         lappend control "alter iload dc = $load" \
             "alter vinj ac = 1" "alter iinj ac = 0" "ac dec 40 10 1g" \
             "let tv = -v(VFBD)/v(VFBS)" "set voltage_plot = \$curplot" \
-            "let forward = v(xdut.xcore.M)/v(VFBS)" "write forward_$load.raw forward" \
+            "let filter = v(xdut.xcore.$filtered)/v(xdut.xcore.M)" "write filter_$load.raw filter" \
             "alter vinj ac = 0" "alter iinj ac = 1" "ac dec 40 10 1g" \
             "let ti = i(vinj)/i(vsense)" \
             "let loop = (\{\$voltage_plot\}.tv*ti - 1)/(\{\$voltage_plot\}.tv + ti + 2)" \
@@ -127,6 +138,7 @@ iload VOUT 0 dc 100u
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+$settle
 cd $dir
 [join $control \n]
 .endc
@@ -175,17 +187,14 @@ cd $dir
     # Loop: integrator, zero and pair
     set plot [meas::raw::load [file join $dir loop_100u.raw] "AC*"]
     dict set loop 100u [meas::pair_fit [meas::raw::scale $plot] [meas::raw::vector $plot loop] 10]
-    set plot [meas::raw::load [file join $dir forward_100u.raw] "AC*"]
-    set mirror_pole [meas::pole_fit [meas::raw::scale $plot] [meas::raw::vector $plot forward]]
+    set plot [meas::raw::load [file join $dir filter_100u.raw] "AC*"]
+    set filter_pole [meas::pole_fit [meas::raw::scale $plot] [meas::raw::vector $plot filter]]
     set plot [meas::raw::load [file join $dir loop_20m.raw] "AC*"]
     dict set loop 20m [meas::loop_gain [meas::raw::scale $plot] [meas::raw::vector $plot loop]]
 
     # Device currents and gm of stage 1 and stage 2 at 100 uA. The core is taken
     # from its schematic here, as in the bias bench, because extraction renumbers
     # the devices; it adds capacitance alone, so the operating point is the same.
-    set channel [open $netlist r]
-    set cells [read $channel]
-    close $channel
     if {![regexp {(?w)^\.subckt core .*?^\.ends[^\n]*\n} $cells core_text]} {
         error "no subcircuit core in $netlist"
     }
@@ -201,10 +210,31 @@ cd $dir
         stage2_A     xstage2.xm05.nsg13_hv_nmos ids
         stage2_gm_S  xstage2.xm05.nsg13_hv_nmos gm
         pullup_A     xstage2.xm06.nsg13_hv_pmos ids
+        pullref_A    xstage2.xm10.nsg13_hv_nmos ids
+        cascode_gm_S xbuffer.xmn6.nsg13_hv_nmos gm
+        mirror_gate_F xstage1.xmn4.nsg13_hv_nmos cgg
+        copy_gate_F  xstage1.xmn5.nsg13_hv_nmos cgg
+        pulldown_gate_F xstage2.xm08.nsg13_hv_nmos cgg
+        pullup_gate_F xstage2.xm06.nsg13_hv_pmos cgg
+        pull_on_V    xstage2.xm14.nsg13_hv_nmos vth
+        push_on_V    xstage2.xm17.nsg13_hv_pmos vth
+        pull_V       xdut.xcore.xstage2.pull node
+        push_V       xdut.xcore.xstage2.push node
+        vin_V        VIN node
+        pb_V         IBIAS node
+        v1_V         xdut.v1 node
+        m_V          xdut.xcore.m node
+        x_V          xdut.xcore.x node
+        y_V          xdut.xcore.y node
     }
     set control {}
     foreach {name device quantity} $devices {
-        lappend control "let $name = @n.xdut.xcore.$device\[$quantity\]" "echo \"device $name \$&$name\""
+        if {$quantity eq "node"} {
+            set expression "v($device)"
+        } else {
+            set expression "@n.xdut.xcore.$device\[$quantity\]"
+        }
+        lappend control "let $name = $expression" "echo \"device $name \$&$name\""
     }
     write_file [file join $dir devices.sp] "* skaldo model bench: stage 1 and stage 2 devices at 100 uA
 .include $header
@@ -217,6 +247,7 @@ iload VOUT 0 dc 100u
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+$settle
 op
 [join $control \n]
 .endc
@@ -254,6 +285,40 @@ end
     meas::Check {[llength $gate_caps] == 6} "gate capacitances missing from gate.log"
     lassign $gate_caps - total_100u vout_100u - total_20m vout_20m
     meas::Numbers [list $total_100u $vout_100u $total_20m $vout_20m] "gate capacitance"
+
+    # Cm1, Ccf and Rcf from AC on the stage 1 and buffer cells, every port held
+    # at its level at 100 uA and VOUT driven; stage 1 holds only Cm1 across
+    # V1 and VOUT, and the current into Y is the Ccf branch's
+    write_file [file join $dir compensation.sp] "* skaldo model bench: Cm1 and the Ccf branch
+.include $header
+.include $root/build/netlist/stage1.spice
+.include $root/build/netlist/buffer.spice
+xstage1 VIN 0 PB REF FB V1 M X Y VOUT stage1
+xbuffer VIN 0 PB NB V1 M X Y VOUT buffer
+vin VIN 0 $vdd
+vpb PB 0 [dict get $device_at pb_V]
+vref REF 0 0.6
+vfb FB 0 0.6
+vv1 V1 0 [dict get $device_at v1_V]
+vm M 0 [dict get $device_at m_V]
+vx X 0 [dict get $device_at x_V]
+vy Y 0 [dict get $device_at y_V]
+vout VOUT 0 dc 1.2 ac 1
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let cm1 = abs(imag(i(vv1)))/(2*pi*1e6)
+let branch = 1/i(vy)
+let rcf = abs(real(branch))
+let ccf = 1/abs(2*pi*1e6*imag(branch))
+echo \"compensation \$&cm1 \$&ccf \$&rcf\"
+.endc
+.end"
+    set log [run_spice compensation]
+    if {![regexp -line {^compensation (\S+) (\S+) (\S+)$} $log -> cm1_cell ccf rcf]} {
+        error "no compensation figures in compensation.log"
+    }
+    meas::Numbers [list $cm1_cell $ccf $rcf] "compensation"
 
     # Start-up slew after CAL falls, at 100 uA
     write_file [file join $dir startup.sp] "* skaldo model bench: output slew after calibration
@@ -303,7 +368,24 @@ write $dir/startup.raw vout
     foreach name {tail_A pair_gm_S mirror_A mirror_gm_S pulldown_A pulldown_gm_S stage2_A stage2_gm_S} {
         dict set parameters $name [dict get $device_at $name]
     }
-    dict set parameters mirror_pole_Hz $mirror_pole
+    set pi [expr {acos(-1)}]
+    dict set parameters mirror_pole_Hz [expr {[dict get $device_at mirror_gm_S] \
+        / (2 * $pi * ([dict get $device_at mirror_gate_F] + [dict get $device_at copy_gate_F]))}]
+    dict set parameters filter_pole_Hz $filter_pole
+    dict set parameters ccf_F $ccf
+    dict set parameters rcf_ohm $rcf
+    dict set parameters cascode_gm_S [dict get $device_at cascode_gm_S]
+
+    # Class-AB nodes. The gate capacitance on PULL and PUSH is that of M08 and
+    # M06, which are on, scaled by gate width: (M11 + M14) / M08 = 42 / 32 and
+    # (M18 + M17) / M06 = 22 / 30 in the schematic.
+    dict set parameters pullref_A [dict get $device_at pullref_A]
+    dict set parameters pull_rest_V [dict get $device_at pull_V]
+    dict set parameters pull_on_V [dict get $device_at pull_on_V]
+    dict set parameters pull_F [expr {[dict get $device_at pulldown_gate_F] * 42.0 / 32.0}]
+    dict set parameters push_rest_V [expr {[dict get $device_at vin_V] - [dict get $device_at push_V]}]
+    dict set parameters push_on_V [dict get $device_at push_on_V]
+    dict set parameters push_F [expr {[dict get $device_at pullup_gate_F] * 22.0 / 30.0}]
     dict set parameters pullup_ratio [expr {[dict get $device_at pullup_A] / [dict get $device_at stage2_A]}]
     dict set parameters pass_vt_V [dict get $pass vt]
     dict set parameters pass_slope_V [dict get $pass slope]
@@ -314,6 +396,10 @@ write $dir/startup.raw vout
     dict set parameters vin_nominal_V $vdd
     dict set parameters cgate_vin_F [expr {$total_100u - $vout_100u}]
     dict set parameters cgate_vout_F $vout_100u
+    dict set parameters cgate_vin_20m_F [expr {$total_20m - $vout_20m}]
+    dict set parameters cgate_vout_20m_F $vout_20m
+    dict set parameters vsg_100u_V [expr {$vdd - [dict get $gate_at 100u]}]
+    dict set parameters vsg_20m_V [expr {$vdd - [dict get $gate_at 20m]}]
     set vout_mid [dict get $trim_vout 16]
     dict set parameters offset_v [expr {($vout_mid + $rout * $vout_mid / 1.2e3) / 2 - 0.6}]
     dict set parameters trim_step_v [expr {([dict get $trim_vout 17] - [dict get $trim_vout 15]) / 4}]
@@ -325,23 +411,19 @@ write $dir/startup.raw vout
     dict set parameters cv1_F 0.3e-12
     dict set parameters cgate_F 0.4e-12
 
-    # Checks of the model against figures that it does not take: the
-    # feed-forward zero, the pair and the start-up slew
+    # Checks of the model against figures that it does not take: the pair
+    # and the start-up slew
     set pi [expr {acos(-1)}]
-    set cm1 [expr {0.5 * [dict get $parameters pair_gm_S] / (2 * $pi * [dict get $parameters integrator_Hz])}]
-    set gm2 [expr {[dict get $parameters pullup_ratio] * [dict get $parameters stage2_gm_S]}]
-    set gm_forward [expr {[dict get $parameters pulldown_gm_S] * [dict get $parameters pair_gm_S] \
-        / (2 * [dict get $parameters mirror_gm_S])}]
+    set cm1 [expr {0.5 * [dict get $parameters pair_gm_S] / (2 * $pi * [dict get $parameters integrator_Hz]) \
+        + [dict get $parameters ccf_F]}]
     set checks [dict create \
         crossing_Hz [dict get $loop 100u crossing] \
         zero_Hz [dict get $loop 100u fz] \
-        model_zero_Hz [expr {[dict get $parameters pair_gm_S] * $gm2 / (2 * $pi * $cm1 * $gm_forward)}] \
         pair_Hz [dict get $loop 100u f0] \
         pair_q [dict get $loop 100u q] \
         crossing_20m_Hz [dict get $loop 20m ugf] \
-        cgate_vin_20m_F [expr {$total_20m - $vout_20m}] \
-        cgate_vout_20m_F $vout_20m \
         cm1_pF [expr {$cm1 * 1e12}] \
+        cm1_cell_pF [expr {$cm1_cell * 1e12}] \
         slew_V_per_us [expr {$slew * 1e-6}] \
         dropout_mV [dict get $dropout dropout_mV]]
 
@@ -353,21 +435,38 @@ write $dir/startup.raw vout
         set pi [expr {acos(-1)}]
         set gm2 [expr {$pullup_ratio * $stage2_gm_S}]
         set gm_forward [expr {$pulldown_gm_S * $pair_gm_S / (2 * $mirror_gm_S)}]
-        set gmp [meas::ekv_gm [dict create vt $pass_vt_V slope $pass_slope_V is $pass_is_A] \
-            [expr {$load + 1.2 / $rdiv_ohm}]]
+        set current [expr {$load + 1.2 / $rdiv_ohm}]
+        set gmp [meas::ekv_gm [dict create vt $pass_vt_V slope $pass_slope_V is $pass_is_A] $current]
+
+        # gate capacitances at the load's Vsg, as in the model
+        set vsg [expr {$pass_vt_V + $pass_slope_V * log(exp(sqrt($current / $pass_is_A)) - 1)}]
+        set x [expr {min(1.0, max(0.0, ($vsg - $vsg_100u_V) / ($vsg_20m_V - $vsg_100u_V)))}]
+        set to_vin [expr {$cgate_vin_F + $x * ($cgate_vin_20m_F - $cgate_vin_F)}]
+        set to_vout [expr {$cgate_vout_F + $x * ($cgate_vout_20m_F - $cgate_vout_F)}]
+        set branch_ohm [expr {$rcf_ohm + 1.0 / $cascode_gm_S}]
         set freqs {}
         set loop {}
         for {set i 0} {$i <= 320} {incr i} {
             set f [expr {10.0 * 10 ** ($i / 40.0)}]
             set w [expr {2 * $pi * $f}]
             # rows: V1, GATE, VOUT; columns: v1, vg, vo; right side: the error's currents
+            # the Ccf branch's admittance, reaching V1 through node M and
+            # M08 through M and its filter
+            set mirror [list 1 [expr {$f / $mirror_pole_Hz}]]
+            set lag [Cmul $mirror [list 1 [expr {$f / $filter_pole_Hz}]]]
+            set branch [Cdiv {1 0} [list $branch_ohm [expr {-1.0 / ($w * $ccf_F)}]]]
+            lassign [Cdiv $branch $mirror] v1_re v1_im
+            lassign [Cdiv [Cmul [list [expr {$pulldown_gm_S / $mirror_gm_S}] 0] $branch] $lag] gate_re gate_im
+            lassign $branch out_re out_im
             set a [list \
-                [list [list 0 [expr {$w * ($cv1_F + $cm1)}]] {0 0} [list 0 [expr {-$w * $cm1}]]] \
-                [list [list [expr {-$gm2}] 0] [list 0 [expr {$w * ($cgate_F + $cgate_vin_F + $cgate_vout_F)}]] \
-                    [list 0 [expr {-$w * $cgate_vout_F}]]] \
-                [list [list 0 [expr {-$w * $cm1}]] [list $gmp [expr {-$w * $cgate_vout_F}]] \
-                    [list [expr {1 / $rdiv_ohm}] [expr {$w * ($cout_F + $cm1 + $cgate_vout_F)}]]]]
-            set b [list [list $pair_gm_S 0] [Cdiv [list $gm_forward 0] [list 1 [expr {$f / $mirror_pole_Hz}]]] {0 0}]
+                [list [list 0 [expr {$w * ($cv1_F + $cm1)}]] {0 0} [list $v1_re [expr {$v1_im - $w * $cm1}]]] \
+                [list [list [expr {-$gm2}] 0] [list 0 [expr {$w * ($cgate_F + $to_vin + $to_vout)}]] \
+                    [list $gate_re [expr {$gate_im - $w * $to_vout}]]] \
+                [list [list 0 [expr {-$w * $cm1}]] [list $gmp [expr {-$w * $to_vout}]] \
+                    [list [expr {1 / $rdiv_ohm + $out_re}] [expr {$w * ($cout_F + $cm1 + $to_vout) + $out_im}]]]]
+            lassign [Cdiv {1 0} $mirror] pair_re pair_im
+            set b [list [list [expr {0.5 * $pair_gm_S * (1 + $pair_re)}] [expr {0.5 * $pair_gm_S * $pair_im}]] \
+                [Cdiv [list $gm_forward 0] $lag] {0 0}]
             set solved $a
             for {set row 0} {$row < 3} {incr row} {
                 lset solved $row 2 [lindex $b $row]

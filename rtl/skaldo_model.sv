@@ -47,12 +47,23 @@ module skaldo_model (
     real pair_gm_S = 30.2e-6;        // gm of each input device (MPF)
     real mirror_A = 2.92e-6;         // MN4, the diode on M
     real mirror_gm_S = 35.3e-6;
-    real mirror_pole_Hz = 20.5e6;    // node M, FB to M
+    real mirror_pole_Hz = 20.5e6;    // node M, MN4's gm over the gates on M
+    real ccf_F = 3.0e-12;            // Ccf, VOUT to Y
+    real rcf_ohm = 15.0e3;           // Rcf
+    real cascode_gm_S = 62.7e-6;     // MN6, into Y
+    real filter_pole_Hz = 13.3e3;    // M08's gate filter, M to MF
     real pulldown_A = 7.66e-6;       // M08, stage 2 pull-down
     real pulldown_gm_S = 115.0e-6;
     real stage2_A = 3.85e-6;         // M05, stage 2 input
     real stage2_gm_S = 21.2e-6;
     real pullup_ratio = 1.99;        // M06 / M05
+    real pullref_A = 3.27e-6;        // M10, class-AB reference
+    real pull_rest_V = 0.122;        // PULL at rest
+    real pull_on_V = 0.617;          // M14's threshold
+    real pull_F = 47.7e-15;          // PULL, gates of M11 and M14
+    real push_rest_V = 0.0715;       // VIN - PUSH at rest
+    real push_on_V = 0.661;          // M17's threshold
+    real push_F = 36.4e-15;          // PUSH, gates of M18 and M17
     real pass_vt_V = 0.567;          // pass device EKV threshold (Vsg)
     real pass_slope_V = 0.0699;      // 2 n Ut of the pass device
     real pass_is_A = 4.08e-4;        // EKV specific current
@@ -62,6 +73,15 @@ module skaldo_model (
     real vin_nominal_V = 1.8;        // VIN of the figures
     real cgate_vin_F = 2.09e-12;     // GATE to VIN (pass Cgs and Cgb)
     real cgate_vout_F = 6.33e-12;    // GATE to VOUT (Cm2 and Cgd)
+    real cgate_vin_20m_F = 2.75e-12; // the same at 20 mA
+    real cgate_vout_20m_F = 3.04e-12;
+    real vsg_100u_V = 0.540;         // pass device Vsg at 100 uA and 20 mA
+    real vsg_20m_V = 0.800;
+
+    // Class-AB ratios, fixed by the schematic
+    real pull_ratio = 20.0;          // M11 / M14
+    real push_ratio = 10.0;          // M18 / M17
+    real push_ref_ratio = 2.3;       // M15 / M12
 
     // Design values
     real cout_F = 100.5e-12;         // domain load and VOUT wiring
@@ -72,7 +92,7 @@ module skaldo_model (
     real v1_rest_V = 0.9;            // V1 in regulation, 0.80 to 0.96 V (bias bench)
 
     // Derived figures
-    real cm1, pulldown_exponent;
+    real cm1, branch_ohm;
 
     // Node states (v1 is V1 less its level at rest) and the inverse of the
     // capacitance matrix
@@ -129,6 +149,20 @@ module skaldo_model (
         mirror_A = take("mirror_A", mirror_A);
         mirror_gm_S = take("mirror_gm_S", mirror_gm_S);
         mirror_pole_Hz = take("mirror_pole_Hz", mirror_pole_Hz);
+        ccf_F = take("ccf_F", ccf_F);
+        rcf_ohm = take("rcf_ohm", rcf_ohm);
+        cascode_gm_S = take("cascode_gm_S", cascode_gm_S);
+        filter_pole_Hz = take("filter_pole_Hz", filter_pole_Hz);
+        pullref_A = take("pullref_A", pullref_A);
+        pull_rest_V = take("pull_rest_V", pull_rest_V);
+        pull_on_V = take("pull_on_V", pull_on_V);
+        pull_F = take("pull_F", pull_F);
+        push_rest_V = take("push_rest_V", push_rest_V);
+        push_on_V = take("push_on_V", push_on_V);
+        push_F = take("push_F", push_F);
+        pull_ratio = take("pull_ratio", pull_ratio);
+        push_ratio = take("push_ratio", push_ratio);
+        push_ref_ratio = take("push_ref_ratio", push_ref_ratio);
         pulldown_A = take("pulldown_A", pulldown_A);
         pulldown_gm_S = take("pulldown_gm_S", pulldown_gm_S);
         stage2_A = take("stage2_A", stage2_A);
@@ -143,6 +177,10 @@ module skaldo_model (
         vin_nominal_V = take("vin_nominal_V", vin_nominal_V);
         cgate_vin_F = take("cgate_vin_F", cgate_vin_F);
         cgate_vout_F = take("cgate_vout_F", cgate_vout_F);
+        cgate_vin_20m_F = take("cgate_vin_20m_F", cgate_vin_20m_F);
+        cgate_vout_20m_F = take("cgate_vout_20m_F", cgate_vout_20m_F);
+        vsg_100u_V = take("vsg_100u_V", vsg_100u_V);
+        vsg_20m_V = take("vsg_20m_V", vsg_20m_V);
         cout_F = take("cout_F", cout_F);
         rdiv_ohm = take("rdiv_ohm", rdiv_ohm);
         cv1_F = take("cv1_F", cv1_F);
@@ -151,25 +189,34 @@ module skaldo_model (
     end
 
     // Derived figures
-    // Stage 1 is the integrator beta gm / (2 pi f cm1) of the loop, so the
-    // Miller capacitance (Cm1 and Ccf) comes from the measured crossing. M08
-    // and MN4 are near weak inversion, so M08's current goes as MN4's to the
-    // power of the ratio of their gm/Id.
+    // Below the Ccf branch's corner stage 1 is the integrator
+    // beta gm / (2 pi f (Cm1 - Ccf)) of the loop, so Cm1 comes from the
+    // measured crossing and Ccf.
     task automatic derive();
-        real a11, a22, a33, det;
-        cm1 = beta * pair_gm_S / (2.0 * PI * integrator_Hz);
-        pulldown_exponent = (pulldown_gm_S / pulldown_A) / (mirror_gm_S / mirror_A);
+        cm1 = beta * pair_gm_S / (2.0 * PI * integrator_Hz) + ccf_F;
+        branch_ohm = rcf_ohm + 1.0 / cascode_gm_S;
+        capacitances(vsg_100u_V);
+    endtask
 
-        // C dv/dt = i, C = [a11 0 -cm1; 0 a22 -cgo; -cm1 -cgo a33]
+    // The pass device's gate capacitances go linearly in Vsg from their
+    // figures at 100 uA to those at 20 mA.
+    // C dv/dt = i, C = [a11 0 -cm1; 0 a22 -cgo; -cm1 -cgo a33]
+    task automatic capacitances(input real vsg);
+        real x, to_vin, to_vout, a11, a22, a33, det;
+        x = (vsg - vsg_100u_V) / (vsg_20m_V - vsg_100u_V);
+        if (x < 0.0) x = 0.0;
+        if (x > 1.0) x = 1.0;
+        to_vin = cgate_vin_F + x * (cgate_vin_20m_F - cgate_vin_F);
+        to_vout = cgate_vout_F + x * (cgate_vout_20m_F - cgate_vout_F);
         a11 = cv1_F + cm1;
-        a22 = cgate_F + cgate_vin_F + cgate_vout_F;
-        a33 = cout_F + cm1 + cgate_vout_F;
-        det = a11 * (a22 * a33 - cgate_vout_F ** 2) - cm1 ** 2 * a22;
-        m11 = (a22 * a33 - cgate_vout_F ** 2) / det;
-        m12 = cm1 * cgate_vout_F / det;
+        a22 = cgate_F + to_vin + to_vout;
+        a33 = cout_F + cm1 + to_vout;
+        det = a11 * (a22 * a33 - to_vout ** 2) - cm1 ** 2 * a22;
+        m11 = (a22 * a33 - to_vout ** 2) / det;
+        m12 = cm1 * to_vout / det;
         m13 = cm1 * a22 / det;
         m22 = (a11 * a33 - cm1 ** 2) / det;
-        m23 = a11 * cgate_vout_F / det;
+        m23 = a11 * to_vout / det;
         m33 = a11 * a22 / det;
     endtask
 
@@ -177,10 +224,20 @@ module skaldo_model (
     // The error e is the feedback against the reference, moved by the
     // residual offset and by the static load and line regulation. The pair
     // splits the tail, each side moving by tail_A / 2 tanh(gm e / tail_A),
-    // and the mirror hands V1 twice that. M05 follows a square law on V1 and
-    // M06 mirrors it onto GATE; M08 pulls GATE down from MN4's current,
-    // which is the feed-forward path, delayed by the pole of node M.
-    real dt, target, error_v, split, i1, mirror, drive, i_up, i_down, i_pass;
+    // and MN5 hands the other side to V1 through the pole of node M. The Ccf
+    // branch takes its current from VOUT into Y, which adds to the diode's
+    // current and so reaches V1 inverted. Out of Y it can take no more than
+    // the diode carries. M05 follows a square law on V1 and
+    // M06 mirrors it onto GATE. M08 pulls GATE down from MF, which is node M
+    // behind the pole of node M and the Rf-Cf low-pass. We carry M and MF as
+    // gate voltages from rest (MN4's and M08's gm/Id turn them into currents).
+    // The class-AB devices compare copies of M05 (M13, M16) with M10's
+    // reference on MF: M11 sinks pull_ratio times the shortfall of M05's
+    // current below pullref_A, M18 sources push_ratio times its excess over
+    // push_ref_ratio x pullref_A. Both are off at rest.
+    real dt, target, error_v, split, i1, mirror, drive, i_stage2, i_up, i_down, i_pass;
+    real m_v, mf_v, i_pulldown, i_pullref, shortfall, excess, v_pull, v_push;
+    real v_ccf, i_ccf, i_diode;
     real f1, fg, fo, vin_now, iload_now;
 
     initial begin
@@ -191,6 +248,10 @@ module skaldo_model (
         vg = 0.0;
         vo = 0.0;
         mirror = mirror_A;
+        mf_v = 0.0;
+        v_pull = pull_rest_V;
+        v_push = push_rest_V;
+        v_ccf = 0.0;
     end
 
     always #(step_ns) begin
@@ -202,22 +263,55 @@ module skaldo_model (
             vg = vin_now;
             vo = 0.0;
             mirror = mirror_A;
+            mf_v = 0.0;
+            v_pull = pull_rest_V;
+            v_push = push_rest_V;
+            v_ccf = 0.0;
         end else begin
             target = VREF + offset_v + ($itor(trim) - 16.0) * trim_step_v
                 - 0.5 * (rout_ohm * iload_now - line_reg * (vin_now - vin_nominal_V));
             for (int k = 0; k < substeps; k++) begin
                 error_v = beta * vo - target;
                 split = 0.5 * tail_A * $tanh(pair_gm_S * error_v / tail_A);
-                i1 = 2.0 * split;
-                mirror = mirror + dt * 2.0 * PI * mirror_pole_Hz * (mirror_A - split - mirror);
-                i_down = mirror > 0.0 ? pulldown_A * (mirror / mirror_A) ** pulldown_exponent : 0.0;
+
+                // Ccf branch into Y
+                i_diode = mirror_A - split;
+                i_ccf = (vo - v_ccf) / branch_ohm;
+                if (i_ccf < -i_diode) i_ccf = -i_diode;
+                v_ccf = v_ccf + dt * i_ccf / ccf_F;
+
+                // node M, V1 and M08's filter
+                mirror = mirror + dt * 2.0 * PI * mirror_pole_Hz * (i_diode + i_ccf - mirror);
+                i1 = split - (mirror - mirror_A);
+                if (mirror < 1.0e-3 * mirror_A) mirror = 1.0e-3 * mirror_A;
+                m_v = $ln(mirror / mirror_A) * mirror_A / mirror_gm_S;
+                mf_v = mf_v + dt * 2.0 * PI * filter_pole_Hz * (m_v - mf_v);
+                i_pulldown = pulldown_A * $exp(pulldown_gm_S / pulldown_A * mf_v);
+                i_pullref = pullref_A * i_pulldown / pulldown_A;
+
+                // stage 2 and the class-AB drive
                 drive = 1.0 + stage2_gm_S * v1 / (2.0 * stage2_A);
-                i_up = drive > 0.0 ? pullup_ratio * stage2_A * drive * drive : 0.0;
+                i_stage2 = drive > 0.0 ? stage2_A * drive * drive : 0.0;
+                shortfall = i_pullref - i_stage2;
+                excess = i_stage2 - push_ref_ratio * i_pullref;
+                v_pull = v_pull + dt * shortfall / pull_F;
+                if (v_pull > pull_on_V) v_pull = pull_on_V;
+                if (v_pull < pull_rest_V) v_pull = pull_rest_V;
+                v_push = v_push + dt * excess / push_F;
+                if (v_push > push_on_V) v_push = push_on_V;
+                if (v_push < push_rest_V) v_push = push_rest_V;
+                i_up = pullup_ratio * i_stage2;
+                if (v_push >= push_on_V && excess > 0.0)
+                    i_up = i_up + push_ratio * excess;
+                i_down = i_pulldown;
+                if (v_pull >= pull_on_V && shortfall > 0.0)
+                    i_down = i_down + pull_ratio * shortfall;
                 i_pass = pass_current(vin_now - vg, vin_now - vo);
+                capacitances(vin_now - vg);
 
                 f1 = i1;
                 fg = i_up - i_down;
-                fo = i_pass - iload_now - vo / rdiv_ohm;
+                fo = i_pass - iload_now - vo / rdiv_ohm - i_ccf;
                 v1 = v1 + dt * (m11 * f1 + m12 * fg + m13 * fo);
                 vg = vg + dt * (m12 * f1 + m22 * fg + m23 * fo);
                 vo = vo + dt * (m13 * f1 + m23 * fg + m33 * fo);
