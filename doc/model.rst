@@ -7,8 +7,9 @@ processor chip's simulations. It contains the real calibration FSM,
 1's output), GATE and VOUT. Stage 1, stage 2 and the pass device are written
 as the currents that their devices carry, so the model keeps the large-signal
 behaviour that sets the load-step deviation: stage 2 running out of pull-down
-current, the feed-forward path through M08, and the pass device's gm moving
-by a factor of thirty between 100 uA and 20 mA. Its figures come from block
+current, the class-AB drive of GATE and its turn-on delay, the Ccf branch
+starving the mirror, and the pass device's gm moving by a factor of thirty
+between 100 uA and 20 mA. Its figures come from block
 simulations at the same corner, made by the model bench (benches/model.tcl),
 which then compares the model's load step with the transistors'.
 
@@ -55,11 +56,11 @@ three nodes and the currents into them,
 
 ::
 
-    C d[v1 vg vo]/dt = [i1, i_up - i_down, i_pass - ILOAD - vo / rdiv_ohm]
+    C d[v1 vg vo]/dt = [i1, i_up - i_down, i_pass - ILOAD - vo / rdiv_ohm - i_ccf]
 
-    C = [ cv1_F + cm1      0                                -cm1
-          0                cgate_F + cgate_vin_F + cgate_vout_F   -cgate_vout_F
-          -cm1             -cgate_vout_F                    cout_F + cm1 + cgate_vout_F ]
+    C = [ cv1_F + cm1      0                       -cm1
+          0                cgate_F + cvin + cvout  -cvout
+          -cm1             -cvout                  cout_F + cm1 + cvout ]
 
 v1 is V1 less its level at rest. The error of the loop is
 ``e = beta vo - target`` with beta = 0.5 and
@@ -69,34 +70,61 @@ v1 is V1 less its level at rest. The error of the loop is
     target = VREF + offset_v + (code - 16) trim_step_v - (rout_ohm ILOAD - line_reg (VIN - vin_nominal_V)) / 2
 
 so the static load and line regulation are written into the reference and
-the loop itself has no static error. The stages are:
+the loop itself has no static error. Stage 1 and the Ccf branch are:
 
 ::
 
-    split  = tail_A / 2 tanh(pair_gm_S e / tail_A)          each side of the pair
-    i1     = 2 split                                          into V1
-    mirror = MN4's current, mirror_A - split through the pole mirror_pole_Hz of node M
-    i_down = pulldown_A (mirror / mirror_A) ^ (pulldown_gm_S / pulldown_A) / (mirror_gm_S / mirror_A)
-    i_up   = pullup_ratio stage2_A (1 + stage2_gm_S v1 / (2 stage2_A))^2,   0 below cut-off
+    split  = tail_A / 2 tanh(pair_gm_S e / tail_A)              each side of the pair
+    i_ccf  = (vo - v_ccf) / (rcf_ohm + 1 / cascode_gm_S),  at least -(mirror_A - split)
+    d v_ccf / dt = i_ccf / ccf_F
+    mirror = MN4's current, mirror_A - split + i_ccf through the pole mirror_pole_Hz of node M
+    i1     = split - (mirror - mirror_A)                        into V1
+
+The Ccf current enters Y, the diode side of the mirror, so MN5 hands it to V1
+with the sign opposite to Cm1's. Out of Y it can take no more than the
+diode's current, because MN4 then turns off. Stage 2 and its class-AB drive
+are:
+
+::
+
+    m      = ln(mirror / mirror_A) mirror_A / mirror_gm_S       node M from rest
+    mf     = m through the pole filter_pole_Hz                   Rf and Cf
+    i08    = pulldown_A exp(pulldown_gm_S / pulldown_A mf)
+    ref    = pullref_A i08 / pulldown_A                          M10
+    i05    = stage2_A (1 + stage2_gm_S v1 / (2 stage2_A))^2,  0 below cut-off
+    short  = ref - i05                                           charges PULL
+    excess = i05 - push_ref_ratio ref                            charges PUSH
+    i_up   = pullup_ratio i05 + push_ratio excess               push term once PUSH is on
+    i_down = i08 + pull_ratio short                              pull term once PULL is on
+
+PULL is integrated on ``pull_F`` from ``pull_rest_V`` and held there from
+below, and M11 conducts once it reaches M14's threshold ``pull_on_V``. PUSH
+is the same, counted as VIN - PUSH. This dead time of a few tens of ns is
+what keeps the pull-down out of the first part of the undershoot on the
+transistors. The pass device is
+
+::
+
     i_sat  = pass_is_A (ln(1 + exp((VIN - vg - pass_vt_V) / pass_slope_V)))^2
     i_pass = i_sat tanh((VIN - vo) / (i_sat ron_ohm))
 
-M08 and MN4 sit near weak inversion, so M08's current follows MN4's to the
-power of the ratio of their gm/Id (1.25 at tt). The pass device is an EKV
-curve fitted to its Vsg from 100 uA to 20 mA, and the tanh gives the triode
-region, so that in dropout VOUT = VIN - ILOAD x ron_ohm. GATE is kept between
-0 and VIN, and V1 between 0 and VIN (V1 rests at ``v1_rest_V``, 0.9 V, a
+an EKV curve fitted to its Vsg from 100 uA to 20 mA, with a tanh for the
+triode region, so that in dropout VOUT = VIN - ILOAD x ron_ohm. Its gate
+capacitances cvin and cvout go linearly in Vsg from their figures at 100 uA
+to those at 20 mA, and C is rebuilt at every substep. GATE is kept between 0
+and VIN, and V1 between 0 and VIN (V1 rests at ``v1_rest_V``, 0.9 V, a
 design value from the bias bench's 0.80 to 0.96 V), so the loop does not
 wind up while VIN is in dropout.
 
-The Miller capacitance (Cm1 with Ccf) is not a design value in the model. It
-is taken from the measured loop gain, whose integrator below the crossing is
-beta gm / (2 pi f cm1), so ``cm1 = beta pair_gm_S / (2 pi integrator_Hz)``
-(11.0 pF at tt, 12.1 pF at slow_hot with the worst-case capacitors).
+Cm1 is not taken from the drawing. Below the Ccf branch's corner the loop
+gain is the integrator beta gm / (2 pi f (Cm1 - Ccf)), so
+``cm1 = beta pair_gm_S / (2 pi integrator_Hz) + ccf_F`` (6.91 pF at tt,
+against 7.26 pF from AC on the stage 1 cell, which the bench prints as a
+check).
 
 While CAL is high, or EN or VDDL is low, VOUT is held at 0, GATE at VIN and V1
 at its level at rest. When CAL falls the output rises as the loop pulls GATE
-down, at about 0.6 V/us between 0.3 and 0.9 V.
+down.
 
 Calibration
 -----------
@@ -132,9 +160,11 @@ as default, and a plusarg of the same name overrides it
 (``+pass_vt_V=0.54``). The model bench prints each one under that name and
 passes them all to the model. Device figures are at 100 uA, mid code, from
 the schematic core, because extraction renumbers the devices; the extraction
-adds capacitance only, so the operating point is the same. Everything else
+adds capacitance only, so the operating point is the same (V1 reads 0.956 V
+extracted and 0.948 V schematic at tt). Everything else
 uses the extracted core. The defaults, and the tt column below, are the model
-bench's figures at tt in .ci/run on a clean clone of the present design.
+bench's figures from ``signoff sim signoff/skaldo.toml model --corner tt
+--samples 0`` on the present design.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +176,7 @@ bench's figures at tt in .ci/run on a clean clone of the present design.
    * - integrator_Hz
      - K of the loop gain K / f below the crossing, 100 uA
      - loop broken at FB as in the stability bench, fit of K / (j f) x (1 + j f/fz) / (pair)
-     - 217 kHz
+     - 615 kHz
    * - tail_A, pair_gm_S
      - stage 1 tail current, gm of each input device
      - operating point, MP0 and MPF
@@ -157,19 +187,51 @@ bench's figures at tt in .ci/run on a clean clone of the present design.
      - 2.92 uA, 35.3 uA/V
    * - mirror_pole_Hz
      - pole of node M
-     - v(M) / v(FB) in the loop-gain run, 3 dB point
-     - 20.5 MHz
+     - MN4's gm over the gate capacitance (cgg) of MN4 and MN5
+     - 17.1 MHz
+   * - ccf_F, rcf_ohm
+     - Ccf and Rcf
+     - AC at 1 MHz on the stage 1 and buffer cells, ports held at their levels at 100 uA, current into Y
+     - 3.00 pF, 14.9 kOhm
+   * - cascode_gm_S
+     - MN6, the impedance of Y
+     - operating point
+     - 62.7 uA/V
+   * - filter_pole_Hz
+     - Rf and Cf with the gates on MF
+     - v(MF) / v(M) in the loop-gain run, 3 dB point
+     - 13.3 kHz
    * - pulldown_A, pulldown_gm_S
      - M08
      - operating point
-     - 7.66 uA, 115 uA/V
+     - 14.7 uA, 224 uA/V
    * - stage2_A, stage2_gm_S, pullup_ratio
      - M05, and M06 / M05
      - operating point
-     - 3.85 uA, 21.2 uA/V, 1.99
+     - 4.92 uA, 26.9 uA/V, 2.99
+   * - pullref_A
+     - M10, the class-AB reference
+     - operating point
+     - 3.27 uA
+   * - pull_rest_V, pull_on_V
+     - PULL at rest, M14's threshold
+     - operating point, vth of M14
+     - 0.122 V, 0.617 V
+   * - push_rest_V, push_on_V
+     - VIN - PUSH at rest, M17's threshold
+     - operating point, vth of M17
+     - 71.5 mV, 0.661 V
+   * - pull_F, push_F
+     - capacitance of PULL and PUSH
+     - cgg of M08 x 42 / 32 and of M06 x 22 / 30 (gate widths of M11 with M14 and of M18 with M17)
+     - 94.5 fF, 63.5 fF
+   * - pull_ratio, push_ratio, push_ref_ratio
+     - M11 / M14, M18 / M17, M15 / M12
+     - schematic (not passed by the bench)
+     - 20, 10, 2.3
    * - pass_vt_V, pass_slope_V, pass_is_A
      - EKV curve of the pass device
-     - Vsg at eight loads from 100 uA to 20 mA, closed loop (fit within 1.7%)
+     - Vsg at eight loads from 100 uA to 20 mA, closed loop
      - 0.567 V, 69.8 mV, 0.408 mA
    * - ron_ohm
      - pass device at the dropout point
@@ -178,19 +240,27 @@ bench's figures at tt in .ci/run on a clean clone of the present design.
    * - rout_ohm
      - DC output resistance
      - VOUT at 100 uA, 1 mA and 20 mA, fitted line
-     - 1.38 mOhm
+     - 1.45 mOhm
    * - line_reg
      - dVOUT / dVIN above dropout
      - VIN sweep at 20 mA, from 0.1 V above dropout to the corner's VIN
-     - -9.6e-5
+     - -8.6e-5
    * - vin_nominal_V
      - VIN of the figures
      - the corner
      - 1.8 V
    * - cgate_vin_F, cgate_vout_F
-     - GATE to VIN and to VOUT (Cm2 and Cgd)
+     - GATE to VIN and to VOUT (Cm2 and Cgd), 100 uA
      - AC on the pass cell at the gate voltage of 100 uA
-     - 2.09 pF, 6.33 pF
+     - 2.09 pF, 2.33 pF
+   * - cgate_vin_20m_F, cgate_vout_20m_F
+     - the same at 20 mA
+     - AC on the pass cell at the gate voltage of 20 mA
+     - 2.75 pF, 3.04 pF
+   * - vsg_100u_V, vsg_20m_V
+     - Vsg of the pass device at the two loads
+     - operating points
+     - 0.540 V, 1.052 V
    * - cout_F, rdiv_ohm
      - domain capacitance with the VOUT wiring, divider
      - design
@@ -198,7 +268,7 @@ bench's figures at tt in .ci/run on a clean clone of the present design.
    * - offset_v
      - stage 1's offset, input-referred, positive when it raises VOUT
      - operating points at 1 mA (1.2 kOhm), code 16: VOUT / 2 - VREF with the load regulation taken out
-     - 1.15 mV
+     - 1.16 mV
    * - trim_step_v
      - trim step, input-referred, positive when a higher code raises VOUT
      - the same points at codes 15 and 17: (VOUT(17) - VOUT(15)) / 4
@@ -214,8 +284,16 @@ bench's figures at tt in .ci/run on a clean clone of the present design.
 
 The bench also prints figures that the model does not take, as checks: the
 transistors' crossing, zero and complex pair at 100 uA beside the model's own
-(its node equations linearised at the same load), the crossing at 20 mA, the
-pass device's gate capacitance at 20 mA, and the start-up slew of both.
+(its node equations linearised at the same load), the crossing at 20 mA,
+Cm1 from the stage 1 cell, and the start-up slew of both.
+
+Every operating point of the bench runs ngspice's pseudo-transient for
+200 us (``optran``). Gmin and source stepping fail on the extracted rhigh
+chain of Rf, and the default fallback of 10 us leaves MF, behind a time
+constant of about 12 us, tens of mV from rest. With it, the transistors'
+load step at tt started with MF 41 mV below M and V1 at 0.84 V instead of
+0.95 V, and read 263.6 mV under and 160.6 mV over instead of 203.3 and
+139.1 mV.
 
 Agreement
 ---------
@@ -226,10 +304,8 @@ step on the model after calibration. Each deviation is the largest
 ``|VOUT - level before the step|`` in its window, and ``step_error_pct`` is the
 larger over both directions of ``|model - transistors| / transistors``. The
 specification's limit is 20% at every corner. The figures below come from
-the model bench in ``signoff run signoff/skaldo.toml`` of .ci/run on a clean
-clone of the present design, one corner a job, with the core extracted and the
-other blocks as schematics. ``make model-tt`` (or any other corner's name)
-makes the same run into build/model.
+``signoff sim signoff/skaldo.toml model --corner X --samples 0`` on the present
+design, with the core extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -239,38 +315,33 @@ makes the same run into build/model.
      - Overshoot, transistors / model (mV)
      - step_error_pct
      - Pair at 100 uA, transistors / model
-     - Run time in CI
    * - tt
-     - 176.1 / 159.6
-     - 151.9 / 140.1
-     - 9.38
-     - 1.53 MHz, Q 0.76 / 1.53 MHz, Q 0.71
-     - 1 min 49 s
+     - 203.3 / 160.9
+     - 139.1 / 133.3
+     - 20.88
+     - 2.47 MHz, Q 0.97 / 2.70 MHz, Q 0.75
    * - slow_cold
-     - 147.1 / 132.2
-     - 131.2 / 119.8
-     - 10.14
-     - 1.68 MHz, Q 0.70 / 1.68 MHz, Q 0.65
-     - 2 min 37 s
+     - not measured
+     - not measured
+     - none
+     - the model's VOUT did not reach 0.9 V after calibration
    * - slow_hot
-     - 228.3 / 211.0
-     - 212.1 / 197.4
-     - 7.59
-     - 1.19 MHz, Q 0.71 / 1.20 MHz, Q 0.66
-     - 2 min 10 s
+     - not run
+     -
+     -
+     -
    * - fast_hot
-     - 206.3 / 189.1
-     - 170.0 / 156.7
-     - 8.34
-     - 1.47 MHz, Q 0.90 / 1.46 MHz, Q 0.84
-     - 1 min 40 s
+     - not run
+     -
+     -
+     -
 
-The model's deviations are 7.6 to 10.1% smaller than the transistors' at
-every corner and in both directions, so some slowness of the transistors is
-still missing from it. The run time is for one thread with eight jobs sharing
-the machine's eight cores; in the tt run the transistors' load step, at 5 ns
-steps as in the load_step bench, took 1 min 40 s beside the block benches, and
-the model's own step 7 s.
+At tt the model's undershoot is 21% smaller than the transistors', which is
+just outside the limit, and its complex pair is better damped (Q 0.75
+against 0.97). The overshoot window is set on both by the ring-back below
+the level after the release (transistors 120.2 mV above, 139.1 mV below).
+After calibration the model settles with a slow tail from M08's filter
+(VOUT 0.5 mV low 1 us after release, 0.2 mV low 10 us later).
 
 The model bench also compares the code that the model stores with the
 transistors' code at the same corner (``code_difference``, at most one step).
@@ -295,11 +366,11 @@ slow_cold. The figures below come from ``signoff sim signoff/skaldo.toml model
      - Model's code
      - step_error_pct
    * - tt
-     - 1.147
+     - 1.160
      - 1.690
      - 15
      - 15
-     - 9.38
+     - 20.88
    * - slow_cold
      - 1.406
      - 1.577
@@ -318,6 +389,10 @@ slow_cold. The figures below come from ``signoff sim signoff/skaldo.toml model
      - 15
      - 15
      - 8.34
+
+The tt row is from the present design; the other rows are from the design
+before the loop was reworked (M08 unfiltered, no class-AB drive), whose
+model bench gave the step_error_pct shown.
 
 With the trim running the other way, as the model had it before, the model
 stored code 17 with the tt figures (its Icarus step alone, same parameters),

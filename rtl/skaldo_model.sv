@@ -5,7 +5,7 @@
 // integrate the three nodes of the loop (V1, GATE and VOUT) with a fixed step,
 // writing stage 1, stage 2 and the pass device as the currents of their
 // devices. Every parameter is a variable with the typical corner's figure as
-// default, set by a plusarg of its own name (+integrator_Hz=2.2e5) as the
+// default, set by a plusarg of its own name (+integrator_Hz=6.2e5) as the
 // model bench prints it.
 module skaldo_model (
     input  real  VIN,
@@ -35,48 +35,48 @@ module skaldo_model (
     // negative, that is while VOUT would still be low. The search therefore
     // stores 16 - round(offset_v / trim_step_v), clamped to 0..31, with an
     // exact half step going to the lower code.
-    real offset_v = 1.15e-3;
+    real offset_v = 1.16e-3;
     real trim_step_v = 1.69e-3;
 
     // VIN-present trip
     real vinok_trip_V = 1.6;
 
     // Figures of the model bench (typical corner)
-    real integrator_Hz = 2.17e5;     // loop gain K / f below the crossing, 100 uA
+    real integrator_Hz = 6.15e5;     // loop gain K / f below the crossing, 100 uA
     real tail_A = 5.05e-6;           // stage 1 tail (MP0)
     real pair_gm_S = 30.2e-6;        // gm of each input device (MPF)
     real mirror_A = 2.92e-6;         // MN4, the diode on M
     real mirror_gm_S = 35.3e-6;
-    real mirror_pole_Hz = 20.5e6;    // node M, MN4's gm over the gates on M
-    real ccf_F = 3.0e-12;            // Ccf, VOUT to Y
-    real rcf_ohm = 15.0e3;           // Rcf
+    real mirror_pole_Hz = 17.1e6;    // node M, MN4's gm over the gates on M
+    real ccf_F = 3.00e-12;           // Ccf, VOUT to Y
+    real rcf_ohm = 14.9e3;           // Rcf
     real cascode_gm_S = 62.7e-6;     // MN6, into Y
     real filter_pole_Hz = 13.3e3;    // M08's gate filter, M to MF
-    real pulldown_A = 7.66e-6;       // M08, stage 2 pull-down
-    real pulldown_gm_S = 115.0e-6;
-    real stage2_A = 3.85e-6;         // M05, stage 2 input
-    real stage2_gm_S = 21.2e-6;
-    real pullup_ratio = 1.99;        // M06 / M05
+    real pulldown_A = 14.7e-6;       // M08, stage 2 pull-down
+    real pulldown_gm_S = 224.0e-6;
+    real stage2_A = 4.92e-6;         // M05, stage 2 input
+    real stage2_gm_S = 26.9e-6;
+    real pullup_ratio = 2.99;        // M06 / M05
     real pullref_A = 3.27e-6;        // M10, class-AB reference
     real pull_rest_V = 0.122;        // PULL at rest
     real pull_on_V = 0.617;          // M14's threshold
-    real pull_F = 47.7e-15;          // PULL, gates of M11 and M14
+    real pull_F = 94.5e-15;          // PULL, gates of M11 and M14
     real push_rest_V = 0.0715;       // VIN - PUSH at rest
     real push_on_V = 0.661;          // M17's threshold
-    real push_F = 36.4e-15;          // PUSH, gates of M18 and M17
+    real push_F = 63.5e-15;          // PUSH, gates of M18 and M17
     real pass_vt_V = 0.567;          // pass device EKV threshold (Vsg)
-    real pass_slope_V = 0.0699;      // 2 n Ut of the pass device
+    real pass_slope_V = 0.0698;      // 2 n Ut of the pass device
     real pass_is_A = 4.08e-4;        // EKV specific current
     real ron_ohm = 6.0;              // pass device at the dropout point, 20 mA
-    real rout_ohm = 1.38e-3;         // DC output resistance (load regulation)
-    real line_reg = -9.6e-5;         // dVOUT / dVIN above dropout
+    real rout_ohm = 1.45e-3;         // DC output resistance (load regulation)
+    real line_reg = -8.6e-5;         // dVOUT / dVIN above dropout
     real vin_nominal_V = 1.8;        // VIN of the figures
     real cgate_vin_F = 2.09e-12;     // GATE to VIN (pass Cgs and Cgb)
-    real cgate_vout_F = 6.33e-12;    // GATE to VOUT (Cm2 and Cgd)
+    real cgate_vout_F = 2.33e-12;    // GATE to VOUT (Cm2 and Cgd)
     real cgate_vin_20m_F = 2.75e-12; // the same at 20 mA
     real cgate_vout_20m_F = 3.04e-12;
     real vsg_100u_V = 0.540;         // pass device Vsg at 100 uA and 20 mA
-    real vsg_20m_V = 0.800;
+    real vsg_20m_V = 1.052;
 
     // Class-AB ratios, fixed by the schematic
     real pull_ratio = 20.0;          // M11 / M14
