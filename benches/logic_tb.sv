@@ -15,7 +15,9 @@ module logic_tb;
     localparam int DONE_PERIODS = 14;
     localparam int DONE_TIMEOUT = 40;
     localparam real DONE_TOLERANCE = 2.0;
-    localparam real SETTLE = 10000.0;
+    // M08's gate filter leaves a tail of about 12 us after the release, on
+    // the transistors as in the model, so VOUT is read 30 us after DONE
+    localparam real SETTLE = 30000.0;
     localparam real SETTLING_ALLOWANCE = 0.1e-3;
     localparam real WATCHDOG = 50.0e6;
     localparam real CLAMP_LEVEL = 0.05;
