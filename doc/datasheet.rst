@@ -4,9 +4,11 @@ skaldo datasheet
 skaldo is a capacitor-less 1.2 V low-dropout regulator on IHP SG13G2 for one
 processor core domain. It supplies 100 uA to 20 mA into the domain's 100 pF
 of on-chip capacitance from VIN of 1.7 to 3.6 V, at -40 to 105 C, with no
-external capacitor. A pMOS-input first stage with a common-gate current
-buffer in its load drives a push-pull second stage and a 2.4 mm pMOS pass
-device, and an rppd divider sets VOUT to twice VREF. At every enable a
+external capacitor. A pMOS-input first stage drives a push-pull second stage
+with a class-AB drive of GATE and a 2.4 mm pMOS pass device, and an rppd
+divider sets VOUT to twice VREF. The loop is damped by Q-reduction: Ccf with
+Rcf feeds VOUT into the diode side of the first-stage mirror, whose current
+buffer hands that current to V1 inverted. At every enable a
 successive-approximation FSM trims the first stage's offset through a 5-bit
 current-steering DAC, using the amplifier as its own comparator, and then
 releases the loop.
@@ -18,9 +20,9 @@ releases the loop.
      VFB ─── divider ───┤  GATE <- VIN, VOUT <- VSS)    │
        ^                v                                v
        │   IBIAS ─> stage1 ── V1 ──> stage2 ── GATE ──> pass ──┬── VOUT (100 pF, load)
-       │             │  ^  M ────────^ (feed-forward)   Cm2 ──┤
+       │             │  ^  M ─ Rf,Cf ─^ (M08, class AB) Cm2 ──┤
        │   trimdac ──┘  │ X,Y                                  │
-       │    ^           buffer (MN3/MN6, Ccf to VOUT) <────────┤
+       │    ^           buffer (MN3/MN6; Ccf+Rcf VOUT -> Y) <──┤
        │    │                     Cm1: V1 <-> VOUT <───────────┤
        │  levelshift x7 <── skaldo_cal (SV FSM, VDDL) <── CMP ── sense (V1 reset to VR1, CAL)
        │                        ^ VINOK <── vinok (3/8 VIN against VREF)
@@ -656,8 +658,9 @@ Layout
 
 .. figure:: core_layout.png
 
-   The core (stage 1, buffer, stage 2, trim DAC, Cm1 and Ccf), 160 by 340 um,
-   drawn by layout/core.tcl in Magic (``make layout-png``).
+   The core (stage 1, buffer, stage 2 with its class-AB drive, trim DAC, and
+   Cm1, Cmm, Ccf, Rcf, Rf and Cf), drawn by layout/core.tcl in Magic, with the
+   resistor bars from the kit's KLayout PCells (``make layout-png``).
 
 .. figure:: skaldo_cal_layout.png
 
