@@ -4,7 +4,7 @@
 # A variant that misses a row makes signoff exit 1, which must not stop the table.
 ABLATION_VARIANTS := baseline ccf_out rcf_short cm2_out filter_out
 ABLATION_CORNERS := tt fast_hot
-ABLATION_SOURCES := Makefile xschem spice benches meas signoff mk tests tools
+ABLATION_SOURCES := Makefile xschem spice benches meas signoff mk tests tools layout
 
 ablation_patch_baseline :=
 ablation_patch_ccf_out := tests/faults/ccf_missing.patch
