@@ -94,7 +94,7 @@ iload VOUT 0 pwl(0 100u $t_up 100u [expr {$t_up + 1e-6}] 20m $t_down 20m [expr {
 set num_threads=1
 $settle
 tran 5n $t_end 15u
-write $dir/transistor_step.raw vout
+write $dir/transistor_step.raw vout v(xdut.gate) v(xdut.xopen.v1) v(xdut.xopen.xcore.m)
 .endc
 .end"
 set ::env(ROOT) $root

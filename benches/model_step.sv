@@ -43,7 +43,7 @@ module model_step;
         $finish;
     end
 
-    always #1 if ($realtime >= 1000) $fwrite(file, "%.4e %.7e\n", $realtime * 1.0e-9, vout);
+    always #1 if ($realtime >= 1000) $fwrite(file, "%.4e %.7e %.7e %.7e\n", $realtime * 1.0e-9, vout, dut.vg, dut.v1);
 
     always @(posedge done) $display("code %0d", dut.trim);
 
