@@ -210,6 +210,9 @@ cd $dir
         stage2_A     xstage2.xm05.nsg13_hv_nmos ids
         stage2_gm_S  xstage2.xm05.nsg13_hv_nmos gm
         pullup_A     xstage2.xm06.nsg13_hv_pmos ids
+        pullup_vdsat_V xstage2.xm06.nsg13_hv_pmos vdss
+        pulldown_gds_S xstage2.xm08.nsg13_hv_nmos gds
+        pulldown_vdsat_V xstage2.xm08.nsg13_hv_nmos vdss
         pullref_A    xstage2.xm10.nsg13_hv_nmos ids
         cascode_gm_S xbuffer.xmn6.nsg13_hv_nmos gm
         mirror_gate_F xstage1.xmn4.nsg13_hv_nmos cgg
@@ -365,7 +368,8 @@ write $dir/startup.raw vout
 
     # Parameters, in the model's own names
     set parameters [dict create integrator_Hz [dict get $loop 100u k]]
-    foreach name {tail_A pair_gm_S mirror_A mirror_gm_S pulldown_A pulldown_gm_S stage2_A stage2_gm_S} {
+    foreach name {tail_A pair_gm_S mirror_A mirror_gm_S pulldown_A pulldown_gm_S pulldown_gds_S
+            pulldown_vdsat_V stage2_A stage2_gm_S pullup_vdsat_V} {
         dict set parameters $name [dict get $device_at $name]
     }
     set pi [expr {acos(-1)}]
@@ -444,6 +448,10 @@ write $dir/startup.raw vout
         set to_vin [expr {$cgate_vin_F + $x * ($cgate_vin_20m_F - $cgate_vin_F)}]
         set to_vout [expr {$cgate_vout_F + $x * ($cgate_vout_20m_F - $cgate_vout_F)}]
         set branch_ohm [expr {$rcf_ohm + 1.0 / $cascode_gm_S}]
+
+        # stage 2's output conductance: M08's gds and M06 leaving saturation
+        set pullup [expr {$pullup_ratio * $stage2_A / tanh(2 * $vsg_100u_V / $pullup_vdsat_V)}]
+        set g_out [expr {$pulldown_gds_S + $pullup * 2 / $pullup_vdsat_V / cosh(2 * $vsg / $pullup_vdsat_V) ** 2}]
         set freqs {}
         set loop {}
         for {set i 0} {$i <= 320} {incr i} {
@@ -460,7 +468,7 @@ write $dir/startup.raw vout
             lassign $branch out_re out_im
             set a [list \
                 [list [list 0 [expr {$w * ($cv1_F + $cm1)}]] {0 0} [list $v1_re [expr {$v1_im - $w * $cm1}]]] \
-                [list [list [expr {-$gm2}] 0] [list 0 [expr {$w * ($cgate_F + $to_vin + $to_vout)}]] \
+                [list [list [expr {-$gm2}] 0] [list $g_out [expr {$w * ($cgate_F + $to_vin + $to_vout)}]] \
                     [list $gate_re [expr {$gate_im - $w * $to_vout}]]] \
                 [list [list 0 [expr {-$w * $cm1}]] [list $gmp [expr {-$w * $to_vout}]] \
                     [list [expr {1 / $rdiv_ohm + $out_re}] [expr {$w * ($cout_F + $cm1 + $to_vout) + $out_im}]]]]

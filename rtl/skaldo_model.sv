@@ -57,6 +57,9 @@ module skaldo_model (
     real stage2_A = 4.92e-6;         // M05, stage 2 input
     real stage2_gm_S = 26.9e-6;
     real pullup_ratio = 2.99;        // M06 / M05
+    real pullup_vdsat_V = 0.2;       // M06's saturation voltage at rest
+    real pulldown_gds_S = 1.4e-6;    // M08's output conductance at rest
+    real pulldown_vdsat_V = 0.2;     // M08's saturation voltage at rest
     real pullref_A = 3.27e-6;        // M10, class-AB reference
     real pull_rest_V = 0.122;        // PULL at rest
     real pull_on_V = 0.617;          // M14's threshold
@@ -131,6 +134,12 @@ module skaldo_model (
         return saturated * $tanh(vsd / (saturated * ron_ohm));
     endfunction
 
+    // Stage 2's output devices leave saturation: tanh(2 Vds / Vdsat) follows
+    // M06's current within 1% from Vsd 0.05 to 0.35 V at fast_hot
+    function automatic real triode(input real vds, input real vdsat);
+        return vds <= 0.0 ? 0.0 : $tanh(2.0 * vds / vdsat);
+    endfunction
+
     // Parameters from plusargs
     function automatic real take(input string name, input real value);
         real given;
@@ -168,6 +177,9 @@ module skaldo_model (
         stage2_A = take("stage2_A", stage2_A);
         stage2_gm_S = take("stage2_gm_S", stage2_gm_S);
         pullup_ratio = take("pullup_ratio", pullup_ratio);
+        pullup_vdsat_V = take("pullup_vdsat_V", pullup_vdsat_V);
+        pulldown_gds_S = take("pulldown_gds_S", pulldown_gds_S);
+        pulldown_vdsat_V = take("pulldown_vdsat_V", pulldown_vdsat_V);
         pass_vt_V = take("pass_vt_V", pass_vt_V);
         pass_slope_V = take("pass_slope_V", pass_slope_V);
         pass_is_A = take("pass_is_A", pass_is_A);
@@ -238,7 +250,7 @@ module skaldo_model (
     real dt, target, error_v, split, i1, mirror, drive, i_stage2, i_up, i_down, i_pass;
     real m_v, mf_v, i_pulldown, i_pullref, shortfall, excess, v_pull, v_push;
     real v_ccf, i_ccf, i_diode;
-    real f1, fg, fo, vin_now, iload_now;
+    real f1, fg, fo, vin_now, iload_now, vg_rest;
 
     initial begin
         #0;
@@ -268,6 +280,7 @@ module skaldo_model (
             v_push = push_rest_V;
             v_ccf = 0.0;
         end else begin
+            vg_rest = vin_now - vsg_100u_V;
             target = VREF + offset_v + ($itor(trim) - 16.0) * trim_step_v
                 - 0.5 * (rout_ohm * iload_now - line_reg * (vin_now - vin_nominal_V));
             for (int k = 0; k < substeps; k++) begin
@@ -303,9 +316,11 @@ module skaldo_model (
                 i_up = pullup_ratio * i_stage2;
                 if (v_push >= push_on_V && excess > 0.0)
                     i_up = i_up + push_ratio * excess;
-                i_down = i_pulldown;
+                i_down = i_pulldown * (1.0 + pulldown_gds_S / pulldown_A * (vg - vg_rest));
                 if (v_pull >= pull_on_V && shortfall > 0.0)
                     i_down = i_down + pull_ratio * shortfall;
+                i_up = i_up * triode(vin_now - vg, pullup_vdsat_V) / triode(vsg_100u_V, pullup_vdsat_V);
+                i_down = i_down * triode(vg, pulldown_vdsat_V) / triode(vin_nominal_V - vsg_100u_V, pulldown_vdsat_V);
                 i_pass = pass_current(vin_now - vg, vin_now - vo);
                 capacitances(vin_now - vg);
 
