@@ -246,7 +246,9 @@ module skaldo_model (
     // The class-AB devices compare copies of M05 (M13, M16) with M10's
     // reference on MF: M11 sinks pull_ratio times the shortfall of M05's
     // current below pullref_A, M18 sources push_ratio times its excess over
-    // push_ref_ratio x pullref_A. Both are off at rest.
+    // push_ref_ratio x pullref_A. Both are off at rest. The pull-up and the
+    // pull-down lose current as GATE nears their rails, and M08's output
+    // conductance leaves V1 slightly lower at heavy load.
     real dt, target, error_v, split, i1, mirror, drive, i_stage2, i_up, i_down, i_pass;
     real m_v, mf_v, i_pulldown, i_pullref, shortfall, excess, v_pull, v_push;
     real v_ccf, i_ccf, i_diode;
@@ -320,7 +322,7 @@ module skaldo_model (
                 if (v_pull >= pull_on_V && shortfall > 0.0)
                     i_down = i_down + pull_ratio * shortfall;
                 i_up = i_up * triode(vin_now - vg, pullup_vdsat_V) / triode(vsg_100u_V, pullup_vdsat_V);
-                i_down = i_down * triode(vg, pulldown_vdsat_V) / triode(vin_nominal_V - vsg_100u_V, pulldown_vdsat_V);
+                i_down = i_down * triode(vg, pulldown_vdsat_V) / triode(vg_rest, pulldown_vdsat_V);
                 i_pass = pass_current(vin_now - vg, vin_now - vo);
                 capacitances(vin_now - vg);
 
