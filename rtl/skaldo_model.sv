@@ -57,9 +57,9 @@ module skaldo_model (
     real stage2_A = 4.92e-6;         // M05, stage 2 input
     real stage2_gm_S = 26.9e-6;
     real pullup_ratio = 2.99;        // M06 / M05
-    real pullup_vdsat_V = 0.2;       // M06's saturation voltage at rest
-    real pulldown_gds_S = 1.4e-6;    // M08's output conductance at rest
-    real pulldown_vdsat_V = 0.2;     // M08's saturation voltage at rest
+    real pullup_vdsat_V = 0.164;     // M06's saturation voltage at rest
+    real pulldown_gds_S = 1.70e-6;   // M08's output conductance at rest
+    real pulldown_vdsat_V = 0.135;   // M08's saturation voltage at rest
     real pullref_A = 3.27e-6;        // M10, class-AB reference
     real pull_rest_V = 0.122;        // PULL at rest
     real pull_on_V = 0.617;          // M14's threshold
