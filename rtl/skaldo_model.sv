@@ -135,7 +135,7 @@ module skaldo_model (
     endfunction
 
     // Stage 2's output devices leave saturation: tanh(2 Vds / Vdsat) follows
-    // M06's current within 1% from Vsd 0.05 to 0.35 V at fast_hot
+    // M06's current within 3% of the rest current from Vsd 0.05 to 0.35 V at fast_hot
     function automatic real triode(input real vds, input real vdsat);
         return vds <= 0.0 ? 0.0 : $tanh(2.0 * vds / vdsat);
     endfunction
