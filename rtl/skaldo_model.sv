@@ -5,7 +5,7 @@
 // integrate the three nodes of the loop (V1, GATE and VOUT) with a fixed step,
 // writing stage 1, stage 2 and the pass device as the currents of their
 // devices. Every parameter is a variable with the typical corner's figure as
-// default, set by a plusarg of its own name (+integrator_Hz=6.2e5) as the
+// default, set by a plusarg of its own name (+integrator_Hz=6.7e5) as the
 // model bench prints it.
 module skaldo_model (
     input  real  VIN,
@@ -42,7 +42,7 @@ module skaldo_model (
     real vinok_trip_V = 1.6;
 
     // Figures of the model bench (typical corner)
-    real integrator_Hz = 6.15e5;     // loop gain K / f below the crossing, 100 uA
+    real integrator_Hz = 6.72e5;     // loop gain K / f below the crossing, 100 uA
     real tail_A = 5.05e-6;           // stage 1 tail (MP0)
     real pair_gm_S = 30.2e-6;        // gm of each input device (MPF)
     real mirror_A = 2.92e-6;         // MN4, the diode on M
@@ -61,7 +61,7 @@ module skaldo_model (
     real pulldown_gds_S = 1.70e-6;   // M08's output conductance at rest
     real pulldown_vdsat_V = 0.135;   // M08's saturation voltage at rest
     real pullref_A = 3.27e-6;        // M10, class-AB reference
-    real pull_rest_V = 0.122;        // PULL at rest
+    real pull_rest_V = 0.165;        // PULL at rest
     real pull_on_V = 0.617;          // M14's threshold
     real pull_F = 94.5e-15;          // PULL, gates of M11 and M14
     real push_rest_V = 0.0715;       // VIN - PUSH at rest
