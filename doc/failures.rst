@@ -488,3 +488,26 @@ level from time zero, and with the reworked loop the dip of the 1 mA to 20 mA
 step at 20 us is deeper than 2%, so the bench read 525 mV of dropout at
 slow_hot with VIN still at 1.7 V. The search now starts at 28 us, where VIN
 starts to fall, and the same run reads 170 mV.
+
+Model overshoot at the hot corners
+----------------------------------
+
+With the reworked loop, the model bench read step_error_pct of 22.8 at
+slow_hot and 35.0 at fast_hot, both from the overshoot window. Saving GATE,
+V1 and M in the transistor step showed that the model's GATE went about
+10 mV higher after the 20 mA to 100 uA edge and came down later, so VOUT
+rang back 177.5 mV below its level at fast_hot against 129.1 mV on the
+transistors. GATE rests only 0.35 V below VIN at fast_hot, and M06 leaves
+saturation as GATE rises further, which the model did not have. The model
+now scales the pull-up and pull-down by tanh(2 Vds / vdsat) and gives M08 its
+output conductance, all measured at the operating point, and the same bench
+reads 10.1 at fast_hot and 12.3 at slow_hot.
+
+We also tried a third point for the pass device's gate capacitance, at 2 mA,
+because its Cgs peaks between 100 uA and 20 mA (3.04 pF at 2 mA against
+2.09 and 2.75 pF at tt) and the straight line leaves GATE about 0.7 pF light.
+It brought the undershoot within 1 to 10% at fast_hot and slow_hot but raised
+the model's overshoot to 156.2 mV (131.5 on the transistors) at fast_hot and
+220.1 mV (181.0) at slow_hot, so step_error_pct read 18.8 and 21.6. The model
+keeps the straight line until the overshoot side is understood in the same
+detail, because with the better capacitance another error on that side shows.

@@ -94,8 +94,19 @@ are:
     i05    = stage2_A (1 + stage2_gm_S v1 / (2 stage2_A))^2,  0 below cut-off
     short  = ref - i05                                           charges PULL
     excess = i05 - push_ref_ratio ref                            charges PUSH
-    i_up   = pullup_ratio i05 + push_ratio excess               push term once PUSH is on
-    i_down = i08 + pull_ratio short                              pull term once PULL is on
+    i_up   = (pullup_ratio i05 + push_ratio excess) s(VIN - vg, pullup_vdsat_V)
+    i_down = (i08 (1 + pulldown_gds_S / pulldown_A (vg - vg_rest)) + pull_ratio short) s(vg, pulldown_vdsat_V)
+    s(v, vdsat) = tanh(2 v / vdsat) / tanh(2 v_rest / vdsat)
+
+The push term counts once PUSH is on, and the pull term once PULL is on.
+The factor s takes the output devices out of saturation. At rest GATE sits
+only 0.35 V below VIN at fast_hot (vg_rest = VIN - vsg_100u_V), so M06 is
+near the edge of saturation, and when GATE overshoots towards VIN after the
+load falls, its current drops. In a DC sweep of GATE on the stage 2 cell at
+fast_hot, tanh(2 Vsd / Vdsat) follows M06's current within 3% of its rest
+current from Vsd = 50 to 350 mV. M08's output conductance makes stage 2's
+gain finite, so V1 sits about 20 mV lower at 20 mA than at 100 uA, as it does
+on the transistors, and has to climb back after the load falls.
 
 PULL is integrated on ``pull_F`` from ``pull_rest_V`` and held there from
 below, and M11 conducts once it reaches M14's threshold ``pull_on_V``. PUSH
@@ -118,8 +129,8 @@ wind up while VIN is in dropout.
 
 Cm1 is not taken from the drawing. Below the Ccf branch's corner the loop
 gain is the integrator beta gm / (2 pi f (Cm1 - Ccf)), so
-``cm1 = beta pair_gm_S / (2 pi integrator_Hz) + ccf_F`` (6.91 pF at tt,
-against 7.26 pF from AC on the stage 1 cell, which the bench prints as a
+``cm1 = beta pair_gm_S / (2 pi integrator_Hz) + ccf_F`` (6.58 pF at tt,
+against 6.76 pF from AC on the stage 1 cell, which the bench prints as a
 check).
 
 While CAL is high, or EN or VDDL is low, VOUT is held at 0, GATE at VIN and V1
@@ -176,7 +187,7 @@ bench's figures from ``signoff sim signoff/skaldo.toml model --corner tt
    * - integrator_Hz
      - K of the loop gain K / f below the crossing, 100 uA
      - loop broken at FB as in the stability bench, fit of K / (j f) x (1 + j f/fz) / (pair)
-     - 615 kHz
+     - 672 kHz
    * - tail_A, pair_gm_S
      - stage 1 tail current, gm of each input device
      - operating point, MP0 and MPF
@@ -209,6 +220,14 @@ bench's figures from ``signoff sim signoff/skaldo.toml model --corner tt
      - M05, and M06 / M05
      - operating point
      - 4.92 uA, 26.9 uA/V, 2.99
+   * - pullup_vdsat_V
+     - M06's saturation voltage
+     - operating point, vdss
+     - 0.164 V
+   * - pulldown_gds_S, pulldown_vdsat_V
+     - M08's output conductance and saturation voltage
+     - operating point, gds and vdss
+     - 1.70 uA/V, 0.135 V
    * - pullref_A
      - M10, the class-AB reference
      - operating point
@@ -216,7 +235,7 @@ bench's figures from ``signoff sim signoff/skaldo.toml model --corner tt
    * - pull_rest_V, pull_on_V
      - PULL at rest, M14's threshold
      - operating point, vth of M14
-     - 0.122 V, 0.617 V
+     - 0.165 V, 0.617 V
    * - push_rest_V, push_on_V
      - VIN - PUSH at rest, M17's threshold
      - operating point, vth of M17
@@ -316,30 +335,35 @@ design, with the core extracted and the other blocks as schematics.
      - step_error_pct
      - Pair at 100 uA, transistors / model
    * - tt
-     - 203.3 / 160.9
-     - 139.1 / 133.3
-     - 20.88
-     - 2.47 MHz, Q 0.97 / 2.70 MHz, Q 0.75
+     - 192.5 / 162.6
+     - 127.1 / 123.2
+     - 15.5
+     - 2.29 MHz, Q 0.89 / 2.65 MHz, Q 0.70
    * - slow_cold
-     - not measured
-     - not measured
-     - none
-     - the model's VOUT did not reach 0.9 V after calibration
+     - 158.7 / 129.1
+     - 99.7 / 91.7
+     - 18.6
+     - 2.57 MHz, Q 0.80 / 3.05 MHz, Q 0.63
    * - slow_hot
-     - not run
-     -
-     -
-     -
+     - 242.6 / 212.7
+     - 181.0 / 201.4
+     - 12.3
+     - 1.82 MHz, Q 0.84 / 2.14 MHz, Q 0.66
    * - fast_hot
-     - not run
-     -
-     -
-     -
+     - 202.9 / 198.1
+     - 131.5 / 144.7
+     - 10.1
+     - 2.13 MHz, Q 0.94 / 2.41 MHz, Q 0.78
 
-At tt the model's undershoot is 21% smaller than the transistors', which is
-just outside the limit, and its complex pair is better damped (Q 0.75
-against 0.97). The overshoot window is set on both by the ring-back below
-the level after the release (transistors 120.2 mV above, 139.1 mV below).
+Every corner is now within the limit. The undershoot sets the error at tt,
+slow_cold and slow_hot, where the model's is 12 to 19% smaller, and the
+overshoot at fast_hot, where it is 10% larger. The model's pair at 100 uA is
+still 13 to 19% higher than the transistors' and better damped at every
+corner, for a reason not yet found. A third point for the pass device's gate
+capacitance (see the limits below) deepens the model's undershoot but moves
+the hot corners' error to the overshoot side (see the design failure notes,
+section "Model overshoot at the hot corners").
+
 After calibration the model settles with a slow tail from M08's filter
 (VOUT 0.5 mV low 1 us after release, 0.2 mV low 10 us later).
 
@@ -366,33 +390,29 @@ slow_cold. The figures below come from ``signoff sim signoff/skaldo.toml model
      - Model's code
      - step_error_pct
    * - tt
-     - 1.160
+     - 1.155
      - 1.690
      - 15
      - 15
-     - 20.88
+     - 15.5
    * - slow_cold
-     - 1.406
-     - 1.577
+     - 1.003
+     - 1.571
      - 15
      - 15
-     - 10.14
+     - 18.6
    * - slow_hot
-     - 1.436
-     - 1.951
+     - 1.453
+     - 1.950
      - 15
      - 15
-     - 7.58
+     - 12.3
    * - fast_hot
-     - 1.467
+     - 1.498
      - 1.816
      - 15
      - 15
-     - 8.34
-
-The tt row is from the present design; the other rows are from the design
-before the loop was reworked (M08 unfiltered, no class-AB drive), whose
-model bench gave the step_error_pct shown.
+     - 10.1
 
 With the trim running the other way, as the model had it before, the model
 stored code 17 with the tt figures (its Icarus step alone, same parameters),
@@ -421,13 +441,14 @@ ramp. benches/model_step.sv is a short example.
 Limits
 ------
 
-- The device figures are taken at 100 uA and mid code. At 20 mA the pass
-  device's gate capacitance is about 30% larger than the model's, and the
-  transistors' loop gain has more phase lag above a few MHz than the model's,
-  so the model is not meant for stability studies at heavy load.
-- Stage 2's and stage 1's output resistances are left out: the static load and
-  line regulation are written into the reference instead, so they hold for DC
-  and slow changes only.
+- The device figures are taken at 100 uA and mid code. Between 100 uA and
+  20 mA the pass device's Cgs is up to 0.7 pF above the straight line that
+  the model takes (3.04 pF at 2 mA against 2.31 pF on the line at tt), and
+  the transistors' loop gain has more phase lag above a few MHz than the
+  model's, so the model is not meant for stability studies at heavy load.
+- Stage 1's output resistance and M06's beyond its triode edge are left out:
+  the static load and line regulation are written into the reference
+  instead, so they hold for DC and slow changes only.
 - V1 is held between 0 and VIN only. In the transistors it cannot go below
   the cascode floor. The load steps of the bench stay well inside, but the
   recovery from a fault that drives the loop far from regulation is only
@@ -435,8 +456,8 @@ Limits
 - The start-up after calibration is a transient of the loop, not a slew at
   I_tail / (Cm1 + Ccf). VOUT first dips about 0.2 V below ground on the
   transistors as the clamp lets go, which the model (clamping at 0) does not
-  show, and its rise between 0.3 and 0.9 V is 0.52 to 0.71 V/us against the
-  transistors' 0.67 to 0.92 V/us over the four corners (same run).
+  show, and its rise between 0.3 and 0.9 V is 1.16 to 1.54 V/us against the
+  transistors' 1.38 to 2.98 V/us over the four corners (same runs).
 - Supply rejection beyond the static line regulation, noise, the dropout
   recovery transient and temperature drift within a run are not modelled.
 - The DAC's nonlinearity is not modelled; the trim step is one constant.
