@@ -5,7 +5,7 @@
 // integrate the three nodes of the loop (V1, GATE and VOUT) with a fixed step,
 // writing stage 1, stage 2 and the pass device as the currents of their
 // devices. Every parameter is a variable with the typical corner's figure as
-// default, set by a plusarg of its own name (+integrator_Hz=6.2e5) as the
+// default, set by a plusarg of its own name (+integrator_Hz=6.7e5) as the
 // model bench prints it.
 module skaldo_model (
     input  real  VIN,
@@ -42,7 +42,7 @@ module skaldo_model (
     real vinok_trip_V = 1.6;
 
     // Figures of the model bench (typical corner)
-    real integrator_Hz = 6.15e5;     // loop gain K / f below the crossing, 100 uA
+    real integrator_Hz = 6.72e5;     // loop gain K / f below the crossing, 100 uA
     real tail_A = 5.05e-6;           // stage 1 tail (MP0)
     real pair_gm_S = 30.2e-6;        // gm of each input device (MPF)
     real mirror_A = 2.92e-6;         // MN4, the diode on M
@@ -57,8 +57,11 @@ module skaldo_model (
     real stage2_A = 4.92e-6;         // M05, stage 2 input
     real stage2_gm_S = 26.9e-6;
     real pullup_ratio = 2.99;        // M06 / M05
+    real pullup_vdsat_V = 0.164;     // M06's saturation voltage at rest
+    real pulldown_gds_S = 1.70e-6;   // M08's output conductance at rest
+    real pulldown_vdsat_V = 0.135;   // M08's saturation voltage at rest
     real pullref_A = 3.27e-6;        // M10, class-AB reference
-    real pull_rest_V = 0.122;        // PULL at rest
+    real pull_rest_V = 0.165;        // PULL at rest
     real pull_on_V = 0.617;          // M14's threshold
     real pull_F = 94.5e-15;          // PULL, gates of M11 and M14
     real push_rest_V = 0.0715;       // VIN - PUSH at rest
@@ -131,6 +134,12 @@ module skaldo_model (
         return saturated * $tanh(vsd / (saturated * ron_ohm));
     endfunction
 
+    // Stage 2's output devices leave saturation: tanh(2 Vds / Vdsat) follows
+    // M06's current within 3% of the rest current from Vsd 0.05 to 0.35 V at fast_hot
+    function automatic real triode(input real vds, input real vdsat);
+        return vds <= 0.0 ? 0.0 : $tanh(2.0 * vds / vdsat);
+    endfunction
+
     // Parameters from plusargs
     function automatic real take(input string name, input real value);
         real given;
@@ -168,6 +177,9 @@ module skaldo_model (
         stage2_A = take("stage2_A", stage2_A);
         stage2_gm_S = take("stage2_gm_S", stage2_gm_S);
         pullup_ratio = take("pullup_ratio", pullup_ratio);
+        pullup_vdsat_V = take("pullup_vdsat_V", pullup_vdsat_V);
+        pulldown_gds_S = take("pulldown_gds_S", pulldown_gds_S);
+        pulldown_vdsat_V = take("pulldown_vdsat_V", pulldown_vdsat_V);
         pass_vt_V = take("pass_vt_V", pass_vt_V);
         pass_slope_V = take("pass_slope_V", pass_slope_V);
         pass_is_A = take("pass_is_A", pass_is_A);
@@ -234,11 +246,13 @@ module skaldo_model (
     // The class-AB devices compare copies of M05 (M13, M16) with M10's
     // reference on MF: M11 sinks pull_ratio times the shortfall of M05's
     // current below pullref_A, M18 sources push_ratio times its excess over
-    // push_ref_ratio x pullref_A. Both are off at rest.
+    // push_ref_ratio x pullref_A. Both are off at rest. The pull-up and the
+    // pull-down lose current as GATE nears their rails, and M08's output
+    // conductance leaves V1 slightly lower at heavy load.
     real dt, target, error_v, split, i1, mirror, drive, i_stage2, i_up, i_down, i_pass;
     real m_v, mf_v, i_pulldown, i_pullref, shortfall, excess, v_pull, v_push;
     real v_ccf, i_ccf, i_diode;
-    real f1, fg, fo, vin_now, iload_now;
+    real f1, fg, fo, vin_now, iload_now, vg_rest;
 
     initial begin
         #0;
@@ -268,6 +282,7 @@ module skaldo_model (
             v_push = push_rest_V;
             v_ccf = 0.0;
         end else begin
+            vg_rest = vin_now - vsg_100u_V;
             target = VREF + offset_v + ($itor(trim) - 16.0) * trim_step_v
                 - 0.5 * (rout_ohm * iload_now - line_reg * (vin_now - vin_nominal_V));
             for (int k = 0; k < substeps; k++) begin
@@ -303,9 +318,11 @@ module skaldo_model (
                 i_up = pullup_ratio * i_stage2;
                 if (v_push >= push_on_V && excess > 0.0)
                     i_up = i_up + push_ratio * excess;
-                i_down = i_pulldown;
+                i_down = i_pulldown * (1.0 + pulldown_gds_S / pulldown_A * (vg - vg_rest));
                 if (v_pull >= pull_on_V && shortfall > 0.0)
                     i_down = i_down + pull_ratio * shortfall;
+                i_up = i_up * triode(vin_now - vg, pullup_vdsat_V) / triode(vsg_100u_V, pullup_vdsat_V);
+                i_down = i_down * triode(vg, pulldown_vdsat_V) / triode(vg_rest, pulldown_vdsat_V);
                 i_pass = pass_current(vin_now - vg, vin_now - vo);
                 capacitances(vin_now - vg);
 
