@@ -173,7 +173,9 @@ Mismatch
 mismatch samples and the nominal point (``signoff sim ... --samples 30 -j 2``,
 ``CALIBRATION_JOBS`` sets -j) and prints the code and ``vout_error_1m_mV`` of
 each run with tools/calibration/table.tcl. One run at -j 2 took 45 minutes on
-this machine. Its output:
+this machine. It was made with the present sense stage on the earlier
+compensation (Cm1 10.5 pF, Ccf on X, Cm2 6 pF, the extracted core of that
+design), and it has not been repeated on the built compensation. Its output:
 
 ::
 
