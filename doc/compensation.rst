@@ -370,105 +370,107 @@ cap_cmim total of each copy's netlists.
    * - baseline
      - tt
      - 12.49
-     - 50.8
-     - 14.1
-     - 0.220
-     - 39.5
-     - 10.7
-     - 0.404
+     - 51.1
+     - 14.0
+     - 0.203
+     - 44.2
+     - 10.5
+     - 0.356
    * - baseline
      - fast_hot
      - 12.49
-     - 47.7
+     - 51.2
      - 12.5
-     - 0.283
-     - 33.9
-     - 8.8
-     - 0.481
+     - 0.257
+     - 39.1
+     - 8.7
+     - 0.437
    * - ccf_out
      - tt
      - 9.49
      - 27.8
-     - 13.7
-     - 0.493
-     - 19.6
-     - 10.0
-     - 0.629
+     - 13.3
+     - 0.513
+     - 19.3
+     - 9.4
+     - 0.655
    * - ccf_out
      - fast_hot
      - 9.49
-     - 23.6
-     - 12.0
-     - 0.542
-     - 16.8
-     - 8.5
-     - 0.653
+     - 23.5
+     - 11.7
+     - 0.561
+     - 16.3
+     - 8.0
+     - 0.682
    * - rcf_short
      - tt
      - 12.49
-     - 37.3
-     - 10.9
-     - 0.514
-     - 23.8
-     - 7.2
-     - 0.701
+     - 45.1
+     - 10.6
+     - 0.471
+     - 28.3
+     - 7.0
+     - 0.664
    * - rcf_short
      - fast_hot
      - 12.49
-     - 32.5
-     - 9.3
-     - 0.565
-     - 19.4
+     - 39.7
+     - 9.2
+     - 0.512
+     - 22.8
+     - 5.6
+     - 0.721
+   * - cm2_out
+     - tt
+     - 10.49
+     - 9.5
      - 5.7
-     - 0.750
-   * - cm2_out
-     - tt
-     - 10.49
-     - 11.8
-     - 6.3
-     - 0.404
-     - 25.2
-     - -93.6
-     - 0.432
+     - 0.445
+     - 22.7
+     - -92.6
+     - 0.416
    * - cm2_out
      - fast_hot
      - 10.49
-     - 11.9
-     - 6.1
-     - 0.344
-     - 29.2
-     - -81.4
-     - 0.398
+     - 9.5
+     - 5.5
+     - 0.385
+     - 30.4
+     - -80.6
+     - 0.338
    * - filter_out
      - tt
      - 12.24
      - 0.0
-     - -17.7
-     - 1.571
+     - -18.1
+     - 1.448
      - 0.0
-     - -18.8
-     - 0.895
+     - -19.4
+     - 0.883
    * - filter_out
      - fast_hot
      - 12.24
      - 0.0
-     - -18.8
-     - 4.286
+     - -19.4
+     - 1.405
      - 0.0
-     - -19.5
-     - 1.000
+     - -20.3
+     - 1.080
 
-Without Ccf the decay ratio exceeds 0.45 at both corners (0.493 at tt and
-0.542 at fast_hot) and the GATE break falls to 24 to 28 degrees, so the Ccf
-branch carries the light-load damping and the planted fault is caught by
-step_decay on schematics. With Rcf shorted the decay ratio is larger still (0.514 and
-0.565), although the phase margin is better than without Ccf: the branch's
-corner, about 2.9 MHz on 1/gm6 alone, then sits above the pair, where Ccf
-still takes Miller current from Cm1 but no longer leads. Without Cm2 the GATE
-break falls to 12 to 27 degrees from 100 uA to 20 mA, worst from 500 uA up,
-where Cm2's share of the damping grows with gm3. Without the filter the loop
-oscillates at every load (the bench prints a phase margin of 0 when the small
-step does not decay), which is why M08 cannot see M directly.
+The run was made on the built design, with Cmm, Cm1 at 6.75 pF and the
+class-AB drive, on schematics, where Rf is one device. Without Ccf the decay
+ratio exceeds 0.30 at both corners (0.513 at tt and 0.561 at fast_hot) and the
+GATE break falls to 24 to 28 degrees, so the Ccf branch carries the
+light-load damping and the planted fault is caught by step_decay. With Rcf
+shorted the decay ratio is nearly as large (0.471 and 0.512), although the
+phase margin is better than without Ccf: the branch's corner, about 2.9 MHz on
+1/gm6 alone, then sits above the pair, where Ccf still takes Miller current
+from Cm1 but no longer leads. Without Cm2 the GATE break falls to 9.5 degrees
+from 100 uA to 20 mA, worst from 500 uA up, where Cm2's share of the damping
+grows with gm3. Without the filter the loop oscillates at every load (the
+bench prints a phase margin of 0 when the small step does not decay), which
+is why M08 and the class-AB reference M10 cannot see M directly.
 
 Attempts
 --------
