@@ -35,73 +35,95 @@ datasheet is doc/datasheet.rst.
 
 ## Results
 
+Sign-off status: `signoff run signoff/core.toml` ends in `SIGNOFF PASS`, and
+`signoff run signoff/skaldo.toml` in `SIGNOFF OPEN`, because one project row
+(en_before_vin_code) is missed and stands in `signoff/pending`. Every row of
+the specification's lock is met. Only `SIGNOFF PASS` is signed off.
+
 Figures are the worst over the four corners (tt, slow_cold, slow_hot,
 fast_hot), and over the 30 mismatch samples at tt where a row has them, as
 printed by `signoff run signoff/skaldo.toml` and `signoff run
-signoff/core.toml` in `.ci/run` on a clean clone of the present design. The
-core (stage 1, buffer, stage 2, trim DAC, Cm1 and Ccf) is drawn, and each
-bench that names it simulates it extracted; the pass device, divider,
-shifters, switches, sense stage and vinok are schematics. The bias, dac and
-offset benches take the core's schematic, because they need named devices or
-inner nets, and the C-only extraction leaves the operating point unchanged.
+signoff/core.toml` in `.ci/run` on a clean clone of the present design (the
+run of 25 December 2026). The core (stage 1, buffer, stage 2 with its class-AB
+drive, trim DAC, Cm1, Cmm, Ccf, Rcf, Rf and Cf) is drawn, and each bench that
+names it simulates it extracted; the pass device, divider, shifters,
+switches, sense stage and vinok are schematics. The bias, dac and offset
+benches take the core's schematic, because they need named devices or inner
+nets, and the C-only extraction leaves the operating point unchanged.
 signoff's own lines say "met on the schematic" for every row, because the
 blocks beside the core have no layout. No figure comes from the model except
-the model's own row. The last column names the bench and the view of the core.
-doc/datasheet.rst gives minimum, typical and maximum of each row.
+the model's own rows. doc/datasheet.rst gives minimum, typical and maximum of
+each row.
 
 | Row | Specification | Result | Worst at | Bench, view |
 |---|---|---|---|---|
-| regulation_tt, regulation | within 2% after calibration, 0.1 to 20 mA | 0.091%; 0.364% | tt; fast_hot | enable, extracted core |
-| phase_margin | at least 45 deg, 100 uA to 20 mA | 105.5 deg | slow_hot | stability, extracted core |
-| phase_margin_50u (stretch) | at least 45 deg at 50 uA | 108.2 deg | slow_hot | stability, extracted core |
-| gain_margin (project) | at least 10 dB, 100 uA to 20 mA | 19.9 dB | fast_hot | stability, extracted core |
-| gain_margin_50u (stretch) | at least 10 dB at 50 uA | 17.4 dB | fast_hot | stability, extracted core |
-| step_decay (project) | second to first peak at most 0.30, 100 uA to 20 mA | 0.284 | fast_hot | stability, extracted core |
-| step_decay_50u (stretch) | the same at 50 uA | 0.443 | fast_hot | stability, extracted core |
+| regulation_tt, regulation | within 2% after calibration, 0.1 to 20 mA | 0.103%; 0.104% | tt; slow_hot | enable, extracted core |
+| phase_margin | at least 45 deg, 100 uA to 20 mA, smallest over both breaks | 46.9 deg | fast_hot | stability, extracted core |
+| phase margin broken at FB / at GATE | printed | 62.7 / 46.9 deg | fast_hot | stability, extracted core |
+| phase_margin_50u (stretch) | at least 45 deg at 50 uA | 34.8 deg (not met) | fast_hot | stability, extracted core |
+| gain_margin (project) | at least 10 dB, 100 uA to 20 mA | 12.2 dB | fast_hot | stability, extracted core |
+| gain_margin_50u (stretch) | at least 10 dB at 50 uA | 8.5 dB (not met) | fast_hot | stability, extracted core |
+| step_decay (project) | second to first peak at most 0.30, 100 uA to 20 mA | 0.269 | fast_hot | stability, extracted core |
+| step_decay_50u (stretch) | the same at 50 uA | 0.488 (not met) | fast_hot | stability, extracted core |
 | headroom (project) | Vds - Vdsat at least 100 mV | 104.6 mV | slow_cold | bias, core schematic |
-| load_step_undershoot | at most 250 mV, 100 uA to 20 mA in 1 us | 228.3 mV | slow_hot | load_step, extracted core |
-| load_step_overshoot | at most 250 mV, 20 mA to 100 uA in 1 us | 212.1 mV | slow_hot | load_step, extracted core |
+| load_step_undershoot | at most 250 mV, 100 uA to 20 mA in 1 us | 242.6 mV | slow_hot | load_step, extracted core |
+| load_step_overshoot | at most 250 mV, 20 mA to 100 uA in 1 us | 181.0 mV | slow_hot | load_step, extracted core |
+| ring-back after the load release | below the level before the 20 mA to 100 uA edge, printed | 181.0 mV (155.8 mV above) | slow_hot | load_step, extracted core |
 | dropout | at most 350 mV at 20 mA | 150.5 mV | slow_hot | dropout, extracted core |
-| dropout_fsm (project) | the same with the FSM and vinok acting, VIN ramped down | 267.2 mV | slow_cold | dropout_fsm, extracted core |
-| vout_calibrated | within 12 mV at 1 mA | 1.09 mV | tt | trim, extracted core |
-| vout_calibrated_mismatch | the same over 30 samples | 3.45 mV | sample 1 | trim, extracted core |
-| vout_uncalibrated, _mismatch (stretch, reported) | error before calibration | 2.93 mV; 10.54 mV | fast_hot; sample 1 | trim, extracted core |
-| offset_plus, offset_minus (project) | within 12 mV with about 5 mV of added offset | 4.05; 4.45 mV | fast_hot | offset, core schematic |
-| calibration_done | at most 20 us | 14.51 us | slow_cold | enable, extracted core |
-| startup_settling | within 2% at 20 us | 1.96% | slow_hot | enable, extracted core |
-| startup_settling_1pct (project) | within 1% at 20 us | 1.96% (not met) | slow_hot | enable, extracted core |
+| dropout_fsm (project) | the same with the FSM and vinok acting, VIN ramped down | 167.8 mV | slow_cold | dropout_fsm, extracted core |
+| vout_calibrated | within 12 mV at 1 mA | 1.14 mV | slow_cold | trim, extracted core |
+| vout_calibrated_mismatch | the same over 30 samples | 3.09 mV | sample 3 | trim, extracted core |
+| vout_uncalibrated, _mismatch (stretch, reported) | error before calibration | 2.99 mV; 13.1 mV | fast_hot; sample 3 | trim, extracted core |
+| calibrated_error_1m (project) | the enable bench's error at 1 mA after the FSM's calibration, at most 3 mV | 1.25 mV | slow_hot | enable, extracted core |
+| offset_plus, offset_minus (project) | within 12 mV with about 5 mV of added offset | 0.94; 2.00 mV | slow_cold; slow_hot | offset, core schematic |
+| calibration_done | at most 20 us | 14.51 us | every corner | enable, extracted core |
+| startup_settling, startup_settling_1pct (project) | within 2%, and 1%, at 20 us | 0.029% | fast_hot | enable, extracted core |
 | reenable_code (project) | same code on re-enable | 0 | every corner | enable, extracted core |
 | dac_dnl, dac_monotonic | below 0.5 LSB, monotonic | 3.5e-6 LSB, 1 | fast_hot | dac, core schematic |
-| dac_dnl_mismatch | the same over 30 samples | 0.133 LSB | sample 5 | dac, core schematic |
-| ground_current | at most 70 uA at tt, 1.8 V, 100 uA load | 35.0 uA | tt | enable, extracted core |
-| psrr_1k (stretch) | at least 45 dB at 1 kHz | 75.1 dB | slow_hot | psrr, extracted core |
-| v1_reset_from_low, _from_high (project) | at most 2.5 mV after one AZ period | 0.096; 0.037 mV | slow_cold; slow_hot | sense, extracted core |
-| supply_order_vin, _noload, _100u (project) | VOUT at most 50 mV while VIN ramps, EN low | 1.58; 2.02; 1.93 mV | slow_cold | powerup, extracted core |
-| supply_order_vddl, _noload, _100u (project) | VOUT at most 50 mV while VDDL falls and returns | 0.013; 0.017; 0.014 mV | fast_hot; slow_hot; fast_hot | powerup, extracted core |
-| en_before_vin_vout, _code (project) | EN before VIN: VOUT at most 50 mV, same code | 4.45 mV; 0 | fast_hot; every corner | order, extracted core |
+| dac_dnl_mismatch | the same over 30 samples | 0.165 LSB | sample 27 | dac, core schematic |
+| ground_current | at most 70 uA at tt, 1.8 V, 100 uA load | 56.8 uA | tt | enable, extracted core |
+| psrr_1k (stretch) | at least 45 dB at 1 kHz | 76.7 dB | slow_hot | psrr, extracted core |
+| v1_reset_from_low, _from_high (project) | at most 2.5 mV after one AZ period | 0.007; 0.38 mV | slow_cold | sense, extracted core |
+| supply_order_vin, _noload, _100u (project) | VOUT at most 50 mV while VIN ramps, EN low | 0.59; 0.70; 0.64 mV | slow_cold; slow_hot; slow_cold | powerup, extracted core |
+| supply_order_vddl, _noload, _100u (project) | VOUT at most 50 mV while VDDL falls and returns | 0.017; 0.016; 0.018 mV | fast_hot | powerup, extracted core |
+| en_before_vin_vout (project) | EN before VIN: VOUT at most 50 mV | 3.86 mV | fast_hot | order, extracted core |
+| en_before_vin_code (project) | EN before VIN: the same code as a normal enable | 1 (not met, pending) | tt, slow_hot | order, extracted core |
 | vinok_trip_rise_low, _high (project) | VINOK rises between 1.5 and 1.7 V | 1.608 to 1.617 V | slow_cold; fast_hot | vinok, extracted core |
-| vinok_trip_fall_low, _high (project) | VINOK falls between 1.5 and 1.7 V | 1.583 to 1.588 V | fast_hot; tt | vinok, extracted core |
-| dip_done_kept, dip_code_change, dip_vout_error (project) | a VIN dip to 1.2 V keeps DONE and the code, VOUT returns within 12 mV | 1; 0; 0.056 mV | fast_hot | dropout_fsm, extracted core |
-| model_agreement | model's load step within 20% of the transistors' | 10.14% | slow_cold | model, extracted core |
+| vinok_trip_fall_low, _high (project) | VINOK falls between 1.5 and 1.7 V | 1.583 to 1.587 V | fast_hot; tt | vinok, extracted core |
+| dip_done_kept, dip_code_change, dip_vout_error (project) | a VIN dip to 1.2 V keeps DONE and the code, VOUT returns within 12 mV | 1; 0; 2.65 mV | fast_hot | dropout_fsm, extracted core |
+| model_agreement | model's load step within 20% of the transistors' | 18.6% | slow_cold | model, extracted core |
+| model_code (project) | model's stored code within one step of the transistors' | 0 | every corner | model, extracted core |
 | logic_bench, logic_unknown | no failure, no unknown output after reset | 0; 0 | | logic (model around the FSM; Icarus reset test) |
 | flow_violations, flow_setup_slack, flow_hold_slack | routed clean, no negative slack with 5% derate | 0; 398.651 ns; 0.142 ns | | flow (OpenROAD on sg13g2_stdcell) |
-| core_gain (core alone) | at least 60 dB | 85.9 dB | fast_hot | core, extracted (signoff/core.toml) |
-| core DRC and LVS | zero errors, a match | clean; 144 devices and 20 ports match | | signoff/core.toml |
+| core_gain (core alone) | at least 60 dB | 84.9 dB | | core, extracted (signoff/core.toml) |
+| core DRC and LVS | zero errors, a match | clean; match | | signoff/core.toml |
 
-Faults planted by `signoff run` in a copy of the project: the layout slip
-(a row of substrate ties removed, caught by LU.b in the core's drc), the logic
-slip (two trim bits exchanged, caught by logic_bench) and the model-moving
-circuit slip (the pass device at a quarter of its width, caught by dropout)
-are caught. ccf_missing (Ccf left out) is not caught, because Ccf does not
-carry the damping of the built loop: Cm2 (6 pF) does. Both stand in
-`signoff/pending`, q_reduction with its three recorded attempts and a fourth
-in doc/compensation.rst; the compensation capacitance is 17.0 pF (Cm1 10.5 pF,
-Ccf 0.5 pF, Cm2 6 pF). signoff/skaldo.toml therefore ends in `SIGNOFF OPEN`,
-and signoff/core.toml in `SIGNOFF PASS`.
+The compensation is 12.49 pF in all (Cm1 6.75, Cmm 0.5, Ccf 3.0, Cm2 2.0 and
+the filter's Cf 0.25 pF, nominal cap_cmim), against at most 12.5 pF, and Ccf
+with Rcf carries the light-load damping. `make ablation` (stability bench on
+schematics, where Rf is one device, tt and fast_hot) gives, as the smallest
+phase margin over both breaks, the smallest gain margin and the largest decay
+ratio from 100 uA to 20 mA:
 
-startup_settling is met with little room at slow_hot: DONE rises 14.5 us after
-EN, and VOUT, which rises as a transient of the whole loop once the clamp lets
-go, is 1.96% short of its final value 20 us after EN against the 2% limit.
+| Variant | Compensation (pF) | tt: PM, GM, decay | fast_hot: PM, GM, decay |
+|---|---|---|---|
+| as built | 12.49 | 51.1 deg, 14.0 dB, 0.203 | 51.2 deg, 12.5 dB, 0.257 |
+| Ccf out (the planted fault) | 9.49 | 27.8 deg, 13.3 dB, 0.513 | 23.5 deg, 11.7 dB, 0.561 |
+| Rcf shorted | 12.49 | 45.1 deg, 10.6 dB, 0.471 | 39.7 deg, 9.2 dB, 0.512 |
+| Cm2 out | 10.49 | 9.5 deg, 5.7 dB, 0.445 | 9.5 deg, 5.5 dB, 0.385 |
+| M08's filter out | 12.24 | oscillates | oscillates |
+
+The smallest phase margin is always the loop broken at GATE at 100 uA. The
+start-up figure is the enable bench's: 20 us after EN, VOUT is within 0.029%
+of its final value at every corner (fast_hot worst), and the enable bench's
+calibration error at 1 mA is 0.85 to 1.25 mV over the corners.
+
+Faults planted by `signoff run` in a copy of the project: Ccf and Rcf left out
+(caught by step_decay), the pass device at a quarter of its width (the slip
+that moves the model, caught by dropout), two trim bits exchanged in the FSM
+(caught by logic_bench) and a row of substrate ties removed from the core
+(caught by LU.b in the core's drc).
+
 The flow's hold slack of 0.142 ns is the removal check of EN at the first
 synchroniser stage at the fast corner (doc/flow.rst).
 
@@ -116,7 +138,7 @@ Two commands do all the set-up on a fresh machine of this kind, from a clone:
 compiles the FSM for d_cosim, then simulates the whole regulator with the FSM
 acting; the simulation took 4 min 6 s on one thread (245 s for `make enable`
 with the build already made). `make test` prints
-`N passed, N failed` as its last line (291 passed, 0 failed).
+`N passed, N failed` as its last line (293 passed, 0 failed).
 CI (`.ci/run`) builds everything, runs `make test` and then `signoff run` on
 each configuration in `signoff/`.
 
