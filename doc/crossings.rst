@@ -93,3 +93,54 @@ the sense cell's reset gate has since grown from 100 to 250 um.
 
 The mismatch set was not run at the crossings; the DAC, the level shifter and
 the trim search were each run over 30 samples at tt.
+
+Crossings of the Q-reduction rework
+-----------------------------------
+
+On the built compensation (Ccf with Rcf into Y, M08 behind Rf and Cf, the
+class-AB drive and the redrawn core), trim, stability and enable were started
+at the four crossings with the extracted core (``signoff sim
+benches/crossings/crossings.toml trim stability enable -j 2``), in the last
+hour of the work and beside the CI run. The table above is from the earlier
+design. What the new run gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ss, -40 C, 3.6 V
+     - ff, 105 C, 1.7 V
+     - ss MOS, bcs passives, -40 C, 1.7 V
+     - ff MOS, wcs passives, 105 C, 3.6 V
+   * - trim, code / error after trim (mV)
+     - 15 / 614.1 (fails)
+     - 15 / 0.81
+     - 15 / 605.6 (fails)
+     - 15 / 0.63
+   * - stability, smallest phase margin 100 uA to 20 mA (deg)
+     - no figure (fails)
+     - 48.2
+     - not finished
+     - not finished
+   * - stability, smallest gain margin (dB) / largest decay ratio
+     - no figure
+     - 12.0 / 0.294
+     - not finished
+     - not finished
+   * - enable
+     - not finished
+     - not run
+     - not run
+     - not run
+
+Both cold crossings fail in the benches that start from a DC operating
+point. The trim bench's operating point puts VOUT near 0.6 V with V1 near
+0 V at every code, and the stability bench stops at 500 uA with a loop gain
+of the wrong sign at DC, which is the same wrong operating point. The same
+benches at slow_cold (ss, -40 C, 1.7 V with wcs passives) are met in CI, and
+the model bench once saw VOUT settle at 0.593 V at slow_cold before the
+sign-off options took rshunt. Whether this is a second stable state of the
+loop at -40 C with bcs passives or a wrong solution of the operating point
+has not been found; the enable bench, which starts the loop from EN as the
+chip does, had not finished at the cold crossing when the work stopped. The
+case is listed in signoff/pending.
