@@ -240,73 +240,73 @@ the bias, dac and offset benches, which take its schematic.
      - Row
    * - Output error after calibration
      - 0.1, 1 and 20 mA, FSM acting
-     - 0.07595
-     - 0.09199
-     - 0.3638
+     - 0.0454
+     - 0.1032
+     - 0.1041
      - %
      - at most 2 %
      - regulation
    * - Phase margin
      - 100 uA to 20 mA
-     - 105.5
-     - 107.6
-     - 110.9
+     - 46.91
+     - 48.57
+     - 67.16
      - deg
      - at least 45 deg
      - phase_margin
    * - Phase margin
      - 50 uA (stretch)
-     - 108.2
-     - 109.2
-     - 110.8
+     - 34.77
+     - 40.4
+     - 43.1
      - deg
      - at least 45 deg
      - phase_margin_50u
    * - Gain margin
      - 100 uA to 20 mA
-     - 19.92
-     - 21.6
-     - 33.98
+     - 12.21
+     - 13.6
+     - 25.03
      - dB
      - at least 10 dB (project)
      - gain_margin
    * - Gain margin
      - 50 uA (stretch)
-     - 17.36
-     - 19.23
-     - 20.43
+     - 8.517
+     - 10.12
+     - 11.82
      - dB
      - at least 10 dB (project)
      - gain_margin_50u
    * - Second to first peak after a 10% load step
      - 100 uA to 20 mA
-     - 0.07811
-     - 0.2212
-     - 0.2842
+     - 0.01928
+     - 0.2228
+     - 0.2686
      - 
      - at most 0.30 (project)
      - step_decay
    * - Second to first peak after a 10% load step
      - 50 uA (stretch)
-     - 0.3159
-     - 0.3717
-     - 0.4429
+     - 0.3171
+     - 0.4177
+     - 0.4875
      - 
      - at most 0.30 (project)
      - step_decay_50u
    * - Load-step undershoot
      - 100 uA to 20 mA in 1 us, 100 pF
-     - 147.1
-     - 176.1
-     - 228.3
+     - 158.7
+     - 192.5
+     - 242.6
      - mV
      - at most 250 mV
      - load_step_undershoot
    * - Load-step overshoot
      - 20 mA to 100 uA in 1 us, 100 pF
-     - 131.2
-     - 151.9
-     - 212.1
+     - 99.66
+     - 127.1
+     - 181.0
      - mV
      - at most 250 mV
      - load_step_overshoot
@@ -320,57 +320,57 @@ the bias, dac and offset benches, which take its schematic.
      - dropout
    * - Dropout voltage, FSM acting
      - 20 mA, VIN ramped down
-     - 167.3
-     - 170.2
-     - 267.2
+     - 114.9
+     - 128.6
+     - 167.8
      - mV
      - at most 350 mV (project)
      - dropout_fsm
    * - Output error after calibration
      - 1 mA, trim search
-     - 0.3473
-     - 1.087
-     - 1.087
+     - 0.6407
+     - 1.07
+     - 1.137
      - mV
      - at most 12 mV
      - vout_calibrated
    * - Output error after calibration
      - 1 mA, 30 mismatch samples at tt
-     - 0.0537
-     - 0.7891
-     - 3.448
+     - 7.40e-03
+     - 0.9152
+     - 3.088
      - mV
      - at most 12 mV
      - vout_calibrated_mismatch
    * - Output error before calibration
      - 1 mA, code 10000
-     - 2.292
-     - 2.292
-     - 2.931
+     - 2.005
+     - 2.309
+     - 2.992
      - mV
      - reported (stretch)
      - vout_uncalibrated
    * - Output error before calibration
      - 1 mA, 30 mismatch samples at tt
-     - 0.0537
-     - 3.27
-     - 10.54
+     - 0.037
+     - 2.979
+     - 13.13
      - mV
      - reported (stretch)
      - vout_uncalibrated_mismatch
    * - Output error after calibration
      - about +5 mV of input offset added
-     - 0.22
-     - 0.22
-     - 4.05
+     - 0.16
+     - 0.28
+     - 0.94
      - mV
      - at most 12 mV (project)
      - offset_plus
    * - Output error after calibration
      - about -5 mV of input offset added
-     - 0.22
-     - 2.3
-     - 4.45
+     - 0.43
+     - 1.17
+     - 2
      - mV
      - at most 12 mV (project)
      - offset_minus
@@ -384,41 +384,41 @@ the bias, dac and offset benches, which take its schematic.
      - calibration_done
    * - Output error 20 us after EN
      - 1 mA
-     - 0.3887
-     - 0.6606
-     - 1.965
+     - 1.51e-03
+     - 1.51e-03
+     - 0.02862
      - %
      - at most 2 %
      - startup_settling
    * - Ground current
      - 1.8 V, 100 uA load
-     - 34.97
-     - 34.97
-     - 34.97
+     - 56.82
+     - 56.82
+     - 56.82
      - uA
      - at most 70 uA
      - ground_current
    * - Supply rejection
      - 1 kHz, 10 mA (stretch)
-     - 75.15
-     - 78.72
-     - 79.3
+     - 76.71
+     - 80.28
+     - 80.28
      - dB
      - at least 45 dB
      - psrr_1k
    * - Trim DAC DNL
      - 32 codes
-     - 4.31e-07
-     - 4.31e-07
-     - 3.50e-06
+     - 4.42e-07
+     - 4.42e-07
+     - 3.46e-06
      - LSB
      - below 0.5 LSB
      - dac_dnl
    * - Trim DAC DNL
      - 30 mismatch samples at tt
-     - 0.02334
-     - 0.06248
-     - 0.133
+     - 0.01462
+     - 0.05781
+     - 0.1649
      - LSB
      - below 0.5 LSB
      - dac_dnl_mismatch
@@ -441,16 +441,16 @@ the bias, dac and offset benches, which take its schematic.
    * - V1 reset error
      - one auto-zero period, from VSS
      - 0
-     - 1.30e-03
-     - 0.0964
+     - 8.00e-04
+     - 6.80e-03
      - mV
      - at most 2.5 mV (project)
      - v1_reset_from_low
    * - V1 reset error
      - one auto-zero period, from VIN
-     - 0
-     - 2.00e-04
-     - 0.0373
+     - 2.80e-03
+     - 0.1065
+     - 0.3835
      - mV
      - at most 2.5 mV (project)
      - v1_reset_from_high
@@ -472,65 +472,65 @@ the bias, dac and offset benches, which take its schematic.
      - vinok_trip_fall_low
    * - VOUT while VIN ramps, EN low
      - 1 mA
-     - 0.3306
-     - 0.3306
-     - 1.581
+     - 0.1419
+     - 0.1419
+     - 0.5944
      - mV
      - at most 50 mV (project)
      - supply_order_vin
    * - VOUT while VIN ramps, EN low
      - 12 kOhm (100 uA at 1.2 V)
-     - 0.3853
-     - 0.3853
-     - 1.925
+     - 0.1536
+     - 0.1536
+     - 0.6375
      - mV
      - at most 50 mV (project)
      - supply_order_vin_100u
    * - VOUT while VIN ramps, EN low
      - no load
-     - 0.3964
-     - 0.3964
-     - 2.019
+     - 0.4428
+     - 0.4428
+     - 0.7018
      - mV
      - at most 50 mV (project)
      - supply_order_vin_noload
    * - VOUT while VDDL falls and returns, EN low
      - 1 mA
-     - 2.48e-03
-     - 2.48e-03
-     - 0.01296
+     - 1.11e-03
+     - 1.17e-03
+     - 0.01735
      - mV
      - at most 50 mV (project)
      - supply_order_vddl
    * - VOUT while VDDL falls and returns, EN low
      - 12 kOhm
-     - 4.22e-03
-     - 4.22e-03
-     - 0.01394
+     - 1.36e-03
+     - 1.36e-03
+     - 0.01831
      - mV
      - at most 50 mV (project)
      - supply_order_vddl_100u
    * - VOUT while VDDL falls and returns, EN low
      - no load
-     - 9.62e-03
-     - 9.62e-03
-     - 0.01685
+     - 4.19e-03
+     - 4.19e-03
+     - 0.01607
      - mV
      - at most 50 mV (project)
      - supply_order_vddl_noload
    * - VOUT while VIN ramps, EN high
      - 1 mA
-     - 0.3337
-     - 0.3337
-     - 4.452
+     - 0.4035
+     - 0.4035
+     - 3.857
      - mV
      - at most 50 mV (project)
      - en_before_vin_vout
    * - Code change, EN before VIN
      - against a normal enable
      - 0
-     - 0
-     - 0
+     - 1
+     - 1
      - 
      - 0 (project)
      - en_before_vin_code
@@ -552,9 +552,9 @@ the bias, dac and offset benches, which take its schematic.
      - dip_code_change
    * - Output error after a VIN dip
      - 20 mA
-     - 0.014
-     - 0.032
-     - 0.056
+     - 0.497
+     - 0.497
+     - 2.648
      - mV
      - at most 12 mV (project)
      - dip_vout_error
@@ -568,9 +568,9 @@ the bias, dac and offset benches, which take its schematic.
      - reenable_code
    * - Model load step against the transistors
      - 100 uA to 20 mA and back
-     - 7.586
-     - 9.382
-     - 10.14
+     - 10.08
+     - 15.52
+     - 18.64
      - %
      - at most 20 %
      - model_agreement
@@ -625,7 +625,9 @@ Typical curves
 
 ``make plots`` runs the stability, load_step, dropout, dac and enable benches
 at tt and draws these with gnuplot (tools/plots/). The figures of the
-table above come from CI, not from these runs.
+table above come from CI, not from these runs. The loop-gain, load-step and
+enable plots below were drawn before the compensation rework (Ccf on X, Cm2
+6 pF) and have not been redrawn for the built design.
 
 .. figure:: loop_gain.png
 
