@@ -268,7 +268,8 @@ Q-reduction and the modes was then read once more (G1 to G4).
        (Rf, Cf) well below the complex pair. Every compensation capacitor,
        Cf included, adds up to at most 12.5 pF.
      - ``make ablation`` (table in doc/compensation.rst); the planted fault
-       ccf_missing, caught by step_decay in CI
+       ccf_missing, caught in CI by step_decay_light, the step_decay row at
+       100 and 200 uA on a short bench
    * - D2
      - Broken at FB the loop showed 107 to 109 deg, broken at GATE 46 to
        57 deg at 100 uA and 35 to 45 deg at 50 uA. The inner loops closed

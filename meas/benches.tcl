@@ -69,9 +69,11 @@ proc ::meas::Transient {path names} {
 }
 
 
-# Loads of the stability bench in uA; a file for any other load is an error
+# Loads in uA of the stability bench and of the light-step bench; a file
+# for any other load is an error
 namespace eval ::meas::bench {
     variable stability_loads {50 100 200 500 1000 2000 5000 10000 20000}
+    variable light_loads {100 200}
 }
 
 # Checks that dir holds PREFIX_LOAD.raw for every prefix and load, and no
@@ -127,18 +129,8 @@ proc ::meas::bench::stability {dir} {
         set gm [expr {min([dict get $fb gm_db], [dict get $gate gm_db])}]
         lappend records [MarginNote $load FB $fb] [MarginNote $load GATE $gate]
 
-        # only the envelope is used, so a record that starts at the step will do
-        set path [file join $dir stepdecay_$load.raw]
-        lassign [::meas::Transient $path vout] time vout
-        set before [::meas::value_at $time $vout $t_step]
-        set step [::meas::step_response $time $vout $t_step $t_end $before]
-        if {[catch {::meas::decay_ratio $time $vout $t_step $t_end} decay]} {
-            error "$path: $decay"
-        }
-        if {[dict exists $decay second]} {
-            lappend records [::meas::Note [format "%d uA: step peaks %.3g and %.3g mV" $load \
-                [expr {1e3 * [dict get $decay first]}] [expr {1e3 * [dict get $decay second]}]]]
-        }
+        set step [StepDecay $dir $load $t_step $t_end]
+        lappend records {*}[dict get $step notes]
         if {![dict get $step decays]} {
             lappend records [::meas::Note [format "%d uA: the small load step does not decay\
                 (envelope ratio %.2f), so the margin of %.1f deg is printed as 0" \
@@ -153,7 +145,51 @@ proc ::meas::bench::stability {dir} {
             [::meas::Figure pm_gate${suffix}_deg [dict get $gate pm_deg]] \
             [::meas::Figure ugf${suffix}_kHz [expr {[dict get $fb ugf] / 1e3}]] \
             [::meas::Figure gm${suffix}_dB $gm] \
-            [::meas::Figure [expr {$load == 50 ? "decay_50u" : "decay_ratio"}] [dict get $decay ratio]]
+            [::meas::Figure [expr {$load == 50 ? "decay_50u" : "decay_ratio"}] [dict get $step ratio]]
+    }
+    return $records
+}
+
+# stepdecay_LOAD.raw (transient, vout, a 10% load step at t_step): the decay
+# ratio of the step, whether its envelope decays, and a note of its peaks
+proc ::meas::bench::StepDecay {dir load t_step t_end} {
+    # only the envelope is used, so a record that starts at the step will do
+    set path [file join $dir stepdecay_$load.raw]
+    lassign [::meas::Transient $path vout] time vout
+    set before [::meas::value_at $time $vout $t_step]
+    set step [::meas::step_response $time $vout $t_step $t_end $before]
+    if {[catch {::meas::decay_ratio $time $vout $t_step $t_end} decay]} {
+        error "$path: $decay"
+    }
+    set notes {}
+    if {[dict exists $decay second]} {
+        lappend notes [::meas::Note [format "%d uA: step peaks %.3g and %.3g mV" $load \
+            [expr {1e3 * [dict get $decay first]}] [expr {1e3 * [dict get $decay second]}]]]
+    }
+    return [dict create ratio [dict get $decay ratio] decays [dict get $step decays] \
+        envelope_ratio [dict get $step envelope_ratio] notes $notes]
+}
+
+# stepdecay_LOAD.raw at the two lightest loads of the step_decay row, and
+# light_step.times (t_step t_end). A step that does not decay is printed
+# with a ratio of 1 so that its row fails.
+proc ::meas::bench::light_step {dir} {
+    variable light_loads
+    ExpectFiles $dir {stepdecay} $light_loads
+    lassign [::meas::read_times [file join $dir light_step.times] 2] t_step t_end
+
+    set records {}
+    foreach load $light_loads {
+        set step [StepDecay $dir $load $t_step $t_end]
+        lappend records {*}[dict get $step notes]
+        set ratio [dict get $step ratio]
+        if {![dict get $step decays]} {
+            lappend records [::meas::Note [format "%d uA: the small load step does not decay\
+                (envelope ratio %.2f), so its ratio of %.3f is printed as 1" \
+                $load [dict get $step envelope_ratio] $ratio]]
+            set ratio 1.0
+        }
+        lappend records [::meas::Figure decay_ratio $ratio]
     }
     return $records
 }

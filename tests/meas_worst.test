@@ -101,3 +101,19 @@ same breaks.notes {
 } {9 9}
 fails breaks.missing_gate {post stability stab_nogate} "*stabgate_1000.raw does not exist*"
 fails breaks.garbled_gate {post stability stab_garbled} "*stabgate_1000.raw*truncated*"
+
+# light step: the ratio at each of the two loads in order, the larger one
+# first or last, and a step that does not decay printed as 1
+foreach {folder decays} [list light_first [list $light $damped] light_last [list $damped $light]] {
+    foreach k {0 1} {
+        near light.$folder.decay$k {lindex [dict get [post light_step $folder] decay_ratio] $k} [lindex $decays $k] 0.005
+    }
+    near light.$folder.largest {meas::largest [dict get [post light_step $folder] decay_ratio]} $light 0.005
+}
+same light.tank.ratio {lindex [dict get [post light_step light_tank] decay_ratio] 1} 1
+same light.tank.note {
+    llength [lsearch -all [dict get [post light_step light_tank] notes] "note: 200 uA: *does not decay*"]
+} 1
+fails light.missing {post light_step light_missing} "*stepdecay_200.raw does not exist*"
+fails light.extra {post light_step light_extra} "*unexpected stability file stepdecay_500.raw*"
+fails light.missing_times {post light_step light_notimes} "*light_step.times does not exist*"
