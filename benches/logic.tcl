@@ -75,7 +75,7 @@ proc read_file {path} {
 
 set model [simulate logic_model logic_tb \
     {benches/logic_tb.sv rtl/skaldo_model.sv rtl/skaldo_cal.sv build/rtl/kit_cells.v} \
-    {cases failures} 2]
+    {cases failures} 4]
 set reset [simulate logic_reset logic_reset_tb \
     {benches/logic_reset_tb.sv rtl/skaldo_cal.sv build/rtl/kit_cells.v} \
     {reset_cases reset_failures unknown_outputs} 1]

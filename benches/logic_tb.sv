@@ -43,7 +43,9 @@ module logic_tb;
     logic en;
     logic done;
 
-    skaldo_model dut (
+    // The bench runs at 1 mA, where the output's time constants are well
+    // above the 2 ns of 20 mA, so two substeps a nanosecond will do
+    skaldo_model #(.substeps(2)) dut (
         .VIN   (vin),
         .VREF  (vref),
         .ILOAD (iload),

@@ -175,7 +175,8 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/skaldo.toml logic`` at tt,
-on the model at its typical parameters (10 substeps of each 1 ns step).
+on the model at its typical parameters, with two substeps of each 1 ns step
+(the bench runs at 1 mA, well away from the 2 ns time constant of 20 mA).
 
 .. list-table:: Logic bench, tt
    :header-rows: 1
@@ -197,8 +198,8 @@ on the model at its typical parameters (10 substeps of each 1 ns step).
      - 0
      - logic_unknown, met
    * - run time
-     - 1 min 44 s (make logic)
-     - two simulations side by side
+     - 1 min 41 s (signoff sim, 5 min 43 s of CPU)
+     - four simulations side by side
 
 The first run of the reset test printed 72 unknown outputs, all from the 18
 copies in which en is low from the start and the clock is stopped. After en
