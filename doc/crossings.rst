@@ -94,17 +94,50 @@ the sense cell's reset gate has since grown from 100 to 250 um.
 The mismatch set was not run at the crossings; the DAC, the level shifter and
 the trim search were each run over 30 samples at tt.
 
+Every figure in the table above is from the design before the Q-reduction
+rework. The built design's run is in the next section.
+
 Crossings of the Q-reduction rework
 -----------------------------------
 
-On the built compensation (Ccf with Rcf into Y, M08 behind Rf and Cf, the
-class-AB drive and the redrawn core), trim, stability and enable were started
-at the four crossings with the extracted core (``signoff sim
-benches/crossings/crossings.toml trim stability enable -j 2``), in the last
-hour of the work and beside the CI run. The table above is from the earlier
-design. What the new run gave:
+Trim, stability and enable were run on the built design (Ccf with Rcf into
+Y, M08 behind Rf and Cf, the class-AB drive and the redrawn core) at the four
+crossings with the extracted core. We call this the built-design crossings
+run. It took the sign-off SPICE options (``method=gear reltol=1e-4
+rshunt=1e12``) and was made in parts of at most three simulations at a time,
+each as ``signoff sim benches/crossings/crossings.toml BENCH --corner CORNERS
+--samples 0``:
 
 .. list-table::
+   :header-rows: 1
+
+   * - Benches
+     - Corners
+     - Output folder
+   * - trim, stability
+     - slow_cold_vin_high, slow_mos_fast_passives
+     - build/cross1
+   * - stability
+     - fast_hot_vin_low, fast_mos_slow_passives
+     - build/cross2b
+   * - trim
+     - fast_hot_vin_low, fast_mos_slow_passives
+     - build/cross3
+   * - enable
+     - slow_cold_vin_high
+     - build/cross2a
+   * - enable
+     - slow_mos_fast_passives
+     - build/cross2c
+   * - enable
+     - fast_hot_vin_low, fast_mos_slow_passives
+     - build/cross2d
+
+The stability figures are the smallest or largest over both breaks (FB and
+GATE) and every load from 100 uA to 20 mA. The enable bench's output error is
+given at 1 mA, 20 mA and 100 uA, in that order.
+
+.. list-table:: Built-design crossings run
    :header-rows: 1
 
    * - Bench, figure
@@ -113,34 +146,102 @@ design. What the new run gave:
      - ss MOS, bcs passives, -40 C, 1.7 V
      - ff MOS, wcs passives, 105 C, 3.6 V
    * - trim, code / error after trim (mV)
-     - 15 / 614.1 (fails)
-     - 15 / 0.81
-     - 15 / 605.6 (fails)
-     - 15 / 0.63
-   * - stability, smallest phase margin 100 uA to 20 mA (deg)
-     - no figure (fails)
+     - 15 / 0.99
+     - 15 / 0.82
+     - 15 / 1.13
+     - 15 / 0.64
+   * - stability, smallest phase margin (deg)
+     - 41.9 (not met)
      - 48.2
-     - not finished
-     - not finished
-   * - stability, smallest gain margin (dB) / largest decay ratio
-     - no figure
-     - 12.0 / 0.294
-     - not finished
-     - not finished
-   * - enable
-     - not finished
-     - not run
-     - not run
-     - not run
+     - 47.8
+     - 46.9
+   * - stability, smallest gain margin (dB)
+     - 15.0
+     - 11.9
+     - 13.0
+     - 14.2
+   * - stability, largest decay ratio
+     - 0.211
+     - 0.303 (not met)
+     - 0.267
+     - 0.171
+   * - stability at 50 uA, PM (deg) / GM (dB) / decay
+     - 39.4 / 12.0 / 0.329
+     - 33.4 / 8.1 / 0.544
+     - 40.0 / 9.7 / 0.451
+     - 41.3 / 10.7 / 0.332
+   * - enable, vout_error (%)
+     - 0.079 / 0.072 / 0.088
+     - 0.096 / 0.056 / 0.086
+     - 0.095 / 0.082 / 0.106
+     - 0.069 / 0.048 / 0.066
+   * - enable, calibrated error at 1 mA (mV)
+     - 0.95
+     - 1.15
+     - 1.15
+     - 0.83
+   * - enable, stored code / after re-enable
+     - 15 / 15
+     - 15 / 15
+     - 15 / 15
+     - 15 / 15
+   * - enable, done (us) / settle error at 20 us (%)
+     - 14.51 / 0.016
+     - 14.51 / 0.044
+     - 14.51 / 0.0002
+     - 14.51 / 0.009
+   * - enable, start-up peak (V)
+     - 1.215
+     - 1.227
+     - 1.222
+     - 1.215
 
-Both cold crossings fail in the benches that start from a DC operating
-point. The trim bench's operating point puts VOUT near 0.6 V with V1 near
-0 V at every code, and the stability bench stops at 500 uA with a loop gain
-of the wrong sign at DC, which is the same wrong operating point. The same
-benches at slow_cold (ss, -40 C, 1.7 V with wcs passives) are met in CI, and
-the model bench once saw VOUT settle at 0.593 V at slow_cold before the
-sign-off options took rshunt. Whether this is a second stable state of the
-loop at -40 C with bcs passives or a wrong solution of the operating point
-has not been found; the enable bench, which starts the loop from EN as the
-chip does, had not finished at the cold crossing when the work stopped. The
-case is listed in signoff/pending.
+Two figures miss the specification's limits. At ss, -40 C and 3.6 V the loop
+broken at GATE has 41.9 deg at 100 uA (45.1 deg at 200 uA), against at least
+45 deg. At ff, 105 C and 1.7 V the small step at 100 uA decays with a ratio of
+0.303 (peaks of -3.83 and 1.16 mV), against at most 0.30. The earlier run
+without rshunt gave 48.2 deg, 12.0 dB and 0.294 there, so this figure sits at
+the limit. Every other figure is met. The stretch rows at 50 uA are not met at
+any crossing, as at the CI corners. The calibration stores code 15 at every
+crossing and keeps it on re-enable.
+
+The earlier run had put VOUT near 0.6 V at both cold crossings in the trim
+bench and stopped the stability bench at 500 uA with a loop gain of the wrong
+sign. That was a wrong operating point, not a second stable state of the loop.
+The crossings configuration still had ``method=gear reltol=1e-4`` without
+rshunt. We ran the trim bench's regulated deck by hand at ss, -40 C, 3.6 V,
+code 15 and 1.2 kOhm, once without rshunt and once with it, each followed by a
+40 us transient from its operating point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Without rshunt, operating point
+     - Without rshunt, after 40 us
+     - With rshunt, operating point
+   * - VOUT (V)
+     - 0.586
+     - 1.199
+     - 1.199
+   * - V1 (V)
+     - 0.006
+     - 1.086
+     - 1.083
+   * - GATE (V)
+     - 2.868
+     - 2.824
+     - 2.824
+   * - xcore M / MF (V)
+     - 0.839 / 0.375
+     - 0.785 / 0.785
+     - 0.785 / 0.784
+
+Without rshunt both gmin stepping methods and source stepping fail, and
+ngspice falls back to a transient operating point. That point is not a DC
+solution, because MF sits 0.46 V below M although no DC current flows through
+Rf into Cf. It is the pseudo-transient stopped before Rf and Cf (about 8 us)
+have settled. The trim bench's 614 mV error is exactly this 0.586 V. Started
+from it, the loop reaches 1.199 V within 5 us and stays there. With rshunt the
+operating point converges after dynamic gmin stepping, and the enable bench,
+which starts the loop from EN by transient, regulates at every crossing.
