@@ -132,6 +132,13 @@ capacitor stays small, since Cf counts toward the 12.5 pF.
 The filter also removes the feed-forward zero that M08 used to place near the
 crossing. The main loop keeps 66 degrees or more at FB without it.
 
+Its time constant of about 10 us would otherwise reach the calibration.
+After power-up, or after a change of M's level, Cf charges through Rf, and
+the 10 to 20 nA that it draws from M while the search runs read as input
+offset (one code is about 25 nA). M19 (4/1 um) shorts Rf while CAL is high,
+so MF follows M within a fraction of a microsecond and the search sees no
+filter current. It is off once CAL falls, when the filter works as before.
+
 Rcf and the load step
 ---------------------
 

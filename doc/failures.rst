@@ -511,3 +511,17 @@ the model's overshoot to 156.2 mV (131.5 on the transistors) at fast_hot and
 220.1 mV (181.0) at slow_hot, so step_error_pct read 18.8 and 21.6. The model
 keeps the straight line until the overshoot side is understood in the same
 detail, because with the better capacitance another error on that side shows.
+
+Code one step high with EN before VIN
+-------------------------------------
+
+With the compensation rework the order bench, which holds EN high while VIN
+ramps, stored code 16 in the search that starts once VINOK rises, and 15 in a
+normal enable later in the same run, at tt and slow_hot. Saving M and MF in
+that run (tt, extracted core) showed Cf still charging through Rf after
+power-up, with a time constant of about 11 us: 22 nA flowed from M into the
+filter when the search started and 9 nA when it ended, against about 25 nA
+for one code. The normal search saw 3 to 6 nA. M19 now shorts Rf while CAL is
+high, and the order bench stores 15 in both searches at all four corners,
+with the enable bench's calibrated error at 1 mA at 0.84 mV (tt) and
+0.90 mV (slow_hot).

@@ -133,9 +133,10 @@ gain is the integrator beta gm / (2 pi f (Cm1 - Ccf)), so
 against 6.76 pF from AC on the stage 1 cell, which the bench prints as a
 check).
 
-While CAL is high, or EN or VDDL is low, VOUT is held at 0, GATE at VIN and V1
-at its level at rest. When CAL falls the output rises as the loop pulls GATE
-down.
+While CAL is high, or EN or VDDL is low, VOUT is held at 0, GATE at VIN, V1
+at its level at rest and MF at M, which the reset switch M19 does on the
+transistors by shorting Rf. When CAL falls the output rises as the loop pulls
+GATE down.
 
 Calibration
 -----------

@@ -40,6 +40,7 @@ array set part {
   M15  {pmos 11.5 1 1 VIN PULLREF PUSH}
   M17  {pmos 2 1 1 VIN PUSH PUSH}
   M18  {pmos 20 1 1 VIN PUSH GATE}
+  M19  {nmos 4 1 1 M CAL MF}
   MU   {pmos 0.5 22 32}
   MS   {pmos 0.5 0.4 64}
 }
@@ -65,7 +66,7 @@ array set res {
 # coupled by 33 fF, which reaches the diode side of the mirror.
 set pitch 0.6
 set wire 0.3
-set spines {PB NT NR PW NB NB6 MF PULLREF PULL PUSH D5 GATE REF FB TAIL VOUT V1 VSS M PT X VIN Y}
+set spines {CAL PB NT NR PW NB NB6 MF PULLREF PULL PUSH D5 GATE REF FB TAIL VOUT V1 VSS M PT X VIN Y}
 
 # geometry helpers
 proc fmt {value} {format %.3f $value}
@@ -489,9 +490,10 @@ set dacend [expr {$high + 3 * $pitch}]
 
 set cursor [expr {$dacend + 2.0}]
 
-# nMOS: stage 1 mirror, the tail and buffer bias mirrors, and stage 2's input and pull-down
-group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {GATE D5 VSS X PT Y PW V1} {NT M NR MF PULLREF PULL PUSH} [concat \
-  [dummy MN5 VSS] [interleave MN5 MN4] [dummy MN5 VSS] \
+# nMOS: the filter's reset switch, stage 1 mirror, the tail and buffer bias
+# mirrors, and stage 2's input and pull-down
+group ptap VSS [expr {$x0 + 3.0}] [list [list 2.0 {GATE D5 VSS X PT Y PW V1} {NT M NR MF PULLREF PULL PUSH CAL} [concat \
+  [fingers M19] [dummy MN5 VSS] [interleave MN5 MN4] [dummy MN5 VSS] \
   [dummy MNT1 VSS] [fingers MNT2] [fingers MNT1] [fingers MNR1] [fingers MNR2] [dummy MNR1 VSS] gap \
   [dummy M05 VSS] [fingers M13] [fingers M05] [fingers M16] [dummy M05 VSS] [dummy M08 VSS] [fingers M08] \
   [fingers M10] [dummy M08 VSS] gap [dummy M11 VSS] [fingers M14] [fingers M11] [dummy M11 VSS]]]]

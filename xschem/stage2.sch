@@ -10,6 +10,7 @@ C {iopin.sym} -300 100 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 -50 0 0 {name=p3 lab=V1}
 C {iopin.sym} 460 -140 0 1 {name=p4 lab=M}
 C {iopin.sym} 460 -200 0 1 {name=p5 lab=GATE}
+C {iopin.sym} 460 -80 0 1 {name=p6 lab=CAL}
 N -300 -420 -150 -420 {lab=VIN}
 N -150 -420 -120 -420 {lab=VIN}
 N -120 -420 120 -420 {lab=VIN}
@@ -50,13 +51,19 @@ N 240 -50 340 -50 {lab=MF}
 N 240 -50 240 -30 {lab=MF}
 N 240 30 240 100 {lab=VSS}
 N 340 -140 340 -110 {lab=M}
-N 340 -140 460 -140 {lab=M}
+N 340 -140 380 -140 {lab=M}
+N 380 -140 460 -140 {lab=M}
+N 380 -140 380 -110 {lab=M}
+N 340 -50 380 -50 {lab=MF}
+N 420 -80 460 -80 {lab=CAL}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 -330 0 1 {name=M07 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -330 0 0 {name=M06 l=1u w=10u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -140 -50 0 0 {name=M05 l=3u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 140 -50 0 1 {name=M08 l=1u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=Cf model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 340 -80 0 0 {name=Rf w=0.5e-6 l=5384e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -80 0 1 {name=M19 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -80 0 0 {name=l47 lab=VSS}
 C {lab_wire.sym} 0 -330 0 0 {name=l1 sig_type=std_logic lab=D5}
 C {lab_wire.sym} 200 -50 0 0 {name=l2 sig_type=std_logic lab=MF}
 T {diode} -220 -360 0 0 0.2 0.2 {}
@@ -64,6 +71,7 @@ T {ratio 3 onto GATE, 18 uA} 170 -360 0 0 0.2 0.2 {}
 T {gm2 = gm/Id(M05) x I(M08), 64 to 89 uA/V; narrower lifts V1 into MPR} -300 20 0 0 0.2 0.2 {}
 T {about six times MN4} 160 -110 0 0 0.2 0.2 {}
 T {corner near 20 kHz: the Ccf current on M stays off GATE at the pair} 270 30 0 0 0.2 0.2 {}
+T {shorts Rf while CAL is high, so the search never sees Cf charging} 400 -20 0 0 0.2 0.2 {}
 
 T {class-AB pull-down: M11 sinks 20 x (1.2 PULLREF - M13's current), off while M05 carries more than 78% of its rest current} 860 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -100 0 1 {name=M10 l=1u w=6.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
