@@ -386,9 +386,9 @@ cap_cmim total of each copy's netlists.
    * - baseline
      - fast_hot
      - 12.49
-     - 51.2
+     - 51.1
      - 12.5
-     - 0.257
+     - 0.256
      - 39.1
      - 8.7
      - 0.437
@@ -406,7 +406,7 @@ cap_cmim total of each copy's netlists.
      - 9.49
      - 23.5
      - 11.7
-     - 0.561
+     - 0.562
      - 16.3
      - 8.0
      - 0.682
@@ -465,11 +465,14 @@ cap_cmim total of each copy's netlists.
      - -20.3
      - 1.080
 
-The run was made on the built design, with Cmm, Cm1 at 6.75 pF and the
-class-AB drive, on schematics, where Rf is one device. Without Ccf the decay
-ratio exceeds 0.30 at both corners (0.513 at tt and 0.561 at fast_hot) and the
-GATE break falls to 24 to 28 degrees, so the Ccf branch carries the
-light-load damping and the planted fault is caught by step_decay. With Rcf
+The run was made on the built design, with Cmm, Cm1 at 6.75 pF, the
+class-AB drive and the filter's reset switch M19, on schematics, where Rf is
+one device. Without Ccf the decay ratio exceeds 0.30 at both corners (0.513
+at tt and 0.562 at fast_hot) and the GATE break falls to 24 to 28 degrees, so
+the Ccf branch carries the light-load damping. In CI the planted fault is
+caught by step_decay_light, the same decay at 100 and 200 uA on a bench of
+its own, which the fault runs in about a minute (0.43 to 0.56 at tt and 0.48
+to 0.61 at fast_hot on the extracted core). With Rcf
 shorted the decay ratio is nearly as large (0.471 and 0.512), although the
 phase margin is better than without Ccf: the branch's corner, about 2.9 MHz on
 1/gm6 alone, then sits above the pair, where Ccf still takes Miller current

@@ -19,12 +19,15 @@ proc write_columns {path header columns} {
     close $channel
 }
 
-# Loop gain and phase, phase unwrapped from the lowest frequency (meas::bode)
-foreach load {100 20000} {
-    set plot [meas::raw::load [file join $runs stability tt stab_$load.raw]]
-    set frequency [meas::raw::scale $plot]
-    lassign [meas::bode [meas::raw::vector $plot loop]] gain phase
-    write_columns [file join $out loop_$load.dat] "frequency_Hz gain_dB phase_deg" [list $frequency $gain $phase]
+# Loop gain and phase at both breaks, phase unwrapped from the lowest frequency (meas::bode)
+foreach {prefix name} {stab loop stabgate loop_gate} {
+    foreach load {100 20000} {
+        set plot [meas::raw::load [file join $runs stability tt ${prefix}_$load.raw]]
+        set frequency [meas::raw::scale $plot]
+        lassign [meas::bode [meas::raw::vector $plot loop]] gain phase
+        write_columns [file join $out ${name}_$load.dat] "frequency_Hz gain_dB phase_deg" \
+            [list $frequency $gain $phase]
+    }
 }
 
 # Load step

@@ -3,7 +3,7 @@ set terminal pngcairo size 640,400 font "sans,10"
 set grid
 set key top right
 
-# Loop gain and phase
+# Loop gain and phase, broken at FB and at GATE
 set output out."/loop_gain.png"
 set logscale x
 set format x "10^{%L}"
@@ -17,6 +17,11 @@ plot data."/loop_100.dat" using 1:2 with lines lw 2 title "gain, 100 uA", \
      data."/loop_20000.dat" using 1:2 with lines lw 2 title "gain, 20 mA", \
      data."/loop_100.dat" using 1:3 axes x1y2 with lines dt 2 title "phase, 100 uA", \
      data."/loop_20000.dat" using 1:3 axes x1y2 with lines dt 2 title "phase, 20 mA"
+set output out."/loop_gain_gate.png"
+plot data."/loop_gate_100.dat" using 1:2 with lines lw 2 title "gain, 100 uA", \
+     data."/loop_gate_20000.dat" using 1:2 with lines lw 2 title "gain, 20 mA", \
+     data."/loop_gate_100.dat" using 1:3 axes x1y2 with lines dt 2 title "phase, 100 uA", \
+     data."/loop_gate_20000.dat" using 1:3 axes x1y2 with lines dt 2 title "phase, 20 mA"
 unset logscale x
 unset y2tics
 unset y2label

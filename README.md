@@ -107,8 +107,8 @@ ratio from 100 uA to 20 mA:
 
 | Variant | Compensation (pF) | tt: PM, GM, decay | fast_hot: PM, GM, decay |
 |---|---|---|---|
-| as built | 12.49 | 51.1 deg, 14.0 dB, 0.203 | 51.2 deg, 12.5 dB, 0.257 |
-| Ccf out (the planted fault) | 9.49 | 27.8 deg, 13.3 dB, 0.513 | 23.5 deg, 11.7 dB, 0.561 |
+| as built | 12.49 | 51.1 deg, 14.0 dB, 0.203 | 51.1 deg, 12.5 dB, 0.256 |
+| Ccf out (the planted fault) | 9.49 | 27.8 deg, 13.3 dB, 0.513 | 23.5 deg, 11.7 dB, 0.562 |
 | Rcf shorted | 12.49 | 45.1 deg, 10.6 dB, 0.471 | 39.7 deg, 9.2 dB, 0.512 |
 | Cm2 out | 10.49 | 9.5 deg, 5.7 dB, 0.445 | 9.5 deg, 5.5 dB, 0.385 |
 | M08's filter out | 12.24 | oscillates | oscillates |
