@@ -133,6 +133,11 @@ each as ``signoff sim benches/crossings/crossings.toml BENCH --corner CORNERS
      - fast_hot_vin_low, fast_mos_slow_passives
      - build/cross2d
 
+The run was made before the filter's reset switch M19 was added. M19 is off
+outside calibration, and with it the stability bench at fast_hot moved by
+0.1 deg (extracted core), so the stability figures stand. The enable bench
+was not run again at the crossings with M19.
+
 The stability figures are the smallest or largest over both breaks (FB and
 GATE) and every load from 100 uA to 20 mA. The enable bench's output error is
 given at 1 mA, 20 mA and 100 uA, in that order.
@@ -196,7 +201,7 @@ given at 1 mA, 20 mA and 100 uA, in that order.
      - 1.222
      - 1.215
 
-Two figures miss the specification's limits. At ss, -40 C and 3.6 V the loop
+Two figures miss their rows. At ss, -40 C and 3.6 V the loop
 broken at GATE has 41.9 deg at 100 uA (45.1 deg at 200 uA), against at least
 45 deg. At ff, 105 C and 1.7 V the small step at 100 uA decays with a ratio of
 0.303 (peaks of -3.83 and 1.16 mV), against at most 0.30. The earlier run
