@@ -625,14 +625,18 @@ Typical curves
 
 ``make plots`` runs the stability, load_step, dropout, dac and enable benches
 at tt and draws these with gnuplot (tools/plots/). The figures of the
-table above come from CI, not from these runs. The loop-gain, load-step and
-enable plots below were drawn before the compensation rework (Ccf on X, Cm2
-6 pF) and have not been redrawn for the built design.
+table above come from CI, not from these runs. The plots below are of the
+built design, with the extracted core.
 
 .. figure:: loop_gain.png
 
    Loop gain and phase at 100 uA and 20 mA, loop broken at FB (stability
    bench, tt).
+
+.. figure:: loop_gain_gate.png
+
+   The same loop broken at GATE, between stage 2 and the pass device with
+   Cm2, which sets the smallest phase margin (48.5 deg at 100 uA here).
 
 .. figure:: load_step.png
 
