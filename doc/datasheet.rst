@@ -657,7 +657,8 @@ built design, with the extracted core.
 
    The whole regulator from enable (enable bench, tt): EN rises at 2 us and
    DONE at 16.5 us; the load steps from 1 to 20 mA at 30 us and to 100 uA at
-   40 us, and EN falls at 51 us and rises again at 56 us for the re-enable.
+   40 us, back to 1 mA in 10 ns at 50 us (the dip there), and EN falls at
+   51 us and rises again at 56 us for the re-enable.
 
 Layout
 ------
