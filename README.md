@@ -11,7 +11,7 @@ non-inverting push-pull second stage with a class-AB drive of GATE, and a
 common-source pMOS pass device. Ccf's current reaches V1 inverted and damps
 the complex pair that moves with the pass device's gm; the second stage's
 pull-down M08 sees the mirror through a low-pass, so that current stays off
-GATE. A 5-bit current-steering DAC trims the first stage's offset, and a SAR
+GATE, and a switch shorts the low-pass while the trim is searched. A 5-bit current-steering DAC trims the first stage's offset, and a SAR
 state machine in SystemVerilog, on the always-on logic supply VDDL, finds the
 code at every enable, using the amplifier as its own comparator. A vinok leaf
 holds the search until VIN is present. A real-number SystemVerilog model of
