@@ -525,3 +525,172 @@ for one code. The normal search saw 3 to 6 nA. M19 now shorts Rf while CAL is
 high, and the order bench stores 15 in both searches at all four corners,
 with the enable bench's calibrated error at 1 mA at 0.84 mV (tt) and
 0.90 mV (slow_hot).
+
+Phase margin at the cold crossing
+---------------------------------
+
+The built-design crossings run missed two rows on the extracted core: the
+GATE break gave 41.9 degrees at 100 uA at ss, -40 C and VIN 3.6 V, and the
+small step at 100 uA decayed with a ratio of 0.303 at ff, 105 C and 1.7 V.
+On schematics the same benches gave 43.2 degrees and 0.295.
+
+The cold miss comes from VIN, not from the pass device. At 100 uA and -40 C
+the pass device's gm (3.0 mS) and gate capacitance (1.65 pF) are the same at
+1.7 and 3.6 V, but M08 carried 20.9 uA at 3.6 V against 14.9 uA at 1.7 V,
+because GATE sits about 1.9 V higher and a 1 um hv nMOS has about 2.5 uA/V of
+output conductance there. MN4 rose by only 10%. gm2 followed (M05 at 36.7
+against 29.8 uA/V), the GATE loop crossed at 3.5 MHz instead of 3.0 MHz, and
+the margin fell from 48.8 degrees at 1.7 V to 43.2 degrees. At ff and 105 C
+the decay ratio moves the other way: it is the ringing of the main loop near
+0.9 MHz, and it falls as gm2 rises (0.376 with M08 at 23 um, 0.295 at 32 um).
+
+We ran trials on a copy of the stability deck with one load (100 uA, GATE
+break, schematics) at both crossings. M10 was scaled with M08 in every trial,
+because the class-AB thresholds are ratios of their currents, and with M08
+narrowed alone the pull-down conducted at rest (-26.5 degrees).
+
+.. list-table:: Trials at 100 uA on schematics (copy of the stability deck)
+   :header-rows: 1
+
+   * - Change
+     - PM at ss, -40 C, 3.6 V (deg)
+     - PM at ff, 105 C, 1.7 V (deg)
+     - Decay ratio at ff, 105 C, 1.7 V
+   * - none
+     - 43.2
+     - 53.1
+     - 0.295
+   * - M08 23/1 um
+     - 47.1
+     - 51.1
+     - 0.376
+   * - M08 52/2 um
+     - 43.5
+     - 51.4
+     - 0.264
+   * - Rcf 12 kOhm
+     - 46.1
+     - 53.2
+     - 0.331
+   * - Cm2 2.25 pF, Cm1 6.5 pF
+     - 46.8
+     - 54.9
+     - 0.334
+   * - Cmm 0.75 pF, Cm1 6.5 pF
+     - 41.4
+     - 53.6
+     - 0.297
+   * - Cmm 0.25 pF, Cm2 2.25 pF
+     - 48.6
+     - 51.7
+     - 0.340
+   * - Cf out, Cm1 7.0 pF
+     - 44.8
+     - 55.0
+     - 0.277
+   * - Cmm 0.125 pF, Cm2 2.375 pF, M08 68/2 um
+     - 48.1
+     - 52.5
+     - 0.255
+
+Every change that raised the cold margin also raised the decay ratio, except
+a longer M08, which keeps its current more nearly constant over VIN (18.3
+against 15.1 uA with 48/2 um), and taking Cf out, which raised the filter's
+corner.
+
+Attempt 1 took M08 to 68/2 um and M10 to 14.66/2 um, and moved 0.375 pF
+from Cmm (to 0.125 pF) to Cm2 (to 2.375 pF). The total stayed at 12.49 pF.
+The figures below are from the stability bench (signoff sim, one corner a
+run), smallest or largest over both breaks from 100 uA to 20 mA.
+
+.. list-table:: Attempt 1, stability bench
+   :header-rows: 1
+
+   * - Corner
+     - Netlist
+     - PM (deg)
+     - GM (dB)
+     - Decay ratio
+   * - ss, -40 C, 3.6 V
+     - schematic
+     - 48.1
+     - 15.5
+     - 0.172
+   * - ff, 105 C, 1.7 V
+     - schematic
+     - 52.5
+     - 12.8
+     - 0.255
+   * - fast_hot
+     - schematic
+     - 51.7
+     - 12.8
+     - 0.236
+   * - ss, -40 C, 3.6 V
+     - extracted
+     - 46.1
+     - 15.0
+     - 0.198
+   * - ff, 105 C, 1.7 V
+     - extracted
+     - 47.9
+     - 12.5
+     - 0.286
+   * - fast_hot
+     - extracted
+     - 47.2
+     - 12.5
+     - 0.270
+   * - tt
+     - extracted
+     - 49.6
+     - 14.0
+     - 0.213
+   * - slow_cold
+     - extracted
+     - 49.4
+     - 15.1
+     - 0.173
+   * - slow_hot
+     - extracted
+     - 52.1
+     - 14.7
+     - 0.185
+
+Both crossings met their rows on the extracted core, and every CI corner
+kept 47.2 degrees, 12.5 dB and a decay ratio of 0.270 or less. The smallest
+margin was still the GATE break at 100 uA. The load step on the extracted
+core improved, because stage 2 ran at about 21 uA at tt instead of 15 uA: at
+slow_hot it read 212.6 mV below after the rising load and 152.9 mV above
+after the falling one (242.4 and 180.9 before), 168.9 and 111.6 mV at tt, and
+186.4 and 129.4 mV at fast_hot. With Ccf and Rcf taken out of a copy of its
+schematics, the decay ratio at 100 uA rose to 0.493 at fast_hot and 0.464 at
+tt, so the planted fault ccf_missing was still caught.
+
+Attempt 1 was not kept, because it costs ground current. The enable bench on
+its extracted core at tt read 70.9 uA against at most 70 uA (56.8 uA for the
+built design). M08 carried 6.5 uA more at tt, and the VIN current rose by
+about twice that, because M05's branch, its copies M13 and M16 and the
+class-AB reference all follow M08. With attempt 1's sizes the extraction also
+cost more than before: 2.0 degrees at ss, -40 C and 3.6 V and 0.031 in the
+decay ratio at ff, 105 C and 1.7 V, against 1.3 degrees and 0.008 for the
+built design. Cmm, which stands in for the capacitance that the drawn Rf
+chain spreads out, is the likely cause. A narrower M08 saves about 0.7 uA of
+VIN current a micrometre but raises the decay ratio by about 0.004 a
+micrometre (trials at 60 and 68 um), so 3 uA of room in ground current would
+take the extracted decay ratio at ff, 105 C and 1.7 V to about 0.30.
+
+We also tried, on the same copy of the deck, a stage 2 with M06 four times M07
+and M10 scaled by three quarters, which carries less current for about the
+same gm2, because M05 works in strong inversion. It lost about 2 dB of gain
+margin at GATE. With M08 at 48/2 um the decay ratio at ff, 105 C and 1.7 V was
+0.328, and with 56/2 um the cold crossing fell to 45.6 degrees on schematics,
+so it was not carried further.
+
+The built design is unchanged, and both rows are still missed at the
+crossings. Cf, Cm1, Ccf, Rcf and Rf were not moved in attempt 1, because the
+planted fault ccf_missing patches the lines that hold them. Cmm's line is
+context to that patch as well, and with attempt 1's Cmm the patch applied only
+with a fuzz of 2, the most that patch allows by default. The most promising
+next step is to free stage-2 current elsewhere, for example with the copies
+M13 and M16 at a fraction of M05, so that attempt 1's sizes fit within 70 uA.
