@@ -172,55 +172,54 @@ Mismatch
 ``make calibration-mismatch`` runs the enable bench at tt over the 30
 mismatch samples and the nominal point (``signoff sim ... --samples 30 -j 2``,
 ``CALIBRATION_JOBS`` sets -j) and prints the code and ``vout_error_1m_mV`` of
-each run with tools/calibration/table.tcl. One run at -j 2 took 45 minutes on
-this machine. It was made with the present sense stage on the earlier
-compensation (Cm1 10.5 pF, Ccf on X, Cm2 6 pF, the extracted core of that
-design), and it has not been repeated on the built compensation. Its output:
+each run with tools/calibration/table.tcl. The run below was made on the
+built design, with the extracted core and the filter's reset switch M19, and
+took 67 minutes at -j 2 on this machine beside other runs:
 
 ::
 
     run                        code     error_mV
-    tt                           15        1.097
-    tt_sample_1                  14        0.012
-    tt_sample_2                  14        0.302
-    tt_sample_3                  17        1.277
-    tt_sample_4                  17        1.557
-    tt_sample_5                  15        0.812
-    tt_sample_6                  13        1.429
-    tt_sample_7                  14        0.174
-    tt_sample_8                  15        2.280
-    tt_sample_9                  16        0.507
-    tt_sample_10                 15        0.685
-    tt_sample_11                 16        1.715
-    tt_sample_12                 13        0.735
-    tt_sample_13                 16        0.167
-    tt_sample_14                 18        0.168
-    tt_sample_15                 14        1.513
-    tt_sample_16                 16        1.240
-    tt_sample_17                 16        0.508
-    tt_sample_18                 15        0.459
-    tt_sample_19                 15        2.036
-    tt_sample_20                 16        0.508
-    tt_sample_21                 15        1.275
-    tt_sample_22                 14        2.074
-    tt_sample_23                 17        0.413
-    tt_sample_24                 15        0.569
-    tt_sample_25                 16        0.211
-    tt_sample_26                 15        0.305
-    tt_sample_27                 15        1.014
-    tt_sample_28                 15        0.095
-    tt_sample_29                 15        3.094
-    tt_sample_30                 14        0.799
-    samples 30, runs without figures 0, largest error 3.094 mV, mean 0.931 mV, above 3 mV 1
-    codes: 13:2, 14:6, 15:11, 16:7, 17:3, 18:1
+    tt                           15        0.840
+    tt_sample_1                  15        2.592
+    tt_sample_2                  16        2.207
+    tt_sample_3                  15        1.185
+    tt_sample_4                  14        0.889
+    tt_sample_5                  15        2.567
+    tt_sample_6                  15        2.782
+    tt_sample_7                  16        0.599
+    tt_sample_8                  15        0.392
+    tt_sample_9                  13        0.879
+    tt_sample_10                 14        1.224
+    tt_sample_11                 16        1.792
+    tt_sample_12                 15        0.573
+    tt_sample_13                 14        0.553
+    tt_sample_14                 16        0.325
+    tt_sample_15                 15        0.233
+    tt_sample_16                 13        1.331
+    tt_sample_17                 17        1.215
+    tt_sample_18                 15        0.347
+    tt_sample_19                 15        0.406
+    tt_sample_20                 16        0.437
+    tt_sample_21                 16        0.348
+    tt_sample_22                 15        2.909
+    tt_sample_23                 16        1.428
+    tt_sample_24                 15        1.575
+    tt_sample_25                 15        1.243
+    tt_sample_26                 15        1.245
+    tt_sample_27                 16        2.286
+    tt_sample_28                 16        2.473
+    tt_sample_29                 17        1.598
+    tt_sample_30                 17        1.934
+    samples 30, runs without figures 0, largest error 2.909 mV, mean 1.319 mV, above 3 mV 0
+    codes: 13:2, 14:3, 15:13, 16:9, 17:3
 
-The FSM stored codes 13 to 18 and the same code again at every re-enable
-(code_change 0 in every sample). The error is 0.93 mV on average. Sample 29
-reads 3.09 mV, above the 3 mV that the project row holds at the corners, and
-samples 8, 19 and 22 read 2.0 to 2.3 mV, more than half a step (about
-1.7 mV at tt). Besides the rounding, the error after trim holds the divider's
-ratio error, which the calibration does not see because FB is on VREF during
-CAL, and the DAC's nonlinearity. We have not yet run these samples through the
-trim bench or the comparator deck, so it is not known whether any of them
-stored a code one step off. The trim bench's worst error over the 30 samples
-is 3.45 mV (vout_calibrated_mismatch in the CI run).
+Every sample stores a code and keeps it on re-enable (code_change 0), and
+every error is below the 3 mV that the project row holds at the corners. The
+largest is 2.91 mV (sample 22) and the mean 1.32 mV. Nine samples read more
+than half a step (about 1.7 mV at tt). Besides the rounding, the error after
+trim holds the divider's ratio error, which the calibration does not see
+because FB is on VREF during CAL, and the DAC's nonlinearity. These samples
+were not run through the trim bench or the comparator deck, so it is not
+known whether any of them stored a code one step off. Adding M19 added a
+device to the mismatch draw, so a sample number here does not name the same
+draw as in earlier runs.
