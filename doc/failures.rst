@@ -687,10 +687,134 @@ margin at GATE. With M08 at 48/2 um the decay ratio at ff, 105 C and 1.7 V was
 0.328, and with 56/2 um the cold crossing fell to 45.6 degrees on schematics,
 so it was not carried further.
 
-The built design is unchanged, and both rows are still missed at the
-crossings. Cf, Cm1, Ccf, Rcf and Rf were not moved in attempt 1, because the
+After attempt 1 the built design was left unchanged, and both rows were
+still missed at the crossings. Cf, Cm1, Ccf, Rcf and Rf were not moved in
+attempt 1, because the
 planted fault ccf_missing patches the lines that hold them. Cmm's line is
 context to that patch as well, and with attempt 1's Cmm the patch applied only
 with a fuzz of 2, the most that patch allows by default. The most promising
 next step is to free stage-2 current elsewhere, for example with the copies
 M13 and M16 at a fraction of M05, so that attempt 1's sizes fit within 70 uA.
+
+Attempt 2 kept attempt 1's sizes and took current out of the class-AB
+branches of stage 2. M13 and M16 became half of M05 (1.25/3 um), so each
+carries a sixth of M08's current at rest, and M09 and M15 were halved with
+them (3/1 and 5.75/1 um), which keeps the pull-down's threshold at 78% and the
+push's at 1.5 times M05's rest current. M14 and M17 were halved as well (1/1
+um), so M11 and M18 mirror forty and twenty times a current that is half as
+large, and the drive onto GATE for a given error in M05's current is the same
+as before. The reference M10 and M12 was left at attempt 1's size. This takes
+about 0.3 times M08's current off VIN. The real-number model keeps its
+ratios per unit of M05's current (20, 10 and 2.3), and the model bench now
+scales the PULL and PUSH capacitances by gate area and by two.
+
+The figures below are from signoff sim, one corner a run, on the extracted
+core with the other blocks as schematics. Stability figures are the smallest
+or largest over both breaks from 100 uA to 20 mA.
+
+.. list-table:: Attempt 2, stability bench on the extracted core
+   :header-rows: 1
+
+   * - Corner
+     - PM (deg)
+     - GM (dB)
+     - Decay ratio
+   * - ss, -40 C, 3.6 V
+     - 46.1
+     - 14.9
+     - 0.199
+   * - ff, 105 C, 1.7 V
+     - 47.8
+     - 12.5
+     - 0.287
+   * - tt
+     - 49.5
+     - 13.9
+     - 0.215
+   * - slow_cold
+     - 49.4
+     - 15.1
+     - 0.174
+   * - slow_hot
+     - 52.0
+     - 14.6
+     - 0.186
+   * - fast_hot
+     - 47.0
+     - 12.4
+     - 0.270
+
+The loop is where attempt 1 left it, within 0.3 degrees, 0.1 dB and 0.002 in
+the decay ratio, because the class-AB branches are off at rest. Every row
+holds at both crossings and at the four CI corners. The stretch rows at
+50 uA at fast_hot read 34.2 degrees, 8.9 dB and 0.464.
+
+The enable bench at tt read a ground current of 63.7 uA (70.9 uA for attempt
+1, 56.8 uA for the built design), code 15 on both enables, calibration done
+at 14.5 us, 0.019% start-up error and 0.49 mV of calibrated error at 1 mA.
+The load step read 218.7 mV below after the rising load and 153.3 mV above
+after the falling one at slow_hot, and 194.2 and 129.5 mV at fast_hot. The
+model bench met its rows with a step error of 18.1% at slow_cold and 6.3% at fast_hot
+(18.6% and 10.1% in the model notes), code difference 0 at both.
+With the planted fault ccf_missing applied to a copy, step_decay_light read
+0.528 at tt and 0.562 at fast_hot, so the fault is still caught. The patch, and
+the two ablation patches that use Cm2, M08 and M10 as context, had to be
+rebuilt for attempt 2's lines, and they are unchanged now that the built
+design is back.
+
+The bias bench misses its headroom row at every corner, and for two
+reasons. The smallest margin is M19, the filter's reset switch, at -78.5 mV
+at slow_cold, -101.1 mV at tt and -127.4 mV at slow_hot and fast_hot. M19 is
+off with M and MF at the same voltage, so its Vds is zero and Vds - Vdsat is
+negative whatever the sizes. The built design, run on a copy of the tree,
+reads the same figures on M19. The bench leaves out only the class-AB
+comparators, a rule written before M19 was added.
+
+Leaving M19 out, attempt 2 loses headroom at the hot corners, where the
+built design does not. The larger stage-2 current of attempt 1's M08 runs
+M05 at a higher overdrive, so V1 sits higher and MPR's drain comes closer to
+TAIL. The figures below are the bias bench's (schematic core, which the bench
+uses because extraction renumbers the devices), with M19 left out of the
+smallest margin.
+
+.. list-table:: Bias bench, built design / attempt 2
+   :header-rows: 1
+
+   * - Corner
+     - Smallest margin without M19 (mV)
+     - V1 below MPR's edge (mV)
+     - gm2 (uA/V)
+   * - tt
+     - 114.5 (MN6) / 114.5 (MN6)
+     - 268.2 / 195.6
+     - 80.3 / 99.3
+   * - slow_cold
+     - 104.6 (MN6) / 104.6 (MN6)
+     - 329.3 / 268.0
+     - 89.2 / 109.2
+   * - slow_hot
+     - 137.2 (MN6) / 76.0 (MPR)
+     - 184.4 / 87.2
+     - 64.4 / 81.3
+   * - fast_hot
+     - 111.6 (MN4) / 58.0 (MPR)
+     - 137.8 / 68.2
+     - 80.9 / 94.5
+
+We tried once to take V1 back down by widening M05 to 4/3 um, with M13 and
+M16 at 2/3 um so that they stay half of it. At fast_hot MPR's margin came
+back (181.5 mV below MPR's edge, smallest margin without M19 111.6 mV on
+MN4), but gm2 rose to 116.6 uA/V, and the GATE break at ss, -40 C and 3.6 V
+fell to 40.7 degrees (stability bench, extracted core, crossings
+configuration). At ff, 105 C and 1.7 V it gave 45.9 degrees, 12.9 dB and a
+decay ratio of 0.255. V1's level and gm2 both follow M05's overdrive, so a
+width between the two would lose the cold margin before it restored the
+headroom.
+
+Attempt 2 was not kept. It meets the stability rows at both crossings and at
+the four CI corners, the ground current and the load step, but it takes
+MPR's headroom below 100 mV at slow_hot and fast_hot. The built design is
+unchanged. A next attempt has to lower V1 without raising gm2, for example
+with a larger M06 to M07 ratio, so that M05 carries a smaller share of M08's
+current, or with more headroom on TAIL in stage 1. The M19 margin needs a
+decision of its own, because it fails the headroom row on the built design.
