@@ -15,13 +15,14 @@ set netlist [require_env SIGNOFF_NETLIST]
 
 # devices of the three stages, read from their netlists. The class-AB
 # comparators of stage 2 rest at a rail by design (drain or gate on PULL or
-# PUSH), so they are left out.
+# PUSH), and the filter's reset switch (gate on CAL) is off with no voltage
+# across it, so they are left out.
 set devices {}
 foreach cell {stage1 buffer stage2} {
     set channel [open [file join $root build netlist $cell.spice]]
     foreach line [split [read $channel] \n] {
         if {[regexp -nocase {^x(\S+)\s+(\S+)\s+(\S+)\s.*\s(sg13_hv_[np]mos)\s} $line -> name drain gate model]} {
-            if {[string toupper $drain] in {PULL PUSH} || [string toupper $gate] in {PULL PUSH}} continue
+            if {[string toupper $drain] in {PULL PUSH} || [string toupper $gate] in {PULL PUSH CAL}} continue
             lappend devices [list [string tolower $name] \
                 "@n.xdut.xcore.x$cell.x[string tolower $name].n$model"]
         }

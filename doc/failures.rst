@@ -71,7 +71,6 @@ four corners and the output is within 0.1% (enable bench).
 
 Operating points of the trim search
 -----------------------------------
------------------------------------
 
 In the mismatch set, 8 of 30 trim searches stopped with "timestep too small"
 on the regulated operating point after the calibration points. ngspice starts
@@ -762,16 +761,8 @@ the two ablation patches that use Cm2, M08 and M10 as context, had to be
 rebuilt for attempt 2's lines, and they are unchanged now that the built
 design is back.
 
-The bias bench misses its headroom row at every corner, and for two
-reasons. The smallest margin is M19, the filter's reset switch, at -78.5 mV
-at slow_cold, -101.1 mV at tt and -127.4 mV at slow_hot and fast_hot. M19 is
-off with M and MF at the same voltage, so its Vds is zero and Vds - Vdsat is
-negative whatever the sizes. The built design, run on a copy of the tree,
-reads the same figures on M19. The bench leaves out only the class-AB
-comparators, a rule written before M19 was added.
-
-Leaving M19 out, attempt 2 loses headroom at the hot corners, where the
-built design does not. The larger stage-2 current of attempt 1's M08 runs
+Attempt 2 loses headroom at the hot corners, where the built design does
+not. The larger stage-2 current of attempt 1's M08 runs
 M05 at a higher overdrive, so V1 sits higher and MPR's drain comes closer to
 TAIL. The figures below are the bias bench's (schematic core, which the bench
 uses because extraction renumbers the devices), with M19 left out of the
@@ -816,5 +807,15 @@ the four CI corners, the ground current and the load step, but it takes
 MPR's headroom below 100 mV at slow_hot and fast_hot. The built design is
 unchanged. A next attempt has to lower V1 without raising gm2, for example
 with a larger M06 to M07 ratio, so that M05 carries a smaller share of M08's
-current, or with more headroom on TAIL in stage 1. The M19 margin needs a
-decision of its own, because it fails the headroom row on the built design.
+current, or with more headroom on TAIL in stage 1.
+
+Headroom row on the filter's reset switch
+-----------------------------------------
+
+Once M19 was added, the bias bench took it into the smallest headroom and
+read -78.5 mV at slow_cold, -101.1 mV at tt and -127.4 mV at slow_hot and
+fast_hot. M19 is off in regulation with M and MF at the same voltage, so its
+Vds - Vdsat is negative whatever its size, and the figure says nothing about
+the stage. The bench now leaves out devices whose gate is CAL, as it leaves
+out the class-AB comparators, and reads 104.6 mV at slow_cold and 114.5 mV at
+tt (MN6 at both), as before M19.
