@@ -240,25 +240,25 @@ the bias, dac and offset benches, which take its schematic.
      - Row
    * - Output error after calibration
      - 0.1, 1 and 20 mA, FSM acting
-     - 0.0454
-     - 0.1032
-     - 0.1041
+     - 0.01408
+     - 0.09752
+     - 0.09752
      - %
      - at most 2 %
      - regulation
    * - Phase margin
      - 100 uA to 20 mA
-     - 46.91
-     - 48.57
-     - 67.16
+     - 46.8
+     - 48.48
+     - 67.2
      - deg
      - at least 45 deg
      - phase_margin
    * - Phase margin
      - 50 uA (stretch)
-     - 34.77
-     - 40.4
-     - 43.1
+     - 34.65
+     - 40.28
+     - 43
      - deg
      - at least 45 deg
      - phase_margin_50u
@@ -266,47 +266,55 @@ the bias, dac and offset benches, which take its schematic.
      - 100 uA to 20 mA
      - 12.21
      - 13.6
-     - 25.03
+     - 25.1
      - dB
      - at least 10 dB (project)
      - gain_margin
    * - Gain margin
      - 50 uA (stretch)
-     - 8.517
-     - 10.12
-     - 11.82
+     - 8.506
+     - 10.11
+     - 11.81
      - dB
      - at least 10 dB (project)
      - gain_margin_50u
    * - Second to first peak after a 10% load step
      - 100 uA to 20 mA
-     - 0.01928
-     - 0.2228
-     - 0.2686
+     - 0.02143
+     - 0.2252
+     - 0.2707
      - 
      - at most 0.30 (project)
      - step_decay
    * - Second to first peak after a 10% load step
      - 50 uA (stretch)
-     - 0.3171
-     - 0.4177
-     - 0.4875
+     - 0.3196
+     - 0.4201
+     - 0.4896
      - 
      - at most 0.30 (project)
      - step_decay_50u
+   * - Second to first peak after a 10% load step
+     - 100 and 200 uA, short bench
+     - 0.05685
+     - 0.2252
+     - 0.2708
+     - 
+     - at most 0.30 (project)
+     - step_decay_light
    * - Load-step undershoot
      - 100 uA to 20 mA in 1 us, 100 pF
-     - 158.7
-     - 192.5
-     - 242.6
+     - 158.9
+     - 192.9
+     - 243.1
      - mV
      - at most 250 mV
      - load_step_undershoot
    * - Load-step overshoot
      - 20 mA to 100 uA in 1 us, 100 pF
-     - 99.66
-     - 127.1
-     - 181.0
+     - 99.63
+     - 127.4
+     - 182.6
      - mV
      - at most 250 mV
      - load_step_overshoot
@@ -320,9 +328,9 @@ the bias, dac and offset benches, which take its schematic.
      - dropout
    * - Dropout voltage, FSM acting
      - 20 mA, VIN ramped down
-     - 114.9
-     - 128.6
-     - 167.8
+     - 115.0
+     - 128.5
+     - 167.2
      - mV
      - at most 350 mV (project)
      - dropout_fsm
@@ -336,9 +344,9 @@ the bias, dac and offset benches, which take its schematic.
      - vout_calibrated
    * - Output error after calibration
      - 1 mA, 30 mismatch samples at tt
-     - 7.40e-03
-     - 0.9152
-     - 3.088
+     - 0.0863
+     - 1.238
+     - 3.486
      - mV
      - at most 12 mV
      - vout_calibrated_mismatch
@@ -352,25 +360,25 @@ the bias, dac and offset benches, which take its schematic.
      - vout_uncalibrated
    * - Output error before calibration
      - 1 mA, 30 mismatch samples at tt
-     - 0.037
-     - 2.979
-     - 13.13
+     - 0.0863
+     - 3.583
+     - 10.69
      - mV
      - reported (stretch)
      - vout_uncalibrated_mismatch
    * - Output error after calibration
      - about +5 mV of input offset added
-     - 0.16
-     - 0.28
-     - 0.94
+     - 0.14
+     - 0.56
+     - 1.07
      - mV
      - at most 12 mV (project)
      - offset_plus
    * - Output error after calibration
      - about -5 mV of input offset added
-     - 0.43
-     - 1.17
-     - 2
+     - 0.19
+     - 1.49
+     - 2.36
      - mV
      - at most 12 mV (project)
      - offset_minus
@@ -384,25 +392,25 @@ the bias, dac and offset benches, which take its schematic.
      - calibration_done
    * - Output error 20 us after EN
      - 1 mA
-     - 1.51e-03
-     - 1.51e-03
-     - 0.02862
+     - 0.01465
+     - 0.01903
+     - 0.09803
      - %
      - at most 2 %
      - startup_settling
    * - Ground current
      - 1.8 V, 100 uA load
-     - 56.82
-     - 56.82
-     - 56.82
+     - 56.49
+     - 56.49
+     - 56.49
      - uA
      - at most 70 uA
      - ground_current
    * - Supply rejection
      - 1 kHz, 10 mA (stretch)
-     - 76.71
-     - 80.28
-     - 80.28
+     - 76.65
+     - 80.22
+     - 80.22
      - dB
      - at least 45 dB
      - psrr_1k
@@ -440,17 +448,17 @@ the bias, dac and offset benches, which take its schematic.
      - headroom
    * - V1 reset error
      - one auto-zero period, from VSS
-     - 0
+     - 1.00e-04
      - 8.00e-04
-     - 6.80e-03
+     - 7.40e-03
      - mV
      - at most 2.5 mV (project)
      - v1_reset_from_low
    * - V1 reset error
      - one auto-zero period, from VIN
-     - 2.80e-03
-     - 0.1065
-     - 0.3835
+     - 5.00e-03
+     - 5.00e-03
+     - 0.352
      - mV
      - at most 2.5 mV (project)
      - v1_reset_from_high
@@ -472,65 +480,65 @@ the bias, dac and offset benches, which take its schematic.
      - vinok_trip_fall_low
    * - VOUT while VIN ramps, EN low
      - 1 mA
-     - 0.1419
-     - 0.1419
-     - 0.5944
+     - 0.1469
+     - 0.1469
+     - 0.7469
      - mV
      - at most 50 mV (project)
      - supply_order_vin
    * - VOUT while VIN ramps, EN low
      - 12 kOhm (100 uA at 1.2 V)
-     - 0.1536
-     - 0.1536
-     - 0.6375
+     - 0.161
+     - 0.161
+     - 0.9164
      - mV
      - at most 50 mV (project)
      - supply_order_vin_100u
    * - VOUT while VIN ramps, EN low
      - no load
-     - 0.4428
-     - 0.4428
-     - 0.7018
+     - 0.445
+     - 0.445
+     - 0.6908
      - mV
      - at most 50 mV (project)
      - supply_order_vin_noload
    * - VOUT while VDDL falls and returns, EN low
      - 1 mA
-     - 1.11e-03
-     - 1.17e-03
-     - 0.01735
+     - 9.13e-04
+     - 1.10e-03
+     - 0.01773
      - mV
      - at most 50 mV (project)
      - supply_order_vddl
    * - VOUT while VDDL falls and returns, EN low
      - 12 kOhm
-     - 1.36e-03
-     - 1.36e-03
-     - 0.01831
+     - 1.22e-03
+     - 1.22e-03
+     - 0.01878
      - mV
      - at most 50 mV (project)
      - supply_order_vddl_100u
    * - VOUT while VDDL falls and returns, EN low
      - no load
-     - 4.19e-03
-     - 4.19e-03
-     - 0.01607
+     - 1.82e-03
+     - 1.82e-03
+     - 0.01901
      - mV
      - at most 50 mV (project)
      - supply_order_vddl_noload
    * - VOUT while VIN ramps, EN high
      - 1 mA
-     - 0.4035
-     - 0.4035
-     - 3.857
+     - 0.4055
+     - 0.4055
+     - 3.836
      - mV
      - at most 50 mV (project)
      - en_before_vin_vout
    * - Code change, EN before VIN
      - against a normal enable
      - 0
-     - 1
-     - 1
+     - 0
+     - 0
      - 
      - 0 (project)
      - en_before_vin_code
@@ -552,9 +560,9 @@ the bias, dac and offset benches, which take its schematic.
      - dip_code_change
    * - Output error after a VIN dip
      - 20 mA
-     - 0.497
-     - 0.497
-     - 2.648
+     - 0.15
+     - 0.15
+     - 3.916
      - mV
      - at most 12 mV (project)
      - dip_vout_error
@@ -568,9 +576,9 @@ the bias, dac and offset benches, which take its schematic.
      - reenable_code
    * - Model load step against the transistors
      - 100 uA to 20 mA and back
-     - 10.08
-     - 15.52
-     - 18.64
+     - 10.01
+     - 15.7
+     - 18.73
      - %
      - at most 20 %
      - model_agreement

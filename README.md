@@ -35,16 +35,18 @@ datasheet is doc/datasheet.rst.
 
 ## Results
 
-Sign-off status: `signoff run signoff/core.toml` ends in `SIGNOFF PASS`, and
-`signoff run signoff/skaldo.toml` in `SIGNOFF OPEN`, because one project row
-(en_before_vin_code) is missed and stands in `signoff/pending`. Every row of
-the specification's lock is met. Only `SIGNOFF PASS` is signed off.
+Sign-off status: `signoff run signoff/core.toml` and `signoff run
+signoff/skaldo.toml` both end in `SIGNOFF PASS`. Every row of the
+specification's lock and every project row is met at the four corners; the
+stretch rows at 50 uA are not, and `signoff/pending` lists them with the
+crossings and budgets that are missed (see below). Only `SIGNOFF PASS` is
+signed off.
 
 Figures are the worst over the four corners (tt, slow_cold, slow_hot,
 fast_hot), and over the 30 mismatch samples at tt where a row has them, as
 printed by `signoff run signoff/skaldo.toml` and `signoff run
 signoff/core.toml` in `.ci/run` on a clean clone of the present design (the
-run of 25 December 2026). The core (stage 1, buffer, stage 2 with its class-AB
+CI run of 25 December 2026, 17 min 36 s on 8 cores). The core (stage 1, buffer, stage 2 with its class-AB
 drive, trim DAC, Cm1, Cmm, Ccf, Rcf, Rf and Cf) is drawn, and each bench that
 names it simulates it extracted; the pass device, divider, shifters,
 switches, sense stage and vinok are schematics. The bias, dac and offset
@@ -57,45 +59,46 @@ each row.
 
 | Row | Specification | Result | Worst at | Bench, view |
 |---|---|---|---|---|
-| regulation_tt, regulation | within 2% after calibration, 0.1 to 20 mA | 0.103%; 0.104% | tt; slow_hot | enable, extracted core |
-| phase_margin | at least 45 deg, 100 uA to 20 mA, smallest over both breaks | 46.9 deg | fast_hot | stability, extracted core |
-| phase margin broken at FB / at GATE | printed | 62.7 / 46.9 deg | fast_hot | stability, extracted core |
-| phase_margin_50u (stretch) | at least 45 deg at 50 uA | 34.8 deg (not met) | fast_hot | stability, extracted core |
+| regulation_tt, regulation | within 2% after calibration, 0.1 to 20 mA | 0.098%; 0.098% | tt; tt | enable, extracted core |
+| phase_margin | at least 45 deg, 100 uA to 20 mA, smallest over both breaks | 46.8 deg | fast_hot | stability, extracted core |
+| phase margin broken at FB / at GATE | printed | 62.8 / 46.8 deg | fast_hot | stability, extracted core |
+| phase_margin_50u (stretch) | at least 45 deg at 50 uA | 34.7 deg (not met) | fast_hot | stability, extracted core |
 | gain_margin (project) | at least 10 dB, 100 uA to 20 mA | 12.2 dB | fast_hot | stability, extracted core |
 | gain_margin_50u (stretch) | at least 10 dB at 50 uA | 8.5 dB (not met) | fast_hot | stability, extracted core |
-| step_decay (project) | second to first peak at most 0.30, 100 uA to 20 mA | 0.269 | fast_hot | stability, extracted core |
-| step_decay_50u (stretch) | the same at 50 uA | 0.488 (not met) | fast_hot | stability, extracted core |
+| step_decay (project) | second to first peak at most 0.30, 100 uA to 20 mA | 0.271 | fast_hot | stability, extracted core |
+| step_decay_light (project) | the same at 100 and 200 uA, on a short bench | 0.271 | fast_hot | light_step, extracted core |
+| step_decay_50u (stretch) | the same at 50 uA | 0.490 (not met) | fast_hot | stability, extracted core |
 | headroom (project) | Vds - Vdsat at least 100 mV | 104.6 mV | slow_cold | bias, core schematic |
-| load_step_undershoot | at most 250 mV, 100 uA to 20 mA in 1 us | 242.6 mV | slow_hot | load_step, extracted core |
-| load_step_overshoot | at most 250 mV, 20 mA to 100 uA in 1 us | 181.0 mV | slow_hot | load_step, extracted core |
-| ring-back after the load release | below the level before the 20 mA to 100 uA edge, printed | 181.0 mV (155.8 mV above) | slow_hot | load_step, extracted core |
+| load_step_undershoot | at most 250 mV, 100 uA to 20 mA in 1 us | 243.1 mV | slow_hot | load_step, extracted core |
+| load_step_overshoot | at most 250 mV, 20 mA to 100 uA in 1 us | 182.6 mV | slow_hot | load_step, extracted core |
+| ring-back after the load release | below the level before the 20 mA to 100 uA edge, printed | 182.6 mV (155.9 mV above) | slow_hot | load_step, extracted core |
 | dropout | at most 350 mV at 20 mA | 150.5 mV | slow_hot | dropout, extracted core |
-| dropout_fsm (project) | the same with the FSM and vinok acting, VIN ramped down | 167.8 mV | slow_cold | dropout_fsm, extracted core |
+| dropout_fsm (project) | the same with the FSM and vinok acting, VIN ramped down | 167.2 mV | slow_cold | dropout_fsm, extracted core |
 | vout_calibrated | within 12 mV at 1 mA | 1.14 mV | slow_cold | trim, extracted core |
-| vout_calibrated_mismatch | the same over 30 samples | 3.09 mV | sample 3 | trim, extracted core |
-| vout_uncalibrated, _mismatch (stretch, reported) | error before calibration | 2.99 mV; 13.1 mV | fast_hot; sample 3 | trim, extracted core |
-| calibrated_error_1m (project) | the enable bench's error at 1 mA after the FSM's calibration, at most 3 mV | 1.25 mV | slow_hot | enable, extracted core |
-| offset_plus, offset_minus (project) | within 12 mV with about 5 mV of added offset | 0.94; 2.00 mV | slow_cold; slow_hot | offset, core schematic |
+| vout_calibrated_mismatch | the same over 30 samples | 3.49 mV | sample 8 | trim, extracted core |
+| vout_uncalibrated, _mismatch (stretch, reported) | error before calibration | 2.99 mV; 10.7 mV | fast_hot; sample 19 | trim, extracted core |
+| calibrated_error_1m (project) | the enable bench's error at 1 mA after the FSM's calibration, at most 3 mV | 0.91 mV | slow_cold | enable, extracted core |
+| offset_plus, offset_minus (project) | within 12 mV with about 5 mV of added offset | 1.07; 2.36 mV | slow_cold; slow_hot | offset, core schematic |
 | calibration_done | at most 20 us | 14.51 us | every corner | enable, extracted core |
-| startup_settling, startup_settling_1pct (project) | within 2%, and 1%, at 20 us | 0.029% | fast_hot | enable, extracted core |
+| startup_settling, startup_settling_1pct (project) | within 2%, and 1%, at 20 us | 0.098% | fast_hot | enable, extracted core |
 | reenable_code (project) | same code on re-enable | 0 | every corner | enable, extracted core |
 | dac_dnl, dac_monotonic | below 0.5 LSB, monotonic | 3.5e-6 LSB, 1 | fast_hot | dac, core schematic |
 | dac_dnl_mismatch | the same over 30 samples | 0.165 LSB | sample 27 | dac, core schematic |
-| ground_current | at most 70 uA at tt, 1.8 V, 100 uA load | 56.8 uA | tt | enable, extracted core |
-| psrr_1k (stretch) | at least 45 dB at 1 kHz | 76.7 dB | slow_hot | psrr, extracted core |
-| v1_reset_from_low, _from_high (project) | at most 2.5 mV after one AZ period | 0.007; 0.38 mV | slow_cold | sense, extracted core |
-| supply_order_vin, _noload, _100u (project) | VOUT at most 50 mV while VIN ramps, EN low | 0.59; 0.70; 0.64 mV | slow_cold; slow_hot; slow_cold | powerup, extracted core |
-| supply_order_vddl, _noload, _100u (project) | VOUT at most 50 mV while VDDL falls and returns | 0.017; 0.016; 0.018 mV | fast_hot | powerup, extracted core |
-| en_before_vin_vout (project) | EN before VIN: VOUT at most 50 mV | 3.86 mV | fast_hot | order, extracted core |
-| en_before_vin_code (project) | EN before VIN: the same code as a normal enable | 1 (not met, pending) | tt, slow_hot | order, extracted core |
+| ground_current | at most 70 uA at tt, 1.8 V, 100 uA load | 56.5 uA | tt | enable, extracted core |
+| psrr_1k (stretch) | at least 45 dB at 1 kHz | 76.6 dB | slow_hot | psrr, extracted core |
+| v1_reset_from_low, _from_high (project) | at most 2.5 mV after one AZ period | 0.007; 0.35 mV | slow_cold | sense, extracted core |
+| supply_order_vin, _noload, _100u (project) | VOUT at most 50 mV while VIN ramps, EN low | 0.75; 0.69; 0.92 mV | slow_cold; slow_hot; slow_cold | powerup, extracted core |
+| supply_order_vddl, _noload, _100u (project) | VOUT at most 50 mV while VDDL falls and returns | 0.018; 0.019; 0.019 mV | fast_hot | powerup, extracted core |
+| en_before_vin_vout (project) | EN before VIN: VOUT at most 50 mV | 3.84 mV | fast_hot | order, extracted core |
+| en_before_vin_code (project) | EN before VIN: the same code as a normal enable | 0 | every corner | order, extracted core |
 | vinok_trip_rise_low, _high (project) | VINOK rises between 1.5 and 1.7 V | 1.608 to 1.617 V | slow_cold; fast_hot | vinok, extracted core |
 | vinok_trip_fall_low, _high (project) | VINOK falls between 1.5 and 1.7 V | 1.583 to 1.587 V | fast_hot; tt | vinok, extracted core |
-| dip_done_kept, dip_code_change, dip_vout_error (project) | a VIN dip to 1.2 V keeps DONE and the code, VOUT returns within 12 mV | 1; 0; 2.65 mV | fast_hot | dropout_fsm, extracted core |
-| model_agreement | model's load step within 20% of the transistors' | 18.6% | slow_cold | model, extracted core |
+| dip_done_kept, dip_code_change, dip_vout_error (project) | a VIN dip to 1.2 V keeps DONE and the code, VOUT returns within 12 mV | 1; 0; 3.92 mV | fast_hot | dropout_fsm, extracted core |
+| model_agreement | model's load step within 20% of the transistors' | 18.7% | slow_cold | model, extracted core |
 | model_code (project) | model's stored code within one step of the transistors' | 0 | every corner | model, extracted core |
 | logic_bench, logic_unknown | no failure, no unknown output after reset | 0; 0 | | logic (model around the FSM; Icarus reset test) |
 | flow_violations, flow_setup_slack, flow_hold_slack | routed clean, no negative slack with 5% derate | 0; 398.651 ns; 0.142 ns | | flow (OpenROAD on sg13g2_stdcell) |
-| core_gain (core alone) | at least 60 dB | 84.9 dB | | core, extracted (signoff/core.toml) |
+| core_gain (core alone) | at least 60 dB | 84.9 dB | fast_hot | core, extracted (signoff/core.toml) |
 | core DRC and LVS | zero errors, a match | clean; match | | signoff/core.toml |
 
 The compensation is 12.49 pF in all (Cm1 6.75, Cmm 0.5, Ccf 3.0, Cm2 2.0 and
@@ -114,15 +117,27 @@ ratio from 100 uA to 20 mA:
 | M08's filter out | 12.24 | oscillates | oscillates |
 
 The smallest phase margin is always the loop broken at GATE at 100 uA. The
-start-up figure is the enable bench's: 20 us after EN, VOUT is within 0.029%
+start-up figure is the enable bench's: 20 us after EN, VOUT is within 0.098%
 of its final value at every corner (fast_hot worst), and the enable bench's
-calibration error at 1 mA is 0.85 to 1.25 mV over the corners.
+calibration error at 1 mA is 0.17 to 0.91 mV over the corners (CI run).
+`make calibration-mismatch` runs the same bench over the 30 mismatch samples
+at tt; its largest error is 2.91 mV and its mean 1.32 mV
+(doc/calibration.rst).
 
-Faults planted by `signoff run` in a copy of the project: Ccf and Rcf left out
-(caught by step_decay), the pass device at a quarter of its width (the slip
-that moves the model, caught by dropout), two trim bits exchanged in the FSM
-(caught by logic_bench) and a row of substrate ties removed from the core
-(caught by LU.b in the core's drc).
+Faults planted by `signoff run` in a copy of the project: Ccf and Rcf left
+out (caught by step_decay_light, on a bench of the two lightest loads), the
+pass device at a quarter of its width (the slip that moves the model, caught
+by dropout), two trim bits exchanged in the FSM (caught by logic_bench) and a
+row of substrate ties removed from the core (caught by LU.b in the core's
+drc).
+
+Missed and listed in `signoff/pending`: the three stretch rows at 50 uA; the
+crossings run outside CI (doc/crossings.rst), where the GATE break has
+41.9 deg at ss, -40 C and VIN 3.6 V and the small step decays with 0.303 at
+ff, 105 C and 1.7 V, with two recorded attempts that were not kept
+(doc/failures.rst); the Ccf current bound of the budgets during load steps;
+three other budgets (200 mV load step, 8 pF compensation, 55 deg planned);
+and the design-review items not built yet (views, symbols, the modes).
 
 The flow's hold slack of 0.142 ns is the removal check of EN at the first
 synchroniser stage at the fast corner (doc/flow.rst).
@@ -138,7 +153,7 @@ Two commands do all the set-up on a fresh machine of this kind, from a clone:
 compiles the FSM for d_cosim, then simulates the whole regulator with the FSM
 acting; the simulation took 4 min 6 s on one thread (245 s for `make enable`
 with the build already made). `make test` prints
-`N passed, N failed` as its last line (293 passed, 0 failed).
+`N passed, N failed` as its last line (304 passed, 0 failed).
 CI (`.ci/run`) builds everything, runs `make test` and then `signoff run` on
 each configuration in `signoff/`.
 
