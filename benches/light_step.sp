@@ -1,12 +1,8 @@
 * skaldo small load step at 100 and 200 uA, where the step decays slowest
-.param iload=100u istep=10u
 
 xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK skaldo_analog
 
-* domain load: 100 pF and the load current with a 10% step at 5 us
-cload VOUT 0 100p
-iload VOUT 0 pwl(0 {iload} 5u {iload} 5.1u {iload+istep} 20u {iload+istep})
-
+.include $ROOT/benches/small_step.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/spice/skaldo_analog.spice
 .options method=gear reltol=1e-4

@@ -1,5 +1,4 @@
 * skaldo stability: loop broken at FB and at GATE by Tian's method, every load
-.param iload=100u istep=10u
 
 xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFBD VFBS GATED GATES skaldo_analog_open
 
@@ -13,10 +12,7 @@ vinjg BG GATED dc 0 ac 0
 vsenseg BG GATES dc 0
 iinjg 0 BG dc 0 ac 0
 
-* domain load: 100 pF and the load current with a 10% step at 5 us
-cload VOUT 0 100p
-iload VOUT 0 pwl(0 {iload} 5u {iload} 5.1u {iload+istep} 20u {iload+istep})
-
+.include $ROOT/benches/small_step.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/spice/skaldo_analog.spice
 .options method=gear reltol=1e-4
