@@ -76,9 +76,10 @@ vt1 T1 0 0
 vt0 T0 0 0
 rcal CALL 0 1k
 raz AZL 0 1k
+rpd PDL 0 1k
 ccmp CMP 0 5f
 cvinok VINOK 0 5f
-xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFB VFB GATE GATE skaldo_analog_open
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL PDL VSEL CMP VINOK VFB VFB GATE GATE skaldo_analog_open
 iload VOUT 0 dc 100u
 cload VOUT 0 100p
 .options method=gear reltol=1e-4

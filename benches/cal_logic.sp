@@ -26,7 +26,7 @@ bcmp cmp_src 0 v = {vlogic}*0.5*(1 + tanh(20*(v(target_code) + 0.5 - v(applied))
 rcmp cmp_src cmp 2k
 ccmp cmp 0 20f
 
-xcal vddl 0 clk en vddl cmp t4 t3 t2 t1 t0 cal az done skaldo_cal_dig
+xcal vddl 0 clk en vddl cmp 0 t4 t3 t2 t1 t0 cal az done pd skaldo_cal_dig
 
 * Loads
 ct4 t4 0 5f

@@ -1,5 +1,5 @@
 * skaldo comparator: one AZ period and one decision at fixed codes, CAL held
-xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFB VFB GATE GATE skaldo_analog_open
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL PDL VSEL CMP VINOK VFB VFB GATE GATE skaldo_analog_open
 ccmp CMP 0 5f
 cvinok VINOK 0 5f
 rload VOUT 0 1.2k
@@ -13,6 +13,7 @@ vt0 T0 0 {vlogic*b0}
 rcal VDDL CALL 1k
 vaz AZSRC 0 pwl(0 0 1u 0 1.005u {vlogic} 2u {vlogic} 2.005u 0)
 raz AZSRC AZL 200
+rpd PDL 0 1k
 .param b4=0 b3=0 b2=0 b1=0 b0=0
 
 .include $ROOT/benches/supplies.spice

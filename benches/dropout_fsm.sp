@@ -1,5 +1,5 @@
 * skaldo dropout with the FSM and vinok acting: calibrate, load 20 mA, then take VIN down through dropout and below the VINOK trip and back
-xdut VIN 0 VOUT VREF IBIAS VDDL CLK EN DONE skaldo
+xdut VIN 0 VOUT VREF IBIAS VDDL SLEEP VSEL CLK EN DONE skaldo
 cdone DONE 0 5f
 
 * VIN from vdd down to 1.2 V in 24 us, held, and back

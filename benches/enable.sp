@@ -1,5 +1,5 @@
 * skaldo from enable: calibration, 1 mA, 20 mA, 100 uA, then a re-enable
-xdut VIN 0 VOUT VREF IBIAS VDDL CLK EN DONE skaldo
+xdut VIN 0 VOUT VREF IBIAS VDDL SLEEP VSEL CLK EN DONE skaldo
 cdone DONE 0 5f
 
 * clock and enable through 200 Ohm with 5 ns edges

@@ -1,6 +1,6 @@
 * skaldo small load step at 100 and 200 uA, where the step decays slowest
 
-xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK skaldo_analog
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL PDL VSEL CMP VINOK skaldo_analog
 
 .include $ROOT/benches/small_step.spice
 .include $ROOT/benches/fixture.spice

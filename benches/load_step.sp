@@ -1,5 +1,5 @@
 * skaldo load step: 100 uA to 20 mA and back with 1 us edges
-xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK skaldo_analog
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL PDL VSEL CMP VINOK skaldo_analog
 cload VOUT 0 100p
 iload VOUT 0 pwl(0 100u 20u 100u 21u 20m 40u 20m 41u 100u 60u 100u)
 

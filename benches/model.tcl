@@ -86,7 +86,7 @@ set fixture "
 # Transistor load step, as the load_step bench
 write_file [file join $dir transistor_step.sp] "* skaldo model bench: transistor load step
 $fixture
-xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK skaldo_analog
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL PDL VSEL CMP VINOK skaldo_analog
 cload VOUT 0 100p
 iload VOUT 0 pwl(0 100u $t_up 100u [expr {$t_up + 1e-6}] 20m $t_down 20m [expr {$t_down + 1e-6}] 100u $t_end 100u)
 .options method=gear reltol=1e-4
@@ -129,7 +129,7 @@ try {
         "dc vin $vdd 1.0 -5m" "let vin = v(vin)" "write vin_sweep.raw vin vout"
     write_file [file join $dir blocks.sp] "* skaldo model bench: operating points, loop gain, VIN sweep
 $fixture
-xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFBD VFBS GATE GATE skaldo_analog_open
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL PDL VSEL CMP VINOK VFBD VFBS GATE GATE skaldo_analog_open
 vinj BX VFBD dc 0 ac 0
 vsense BX VFBS dc 0
 iinj 0 BX dc 0 ac 0
@@ -244,7 +244,7 @@ cd $dir
 .include $dir/cells_core_schematic.spice
 .include $root/spice/skaldo_analog.spice
 .include $root/benches/fixture.spice
-xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFB VFB GATE GATE skaldo_analog_open
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL PDL VSEL CMP VINOK VFB VFB GATE GATE skaldo_analog_open
 cload VOUT 0 100p
 iload VOUT 0 dc 100u
 .options method=gear reltol=1e-4
@@ -336,8 +336,9 @@ rt1 T1 0 1k
 rt0 T0 0 1k
 vcal CALL 0 pwl(0 $vlogic 1u $vlogic 1.01u 0)
 raz AZL 0 1k
+rpd PDL 0 1k
 ccmp CMP 0 5f
-xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK skaldo_analog
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL PDL VSEL CMP VINOK skaldo_analog
 cload VOUT 0 100p
 iload VOUT 0 dc 100u
 .options method=gear reltol=1e-4

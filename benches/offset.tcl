@@ -66,7 +66,7 @@ vclk CLKSRC 0 pulse(0 {vlogic} 0.5u 5n 5n 0.495u 1u)
 rclk CLKSRC CLK 200
 ven ENSRC 0 pwl(0 0 2u 0 2.005u {vlogic})
 ren ENSRC EN 200
-xdut VIN 0 VOUT VREF IBIAS VDDL CLK EN DONE skaldo
+xdut VIN 0 VOUT VREF IBIAS VDDL SLEEP VSEL CLK EN DONE skaldo
 cdone DONE 0 5f
 cload VOUT 0 100p
 rload VOUT 0 1.2k

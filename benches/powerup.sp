@@ -1,5 +1,5 @@
 * skaldo supply order with EN low: VIN ramps under VDDL, then VDDL drops and returns, at three loads in turn
-xdut VIN 0 VOUT VREF IBIAS VDDL CLK EN DONE skaldo
+xdut VIN 0 VOUT VREF IBIAS VDDL SLEEP VSEL CLK EN DONE skaldo
 cdone DONE 0 5f
 
 * one 30 us cycle a load: VIN ramps up in 10 us, VDDL falls at 12 us and

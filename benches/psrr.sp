@@ -1,5 +1,5 @@
 * skaldo supply rejection at 10 mA
-xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK skaldo_analog
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL PDL VSEL CMP VINOK skaldo_analog
 cload VOUT 0 100p
 iload VOUT 0 10m
 

@@ -1,5 +1,5 @@
 * skaldo sense: V1 reset to VR1 in one AZ period, from either rail
-xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFB VFB GATE GATE skaldo_analog_open
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL PDL VSEL CMP VINOK VFB VFB GATE GATE skaldo_analog_open
 ccmp CMP 0 5f
 cvinok VINOK 0 5f
 
@@ -12,6 +12,7 @@ rt0 T0 0 1k
 rcal VDDL CALL 1k
 vaz AZSRC 0 pwl(0 0 10n 0 10.2n {vlogic})
 raz AZSRC AZL 1k
+rpd PDL 0 1k
 
 .include $ROOT/benches/supplies.spice
 .include $ROOT/spice/skaldo_analog.spice

@@ -1,6 +1,6 @@
 * skaldo stability: loop broken at FB and at GATE by Tian's method, every load
 
-xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFBD VFBS GATED GATES skaldo_analog_open
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL PDL VSEL CMP VINOK VFBD VFBS GATED GATES skaldo_analog_open
 
 * break at FB: series voltage and shunt current injection
 vinj BX VFBD dc 0 ac 0

@@ -20,9 +20,10 @@ vt1 T1 0 0
 vt0 T0 0 0
 vcal CALL 0 0
 vaz AZL 0 0
+rpd PDL 0 1k
 ccmp CMP 0 5f
 cvinok VINOK 0 5f
-xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK VFB VFB GATE GATE skaldo_analog_open
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL PDL VSEL CMP VINOK VFB VFB GATE GATE skaldo_analog_open
 rload VOUT 0 1.2k
 $hints
 .options method=gear reltol=1e-4 itl1=500

@@ -1,5 +1,5 @@
 * skaldo with EN high while VDDL ramps: a broken datasheet condition, run to record the result
-xdut VIN 0 VOUT VREF IBIAS VDDL CLK EN DONE skaldo
+xdut VIN 0 VOUT VREF IBIAS VDDL SLEEP VSEL CLK EN DONE skaldo
 cdone DONE 0 5f
 
 vin VIN 0 {vdd}

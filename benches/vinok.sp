@@ -1,5 +1,5 @@
 * skaldo VIN-present detector: VIN ramped up and down with the regulator held in calibration
-xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL CMP VINOK skaldo_analog
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL PDL VSEL CMP VINOK skaldo_analog
 xload vinok_buf VINOK VDDL 0 sg13g2_buf_1
 ccmp CMP 0 5f
 
@@ -19,6 +19,7 @@ rt1 T1 0 1k
 rt0 T0 0 1k
 rcal VDDL CALL 1k
 raz AZL 0 1k
+rpd PDL 0 1k
 
 cload VOUT 0 100p
 rload VOUT 0 1.2k

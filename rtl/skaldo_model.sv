@@ -111,10 +111,12 @@ module skaldo_model (
         .en    (EN & VDDL),
         .vinok (vinok),
         .cmp   (cmp),
+        .sleep (1'b0),
         .trim  (trim),
         .cal   (cal),
         .az    (az),
-        .done  (DONE)
+        .done  (DONE),
+        .pd    ()
     );
 
     always_comb begin
