@@ -9,6 +9,7 @@ module logic_tb;
     localparam real VREF_NOMINAL = 0.6;
     localparam real ILOAD_NOMINAL = 1.0e-3;
     localparam real OUTPUT_GAIN = 2.0;
+    localparam real OUTPUT_GAIN_1V0 = 1.0 / 0.6;
     localparam int CODE_MID = 16;
     localparam int CODE_MAX = 31;
     localparam logic [4:0] CODE_RESET = 5'b10000;
@@ -34,11 +35,21 @@ module logic_tb;
     // every corner
     localparam real VIN_BELOW_TRIP = 1.3;
 
+    // Modes
+    localparam int NEVER = 1 << 28;
+    localparam int SLEEP_PERIODS = 8;
+    localparam int POWER_DOWN_TIMEOUT = 25;
+    localparam real WAKE_LIMIT = 10000.0;
+    localparam real SETTLE_BAND = 0.02;
+
     real vin = VIN_NOMINAL;
     real vref = VREF_NOMINAL;
     real iload = ILOAD_NOMINAL;
     real vout;
+    real ivin;
     logic vddl = 1'b1;
+    logic sleep = 1'b0;
+    logic vsel = 1'b0;
     logic clk = 1'b0;
     logic en;
     logic done;
@@ -50,7 +61,10 @@ module logic_tb;
         .VREF  (vref),
         .ILOAD (iload),
         .VOUT  (vout),
+        .IVIN  (ivin),
         .VDDL  (vddl),
+        .SLEEP (sleep),
+        .VSEL  (vsel),
         .CLK   (clk),
         .EN    (en),
         .DONE  (done)
@@ -72,6 +86,9 @@ module logic_tb;
     real late_steps [2] = '{-3.25, 8.75};
     real dip_levels [2] = '{VIN_BELOW_TRIP, 1.0};
     real dip_steps [2] = '{2.5, -12.25};
+    real sleep_steps [3] = '{1.25, -4.5, 10.75};
+    int sleep_periods [4] = '{0, 6, 12, 13};
+    real vsel_steps [2] = '{2.25, -7.5};
 
     int cases = 0;
     int failures = 0;
@@ -129,10 +146,20 @@ module logic_tb;
         return $sformatf("%0d", nearest);
     endfunction
 
+    // Output level and gain of the divider tap that VSEL selects. The 1.0 V
+    // tap's departure from 0.6 is the model's own figure.
+    function automatic real output_gain();
+        return vsel === 1'b1 ? OUTPUT_GAIN_1V0 : OUTPUT_GAIN;
+    endfunction
+
+    function automatic real output_level();
+        return output_gain() * vref + (vsel === 1'b1 ? `MODEL.vout_1v0_offset_V : 0.0);
+    endfunction
+
     // Output error left by a code: the offset less the code's correction,
     // times the divider's gain
     function automatic real residual_error(real offset, int code);
-        return OUTPUT_GAIN * OFFSET_SIGN * (steps_of(offset) - (code - CODE_MID)) * `STEP;
+        return output_gain() * OFFSET_SIGN * (steps_of(offset) - (code - CODE_MID)) * `STEP;
     endfunction
 
     // Search monitor
@@ -145,17 +172,30 @@ module logic_tb;
     int period = 0;
     int sequence_errors = 0;
     string sequence_first = "";
+    int edges = 0;
+    int start_edge = NEVER;
+
+    // Mode monitor state: the first edges with en high that sample SLEEP high,
+    // and then low again
+    bit mode_watch = 0;
+    int sleep_seen, wake_seen;
 
     always @(posedge clk) begin
+        edges++;
         if (searching && !started && en === 1'b1 && `FSM.vinok === 1'b1) begin
             started = 1;
             search_start = $realtime;
+            start_edge = edges;
             period = 0;
+        end
+        if (mode_watch && en === 1'b1) begin
+            if (sleep === 1'b1 && sleep_seen == NEVER) sleep_seen = edges;
+            if (sleep === 1'b0 && sleep_seen != NEVER && wake_seen == NEVER) wake_seen = edges;
         end
     end
 
     always @(negedge clk) begin
-        if (searching && started) begin
+        if (searching && started && !mode_watch) begin
             logic expect_cal, expect_az, expect_done;
             expect_done = period >= DONE_PERIODS;
             expect_cal = !expect_done;
@@ -173,9 +213,51 @@ module logic_tb;
 
     always @(posedge done) done_rise = $realtime;
 
-    // Clock edges that pass the clock gate once DONE is high
+    // Clock edges that pass the clock gate once the search is over
     int gated_edges = 0;
-    always @(posedge `FSM.gated_clk) if (done === 1'b1) gated_edges++;
+    always @(posedge `FSM.gated_clk)
+        if (done === 1'b1 || (mode_watch && started && $realtime > search_start + (DONE_PERIODS + 0.5) * PERIOD))
+            gated_edges++;
+
+    // Mode monitor
+    // The expected outputs after each rising edge, as the FSM defines them:
+    // SLEEP is synchronised by two registers; from the edge that it is seen
+    // the loop is held and done is low, and one edge later, once the search is
+    // over, pd rises. When SLEEP is seen low again pd falls, and cal WAKE_HOLD
+    // (2) periods later. The search itself goes on as usual. While pd is high
+    // VOUT is clamped and VIN carries only the leakage.
+    real mode_offset;
+    int mode_errors;
+    string mode_first;
+
+    always @(negedge clk) begin
+        if (mode_watch) begin
+            int finish_edge, sync_rise, sync_fall, asleep_from, step;
+            logic synced, asleep, waking, expect_cal, expect_az, expect_pd;
+            finish_edge = start_edge == NEVER ? NEVER : start_edge + DONE_PERIODS;
+            sync_rise = sleep_seen == NEVER ? NEVER : sleep_seen + 1;
+            sync_fall = wake_seen == NEVER ? NEVER : wake_seen + 1;
+            asleep_from = (sync_rise > finish_edge ? sync_rise : finish_edge) + 1;
+            synced = edges >= sync_rise && edges < sync_fall;
+            asleep = asleep_from <= sync_fall && edges >= asleep_from && edges <= sync_fall;
+            waking = asleep_from <= sync_fall && edges == sync_fall + 1;
+            expect_pd = asleep && synced;
+            expect_cal = edges < finish_edge || synced || asleep || waking;
+            step = edges - start_edge;
+            expect_az = start_edge != NEVER && step >= 4 && step <= 12 && step % 2 == 0;
+            if (`FSM.cal !== expect_cal || `FSM.done !== !expect_cal || done !== !expect_cal
+                || `FSM.pd !== expect_pd || `FSM.az !== expect_az
+                || (edges >= finish_edge && !code_allowed(mode_offset, `FSM.trim))
+                || (expect_cal && step >= 3 && vout > CLAMP_LEVEL)
+                || (expect_pd && ivin != `MODEL.sleep_A)) begin
+                if (mode_errors == 0)
+                    mode_first = $sformatf("%0d periods after the search started: cal %b az %b done %b pd %b trim %0d VOUT %.3f V, cal %b az %b pd %b expected",
+                                           step, `FSM.cal, `FSM.az, done, `FSM.pd, `FSM.trim, vout,
+                                           expect_cal, expect_az, expect_pd);
+                mode_errors++;
+            end
+        end
+    end
 
     // VIN ramp in 100 steps
     task automatic ramp_vin(real target, realtime duration);
@@ -217,6 +299,7 @@ module logic_tb;
         #(PERIOD / 4);
         searching = 1;
         started = 0;
+        start_edge = NEVER;
         sequence_errors = 0;
         gated_edges = 0;
         done_rise = 0;
@@ -228,9 +311,9 @@ module logic_tb;
         searching = 0;
         #1;
         if (`FSM.trim !== CODE_RESET || `FSM.cal !== 1'b1 || `FSM.az !== 1'b0
-            || `FSM.done !== 1'b0 || done !== 1'b0)
-            fail($sformatf("en low: trim %b cal %b az %b done %b DONE %b, reset values expected",
-                           `FSM.trim, `FSM.cal, `FSM.az, `FSM.done, done));
+            || `FSM.done !== 1'b0 || done !== 1'b0 || `FSM.pd !== 1'b1)
+            fail($sformatf("en low: trim %b cal %b az %b done %b pd %b DONE %b, reset values expected",
+                           `FSM.trim, `FSM.cal, `FSM.az, `FSM.done, `FSM.pd, done));
         #(low_time - 1);
     endtask
 
@@ -269,10 +352,10 @@ module logic_tb;
             fail($sformatf("%0d clock edges passed the clock gate after DONE", gated_edges));
         if (`FSM.cal !== 1'b0 || `FSM.az !== 1'b0)
             fail($sformatf("cal %b az %b after DONE, both low expected", `FSM.cal, `FSM.az));
-        error = vout - OUTPUT_GAIN * vref;
+        error = vout - output_level();
         expected = residual_error(offset, code);
         tolerance = error_tolerance();
-        half_step = 0.5 * OUTPUT_GAIN * `STEP;
+        half_step = 0.5 * output_gain() * `STEP;
         if (error < expected - tolerance || error > expected + tolerance)
             fail($sformatf("VOUT error %.3f mV, %.3f mV expected within %.3f mV", error * 1e3,
                            expected * 1e3, tolerance * 1e3));
@@ -298,6 +381,63 @@ module logic_tb;
         `OFFSET = offset;
         enable();
         finish(offset, code);
+    endtask
+
+    // A quarter period after rising edge number target, which is still ahead
+    task automatic after_edge(int target);
+        forever begin
+            @(posedge clk);
+            #(PERIOD / 4);
+            if (edges >= target) break;
+        end
+    endtask
+
+    task automatic set_sleep(logic level);
+        after_edge(edges + 1);
+        sleep = level;
+    endtask
+
+    task automatic watch_modes(real offset);
+        mode_offset = offset;
+        sleep_seen = NEVER;
+        wake_seen = NEVER;
+        mode_errors = 0;
+        mode_first = "";
+        mode_watch = 1;
+    endtask
+
+    task automatic end_watch();
+        mode_watch = 0;
+        if (mode_errors > 0)
+            fail($sformatf("%0d periods out of sequence, first %0s", mode_errors, mode_first));
+        if (gated_edges > 0)
+            fail($sformatf("%0d clock edges passed the clock gate after the search", gated_edges));
+        gated_edges = 0;
+    endtask
+
+    // VOUT near its settled level WAKE_LIMIT after a change
+    task automatic check_arrival(input real offset, input int code, input string what);
+        real level;
+        #(WAKE_LIMIT);
+        level = output_level() + residual_error(offset, code);
+        if (vout < level * (1.0 - SETTLE_BAND) || vout > level * (1.0 + SETTLE_BAND))
+            fail($sformatf("VOUT %.4f V %.1f us after %0s, %.4f V expected within %.0f%%", vout,
+                           WAKE_LIMIT / 1000.0, what, level, SETTLE_BAND * 100.0));
+    endtask
+
+    // SLEEP falls, then VOUT is checked after WAKE_LIMIT and once settled
+    task automatic wake(real offset, int code);
+        set_sleep(1'b0);
+        check_arrival(offset, code, "SLEEP fell");
+        #(SETTLE - WAKE_LIMIT);
+        end_watch();
+        check_settled(offset, code);
+    endtask
+
+    task automatic wait_power_down();
+        for (int i = 0; i < POWER_DOWN_TIMEOUT && `FSM.pd !== 1'b1; i++) @(posedge clk);
+        if (`FSM.pd !== 1'b1)
+            fail($sformatf("pd still low %0d periods after SLEEP rose", POWER_DOWN_TIMEOUT));
     endtask
 
     // Cases
@@ -395,6 +535,99 @@ module logic_tb;
                 fail($sformatf("%0d samples wrong during the dip, first %0s", dip_events, dip_first));
             #(DIP_RECOVERY);
             check_settled(offset, first_code);
+        end
+
+        // SLEEP after DONE, then wake-up with the stored code
+        foreach (sleep_steps[i]) begin
+            real offset;
+            offset = OFFSET_SIGN * sleep_steps[i] * step;
+            if (!start_case($sformatf("sleep at %.2f steps", sleep_steps[i]))) continue;
+            calibrate(offset, code);
+            watch_modes(offset);
+            gated_edges = 0;
+            set_sleep(1'b1);
+            #(SLEEP_PERIODS * PERIOD);
+            wake(offset, code);
+        end
+
+        // SLEEP rising during the search is held off until DONE
+        foreach (sleep_periods[i]) begin
+            real offset;
+            offset = OFFSET_SIGN * (3.75 - i) * step;
+            if (!start_case($sformatf("sleep in period %0d of the search", sleep_periods[i]))) continue;
+            disable_for(2 * PERIOD);
+            `OFFSET = offset;
+            enable();
+            watch_modes(offset);
+            wait (started);
+            #(PERIOD / 4);
+            if (sleep_periods[i] > 0) after_edge(start_edge + sleep_periods[i]);
+            sleep = 1'b1;
+            wait_power_down();
+            #(SLEEP_PERIODS * PERIOD);
+            wake(offset, `FSM.trim);
+            searching = 0;
+        end
+
+        // EN falling during SLEEP resets the FSM; a new EN runs a full
+        // search, with SLEEP low again or still high
+        for (int held = 0; held < 2; held++) begin
+            real first, second;
+            first = OFFSET_SIGN * 7.25 * step;
+            second = -OFFSET_SIGN * (2.5 + 3.0 * held) * step;
+            if (!start_case($sformatf("en low during sleep, sleep %0s", held ? "still high" : "low again")))
+                continue;
+            calibrate(first, code);
+            watch_modes(first);
+            gated_edges = 0;
+            set_sleep(1'b1);
+            wait_power_down();
+            #(2 * PERIOD);
+            end_watch();
+            disable_for(2 * PERIOD);
+            `OFFSET = second;
+            if (held) begin
+                enable();
+                watch_modes(second);
+                for (int k = 0; k < DONE_TIMEOUT && !started; k++) @(posedge clk);
+                if (!started) fail("the search never started");
+                wait_power_down();
+                if (!code_allowed(second, `FSM.trim))
+                    fail($sformatf("code %0d after the search in sleep, expected %0s", `FSM.trim,
+                                   expected_codes(second)));
+                #(SLEEP_PERIODS * PERIOD);
+                wake(second, `FSM.trim);
+                searching = 0;
+            end else begin
+                sleep = 1'b0;
+                enable();
+                finish(second, code);
+            end
+        end
+
+        // VSEL after DONE, both ways, and a search with VSEL high
+        foreach (vsel_steps[i]) begin
+            real offset;
+            offset = OFFSET_SIGN * vsel_steps[i] * step;
+            if (!start_case($sformatf("vsel at %.2f steps", vsel_steps[i]))) continue;
+            calibrate(offset, code);
+            watch_modes(offset);
+            gated_edges = 0;
+            for (int setting = 1; setting >= 0; setting--) begin
+                vsel = setting[0];
+                check_arrival(offset, code, setting ? "VSEL rose" : "VSEL fell");
+                #(SETTLE - WAKE_LIMIT);
+                check_settled(offset, code);
+            end
+            end_watch();
+        end
+
+        if (start_case("search with vsel high")) begin
+            real offset;
+            offset = OFFSET_SIGN * -5.75 * step;
+            vsel = 1'b1;
+            calibrate(offset, code);
+            vsel = 1'b0;
         end
 
         $display("cases = %0d", cases);

@@ -4,7 +4,10 @@
 // simulations. The real calibration FSM runs inside it, and around it we
 // integrate the three nodes of the loop (V1, GATE and VOUT) with a fixed step,
 // writing stage 1, stage 2 and the pass device as the currents of their
-// devices. Every parameter is a variable with the typical corner's figure as
+// devices. In power-down (EN low, or SLEEP after DONE) the loop is held as in
+// calibration and VIN draws only the leakage; once power-down ends, the loop
+// waits for the bias to start before the FSM's release can take effect. VSEL
+// moves the feedback from half of VOUT to 0.6 of it. Every parameter is a variable with the typical corner's figure as
 // default, set by a plusarg of its own name (+integrator_Hz=6.7e5) as the
 // model bench prints it.
 module skaldo_model (
@@ -12,7 +15,10 @@ module skaldo_model (
     input  real  VREF,
     input  real  ILOAD,
     output real  VOUT,
+    output real  IVIN,
     input  logic VDDL,
+    input  logic SLEEP,
+    input  logic VSEL,
     input  logic CLK,
     input  logic EN,
     output logic DONE
@@ -40,6 +46,12 @@ module skaldo_model (
 
     // VIN-present trip
     real vinok_trip_V = 1.6;
+
+    // Power-down and the second output voltage
+    real bias_start_s = 0.0;         // end of power-down to PB within 5 mV of rest
+    real sleep_A = 18.0e-6;          // VIN current in power-down
+    real quiescent_A = 30.0e-6;      // VIN current beside the pass device's
+    real vout_1v0_offset_V = 0.2;    // VOUT at VSEL high less VOUT at VSEL low / 1.2
 
     // Figures of the model bench (typical corner)
     real integrator_Hz = 6.72e5;     // loop gain K / f below the crossing, 100 uA
@@ -89,7 +101,8 @@ module skaldo_model (
     // Design values
     real cout_F = 100.5e-12;         // domain load and VOUT wiring
     real rdiv_ohm = 150.0e3;
-    real beta = 0.5;
+    real beta_1v2 = 0.5;
+    real beta_1v0 = 0.6;
     real cv1_F = 0.3e-12;            // V1 to ground
     real cgate_F = 0.4e-12;          // GATE to ground (stage 2 drains, wiring)
     real v1_rest_V = 0.9;            // V1 in regulation, 0.80 to 0.96 V (bias bench)
@@ -103,7 +116,7 @@ module skaldo_model (
     real m11, m12, m13, m22, m23, m33;
 
     // Calibration FSM
-    logic       vinok, cmp, cal, az;
+    logic       vinok, cmp, cal, az, pd;
     logic [4:0] trim;
 
     skaldo_cal fsm (
@@ -111,12 +124,12 @@ module skaldo_model (
         .en    (EN & VDDL),
         .vinok (vinok),
         .cmp   (cmp),
-        .sleep (1'b0),
+        .sleep (SLEEP & VDDL),
         .trim  (trim),
         .cal   (cal),
         .az    (az),
         .done  (DONE),
-        .pd    ()
+        .pd    (pd)
     );
 
     always_comb begin
@@ -154,6 +167,10 @@ module skaldo_model (
         offset_v = take("offset_v", offset_v);
         trim_step_v = take("trim_step_v", trim_step_v);
         vinok_trip_V = take("vinok_trip_V", vinok_trip_V);
+        bias_start_s = take("bias_start_s", bias_start_s);
+        sleep_A = take("sleep_A", sleep_A);
+        quiescent_A = take("quiescent_A", quiescent_A);
+        vout_1v0_offset_V = take("vout_1v0_offset_V", vout_1v0_offset_V);
         integrator_Hz = take("integrator_Hz", integrator_Hz);
         tail_A = take("tail_A", tail_A);
         pair_gm_S = take("pair_gm_S", pair_gm_S);
@@ -205,9 +222,9 @@ module skaldo_model (
     // Derived figures
     // Below the Ccf branch's corner stage 1 is the integrator
     // beta gm / (2 pi f (Cm1 - Ccf)) of the loop, so Cm1 comes from the
-    // measured crossing and Ccf.
+    // measured crossing (at 1.2 V) and Ccf.
     task automatic derive();
-        cm1 = beta * pair_gm_S / (2.0 * PI * integrator_Hz) + ccf_F;
+        cm1 = beta_1v2 * pair_gm_S / (2.0 * PI * integrator_Hz) + ccf_F;
         branch_ohm = rcf_ohm + 1.0 / cascode_gm_S;
         capacitances(vsg_100u_V);
     endtask
@@ -255,6 +272,8 @@ module skaldo_model (
     real m_v, mf_v, i_pulldown, i_pullref, shortfall, excess, v_pull, v_push;
     real v_ccf, i_ccf, i_diode;
     real f1, fg, fo, vin_now, iload_now, vg_rest;
+    real beta, level_shift, bias_since;
+    logic held;
 
     initial begin
         #0;
@@ -268,12 +287,26 @@ module skaldo_model (
         v_pull = pull_rest_V;
         v_push = push_rest_V;
         v_ccf = 0.0;
+        bias_since = 0.0;
     end
 
     always #(step_ns) begin
         vin_now = VIN;
         iload_now = ILOAD;
-        if (cal || !EN || !VDDL) begin
+
+        // Bias start
+        // PB needs bias_start_s after power-down to reach its level, and
+        // until then no stage has current, so the loop stays as CAL left it
+        if (pd !== 1'b0)
+            bias_since = $realtime;
+        held = cal !== 1'b0 || pd !== 1'b0 || ($realtime - bias_since) * 1.0e-9 < bias_start_s;
+
+        // Output level
+        // The static load and line regulation are kept the same at 1.0 V
+        beta = VSEL === 1'b1 ? beta_1v0 : beta_1v2;
+        level_shift = VSEL === 1'b1 ? beta_1v0 * vout_1v0_offset_V : 0.0;
+
+        if (held) begin
             // pass device held off, VOUT clamped, V1 reset
             v1 = 0.0;
             vg = vin_now;
@@ -285,8 +318,8 @@ module skaldo_model (
             v_ccf = 0.0;
         end else begin
             vg_rest = vin_now - vsg_100u_V;
-            target = VREF + offset_v + ($itor(trim) - 16.0) * trim_step_v
-                - 0.5 * (rout_ohm * iload_now - line_reg * (vin_now - vin_nominal_V));
+            target = VREF + offset_v + ($itor(trim) - 16.0) * trim_step_v + level_shift
+                - beta * (rout_ohm * iload_now - line_reg * (vin_now - vin_nominal_V));
             for (int k = 0; k < substeps; k++) begin
                 error_v = beta * vo - target;
                 split = 0.5 * tail_A * $tanh(pair_gm_S * error_v / tail_A);
@@ -345,6 +378,10 @@ module skaldo_model (
             end
         end
         VOUT = vo;
+        if (pd !== 1'b0)
+            IVIN = sleep_A;
+        else
+            IVIN = quiescent_A + (held ? 0.0 : i_pass);
     end
 
 endmodule
