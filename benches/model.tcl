@@ -24,6 +24,13 @@ set t_down 40e-6
 set t_end 60e-6
 set model_shift 20e-6
 
+# Wake-up: power-down ends at 1 us and CAL falls two periods later, as the
+# FSM releases the loop; 1.2 kOhm, because VOUT is clamped at the start
+set t_wake 1e-6
+set t_release 3e-6
+set wake_window 20e-6
+set wake_record [expr {$t_wake + $wake_window + 0.5e-6}]
+
 proc write_file {path text} {
     set channel [open $path w]
     puts $channel $text
@@ -108,7 +115,7 @@ try {
     set control {}
     foreach load $loads {
         lappend control "alter iload dc = $load" "op" "let vout_uV = (v(VOUT) - 1.2) * 1e6" \
-            "echo \"point $load \$&vout_uV \$&v(GATE)\""
+            "let vin_uA = -i(vin) * 1e6" "echo \"point $load \$&vout_uV \$&v(GATE) \$&vin_uA\""
     }
     # M08's gate node is flattened into the extracted core's own name
     set channel [open $netlist r]
@@ -149,13 +156,14 @@ cd $dir
     set currents {}
     set vout_at {}
     foreach line [split $log \n] {
-        if {[regexp {^point (\S+) (\S+) (\S+)$} [string trim $line] -> load vout_uV gate]} {
-            meas::Numbers [list $vout_uV $gate] "operating point at $load"
+        if {[regexp {^point (\S+) (\S+) (\S+) (\S+)$} [string trim $line] -> load vout_uV gate vin_uA]} {
+            meas::Numbers [list $vout_uV $gate $vin_uA] "operating point at $load"
             # VOUT is printed as its difference from 1.2 V, because echo keeps six digits
             set vout [expr {1.2 + 1e-6 * $vout_uV}]
             lappend vsg [expr {$vdd - $gate}]
             dict set gate_at $load $gate
             dict set vout_at $load $vout
+            dict set vin_current_at $load [expr {1e-6 * $vin_uA}]
         }
     }
     meas::Check {[dict size $vout_at] == [llength $loads]} \
@@ -360,7 +368,70 @@ write $dir/startup.raw vout
     foreach code {15 16 17} {
         dict set trim_vout $code [regulated $code]
     }
+    set lines [ask [concat reset [trim_inputs 16 0 0] [list "alter vvsel dc = $vlogic" op \
+        "let probe0 = v(VOUT)" "print probe0"]]]
+    set vout_1v0 [printed_value probe0 "v(VOUT) with VSEL high" $lines]
     stop_trim_spice
+
+    # V1's rails, from operating points in calibration with the search's
+    # deck, at the two ends of the code range
+    start_trim_spice $search_deck
+    set rails [lmap code {0 31} {lindex [operating_point $code 1 0 {v(xdut.V1)}] 0}]
+    stop_trim_spice
+
+    # Wake-up from power-down with the stored code. PB is read where the bias
+    # gate hands it to the blocks, or on IBIAS while the analog part has no
+    # gate of its own.
+    set code_inputs {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend code_inputs [expr {(($transistor_code >> $bit) & 1) ? "rt$bit VDDL T$bit 1k" : "rt$bit T$bit 0 1k"}]
+    }
+    set channel [open [file join $root spice skaldo_analog.spice] r]
+    set analog [read $channel]
+    close $channel
+    regexp {(?s)\.subckt skaldo_analog_open .*?\.ends} $analog open_cell
+    set pb [expr {[regexp -nocase {\sPB\s} $open_cell] ? "xdut.xopen.pb" : "IBIAS"}]
+    write_file [file join $dir wake.sp] "* skaldo model bench: wake-up from power-down
+.include $header
+.include $netlist
+.include $root/spice/skaldo_analog.spice
+.include $root/benches/supplies.spice
+[join $code_inputs \n]
+vpd PDL 0 pwl(0 $vlogic [format %g $t_wake] $vlogic [format %g [expr {$t_wake + 10e-9}]] 0)
+vcal CALL 0 pwl(0 $vlogic [format %g $t_release] $vlogic [format %g [expr {$t_release + 10e-9}]] 0)
+raz AZL 0 1k
+ccmp CMP 0 5f
+xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL PDL VSEL CMP VINOK skaldo_analog
+cload VOUT 0 100p
+rload VOUT 0 1.2k
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+$settle
+tran 2n [format %g $wake_record]
+let pb = v($pb)
+let vin_current = -i(vin)
+write $dir/wake.raw vout pb vin_current
+.endc
+.end"
+    run_spice wake
+    lassign [meas::Transient [file join $dir wake.raw] {vout pb vin_current}] time vout pb vin_current
+    set wake_end [expr {$t_wake + $wake_window}]
+    set wake_final [meas::mean $time $vout [expr {$wake_end - 2e-6}] $wake_end]
+    set transistor_wake [meas::settling_time $time $vout $t_wake $wake_end $wake_final [expr {0.02 * $wake_final}]]
+
+    # The bias is up once PB first comes within 5 mV of its final level; the
+    # release kicks it again later, which is the loop's doing
+    set pb_final [meas::mean $time $pb [expr {$wake_end - 2e-6}] $wake_end]
+    set pb_start [meas::value_at $time $pb $t_wake]
+    if {abs($pb_start - $pb_final) <= 5e-3} {
+        set bias_start 0.0
+    } else {
+        set edge [expr {$pb_start > $pb_final ? $pb_final + 5e-3 : $pb_final - 5e-3}]
+        set bias_start [expr {[meas::crossing $time $pb $edge $t_wake either] - $t_wake}]
+    }
+    set sleep_current [meas::mean $time $vin_current [expr {0.5 * $t_wake}] $t_wake]
+    meas::Check {$transistor_wake > 0} "the transistors' VOUT never left its final band"
 
     # Transistor step
     finish_spice $step_run transistor_step
@@ -405,6 +476,12 @@ write $dir/startup.raw vout
     dict set parameters cgate_vout_20m_F $vout_20m
     dict set parameters vsg_100u_V [expr {$vdd - [dict get $gate_at 100u]}]
     dict set parameters vsg_20m_V [expr {$vdd - [dict get $gate_at 20m]}]
+    dict set parameters bias_start_s $bias_start
+    dict set parameters sleep_A $sleep_current
+    dict set parameters quiescent_A [expr {[dict get $vin_current_at 100u] - [lindex $currents 0]}]
+    dict set parameters vout_1v0_offset_V [expr {$vout_1v0 - [dict get $trim_vout 16] / 1.2}]
+    dict set parameters v1_floor_V [tcl::mathfunc::min {*}$rails]
+    dict set parameters v1_ceiling_V [tcl::mathfunc::max {*}$rails]
     set vout_mid [dict get $trim_vout 16]
     dict set parameters offset_v [expr {($vout_mid + $rout * $vout_mid / 1.2e3) / 2 - 0.6}]
     dict set parameters trim_step_v [expr {([dict get $trim_vout 17] - [dict get $trim_vout 15]) / 4}]
@@ -555,6 +632,16 @@ write $dir/startup.raw vout
         lappend vout $v
     }
     dict set checks model_slew_V_per_us [expr {[meas::slew_rate $time $vout 1e-6 0.3 0.9] * 1e-6}]
+
+    # The model's wake-up counts from its own pd falling
+    if {![regexp -line {^wake (\S+)$} $message -> model_pd_fall]} {
+        error "the model did not wake (see [file join $model_dir vvp.log])"
+    }
+    set model_wake_end [expr {$model_pd_fall + $wake_window}]
+    set model_final [meas::mean $time $vout [expr {$model_wake_end - 2e-6}] $model_wake_end]
+    set model_wake [meas::settling_time $time $vout $model_pd_fall $model_wake_end $model_final \
+        [expr {0.02 * $model_final}]]
+
     set time [lmap t $time {expr {$t - $model_shift}}]
     set model [meas::step_deviations $time $vout $t_up $t_down $t_end]
 
@@ -571,6 +658,9 @@ write $dir/startup.raw vout
         puts [format "transistor_%s = %.6g" $name [dict get $transistor $name]]
         puts [format "model_%s = %.6g" $name [dict get $model $name]]
     }
+    puts [format "transistor_wake_us = %.6g" [expr {$transistor_wake * 1e6}]]
+    puts [format "model_wake_us = %.6g" [expr {$model_wake * 1e6}]]
+    puts [format "wake_error_pct = %.6g" [expr {abs($model_wake - $transistor_wake) / $transistor_wake * 100.0}]]
     puts "transistor_code = $transistor_code"
     puts "model_code = $model_code"
     puts "code_difference = [expr {abs($model_code - $transistor_code)}]"

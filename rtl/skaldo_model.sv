@@ -4,10 +4,12 @@
 // simulations. The real calibration FSM runs inside it, and around it we
 // integrate the three nodes of the loop (V1, GATE and VOUT) with a fixed step,
 // writing stage 1, stage 2 and the pass device as the currents of their
-// devices. In power-down (EN low, or SLEEP after DONE) the loop is held as in
-// calibration and VIN draws only the leakage; once power-down ends, the loop
-// waits for the bias to start before the FSM's release can take effect. VSEL
-// moves the feedback from half of VOUT to 0.6 of it. Every parameter is a variable with the typical corner's figure as
+// devices. While CAL holds the loop, stage 1 and stage 2 still run with FB on
+// VREF, so V1 and the class-AB drive are where the transistors leave them
+// when the loop is released. In power-down (EN low, or SLEEP after DONE)
+// every stage is off and VIN draws only the leakage, and when it ends the
+// stages wait bias_start_s for the bias. VSEL moves the feedback from half of
+// VOUT to 0.6 of it. Every parameter is a variable with the typical corner's figure as
 // default, set by a plusarg of its own name (+integrator_Hz=6.7e5) as the
 // model bench prints it.
 module skaldo_model (
@@ -30,6 +32,7 @@ module skaldo_model (
     // because the output node's fastest time constant at 20 mA is about 2 ns
     parameter real step_ns = 1.0;
     parameter int  substeps = 10;
+    parameter int  held_ticks = 10;
 
     // Offset and trim
     // offset_v is stage 1's input-referred offset, positive when it raises
@@ -49,9 +52,9 @@ module skaldo_model (
 
     // Power-down and the second output voltage
     real bias_start_s = 0.0;         // end of power-down to PB within 5 mV of rest
-    real sleep_A = 18.0e-6;          // VIN current in power-down
-    real quiescent_A = 30.0e-6;      // VIN current beside the pass device's
-    real vout_1v0_offset_V = 0.2;    // VOUT at VSEL high less VOUT at VSEL low / 1.2
+    real sleep_A = 110.1e-6;         // VIN current in power-down
+    real quiescent_A = 47.95e-6;     // VIN current beside the pass device's, 100 uA
+    real vout_1v0_offset_V = 0.2004; // VOUT at VSEL high less VOUT at VSEL low / 1.2
 
     // Figures of the model bench (typical corner)
     real integrator_Hz = 6.72e5;     // loop gain K / f below the crossing, 100 uA
@@ -106,6 +109,8 @@ module skaldo_model (
     real cv1_F = 0.3e-12;            // V1 to ground
     real cgate_F = 0.4e-12;          // GATE to ground (stage 2 drains, wiring)
     real v1_rest_V = 0.9;            // V1 in regulation, 0.80 to 0.96 V (bias bench)
+    real v1_floor_V = 0.0795;        // lowest and highest V1 with the loop held
+    real v1_ceiling_V = 1.309;
 
     // Derived figures
     real cm1, branch_ohm;
@@ -217,6 +222,8 @@ module skaldo_model (
         cv1_F = take("cv1_F", cv1_F);
         cgate_F = take("cgate_F", cgate_F);
         v1_rest_V = take("v1_rest_V", v1_rest_V);
+        v1_floor_V = take("v1_floor_V", v1_floor_V);
+        v1_ceiling_V = take("v1_ceiling_V", v1_ceiling_V);
     end
 
     // Derived figures
@@ -272,8 +279,9 @@ module skaldo_model (
     real m_v, mf_v, i_pulldown, i_pullref, shortfall, excess, v_pull, v_push;
     real v_ccf, i_ccf, i_diode;
     real f1, fg, fo, vin_now, iload_now, vg_rest;
-    real beta, level_shift, bias_since;
-    logic held;
+    real beta, level_shift, bias_since, feedback, dt_now;
+    int steps_now, held_count;
+    logic off, held;
 
     initial begin
         #0;
@@ -296,18 +304,19 @@ module skaldo_model (
 
         // Bias start
         // PB needs bias_start_s after power-down to reach its level, and
-        // until then no stage has current, so the loop stays as CAL left it
+        // until then no stage has current
         if (pd !== 1'b0)
             bias_since = $realtime;
-        held = cal !== 1'b0 || pd !== 1'b0 || ($realtime - bias_since) * 1.0e-9 < bias_start_s;
+        off = pd !== 1'b0 || ($realtime - bias_since) * 1.0e-9 < bias_start_s;
+        held = off || cal !== 1'b0;
 
         // Output level
         // The static load and line regulation are kept the same at 1.0 V
         beta = VSEL === 1'b1 ? beta_1v0 : beta_1v2;
         level_shift = VSEL === 1'b1 ? beta_1v0 * vout_1v0_offset_V : 0.0;
 
-        if (held) begin
-            // pass device held off, VOUT clamped, V1 reset
+        if (off) begin
+            // every node at rest, pass device off, VOUT clamped
             v1 = 0.0;
             vg = vin_now;
             vo = 0.0;
@@ -317,25 +326,48 @@ module skaldo_model (
             v_push = push_rest_V;
             v_ccf = 0.0;
         end else begin
+            // While CAL is high, FB is on VREF and the CAL unit takes half a
+            // step off the correction
             vg_rest = vin_now - vsg_100u_V;
-            target = VREF + offset_v + ($itor(trim) - 16.0) * trim_step_v + level_shift
-                - beta * (rout_ohm * iload_now - line_reg * (vin_now - vin_nominal_V));
-            for (int k = 0; k < substeps; k++) begin
-                error_v = beta * vo - target;
+            // The held loop moves slowly, so it takes one step every
+            // held_ticks ticks, with node M at its steady state
+            if (held) begin
+                held_count = held_count + 1;
+                steps_now = held_count % held_ticks == 0 ? 1 : 0;
+                dt_now = dt * substeps * held_ticks;
+            end else begin
+                held_count = 0;
+                steps_now = substeps;
+                dt_now = dt;
+            end
+            if (held)
+                target = VREF + offset_v + ($itor(trim) - 16.5) * trim_step_v;
+            else
+                target = VREF + offset_v + ($itor(trim) - 16.0) * trim_step_v + level_shift
+                    - beta * (rout_ohm * iload_now - line_reg * (vin_now - vin_nominal_V));
+            for (int k = 0; k < steps_now; k++) begin
+                feedback = held ? VREF : beta * vo;
+                error_v = feedback - target;
                 split = 0.5 * tail_A * $tanh(pair_gm_S * error_v / tail_A);
 
                 // Ccf branch into Y
                 i_diode = mirror_A - split;
                 i_ccf = (vo - v_ccf) / branch_ohm;
                 if (i_ccf < -i_diode) i_ccf = -i_diode;
-                v_ccf = v_ccf + dt * i_ccf / ccf_F;
+                v_ccf = v_ccf + dt_now * i_ccf / ccf_F;
 
                 // node M, V1 and M08's filter
-                mirror = mirror + dt * 2.0 * PI * mirror_pole_Hz * (i_diode + i_ccf - mirror);
+                if (held)
+                    mirror = i_diode + i_ccf;
+                else
+                    mirror = mirror + dt_now * 2.0 * PI * mirror_pole_Hz * (i_diode + i_ccf - mirror);
                 i1 = split - (mirror - mirror_A);
                 if (mirror < 1.0e-3 * mirror_A) mirror = 1.0e-3 * mirror_A;
                 m_v = $ln(mirror / mirror_A) * mirror_A / mirror_gm_S;
-                mf_v = mf_v + dt * 2.0 * PI * filter_pole_Hz * (m_v - mf_v);
+                if (held)
+                    mf_v = m_v;
+                else
+                    mf_v = mf_v + dt_now * 2.0 * PI * filter_pole_Hz * (m_v - mf_v);
                 i_pulldown = pulldown_A * $exp(pulldown_gm_S / pulldown_A * mf_v);
                 i_pullref = pullref_A * i_pulldown / pulldown_A;
 
@@ -344,10 +376,10 @@ module skaldo_model (
                 i_stage2 = drive > 0.0 ? stage2_A * drive * drive : 0.0;
                 shortfall = i_pullref - i_stage2;
                 excess = i_stage2 - push_ref_ratio * i_pullref;
-                v_pull = v_pull + dt * shortfall / pull_F;
+                v_pull = v_pull + dt_now * shortfall / pull_F;
                 if (v_pull > pull_on_V) v_pull = pull_on_V;
                 if (v_pull < pull_rest_V) v_pull = pull_rest_V;
-                v_push = v_push + dt * excess / push_F;
+                v_push = v_push + dt_now * excess / push_F;
                 if (v_push > push_on_V) v_push = push_on_V;
                 if (v_push < push_rest_V) v_push = push_rest_V;
                 i_up = pullup_ratio * i_stage2;
@@ -358,20 +390,29 @@ module skaldo_model (
                     i_down = i_down + pull_ratio * shortfall;
                 i_up = i_up * triode(vin_now - vg, pullup_vdsat_V) / triode(vsg_100u_V, pullup_vdsat_V);
                 i_down = i_down * triode(vg, pulldown_vdsat_V) / triode(vg_rest, pulldown_vdsat_V);
-                i_pass = pass_current(vin_now - vg, vin_now - vo);
-                capacitances(vin_now - vg);
 
-                f1 = i1;
-                fg = i_up - i_down;
-                fo = i_pass - iload_now - vo / rdiv_ohm - i_ccf;
-                v1 = v1 + dt * (m11 * f1 + m12 * fg + m13 * fo);
-                vg = vg + dt * (m12 * f1 + m22 * fg + m23 * fo);
-                vo = vo + dt * (m13 * f1 + m23 * fg + m33 * fo);
+                if (held) begin
+                    // GATE and VOUT held, so V1 sees Cm1 to ground; AZ resets it
+                    i_pass = 0.0;
+                    vg = vin_now;
+                    vo = 0.0;
+                    v1 = az === 1'b1 ? 0.0 : v1 + dt_now * i1 / (cv1_F + cm1);
+                end else begin
+                    i_pass = pass_current(vin_now - vg, vin_now - vo);
+                    capacitances(vin_now - vg);
+                    f1 = i1;
+                    fg = i_up - i_down;
+                    fo = i_pass - iload_now - vo / rdiv_ohm - i_ccf;
+                    v1 = v1 + dt_now * (m11 * f1 + m12 * fg + m13 * fo);
+                    vg = vg + dt_now * (m12 * f1 + m22 * fg + m23 * fo);
+                    vo = vo + dt_now * (m13 * f1 + m23 * fg + m33 * fo);
+                end
 
                 // V1 and GATE stay within their rails, so the loop does not
                 // wind up in dropout
+                if (v1 > v1_ceiling_V - v1_rest_V) v1 = v1_ceiling_V - v1_rest_V;
                 if (v1 > vin_now - v1_rest_V) v1 = vin_now - v1_rest_V;
-                if (v1 < -v1_rest_V) v1 = -v1_rest_V;
+                if (v1 < v1_floor_V - v1_rest_V) v1 = v1_floor_V - v1_rest_V;
                 if (vg > vin_now) vg = vin_now;
                 if (vg < 0.0) vg = 0.0;
                 if (vo < 0.0) vo = 0.0;
