@@ -689,8 +689,8 @@ Real-number model
 -----------------
 
 ``skaldo_model`` (rtl/skaldo_model.sv) has the pins of the regulator with
-reals for VIN, VREF, VOUT and the load current, and contains the real
-calibration FSM. The chip's simulations instantiate it and pass the figures of
+reals for VIN, VREF, VOUT, the load current and the VIN current, and contains
+the real calibration FSM, so it also follows SLEEP, the wake-up and VSEL. The chip's simulations instantiate it and pass the figures of
 a corner as plusargs, which the model bench prints (``make model-tt`` and the
 other corners). Its load step is within 7.6 to 10.1% of the transistors' over
 the four corners (row model_agreement), smaller than theirs in every case.

@@ -4,7 +4,8 @@ Calibration FSM layout
 The calibration FSM (``skaldo_cal``) is placed and routed on sg13g2_stdcell
 by the stock OpenROAD-flow-scripts flow of the ihp-sg13g2 platform. The block
 holds 19 registers behind the kit's clock-gate cell (sg13g2_lgcp_1), which the
-RTL instantiates by name, and runs from a 1 MHz clock in the VDDL domain.
+RTL instantiates by name, and 5 more for sleep on the free-running clock, and
+runs from a 1 MHz clock in the VDDL domain.
 ``make flow`` runs the flow from scratch into ``build/flow``, checks the
 routed block and prints three figures. signoff runs the same script as the
 ``flow`` bench, into its own run folder, and judges the figures against the
@@ -105,11 +106,14 @@ is not charged to the ports.
    * - vinok
      - 300 / 0
      - asynchronous, caught by the start synchroniser
+   * - sleep
+     - 300 / 0
+     - asynchronous, caught by the sleep synchroniser on the free-running clock
    * - en
      - 300 / 0
      - asynchronous reset, released harmlessly at any edge because only the
-       synchroniser moves until vinok has been seen
-   * - trim, cal, az, done
+       synchronisers move until vinok or sleep has been seen
+   * - trim, cal, az, done, pd
      - 300 / 0
      - go to the analog switches, which settle within the rest of the period
 
@@ -118,10 +122,9 @@ The budgets leave 400 ns for the combinational path from en to the outputs.
 Results
 -------
 
-The figures below come from ``make flow`` on 8 shared cores, with OpenROAD
-26Q2 and the kit's views of release 0.1.4. The timing figures are those of the
-flow bench in .ci/run on a clean clone of the present design; an earlier
-``make flow`` gave the same to within 5 ps.
+The figures below come from ``signoff sim signoff/skaldo.toml flow`` on the
+present design, with the flow on two cores (``NUM_CORES=2``), OpenROAD 26Q2
+and the kit's views of release 0.1.4.
 
 .. list-table:: Routed block
    :header-rows: 1
@@ -129,15 +132,15 @@ flow bench in .ci/run on a clean clone of the present design; an earlier
    * - Item
      - Value
    * - cells (without fill)
-     - 105, 1736 um², 18% of the core
+     - 129, 2230 um², 24% of the core
    * - registers and clock gate
-     - 19 sg13g2_dfrbpq_1 and one sg13g2_lgcp_1
+     - 24 sg13g2_dfrbpq_1 and one sg13g2_lgcp_1
    * - clock tree
-     - 5 buffers, two levels behind the clock gate
-   * - port and repair buffers
-     - 16 (11 on the ports, one for hold)
+     - 13 buffers and 2 inverters
+   * - repair buffers
+     - 20 (two delay cells for hold among them)
    * - detailed routing
-     - 0 violations after four passes (6, 3, 2, 0)
+     - 0 violations after four passes (11, 4, 2, 0)
    * - antenna (router and kit's rules)
      - 0
    * - kit's DRC without density
@@ -150,31 +153,28 @@ flow bench in .ci/run on a clean clone of the present design; an earlier
      - slow (1.08 V, 125 C)
      - fast (1.32 V, -40 C)
    * - setup slack (ns)
-     - 398.651
-     - 399.436
+     - 398.986
+     - 399.586
    * - hold slack (ns)
-     - 0.379
-     - 0.142
+     - 0.288
+     - 0.122
    * - clock latency at the registers (ns)
-     - 0.47 to 0.54
-     - 0.19 to 0.23
+     - 0.66 to 0.82
+     - 0.27 to 0.34
    * - slew, capacitance and fanout violations
      - 0
      - 0
 
-The bench printed ``violations = 0``, ``setup_slack_ns = 398.651`` and
-``hold_slack_ns = 0.142``. The setup figure is the path from en through the
-output logic to az, which only has the 400 ns that the port budgets leave.
-Every path between registers has more than 998 ns. The shortest hold margin
-is the removal check of en at the first synchroniser stage at the fast
-corner. At that corner the clock gate's own checks pass with 0.36 ns for hold
-and 999 ns for setup. The flow's own final report, with both corners in one
-session, gave 0.140 ns of hold slack.
+The bench printed ``violations = 0``, ``setup_slack_ns = 398.986`` and
+``hold_slack_ns = 0.122``. The setup figure is the path through the output
+logic to done, which only has the 400 ns that the port budgets leave. The
+shortest hold margin is the path between the two registers of the sleep
+synchroniser at the fast corner, which the flow's hold repair keeps above its
+0.1 ns margin. The removal check of en at the registers passes with
+0.123 ns there.
 
-The flow itself took 1 min 45 s (69 s in its steps, most of it in global
-placement), the kit's DRC 86 s on two processes and the timing of both
-corners a few seconds. Three runs of ``make flow`` took 3 min 7 s to
-3 min 20 s, and the bench under ``signoff sim`` 2 min 34 s.
+Before sleep and pd were added, the same bench gave 398.651 ns and 0.142 ns
+on 19 registers, with the removal check of en as the shortest hold.
 
 Not run
 -------

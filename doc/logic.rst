@@ -7,7 +7,9 @@ one bit every two clock periods, from bit 4 down to bit 0. Then it stores the
 code, releases the loop, raises DONE and stops its own clock with the kit's
 clock-gate cell (sg13g2_lgcp_1). EN low resets the whole block
 asynchronously. The search starts only once VINOK has been seen high, and
-VINOK is ignored from then on, so a later dip of VIN keeps the code.
+VINOK is ignored from then on, so a later dip of VIN keeps the code. After
+DONE, SLEEP powers the analog part down and back up with the stored code
+(see Power-down and wake-up below).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -28,6 +30,9 @@ VINOK is ignored from then on, so a later dip of VIN keeps the code.
    * - cmp
      - input
      - comparator, sampled at the end of each decision period (1 keeps the trial bit)
+   * - sleep
+     - input
+     - power-down request, asynchronous; synchronised by two registers on the free-running clock
    * - trim[4:0]
      - output
      - code to the trim DAC, 10000 while en is low and at the start
@@ -40,6 +45,9 @@ VINOK is ignored from then on, so a later dip of VIN keeps the code.
    * - done
      - output
      - code stored and loop released
+   * - pd
+     - output
+     - analog power-down, high while en is low and during sleep after DONE
 
 The sequence counts clock periods from the rising edge at which the FSM first
 sees en and vinok both high. Period 0 is the one after that edge.
@@ -76,6 +84,97 @@ sees en and vinok both high. Period 0 is the one after that edge.
 DONE therefore rises exactly 14 periods after the edge at which the search
 starts, which is 14 to 15 periods after EN rises with VIN present.
 
+Power-down and wake-up
+----------------------
+
+sleep is sampled by two registers on clk itself, because the search's clock
+is stopped after DONE. While the search runs, a high sleep is only carried
+through the synchroniser, so the search finishes and stores its code first.
+From the edge at which the synchroniser's output rises, cal is high and done
+low, so the loop is held with VOUT clamped. One edge later, once the search
+is over, pd rises and the biases go off. The code is kept in the search's
+registers, whose clock stays stopped.
+
+When sleep falls, pd falls at the edge at which the synchroniser's output
+falls, and PB can start to charge. cal is held for WAKE_HOLD (2) more
+periods, so the tail is up before the loop is released with the stored code,
+and done rises with the release. en falling at any time resets the whole
+block as usual, with pd high, and the next rising en runs a full search.
+
+The table counts rising edges of clk. E1 is the first edge that samples
+sleep high and F1 the first that samples it low again.
+
+.. list-table:: Sleep and wake-up after DONE
+   :header-rows: 1
+   :widths: 16 8 8 8 60
+
+   * - Edge
+     - cal
+     - done
+     - pd
+     - Action
+   * - before E2
+     - 0
+     - 1
+     - 0
+     - regulating, sleep in the synchroniser from E1
+   * - E2
+     - 1
+     - 0
+     - 0
+     - sleep seen, GATE at VIN, VOUT clamped
+   * - E3 to F1
+     - 1
+     - 0
+     - 1
+     - biases off, VIN draws the leakage only
+   * - F2
+     - 1
+     - 0
+     - 0
+     - sleep low seen, biases released
+   * - F3
+     - 1
+     - 0
+     - 0
+     - loop still held while PB and the tail settle
+   * - F4
+     - 0
+     - 1
+     - 0
+     - loop released with the stored code
+
+From SLEEP falling to the release therefore takes three to four periods
+(3 to 4 us). When sleep rises during the search, E2 and E3 are replaced by
+the edge that stores the code (done stays low) and the one after it (pd
+rises). A sleep that rises in the last period of the search lets done rise
+for one period before E2. A sleep pulse too short to reach pd still holds
+the loop from E2 to F4.
+
+VSEL does not pass through the FSM. Its level shifter drives the divider's
+tap switch directly, so cal, done, pd and the code are unchanged by it, and
+VOUT moves to the other level by the loop's own dynamics.
+
+.. list-table:: VSEL change after DONE
+   :header-rows: 1
+   :widths: 20 16 64
+
+   * - Time
+     - VOUT
+     - Action
+   * - before
+     - 1.2 V
+     - VSEL low, FB on the mid tap (beta 0.5)
+   * - t0
+     - 1.2 V
+     - VSEL rises, FB moves to the 0.6 tap and the loop sees 0.12 V of error
+   * - t0 + 10 us
+     - 1.0 V within 2%
+     - new level, same code, cal, done and pd unchanged
+   * - t1
+     - 1.0 V
+     - VSEL falls, and VOUT returns to 1.2 V in the same way
+
 Testbench around the model
 --------------------------
 
@@ -96,8 +195,9 @@ Every calibration is checked in the same way:
 * cal, az and done in every period against the sequence above, and VOUT
   below 50 mV from period 3 until DONE,
 * no clock edge through the clock gate after DONE,
-* cal and az low after DONE, and VOUT 11.5 us after DONE against
-  2 (VREF + offset + (code - 16) step).
+* cal and az low after DONE, and VOUT 30 us after DONE against
+  2 (VREF + offset + (code - 16) step), or (VREF + offset + (code - 16)
+  step) / 0.6 plus the model's ``vout_1v0_offset_V`` with VSEL high.
 
 The output check allows the model's load regulation (``rout_ohm`` times the
 load), its line regulation away from ``vin_nominal_V``, and 0.1 mV for what is
@@ -136,6 +236,34 @@ divider doubles it) plus the same allowance.
        5 us. vinok must fall, while DONE, the code and cal hold and VOUT stays
        no more than 350 mV (the specification's dropout) below the lower of
        VIN and 1.2 V. VOUT is checked as above 30 us after VIN returns
+   * - sleep after DONE
+     - 3
+     - at +1.25, -4.5 and +10.75 steps, sleep high for 8 periods
+   * - sleep during the search
+     - 4
+     - sleep rises in period 0, 6, 12 or 13 of a search and stays high; the
+       search must finish with the right code before pd rises, and done must
+       stay low (or pulse for one period after period 13)
+   * - EN low during sleep
+     - 2
+     - EN falls for 2 periods with pd high, then rises with sleep low again
+       (a normal search follows) or still high (a full search, held off
+       until it stores its code, then power-down and wake-up)
+   * - VSEL after DONE
+     - 2
+     - at +2.25 and -7.5 steps, VSEL rises, then falls 30 us later
+   * - search with VSEL high
+     - 1
+     - a whole calibration at -5.75 steps with VSEL high: the same code as
+       at 1.2 V, VOUT at the 1.0 V level
+
+In the sleep, EN-during-sleep and VSEL cases a monitor works out cal, az,
+done, pd and the allowed code after every rising edge of clk from the
+sequence above, and checks them in the middle of each period. While pd is
+high it also checks that VOUT is clamped and that VIN draws ``sleep_A``. Ten
+microseconds after SLEEP falls, and after each VSEL change, VOUT must be
+within 2% of its level, and 30 us after it the level is checked as after a
+calibration.
 
 The 1.3 V level is below the detector's trip at every corner (1.5 to 1.7 V).
 The dip check waits 30 us after VIN returns because V1 winds up in the model
@@ -147,17 +275,19 @@ The bench prints one line for each failed check, naming the case, then
 Reset test
 ----------
 
-``benches/logic_reset_tb.sv`` runs 54 copies of ``skaldo_cal`` alone, whose
+``benches/logic_reset_tb.sv`` runs 162 copies of ``skaldo_cal`` alone, whose
 registers start unknown as in any 4-state simulator. Each copy holds en low
-for 5 us with the clock running, stopped low or stopped high, with vinok and
-cmp each at 0, 1 or unknown. In half of the copies en falls from unknown to
-low at 1 ns. In the other half it is low from the start, which gives the
-registers no falling edge. The clock then runs, vinok and cmp become known,
-en rises and the test follows the search for 20 periods. trim, cal, az and
-done are sampled every quarter period. Each output that is ever unknown or
-floating counts once while en is low and once after en rises, and that sum is
-``unknown_outputs``. A copy whose done is still low at the end counts as a
-failure.
+for 5 us with the clock running, stopped low or stopped high, with vinok, cmp
+and sleep each at 0, 1 or unknown. In half of the copies en falls from
+unknown to low at 1 ns. In the other half it is low from the start, which
+gives the registers no falling edge. The clock then runs, the inputs become
+known (sleep low), en rises and the test follows the search for 17 periods.
+sleep is then high for three periods and the test runs three more. trim,
+cal, az, done and pd are sampled every quarter period. Each output that is
+ever unknown or floating counts once while en is low and once after en
+rises, and that sum is ``unknown_outputs``. A copy counts as a failure if
+done is still low when sleep rises, if pd never rises, or if pd, cal and
+done are not back at 0, 0 and 1 at the end.
 
 Running
 -------
@@ -174,9 +304,10 @@ so it never reads as zero failures. It prints ``cases``, ``reset_cases``,
 Results
 -------
 
-The figures below come from ``signoff sim signoff/skaldo.toml logic`` at tt,
-on the model at its typical parameters, with two substeps of each 1 ns step
-(the bench runs at 1 mA, well away from the 2 ns time constant of 20 mA).
+The figures below come from ``make logic`` (``signoff sim`` at tt) on the
+present design, on the model at its typical parameters, with two substeps of
+each 1 ns step (the bench runs at 1 mA, well away from the 2 ns time constant
+of 20 mA).
 
 .. list-table:: Logic bench, tt
    :header-rows: 1
@@ -186,19 +317,19 @@ on the model at its typical parameters, with two substeps of each 1 ns step
      - Value
      - Row
    * - cases (model bench)
-     - 162
+     - 174
      -
    * - failures
      - 0
      - logic_bench, met
    * - reset_cases
-     - 54
+     - 162
      -
    * - unknown_outputs
      - 0
      - logic_unknown, met
    * - run time
-     - 1 min 41 s (signoff sim, 5 min 43 s of CPU)
+     - 1 min 45 s (signoff sim, 6 min 26 s of CPU)
      - four simulations side by side
 
 The first run of the reset test printed 72 unknown outputs, all from the 18
@@ -213,17 +344,26 @@ started and so gives an en that starts low its falling edge. Yosys infers the
 same registers with asynchronous reset from it.
 
 The planted fault ``logic_trim_swap`` exchanges bits 1 and 0 of trim at the
-FSM's output. Applied to a copy, it gave failures = 99 at tt (logic_bench
-missed). 49 stored codes differ from the ideal ones (32 of the 141 sweep
-offsets, all 14 searches after EN fell during a search, two re-enables and
-one dip case), and 50 output errors exceed half a step.
+FSM's output. Applied to a copy of the present design, it gave failures = 111
+at tt (logic_bench missed), against 99 before the sleep and VSEL cases
+existed. Among the new cases, VSEL at +2.25 steps, a search with VSEL high, a
+sleep in period 12 of the search and a search held in sleep each store a code
+that the monitor rejects.
 
 Not covered
 -----------
 
 The bench runs the model at its typical parameters, one load and one VREF.
-It does not cover a VIN dip during the search, a clock that stops or changes
-during the search, VDDL falling, or unknown values on en and clk. Icarus has
+It does not check the peak of VOUT after a wake-up or a VSEL change, which
+is an analog figure of the sleep and vsel benches. In a trial run of the
+model's wake-up at its typical parameters with a 1 mA current load instead
+of 1.2 kOhm (benches/model_step.sv with the load changed), VOUT peaked at
+1.278 V, above the 1.26 V that the wake-up budget allows, while with
+1.2 kOhm it peaks at 1.240 V.
+
+Nor does the bench cover a VIN dip during the search, a clock that stops or
+changes during the search, VDDL falling, sleep while VDDL is low, sleep
+toggling faster than its synchroniser, or unknown values on en and clk. Icarus has
 no delays here, so metastability of the vinok synchroniser and the
 comparator's noise are not exercised. The step and sign convention come from
 the model, so a wrong step in the model would go unnoticed here. The model's

@@ -9,9 +9,10 @@ as the currents that their devices carry, so the model keeps the large-signal
 behaviour that sets the load-step deviation: stage 2 running out of pull-down
 current, the class-AB drive of GATE and its turn-on delay, the Ccf branch
 starving the mirror, and the pass device's gm moving by a factor of thirty
-between 100 uA and 20 mA. Its figures come from block
+between 100 uA and 20 mA. It also follows power-down (SLEEP), the wake-up
+that ends it and the second output voltage (VSEL). Its figures come from block
 simulations at the same corner, made by the model bench (benches/model.tcl),
-which then compares the model's load step with the transistors'.
+which then compares the model's load step and wake-up with the transistors'.
 
 Ports
 -----
@@ -34,9 +35,18 @@ Ports
    * - VOUT
      - output real (V)
      - regulated output
+   * - IVIN
+     - output real (A)
+     - current drawn from VIN
    * - VDDL
      - input logic
      - 1 while the logic supply is up
+   * - SLEEP
+     - input logic
+     - power-down after DONE, to the FSM's sleep input
+   * - VSEL
+     - input logic
+     - 0 for 1.2 V, 1 for 1.0 V
    * - CLK
      - input logic
      - 1 MHz calibration clock
@@ -63,14 +73,16 @@ three nodes and the currents into them,
           -cm1             -cvout                  cout_F + cm1 + cvout ]
 
 v1 is V1 less its level at rest. The error of the loop is
-``e = beta vo - target`` with beta = 0.5 and
+``e = beta vo - target`` with beta = 0.5 (0.6 with VSEL high) and
 
 ::
 
-    target = VREF + offset_v + (code - 16) trim_step_v - (rout_ohm ILOAD - line_reg (VIN - vin_nominal_V)) / 2
+    target = VREF + offset_v + (code - 16) trim_step_v - beta (rout_ohm ILOAD - line_reg (VIN - vin_nominal_V))
 
 so the static load and line regulation are written into the reference and
-the loop itself has no static error. Stage 1 and the Ccf branch are:
+the loop itself has no static error. They move VOUT by the same amount at
+both settings of VSEL, and with VSEL high ``0.6 vout_1v0_offset_V`` is added
+to the target (see Power-down, wake-up and VSEL). Stage 1 and the Ccf branch are:
 
 ::
 
@@ -123,20 +135,33 @@ an EKV curve fitted to its Vsg from 100 uA to 20 mA, with a tanh for the
 triode region, so that in dropout VOUT = VIN - ILOAD x ron_ohm. Its gate
 capacitances cvin and cvout go linearly in Vsg from their figures at 100 uA
 to those at 20 mA, and C is rebuilt at every substep. GATE is kept between 0
-and VIN, and V1 between 0 and VIN (V1 rests at ``v1_rest_V``, 0.9 V, a
-design value from the bias bench's 0.80 to 0.96 V), so the loop does not
-wind up while VIN is in dropout.
+and VIN, and V1 between ``v1_floor_V`` and ``v1_ceiling_V``, the levels
+that it reaches on the transistors with the loop held at the corner's VIN,
+and below VIN (V1 rests at ``v1_rest_V``, 0.9 V, a design value from the bias
+bench's 0.80 to 0.96 V).
 
 Cm1 is not taken from the drawing. Below the Ccf branch's corner the loop
-gain is the integrator beta gm / (2 pi f (Cm1 - Ccf)), so
-``cm1 = beta pair_gm_S / (2 pi integrator_Hz) + ccf_F`` (6.58 pF at tt,
+gain is the integrator beta gm / (2 pi f (Cm1 - Ccf)) with beta = 0.5, the
+setting at which the crossing is measured, so
+``cm1 = 0.5 pair_gm_S / (2 pi integrator_Hz) + ccf_F`` (6.58 pF at tt,
 against 6.76 pF from AC on the stage 1 cell, which the bench prints as a
 check).
 
-While CAL is high, or EN or VDDL is low, VOUT is held at 0, GATE at VIN, V1
-at its level at rest and MF at M, which the reset switch M19 does on the
-transistors by shorting Rf. When CAL falls the output rises as the loop pulls
-GATE down.
+While CAL is high, VOUT is held at 0 and GATE at VIN, and MF follows M,
+which the reset switch M19 does on the transistors by shorting Rf. Stage 1
+and stage 2 keep running with FB on VREF, as the calibration switch puts it,
+so V1 integrates the residual offset on Cv1 + Cm1
+
+::
+
+    e = VREF - (VREF + offset_v + (code - 16.5) trim_step_v)
+    d v1 / dt = i1 / (cv1_F + cm1)
+
+and the class-AB nodes follow V1. During AZ, V1 is reset to its level at
+rest. Because these nodes move slowly while the loop is held, they take one
+step every ``held_ticks`` (10) steps of 1 ns, with node M at its steady
+state, which keeps the calibration cheap. When CAL falls, the loop takes over from that state and the output
+rises as the loop pulls GATE down.
 
 Calibration
 -----------
@@ -163,6 +188,60 @@ vinok is VIN above ``vinok_trip_V`` (1.6 V). A testbench sets ``offset_v`` and
 ``trim_step_v`` by hierarchical assignment before EN rises, for example
 ``dut.offset_v = 2.6e-3;``. The logic bench's sweep of quarter steps over the
 code range stores the expected code every time.
+
+Power-down, wake-up and VSEL
+----------------------------
+
+The FSM's pd output (EN low, or SLEEP after DONE) switches the model off:
+every node returns to rest, GATE is at VIN, VOUT at 0 and IVIN is
+``sleep_A``. Otherwise IVIN is ``quiescent_A`` plus the pass device's
+current. When pd falls, the stages stay off for ``bias_start_s``, the time
+that PB takes to reach its level. From then on the CAL state above applies
+until the FSM releases the loop, WAKE_HOLD (2) periods after pd fell, and
+VOUT rises by the loop's own equations, as after a calibration.
+
+The wake-up of the model at tt, with its defaults and 1.2 kOhm on VOUT
+(model bench, benches/model_step.sv):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Time from SLEEP falling
+     - Model
+   * - 0
+     - SLEEP falls, a quarter period after a clock edge
+   * - 0.75 us
+     - the first edge samples it
+   * - 1.75 us
+     - pd falls at the second edge, the stages start (``bias_start_s`` 0)
+   * - 1.75 to 3.75 us
+     - CAL holds the loop, V1 integrates the residual with FB on VREF
+   * - 3.75 us
+     - CAL falls, GATE leaves VIN
+   * - 4.25 us
+     - VOUT passes 0.5 V, rising at about 1.3 V/us
+   * - 5.1 us
+     - VOUT peaks 41 mV above its level (1.2396 V)
+   * - 5.4 us
+     - VOUT within 2% of its level for good (3.65 us after pd fell)
+
+VSEL is not synchronised. The model takes beta from it at every 1 ns step,
+so a change of VSEL acts as a step of the feedback by 0.1 VOUT, and VOUT
+moves to the other level through the loop's own slew and settling. The
+output with VSEL high is
+
+::
+
+    VOUT = (VREF + offset_v + (code - 16) trim_step_v) / 0.6 + vout_1v0_offset_V - rout_ohm ILOAD + line_reg (VIN - vin_nominal_V)
+
+``vout_1v0_offset_V`` is the transistors' VOUT with VSEL high less their VOUT
+with VSEL low divided by 1.2, in operating points at code 16 and 1 mA
+(1.2 kOhm). It is zero for an exact 0.6 tap. The
+present netlist has no tap switch yet, so VSEL moves nothing on the
+transistors and the figure reads +0.200 V at tt, which keeps the model at
+1.2 V with VSEL high as well. Once the tap lands, the model bench prints its
+real departure.
 
 Parameters
 ----------
@@ -301,6 +380,30 @@ bench's figures from ``signoff sim signoff/skaldo.toml model --corner tt
      - V1 in regulation, the level that v1 is counted from
      - design value, bias bench's 0.80 to 0.96 V
      - 0.9 V
+   * - v1_floor_V, v1_ceiling_V
+     - lowest and highest V1
+     - operating points of the search's deck with CAL high and AZ low at codes 0 and 31
+     - 79.5 mV, 1.309 V
+   * - beta_1v2, beta_1v0
+     - feedback fraction at each VSEL
+     - design
+     - 0.5, 0.6
+   * - vout_1v0_offset_V
+     - VOUT at VSEL high less VOUT at VSEL low / 1.2
+     - operating points at 1 mA (1.2 kOhm), code 16, VSEL low and high
+     - 0.200 V (no tap yet)
+   * - quiescent_A
+     - VIN current beside the pass device's
+     - VIN current at 100 uA less the load and the divider's current, from the operating points above
+     - 47.95 uA
+   * - sleep_A
+     - VIN current in power-down
+     - wake-up deck below, mean over the 0.5 us before PDL falls
+     - 110.1 uA
+   * - bias_start_s
+     - end of power-down to PB within 5 mV of its final level
+     - wake-up deck below, first entry of PB into that band after PDL falls
+     - 0
 
 The bench also prints figures that the model does not take, as checks: the
 transistors' crossing, zero and complex pair at 100 uA beside the model's own
@@ -336,24 +439,24 @@ design, with the core extracted and the other blocks as schematics.
      - step_error_pct
      - Pair at 100 uA, transistors / model
    * - tt
-     - 192.5 / 162.6
-     - 127.1 / 123.2
-     - 15.5
+     - 192.9 / 162.6
+     - 127.4 / 123.2
+     - 15.7
      - 2.29 MHz, Q 0.89 / 2.65 MHz, Q 0.70
    * - slow_cold
-     - 158.7 / 129.1
-     - 99.7 / 91.7
-     - 18.6
+     - 158.9 / 129.2
+     - 99.6 / 91.7
+     - 18.7
      - 2.57 MHz, Q 0.80 / 3.05 MHz, Q 0.63
    * - slow_hot
-     - 242.6 / 212.7
-     - 181.0 / 201.4
-     - 12.3
+     - 243.1 / 212.7
+     - 182.6 / 201.4
+     - 12.5
      - 1.82 MHz, Q 0.84 / 2.14 MHz, Q 0.66
    * - fast_hot
-     - 202.9 / 198.1
+     - 203.3 / 198.1
      - 131.5 / 144.7
-     - 10.1
+     - 10.0
      - 2.13 MHz, Q 0.94 / 2.41 MHz, Q 0.78
 
 Every corner is now within the limit. The undershoot sets the error at tt,
@@ -395,29 +498,94 @@ slow_cold. The figures below come from ``signoff sim signoff/skaldo.toml model
      - 1.690
      - 15
      - 15
-     - 15.5
+     - 15.7
    * - slow_cold
      - 1.003
      - 1.571
      - 15
      - 15
-     - 18.6
+     - 18.7
    * - slow_hot
      - 1.453
      - 1.950
      - 15
      - 15
-     - 12.3
+     - 12.5
    * - fast_hot
      - 1.498
      - 1.816
      - 15
      - 15
-     - 10.1
+     - 10.0
 
 With the trim running the other way, as the model had it before, the model
 stored code 17 with the tt figures (its Icarus step alone, same parameters),
 two steps from the transistors' 15, so the row catches the old sign.
+
+Wake-up
+~~~~~~~
+
+The model bench also runs a short transistor deck of ``skaldo_analog`` with
+the code of the search, 100 pF and 1.2 kOhm on VOUT. It starts from the
+operating point with PDL and CALL high (VOUT at 0), takes PDL low at 1 us and
+CALL low at 3 us, two periods later as the FSM does, and runs to 21.5 us.
+The wake-up time is the time from PDL falling until VOUT stays within 2% of
+its mean over the last 2 us of the 20 us after it. The model goes through the
+same sequence in benches/model_step.sv after its load step, with SLEEP high
+for 10 us, and its time counts from its own pd falling.
+``wake_error_pct`` is ``|model - transistors| / transistors``, held to 20%
+by the row model_wake_agreement. The deck probes PB at the top of the analog
+part, where a bias gate hands it to the blocks (on IBIAS while there is no
+gate), and nothing inside the gate.
+
+The figures below come from ``signoff sim signoff/skaldo.toml model --corner
+X --samples 0`` on the present design, in which PDL drives no bias gate yet.
+The biases therefore stay on in the transistors' power-down and the wake-up
+is the release alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors' code
+     - Wake-up, transistors / model (us)
+     - wake_error_pct
+     - sleep_A (uA)
+   * - tt
+     - 15
+     - 4.068 / 3.650
+     - 10.3
+     - 110.1
+   * - slow_cold
+     - 15
+     - 3.876 / 3.747
+     - 3.3
+     - 120.7
+   * - slow_hot
+     - 15
+     - 4.440 / 4.050
+     - 8.8
+     - 96.5
+   * - fast_hot
+     - 15
+     - 4.009 / 3.470
+     - 13.4
+     - 111.2
+
+The model wakes 0.13 to 0.54 us sooner at every corner. ``bias_start_s``
+reads 0 everywhere, because PB does not move yet.
+
+On the transistors the biases stay on through power-down, so V1 has all of
+it to integrate the residual and sits far from rest when CAL falls (1.21 V at
+code 15 and 0.61 V at code 16 at tt, in trial runs of the deck).
+From the upper rail it first has to come down at about I_tail / Cm1, which
+delays the rise by about 0.6 us, and from the lower one the class-AB
+pull-down is already on and VOUT rises within 0.1 us of the release. The
+model's stages are off in power-down, as they will be on the transistors
+once the bias gate lands, so V1 starts near rest and only drifts for the two
+periods of CAL after pd falls. The same state explains ``sleep_A``: with the
+biases on and CAL holding GATE at VIN against stage 2's class-AB drive, VIN
+draws about 110 uA in power-down at tt in the present design.
 
 Use in the chip's simulations
 -----------------------------
@@ -427,8 +595,8 @@ the model bench's printout and pass them as plusargs:
 
 ::
 
-    skaldo_model ldo (.VIN(vin), .VREF(vref), .ILOAD(iload), .VOUT(vout),
-                      .VDDL(vddl), .CLK(clk), .EN(en), .DONE(done));
+    skaldo_model ldo (.VIN(vin), .VREF(vref), .ILOAD(iload), .VOUT(vout), .IVIN(ivin),
+                      .VDDL(vddl), .SLEEP(sleep), .VSEL(vsel), .CLK(clk), .EN(en), .DONE(done));
 
     vvp sim.vvp +integrator_Hz=1.62e5 +tail_A=5.02e-6 ...
 
@@ -450,10 +618,15 @@ Limits
 - Stage 1's output resistance and M06's beyond its triode edge are left out:
   the static load and line regulation are written into the reference
   instead, so they hold for DC and slow changes only.
-- V1 is held between 0 and VIN only. In the transistors it cannot go below
-  the cascode floor. The load steps of the bench stay well inside, but the
-  recovery from a fault that drives the loop far from regulation is only
-  roughly modelled.
+- V1 is held between two fixed rails measured with the loop held at the
+  corner's VIN, and below VIN. How the upper rail moves with VIN is not
+  known, so the recovery from a dip of VIN is only roughly modelled. The load
+  steps of the bench stay well inside the rails.
+- In power-down every node of the model rests, and the bias comes up as one
+  step after ``bias_start_s``. A partly started bias, and V1 drifting while
+  the biases are off, are not modelled.
+- With VSEL high the static load and line regulation are those measured at
+  1.2 V, and the crossing is 20% higher through beta alone.
 - The start-up after calibration is a transient of the loop, not a slew at
   I_tail / (Cm1 + Ccf). VOUT first dips about 0.2 V below ground on the
   transistors as the clamp lets go, which the model (clamping at 0) does not
