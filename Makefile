@@ -3,7 +3,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := stage1 buffer stage2 pass divider trimdac levelshift calswitch sense vinok
+CELLS := stage1 buffer stage2 pass divider trimdac levelshift calswitch sense vinok biasgate
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist clean enable signoff
@@ -42,6 +42,7 @@ schematics:
 	tclsh tools/schematic/trimdac.tcl > tools/schematic/trimdac.txt
 	for cell in levelshift calswitch trimdac vinok; do \
 	  tclsh tools/schematic/mksch.tcl tools/schematic/$$cell.txt xschem/$$cell.sch; done
+	tclsh tools/schematic/mkwired.tcl tools/schematic/biasgate.txt xschem/biasgate.sch
 
 # Crossings of the ranges, outside CI: each block's shortest bench once
 .PHONY: crossings

@@ -5,15 +5,18 @@
 * with the real load on both sides.
 .subckt skaldo_analog_open VIN VSS VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL PDL VSELL CMP VINOK VFBD VFBS GATED GATES
 
+* bias gate: PB from the IBIAS input, off in power-down
+xbiasgate VIN VSS IBIAS PB PD PDB V1 biasgate
+
 * core (stage 1, buffer, stage 2, trim DAC), pass device and divider
-xcore VIN VSS IBIAS VREF FB V1 GATED VOUT CAL CALB D4 D3 D2 D1 D0 DB4 DB3 DB2 DB1 DB0 core
+xcore VIN VSS PB VREF FB V1 GATED VOUT CAL CALB D4 D3 D2 D1 D0 DB4 DB3 DB2 DB1 DB0 core
 xpass VIN GATES VOUT pass
 xdivider VOUT VFBD VSS divider
 
 * calibration path
 xcalswitch VIN VSS CAL CALB CALL VREF VFBS FB GATES VOUT calswitch
-xsense VIN VDDL VSS IBIAS V1 CALB AZ AZB CMP sense
-xvinok VIN VDDL VSS IBIAS VREF VINOK vinok
+xsense VIN VDDL VSS PB V1 CALB AZ AZB CMP sense
+xvinok VIN VDDL VSS PB VREF PD VINOK vinok
 
 * level shifters, VDDL to VIN
 xshift4 VDDL VIN VSS T4 D4 DB4 levelshift
