@@ -292,3 +292,47 @@ proc ::meas::bench::enable {dir {target 1.2} {load 100e-6}} {
         [::meas::Figure peak_V $peak]
     return $records
 }
+
+# sleep.raw (time, vout, vin_current, sleep, pd, cal, pb) and sleep.times
+# (t_sleep t_wake t_en_low t_end): SLEEP rises at t_sleep and falls at t_wake,
+# EN falls at t_en_low. The final level of VOUT and of PB is their mean over
+# the 2 us before t_en_low, and each settling time is measured into 2% of it
+# for good. The wake-up splits into the synchroniser (SLEEP to PD), the hold
+# (PD to CAL) and the release (CAL to VOUT settled), while the bias start
+# (PD to PB settled) runs inside the hold.
+proc ::meas::bench::sleep {dir} {
+    lassign [::meas::read_times [file join $dir sleep.times] 4] t_sleep t_wake t_en_low t_end
+    lassign [::meas::Transient [file join $dir sleep.raw] {vout vin_current sleep pd cal pb}] \
+        time vout current sleep pd cal pb
+
+    set sleep_current [::meas::mean $time $current [expr {$t_wake - 2e-6}] $t_wake]
+    set shutdown_current [::meas::mean $time $current [expr {$t_end - 2e-6}] $t_end]
+    set running [::meas::mean $time $current [expr {$t_sleep - 2e-6}] $t_sleep]
+    ::meas::Check {$running > 0} "vin_current is not positive before sleep: it must be the current out of VIN"
+
+    set sleep_fall [::meas::half_swing_time $time $sleep $t_wake 0.1 fall]
+    set pd_fall [::meas::half_swing_time $time $pd $sleep_fall 0.1 fall]
+    set cal_fall [::meas::half_swing_time $time $cal $pd_fall 0.1 fall]
+
+    set final [::meas::mean $time $vout [expr {$t_en_low - 2e-6}] $t_en_low]
+    ::meas::Check {$final > 0} "VOUT is not positive before EN falls"
+    set band [expr {0.02 * $final}]
+    set pb_final [::meas::mean $time $pb [expr {$t_en_low - 2e-6}] $t_en_low]
+    if {[catch {::meas::settling_time $time $vout $sleep_fall $t_en_low $final $band} wake]} {
+        error "VOUT never settles after the wake-up: $wake"
+    }
+    set release [::meas::settling_time $time $vout $cal_fall $t_en_low $final $band]
+    set bias [::meas::settling_time $time $pb $pd_fall $t_en_low $pb_final [expr {0.02 * $pb_final}]]
+    set peak [dict get [::meas::extremes $time $vout $sleep_fall $t_en_low] max]
+
+    return [list \
+        [::meas::Note [format "final VOUT %.4f V and PB %.4f V, means over the 2 us before EN falls" $final $pb_final]] \
+        [::meas::Figure sleep_current_uA [expr {$sleep_current * 1e6}]] \
+        [::meas::Figure shutdown_current_uA [expr {$shutdown_current * 1e6}]] \
+        [::meas::Figure wake_us [expr {$wake * 1e6}]] \
+        [::meas::Figure wake_peak_V $peak] \
+        [::meas::Figure wake_sync_us [expr {($pd_fall - $sleep_fall) * 1e6}]] \
+        [::meas::Figure wake_bias_us [expr {$bias * 1e6}]] \
+        [::meas::Figure wake_hold_us [expr {($cal_fall - $pd_fall) * 1e6}]] \
+        [::meas::Figure wake_release_us [expr {$release * 1e6}]]]
+}

@@ -158,18 +158,24 @@ proc ::meas::crossing {times values level t0 {direction rise}} {
     error "signal never crosses [format %.6g $level] ($direction) after [format %.6g $t0] s"
 }
 
-# First rising crossing of half the signal's whole swing at or after t0. The
-# signal must stay below half swing at t0 and must swing by min_swing at least.
-proc ::meas::half_swing_time {times values t0 {min_swing 0.1}} {
+# First crossing of half the signal's whole swing at or after t0, rising or
+# falling. The signal must start on the other side of half swing at t0 and
+# must swing by min_swing at least.
+proc ::meas::half_swing_time {times values t0 {min_swing 0.1} {direction rise}} {
+    Check {$direction in {rise fall}} "half_swing_time: direction must be rise or fall"
     Waveform $times $values
     set low [tcl::mathfunc::min {*}$values]
     set high [tcl::mathfunc::max {*}$values]
     Check {$high - $low >= $min_swing} \
         "signal never switches (swing [format %.3g [expr {$high - $low}]], need $min_swing)"
     set half [expr {0.5 * ($low + $high)}]
-    Check {[value_at $times $values $t0] < $half} \
-        "signal is already above half its swing at [format %.6g $t0] s"
-    return [crossing $times $values $half $t0 rise]
+    set start [value_at $times $values $t0]
+    if {$direction eq "rise"} {
+        Check {$start < $half} "signal is already above half its swing at [format %.6g $t0] s"
+    } else {
+        Check {$start > $half} "signal is already below half its swing at [format %.6g $t0] s"
+    }
+    return [crossing $times $values $half $t0 $direction]
 }
 
 # Loop gain
