@@ -322,10 +322,19 @@ proc ::meas::bench::sleep {dir} {
         error "VOUT never settles after the wake-up: $wake"
     }
     set release [::meas::settling_time $time $vout $cal_fall $t_en_low $final $band]
-    set bias [::meas::settling_time $time $pb $pd_fall $t_en_low $pb_final [expr {0.02 * $pb_final}]]
+    # The release kicks PB as well, so the bias start is judged up to CAL
+    # falling; a PB still outside 2% then is timed for good up to EN falling.
+    set pb_band [expr {0.02 * $pb_final}]
+    set records {}
+    if {abs([::meas::value_at $time $pb $cal_fall] - $pb_final) <= $pb_band} {
+        set bias [::meas::settling_time $time $pb $pd_fall $cal_fall $pb_final $pb_band]
+    } else {
+        set bias [::meas::settling_time $time $pb $pd_fall $t_en_low $pb_final $pb_band]
+        lappend records [::meas::Note "PB is not within 2% of its final level when CAL falls"]
+    }
     set peak [dict get [::meas::extremes $time $vout $sleep_fall $t_en_low] max]
 
-    return [list \
+    return [list {*}$records \
         [::meas::Note [format "final VOUT %.4f V and PB %.4f V, means over the 2 us before EN falls" $final $pb_final]] \
         [::meas::Figure sleep_current_uA [expr {$sleep_current * 1e6}]] \
         [::meas::Figure shutdown_current_uA [expr {$shutdown_current * 1e6}]] \

@@ -17,6 +17,10 @@ same sleep.terms_add_up {
     format %.3f [expr {[dict get $figures wake_sync_us] + [dict get $figures wake_hold_us]
         + [dict get $figures wake_release_us] - [dict get $figures wake_us]}]
 } 0.000
+near sleep.pb_late {dict get [post sleep sleep_pblate] wake_bias_us} 3.0 2e-3
+same sleep.pb_late_note {
+    llength [lsearch -all [dict get [post sleep sleep_pblate] notes] "*not within 2%*when CAL falls*"]
+} 1
 fails sleep.never_settles {post sleep sleep_never} "*never settles*"
 fails sleep.current_sign {post sleep sleep_reversed} "*not positive*"
 fails sleep.missing_raw {post sleep sleep_noraw} "*sleep.raw does not exist*"
