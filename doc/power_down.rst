@@ -1,0 +1,201 @@
+Power-down and wake-up
+======================
+
+The analog part is powered down while EN is low and while SLEEP is high after
+DONE. The FSM gives PD for both, and the PD level shifter turns it into PD and
+PDB at VIN level. In power-down CAL is high as well, so GATE sits at VIN and
+VOUT is clamped to VSS, and the divider carries no current. What is left is
+to stop every bias current, which is the job of the bias gate and of the
+switch in the vinok string.
+
+Bias gate
+---------
+
+Every mirror in the analog part takes its gate from PB, the diode node that
+the 1 uA bias sets. The bias gate (``xschem/biasgate.sch``) sits between the
+IBIAS pin and PB.
+
+.. list-table:: Bias gate ports
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Port
+     - Function
+   * - VIN, VSS
+     - supplies
+   * - IBIAS
+     - the pin, drawn by the 1 uA sink outside
+   * - PB
+     - the bias net of the core, sense and vinok
+   * - PD, PDB
+     - power-down at VIN level, from the PD level shifter
+   * - V1
+     - stage 1's output, held low in power-down
+
+In power-down MPU pulls PB to VIN, so every pMOS mirror is off, and the
+transmission gate MTN/MTP opens, so the sink draws nothing from VIN. The nMOS
+half passes PB at low VIN (PB near 0.7 V at 1.7 V) and the pMOS half at high
+VIN (PB near 2.8 V at 3.6 V). MV1 holds V1 at VSS. We need it because stage 1
+has no tail current in power-down and the tail's leakage lifts V1 until
+stage 2 conducts. Without MV1 the analog part drew 4.1 uA from VIN in power-down
+at tt (a run of the analog part alone with CAL held and PD toggled, not a
+bench).
+
+When power-down ends, PB has to come down from VIN by about 1 V, across some
+5.5 pF of pMOS gates. The 1 uA alone needs more than a microsecond for that,
+so the bias gate adds a pull-down that ends by itself. PDB rising kicks K up
+through CK, and MSU pulls PB down. Its source resistor RS keeps the current
+between about 15 uA at 1.7 V and a few times that at 3.6 V. MR is a quarter
+of the bias diode and its current, mirrored 90 times by MNK, discharges K as
+PB nears its operating point, so the pull-down ends there, whatever VIN. MKR
+and MAR hold K and the mirror node low in power-down. MAR matters: after a
+long power-down the mirror node otherwise still sits a few hundred millivolts
+up, decaying through its diode, and it ends the next pull-down at once. In
+operation only MR draws current, about 0.25 uA.
+
+VINOK in power-down
+-------------------
+
+The vinok string (about 1.2 MOhm) would draw 1.5 uA at 1.8 V on its own. MS
+at the top of the string opens in power-down. The comparator's tail is off
+then as well, so its output would float, and MOFF holds it low, which keeps
+VINOK low and the VDDL inverters at a rail. The FSM is reset while EN is low
+and ignores VINOK after DONE, so a low VINOK in power-down does nothing.
+
+MS adds a few kOhm to the top of the string, and the trip points hardly
+move. In the vinok bench VINOK rises at 1.611 V and falls at 1.587 V at
+slow_cold (1.608 and 1.585 V before), and at 1.621 and 1.586 V at fast_hot
+(build/sim_vinok_sc and build/sim_vinok_fh).
+
+Sleep bench
+-----------
+
+benches/sleep.sp runs the whole regulator with the FSM at 1 mA (1.2 kOhm).
+EN rises at 1 us, SLEEP rises at 20 us and falls at 32.55 us, and EN falls at
+46 us. SLEEP falls 50 ns after a rising clock edge, so the synchroniser takes
+its longest, two periods. The wake-up is timed into 2% of VOUT's level over
+the 2 us before EN falls, for good. The sleep current is the mean VIN current
+over the 2 us before SLEEP falls, about 10 us into power-down, and the
+shutdown current the mean over the last 2 us, 10 us after EN falls.
+
+The wake-up is made of these terms:
+
+* sync: SLEEP falling to PD falling, one or two clock periods.
+* bias: PD falling to PB within 2% of its final level. It runs inside the
+  hold and must end before CAL falls.
+* hold: PD falling to CAL falling, WAKE_HOLD periods (two).
+* release: CAL falling to VOUT within 2%, the slew from 0 V and the settling.
+
+Sync, hold and release add up to wake_us.
+
+.. list-table:: Sleep bench, design as built (runs build/sim_sleep_sc2 for
+   slow_cold, build/sim_sleep_CORNER_3 for the others)
+   :header-rows: 1
+
+   * - Corner
+     - Sleep (uA)
+     - Shutdown (uA)
+     - Wake (us)
+     - Peak (V)
+     - Sync (us)
+     - Bias (us)
+     - Hold (us)
+     - Release (us)
+   * - tt
+     - 0.523
+     - 0.064
+     - 4.90
+     - 1.417
+     - 1.953
+     - 0.196
+     - 2.000
+     - 0.945
+   * - slow_cold
+     - 0.519
+     - 0.048
+     - 5.73
+     - 1.534
+     - 1.954
+     - 0.244
+     - 2.000
+     - 1.777
+   * - slow_hot
+     - 0.668
+     - 0.096
+     - 5.09
+     - 1.352
+     - 1.953
+     - 0.917
+     - 2.000
+     - 1.136
+   * - fast_hot
+     - 1.247
+     - 0.268
+     - 4.99
+     - 1.249
+     - 1.953
+     - 0.371
+     - 2.000
+     - 1.034
+
+The code is the same before and after the wake-up at every corner. The wake
+time leaves about 4 us of the 10 us, so WAKE_HOLD stays at two periods. The
+bias is up well inside the first period of the hold at slow_cold, and at
+slow_hot, where MR ends the pull-down early, within 0.92 us.
+
+The wake-up peak misses its 1.26 V at tt, slow_cold and slow_hot. MV1 leaves
+V1 at VSS, and nothing moves it during the hold, because the pair is balanced
+with FB on VREF. When CAL falls with V1 far below its regulation level,
+stage 2 pulls GATE down hard and VOUT runs up to 1.53 V at slow_cold before the
+loop catches it. The search does not see this, because V1 is reset to VR1 one
+period before every decision and before the release. An AZ period at the
+start of the hold does the same for the wake-up. With az also high while
+``asleep & !sleep_sync`` (the first period after PD falls), the sleep bench
+gives these figures (runs build/sim_sleep_CORNER_az with the FSM built from
+that change; the RTL itself is unchanged):
+
+.. list-table:: Sleep bench with an AZ period at the start of the hold
+   :header-rows: 1
+
+   * - Corner
+     - Wake (us)
+     - Peak (V)
+     - Bias (us)
+     - Release (us)
+   * - tt
+     - 5.24
+     - 1.220
+     - 0.197
+     - 1.286
+   * - slow_cold
+     - 5.32
+     - 1.219
+     - 0.245
+     - 1.365
+   * - slow_hot
+     - 5.60
+     - 1.223
+     - 0.901
+     - 1.644
+   * - fast_hot
+     - 5.51
+     - 1.233
+     - 0.373
+     - 1.554
+
+Power-down currents
+-------------------
+
+The power-down current is still falling when the bench measures it. In
+power-down stage 1's mirror node M floats and decays slowly through its own
+diode, and M08 and the class-AB mirrors of stage 2, whose gates follow M,
+draw a current that falls roughly as one over time. In the run of the analog
+part alone at tt it was 5.7 uA 1.1 us after PD rose and 1.2 uA after 4 us,
+and the bench reads 0.52 uA after about 10 us. At fast_hot the sleep current
+falls from 2.0 uA 6 us into power-down to 1.19 uA at 10 us (run
+build/sim_sleep_fast_hot_3), while the pass device alone leaks 0.15 uA there
+(operating point of the pass cell at 3.6 V and 105 C with GATE at VIN). The
+shutdown current falls faster, because EN takes CAL and PD up together,
+while in sleep the loop is held open for a period with the biases on before
+PD rises. A pull-down on M driven from PD, inside the core, would end this
+current at once.
