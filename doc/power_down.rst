@@ -45,7 +45,7 @@ When power-down ends, PB has to come down from VIN by about 1 V, across some
 5.5 pF of pMOS gates. The 1 uA alone needs more than a microsecond for that,
 so the bias gate adds a pull-down that ends by itself. PDB rising kicks K up
 through CK, and MSU pulls PB down. Its source resistor RS keeps the current
-between about 15 uA at 1.7 V and a few times that at 3.6 V. MR is a quarter
+near 20 uA at 1.7 V and a few times that at 3.6 V. MR is a quarter
 of the bias diode and its current, mirrored 90 times by MNK, discharges K as
 PB nears its operating point, so the pull-down ends there, whatever VIN. MKR
 and MAR hold K and the mirror node low in power-down. MAR matters: after a
