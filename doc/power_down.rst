@@ -71,12 +71,13 @@ Sleep bench
 -----------
 
 benches/sleep.sp runs the whole regulator with the FSM at 1 mA (1.2 kOhm).
-EN rises at 1 us, SLEEP rises at 20 us and falls at 32.55 us, and EN falls at
-46 us. SLEEP falls 50 ns after a rising clock edge, so the synchroniser takes
+EN rises at 1 us, SLEEP rises at 17 us and falls at 29.55 us, and EN falls at
+40 us. SLEEP falls 50 ns after a rising clock edge, so the synchroniser takes
 its longest, two periods. The wake-up is timed into 2% of VOUT's level over
 the 2 us before EN falls, for good. The sleep current is the mean VIN current
 over the 2 us before SLEEP falls, about 10 us into power-down, and the
-shutdown current the mean over the last 2 us, 10 us after EN falls.
+shutdown current the mean over the last 2 us, 8 us after EN falls. One
+corner takes about 3.5 minutes on one core.
 
 The wake-up is made of these terms:
 
@@ -88,8 +89,7 @@ The wake-up is made of these terms:
 
 Sync, hold and release add up to wake_us.
 
-.. list-table:: Sleep bench, design as built (runs build/sim_sleep_sc2 for
-   slow_cold, build/sim_sleep_CORNER_3 for the others)
+.. list-table:: Sleep bench, design as built (runs build/sim_sleep_CORNER_4)
    :header-rows: 1
 
    * - Corner
@@ -102,41 +102,41 @@ Sync, hold and release add up to wake_us.
      - Hold (us)
      - Release (us)
    * - tt
-     - 0.523
-     - 0.064
+     - 0.522
+     - 0.082
      - 4.90
-     - 1.417
+     - 1.418
      - 1.953
      - 0.196
      - 2.000
-     - 0.945
+     - 0.944
    * - slow_cold
-     - 0.519
-     - 0.048
+     - 0.552
+     - 0.061
      - 5.73
      - 1.534
      - 1.954
      - 0.244
      - 2.000
-     - 1.777
+     - 1.776
    * - slow_hot
-     - 0.668
-     - 0.096
+     - 0.671
+     - 0.121
      - 5.09
      - 1.352
      - 1.953
-     - 0.917
+     - 0.916
      - 2.000
-     - 1.136
+     - 1.133
    * - fast_hot
      - 1.247
-     - 0.268
-     - 4.99
+     - 0.297
+     - 4.97
      - 1.249
      - 1.953
      - 0.371
      - 2.000
-     - 1.034
+     - 1.021
 
 The code is the same before and after the wake-up at every corner. The wake
 time leaves about 4 us of the 10 us, so WAKE_HOLD stays at two periods. The
@@ -152,7 +152,8 @@ period before every decision and before the release. An AZ period at the
 start of the hold does the same for the wake-up. With az also high while
 ``asleep & !sleep_sync`` (the first period after PD falls), the sleep bench
 gives these figures (runs build/sim_sleep_CORNER_az with the FSM built from
-that change; the RTL itself is unchanged):
+that change, and the bench's earlier timing with SLEEP high from 20 to
+32.55 us and EN low at 46 us; the RTL itself is unchanged):
 
 .. list-table:: Sleep bench with an AZ period at the start of the hold
    :header-rows: 1
@@ -183,6 +184,32 @@ that change; the RTL itself is unchanged):
      - 0.373
      - 1.554
 
+Start-up with the biases off
+----------------------------
+
+While EN is low the biases are off as well, so every enable now starts with
+the bias start. It is over long before the search needs the bias, three
+periods after EN, and the start-up rows hold with room to spare. The supply
+order rows hold too, because CAL keeps GATE at VIN and VOUT clamped whatever
+PB does.
+
+.. list-table:: Start-up and supply order with the bias gate (runs build/sim_enable_tt, _sc and _sh, build/sim_order_tt, build/sim_powerup_tt)
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figures
+   * - enable, tt
+     - settled within 0.019% 20 us after EN (1% row), DONE at 14.51 us,
+       ground current 56.75 uA
+   * - enable, slow_cold
+     - 0.030%, DONE at 14.51 us
+   * - enable, slow_hot
+     - 0.015%, DONE at 14.51 us
+   * - order, tt
+     - VOUT 0.41 mV while VIN ramps with EN high, code kept
+   * - powerup, tt
+     - VOUT at most 0.14 mV while VIN or VDDL ramps with EN low
+
 Power-down currents
 -------------------
 
@@ -191,9 +218,9 @@ power-down stage 1's mirror node M floats and decays slowly through its own
 diode, and M08 and the class-AB mirrors of stage 2, whose gates follow M,
 draw a current that falls roughly as one over time. In the run of the analog
 part alone at tt it was 5.7 uA 1.1 us after PD rose and 1.2 uA after 4 us,
-and the bench reads 0.52 uA after about 10 us. At fast_hot the sleep current
-falls from 2.0 uA 6 us into power-down to 1.19 uA at 10 us (run
-build/sim_sleep_fast_hot_3), while the pass device alone leaks 0.15 uA there
+and the sleep bench reads 0.52 uA after about 10 us. At fast_hot the sleep
+current falls from 2.0 uA 6 us into power-down to 1.19 uA at 10 us (run
+build/sim_sleep_fast_hot_3, with the bench's earlier timing), while the pass device alone leaks 0.15 uA there
 (operating point of the pass cell at 3.6 V and 105 C with GATE at VIN). The
 shutdown current falls faster, because EN takes CAL and PD up together,
 while in sleep the loop is held open for a period with the biases on before
