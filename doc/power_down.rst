@@ -43,12 +43,12 @@ bench).
 
 When power-down ends, PB has to come down from VIN by about 1 V, across some
 5.5 pF of pMOS gates. The 1 uA alone needs more than a microsecond for that,
-so the bias gate adds a pull-down that ends by itself. PDB rising kicks K up
-through CK, and MSU pulls PB down. Its source resistor RS keeps the current
+so the bias gate adds a pull-down that ends by itself. PDB rising kicks MSU's
+gate (K below) up through CK, and MSU pulls PB down. Its source resistor RS keeps the current
 near 20 uA at 1.7 V and a few times that at 3.6 V. MR is a quarter
 of the bias diode and its current, mirrored 90 times by MNK, discharges K as
 PB nears its operating point, so the pull-down ends there, whatever VIN. MKR
-and MAR hold K and the mirror node low in power-down. MAR matters: after a
+and MAR hold K and the mirror node low in power-down. MAR matters, because after a
 long power-down the mirror node otherwise still sits a few hundred millivolts
 up, decaying through its diode, and it ends the next pull-down at once. In
 operation only MR draws current, about 0.25 uA.
@@ -64,8 +64,8 @@ and ignores VINOK after DONE, so a low VINOK in power-down does nothing.
 
 MS adds a few kOhm to the top of the string, and the trip points hardly
 move. In the vinok bench VINOK rises at 1.611 V and falls at 1.587 V at
-slow_cold (1.608 and 1.585 V before), and at 1.621 and 1.586 V at fast_hot
-(build/sim_vinok_sc and build/sim_vinok_fh).
+slow_cold (1.608 and 1.585 V without the switch, build/sim_vinok_base), and
+at 1.621 and 1.586 V at fast_hot (build/sim_vinok_sc and build/sim_vinok_fh).
 
 Sleep bench
 -----------
