@@ -223,8 +223,8 @@ module logic_tb;
     // The expected outputs after each rising edge, as the FSM defines them:
     // SLEEP is synchronised by two registers; from the edge that it is seen
     // the loop is held and done is low, and one edge later, once the search is
-    // over, pd rises. When SLEEP is seen low again pd falls, and cal WAKE_HOLD
-    // (2) periods later. The search itself goes on as usual. While pd is high
+    // over, pd rises. When SLEEP is seen low again pd falls and az is high for
+    // one period, and cal falls WAKE_HOLD (2) periods later. The search itself goes on as usual. While pd is high
     // VOUT is clamped and VIN carries only the leakage.
     real mode_offset;
     int mode_errors;
@@ -244,7 +244,8 @@ module logic_tb;
             expect_pd = asleep && synced;
             expect_cal = edges < finish_edge || synced || asleep || waking;
             step = edges - start_edge;
-            expect_az = start_edge != NEVER && step >= 4 && step <= 12 && step % 2 == 0;
+            expect_az = (start_edge != NEVER && step >= 4 && step <= 12 && step % 2 == 0)
+                || (asleep && !synced);
             if (`FSM.cal !== expect_cal || `FSM.done !== !expect_cal || done !== !expect_cal
                 || `FSM.pd !== expect_pd || `FSM.az !== expect_az
                 || (edges >= finish_edge && !code_allowed(mode_offset, `FSM.trim))

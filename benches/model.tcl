@@ -379,18 +379,13 @@ write $dir/startup.raw vout
     set rails [lmap code {0 31} {lindex [operating_point $code 1 0 {v(xdut.V1)}] 0}]
     stop_trim_spice
 
-    # Wake-up from power-down with the stored code. PB is read where the bias
-    # gate hands it to the blocks, or on IBIAS while the analog part has no
-    # gate of its own.
+    # Wake-up from power-down with the stored code, AZ high for the first
+    # period as the FSM drives it. PB is read where the bias gate hands it to
+    # the blocks.
     set code_inputs {}
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         lappend code_inputs [expr {(($transistor_code >> $bit) & 1) ? "rt$bit VDDL T$bit 1k" : "rt$bit T$bit 0 1k"}]
     }
-    set channel [open [file join $root spice skaldo_analog.spice] r]
-    set analog [read $channel]
-    close $channel
-    regexp {(?s)\.subckt skaldo_analog_open .*?\.ends} $analog open_cell
-    set pb [expr {[regexp -nocase {\sPB\s} $open_cell] ? "xdut.xopen.pb" : "IBIAS"}]
     write_file [file join $dir wake.sp] "* skaldo model bench: wake-up from power-down
 .include $header
 .include $netlist
@@ -399,7 +394,7 @@ write $dir/startup.raw vout
 [join $code_inputs \n]
 vpd PDL 0 pwl(0 $vlogic [format %g $t_wake] $vlogic [format %g [expr {$t_wake + 10e-9}]] 0)
 vcal CALL 0 pwl(0 $vlogic [format %g $t_release] $vlogic [format %g [expr {$t_release + 10e-9}]] 0)
-raz AZL 0 1k
+vaz AZL 0 pwl(0 0 [format %g $t_wake] 0 [format %g [expr {$t_wake + 10e-9}]] $vlogic [format %g [expr {$t_wake + 1e-6}]] $vlogic [format %g [expr {$t_wake + 1.01e-6}]] 0)
 ccmp CMP 0 5f
 xdut VIN 0 VOUT VREF IBIAS VDDL T4 T3 T2 T1 T0 CALL AZL PDL VSEL CMP VINOK skaldo_analog
 cload VOUT 0 100p
@@ -409,7 +404,7 @@ rload VOUT 0 1.2k
 set num_threads=1
 $settle
 tran 2n [format %g $wake_record]
-let pb = v($pb)
+let pb = v(xdut.xopen.pb)
 let vin_current = -i(vin)
 write $dir/wake.raw vout pb vin_current
 .endc

@@ -16,7 +16,10 @@
 // holds the loop and done is low from the period that sleep is seen, and pd
 // rises one period later; the code is kept. sleep falling
 // releases the biases (pd low) as soon as it is synchronised, and the loop
-// (cal low, done high) WAKE_HOLD periods later, with the stored code.
+// (cal low, done high) WAKE_HOLD periods later, with the stored code. az is
+// high for the first of those periods, so V1 starts from VR1 as it does after
+// the search. The power-down leaves V1 at VSS, and released from there the
+// loop overshoots far above 1.26 V.
 module skaldo_cal (
     input  logic       clk,
     input  logic       en,
@@ -51,7 +54,7 @@ module skaldo_cal (
     // the registers, and CAL must hold the pass device off from power-up.
     assign trim = en ? code : TRIM_RESET;
     assign cal  = calibrating | sleep_sync | asleep | (waking != 2'd0) | !en;
-    assign az   = zeroing & en;
+    assign az   = (zeroing | (asleep & !sleep_sync)) & en;
     assign done = finished & !sleep_sync & !asleep & (waking == 2'd0) & en;
     assign pd   = (asleep & sleep_sync) | !en;
 
