@@ -8,7 +8,7 @@
 * core (stage 1, buffer, stage 2, trim DAC), pass device and divider
 xcore VIN VSS IBIAS VREF FB V1 GATED VOUT CAL CALB D4 D3 D2 D1 D0 DB4 DB3 DB2 DB1 DB0 core
 xpass VIN GATES VOUT pass
-xdivider VOUT VFBD VSS divider
+xdivider VOUT VFBD VSS VSEL VSELB divider
 
 * calibration path
 xcalswitch VIN VSS CAL CALB CALL VREF VFBS FB GATES VOUT calswitch
