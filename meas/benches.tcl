@@ -292,3 +292,40 @@ proc ::meas::bench::enable {dir {target 1.2} {load 100e-6}} {
         [::meas::Figure peak_V $peak]
     return $records
 }
+
+# vsel.raw (time, vout, done) and vsel.times (t_high t_low t_end): VSEL
+# rises at t_high (1.2 to 1.0 V) and falls at t_low (back to 1.2 V). Each
+# window's new level is VOUT's mean over its last microsecond, and VOUT must
+# have settled within 2% of that level before it.
+proc ::meas::bench::vsel {dir} {
+    lassign [::meas::read_times [file join $dir vsel.times] 3] t_high t_low t_end
+    lassign [::meas::Transient [file join $dir vsel.raw] {vout done}] time vout done
+
+    set done_at [::meas::half_swing_time $time $done [lindex $time 0]]
+    ::meas::Check {$done_at < $t_high} [format "DONE rises at %.3g us, after VSEL at %.3g us" \
+        [expr {$done_at * 1e6}] [expr {$t_high * 1e6}]]
+
+    set records {}
+    set average 1e-6
+    foreach edge {down up} t0 [list $t_high $t_low] t1 [list $t_low $t_end] target {1.0 1.2} {
+        set level [::meas::mean $time $vout [expr {$t1 - $average}] $t1]
+        set band [expr {0.02 * $level}]
+        if {[catch {::meas::settling_time $time $vout $t0 $t1 $level $band} settle]
+            || $settle > $t1 - $t0 - $average} {
+            error [format "VOUT does not settle within 2%% of %.4f V after the VSEL edge at %.3g us" \
+                $level [expr {$t0 * 1e6}]]
+        }
+        set range [::meas::extremes $time $vout $t0 $t1]
+        if {$edge eq "down"} {
+            set beyond [expr {$level - [dict get $range min]}]
+        } else {
+            set beyond [expr {[dict get $range max] - $level}]
+        }
+        set name [expr {$edge eq "down" ? "vout_1v0_error_mV" : "vout_1v2_error_mV"}]
+        lappend records \
+            [::meas::Figure $name [expr {abs($level - $target) * 1e3}]] \
+            [::meas::Figure settle_${edge}_us [expr {$settle * 1e6}]] \
+            [::meas::Figure excursion_${edge}_pct [expr {max(0.0, 100.0 * $beyond / $level)}]]
+    }
+    return $records
+}

@@ -95,3 +95,24 @@ fails post.no_folder {
     exec tclsh [file join $root meas post_dac.tcl] 2>@1
 } "*SIGNOFF_DIR is not set*"
 fails post.missing_raw {post psrr scratch} "*psrr.raw does not exist*"
+
+# second output voltage: the ramps of vsel.sp, settled into 2% of each new level
+set down_level 1.003
+set up_level 1.195
+set down_settle [expr {0.4 + 2.6 * (0.98 * $down_level - 0.96) / ($down_level - 0.96)}]
+set up_settle [expr {0.3 + 3.7 * (1.25 - 1.02 * $up_level) / (1.25 - $up_level)}]
+foreach {name expected} [list \
+    vout_1v0_error_mV 3.0 \
+    vout_1v2_error_mV 5.0 \
+    settle_down_us $down_settle \
+    settle_up_us $up_settle \
+    excursion_down_pct [expr {100 * ($down_level - 0.96) / $down_level}] \
+    excursion_up_pct [expr {100 * (1.25 - $up_level) / $up_level}]] {
+    near vsel.ok.$name [list dict get [post vsel vsel_ok] $name] $expected 1e-3
+}
+foreach {name expected} {settle_down_us 3.6 settle_up_us 0.88 excursion_down_pct 0 excursion_up_pct 0} {
+    near vsel.smooth.$name [list dict get [post vsel vsel_smooth] $name] $expected 1e-3
+}
+fails vsel.ringing {post vsel vsel_ring} "*does not settle within 2% of 1.1950 V*22 us*"
+fails vsel.done_never_rises {post vsel vsel_nodone} "*never switches*"
+fails vsel.missing_raw {post vsel vsel_noraw} "*vsel.raw does not exist*"
