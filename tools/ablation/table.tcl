@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Ablation table from the stability runs under build/ablation/runs
-# usage: tclsh tools/ablation/table.tcl ABLATION_DIR VARIANT... -- CORNER...
+# usage: tclsh tools/ablation/table.tcl ABLATION_DIR VSEL VARIANT... -- CORNER...
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path [file join $root meas]
 package require skaldo_meas
@@ -40,14 +40,18 @@ proc row {dir} {
 
 set split [lsearch -exact $argv --]
 set base [lindex $argv 0]
-set variants [lrange $argv 1 [expr {$split - 1}]]
+set setting [lindex $argv 1]
+set variants [lrange $argv 2 [expr {$split - 1}]]
 set corners [lrange $argv [expr {$split + 1}] end]
 
+puts "vsel = $setting"
 puts [format "%-11s %-9s %6s %7s %6s %6s %7s %7s %6s" variant corner C_pF pm_deg gm_dB decay pm_50u gm_50u dec_50u]
 foreach variant $variants {
     set capacitance [compensation_pF [file join $base $variant build netlist]]
     foreach corner $corners {
-        set dir [file join $base runs ${variant}_$corner spec stability $corner]
+        # signoff names the run folder after the corner and the parameter
+        set dir [lindex [glob -nocomplain -type d \
+            [file join $base runs ${variant}_${corner}_vsel$setting spec stability ${corner}_vsel_*]] 0]
         if {[catch {row $dir} figures]} {
             puts [format "%-11s %-9s %6.2f %s" $variant $corner $capacitance "no result: $figures"]
             continue
