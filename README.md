@@ -207,4 +207,4 @@ Other targets, none of them run by CI:
 | `tools/calibration/` | the table of code and error per sample of `make calibration-mismatch` |
 | `tools/layout_png.py`, `tools/soa_summary.awk` | the layout pictures; the summary of the SOA run |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `doc/` | datasheet, model, logic, calibration, flow, compensation, design review, failures, crossings |
+| `doc/` | datasheet, model, logic, calibration, flow, compensation, design review, failures, crossings, second output voltage |
