@@ -356,13 +356,16 @@ Ablation
 
 ``make ablation`` copies the sources into build/ablation/VARIANT, applies the
 variant's patch, netlists the copy and runs the stability bench on its
-schematics at tt and fast_hot, three simulations at a time. It writes the
-table below to build/ablation/table.txt. Ccf out uses the planted fault
-tests/faults/ccf_missing.patch, which takes Ccf and Rcf out of the buffer, the
-others the patches in tests/ablation. The capacitance column is the nominal
-cap_cmim total of each copy's netlists.
+schematics at tt and fast_hot, at both output voltages (``--at vsel=0`` and
+``--at vsel=1``), three simulations at a time. It writes the tables below to
+build/ablation/table_vsel0.txt and table_vsel1.txt. Ccf out uses the planted
+fault tests/faults/ccf_missing.patch, which takes Ccf and Rcf out of the
+buffer, the others the patches in tests/ablation. The capacitance column is
+the nominal cap_cmim total of each copy's netlists. Both tables come from one
+run of ``make ablation`` on the design with the 20-unit divider and its tap
+switch.
 
-.. list-table:: Ablation, stability bench on schematics (make ablation); PM, GM and decay ratio over 100 uA to 20 mA, then at 50 uA
+.. list-table:: Ablation at 1.2 V (VSEL low), stability bench on schematics (make ablation); PM, GM and decay ratio over 100 uA to 20 mA, then at 50 uA
    :header-rows: 1
 
    * - Variant
@@ -377,26 +380,26 @@ cap_cmim total of each copy's netlists.
    * - baseline
      - tt
      - 12.49
-     - 51.1
+     - 51.2
      - 14.0
-     - 0.203
-     - 44.2
+     - 0.204
+     - 44.3
      - 10.5
-     - 0.356
+     - 0.357
    * - baseline
      - fast_hot
      - 12.49
-     - 51.1
-     - 12.5
-     - 0.256
+     - 51.2
+     - 12.4
+     - 0.257
      - 39.1
      - 8.7
-     - 0.437
+     - 0.438
    * - ccf_out
      - tt
      - 9.49
      - 27.8
-     - 13.3
+     - 13.2
      - 0.513
      - 19.3
      - 9.4
@@ -406,7 +409,7 @@ cap_cmim total of each copy's netlists.
      - 9.49
      - 23.5
      - 11.7
-     - 0.562
+     - 0.561
      - 16.3
      - 8.0
      - 0.682
@@ -414,66 +417,172 @@ cap_cmim total of each copy's netlists.
      - tt
      - 12.49
      - 45.1
-     - 10.6
-     - 0.471
+     - 10.5
+     - 0.472
      - 28.3
      - 7.0
-     - 0.664
+     - 0.665
    * - rcf_short
      - fast_hot
      - 12.49
      - 39.7
-     - 9.2
-     - 0.512
+     - 9.1
+     - 0.513
      - 22.8
      - 5.6
-     - 0.721
+     - 0.722
    * - cm2_out
      - tt
      - 10.49
      - 9.5
-     - 5.7
+     - 5.8
      - 0.445
-     - 22.7
+     - 22.8
      - -92.6
      - 0.416
    * - cm2_out
      - fast_hot
      - 10.49
-     - 9.5
+     - 9.6
      - 5.5
      - 0.385
      - 30.4
      - -80.6
-     - 0.338
+     - 0.339
    * - filter_out
      - tt
      - 12.24
      - 0.0
      - -18.1
-     - 1.448
+     - 1.210
      - 0.0
      - -19.4
-     - 0.883
+     - 0.866
    * - filter_out
      - fast_hot
      - 12.24
      - 0.0
      - -19.4
-     - 1.405
+     - 1.367
      - 0.0
      - -20.3
-     - 1.080
+     - 1.076
+
+.. list-table:: Ablation at 1.0 V (VSEL high), the same run
+   :header-rows: 1
+
+   * - Variant
+     - Corner
+     - Compensation (pF)
+     - PM (deg)
+     - GM (dB)
+     - Decay ratio
+     - PM at 50 uA (deg)
+     - GM at 50 uA (dB)
+     - Decay ratio at 50 uA
+   * - baseline
+     - tt
+     - 12.49
+     - 49.6
+     - 12.4
+     - 0.247
+     - 39.8
+     - -76.8
+     - 0.463
+   * - baseline
+     - fast_hot
+     - 12.49
+     - 48.8
+     - 10.8
+     - 0.307
+     - 32.9
+     - 7.0
+     - 0.553
+   * - ccf_out
+     - tt
+     - 9.49
+     - 26.1
+     - 11.6
+     - 0.574
+     - 17.0
+     - 7.7
+     - 0.737
+   * - ccf_out
+     - fast_hot
+     - 9.49
+     - 21.7
+     - 10.0
+     - 0.629
+     - 13.9
+     - 6.3
+     - 0.770
+   * - rcf_short
+     - tt
+     - 12.49
+     - 39.7
+     - 8.9
+     - 0.557
+     - 22.1
+     - -76.8
+     - 0.782
+   * - rcf_short
+     - fast_hot
+     - 12.49
+     - 33.8
+     - 7.5
+     - 0.607
+     - 16.3
+     - 3.9
+     - 0.851
+   * - cm2_out
+     - tt
+     - 10.49
+     - 9.2
+     - 5.6
+     - 0.506
+     - 21.9
+     - -110.8
+     - 0.509
+   * - cm2_out
+     - fast_hot
+     - 10.49
+     - 9.4
+     - -59.0
+     - 0.449
+     - 29.0
+     - -95.9
+     - 0.450
+   * - filter_out
+     - tt
+     - 12.24
+     - 0.0
+     - -18.3
+     - 1.638
+     - 0.0
+     - -19.8
+     - 0.837
+   * - filter_out
+     - fast_hot
+     - 12.24
+     - 0.0
+     - -19.6
+     - 1.387
+     - 0.0
+     - -20.8
+     - 0.976
 
 The run was made on the built design, with Cmm, Cm1 at 6.75 pF, the
 class-AB drive and the filter's reset switch M19, on schematics, where Rf is
-one device. Without Ccf the decay ratio exceeds 0.30 at both corners (0.513
-at tt and 0.562 at fast_hot) and the GATE break falls to 24 to 28 degrees, so
+one device. At 1.2 V the figures are those of the run before the divider
+gained its tap switch, within 0.1 deg, 0.1 dB and 0.01 of decay ratio except
+filter_out's decay ratio, which only tells how fast an unstable loop grows.
+Without Ccf the decay ratio exceeds 0.30 at both corners (0.513
+at tt and 0.561 at fast_hot) and the GATE break falls to 24 to 28 degrees, so
 the Ccf branch carries the light-load damping. In CI the planted fault is
 caught by step_decay_light, the same decay at 100 and 200 uA on a bench of
 its own, which the fault runs in about a minute (0.43 to 0.56 at tt and 0.48
 to 0.61 at fast_hot on the extracted core). With Rcf
-shorted the decay ratio is nearly as large (0.471 and 0.512), although the
+shorted the decay ratio is nearly as large (0.472 and 0.513), although the
 phase margin is better than without Ccf: the branch's corner, about 2.9 MHz on
 1/gm6 alone, then sits above the pair, where Ccf still takes Miller current
 from Cm1 but no longer leads. Without Cm2 the GATE break falls to 9.5 degrees
@@ -481,6 +590,14 @@ from 100 uA to 20 mA, worst from 500 uA up, where Cm2's share of the damping
 grows with gm3. Without the filter the loop oscillates at every load (the
 bench prints a phase margin of 0 when the small step does not decay), which
 is why M08 and the class-AB reference M10 cannot see M directly.
+
+At 1.0 V beta is 0.6 instead of 0.5, so the loop gain is 20% higher. Every
+variant loses margin, and the baseline itself reaches a decay ratio of 0.307
+at fast_hot, above the 0.30 of step_decay (0.363 on the extracted core, see
+the notes on the second output voltage). Each element keeps its part: Ccf
+out takes the decay ratio to 0.574 and 0.629 (tt and fast_hot) and Rcf
+shorted to 0.557 and 0.607. Without Cm2 the GATE break falls to 9.2 and 9.4
+degrees, and without the filter the loop oscillates, as at 1.2 V.
 
 Attempts
 --------
