@@ -28,22 +28,39 @@ calibration and VOUT is clamped in power-down anyway.
 The divider bench (``benches/divider.sp``) drives VOUT with a source and reads
 the tap ratio and the on-resistance of the closed switch at each setting.
 
-.. list-table:: Divider bench (signoff sim signoff/skaldo.toml divider)
+.. list-table:: Divider bench (signoff sim signoff/skaldo.toml divider --corner X)
    :header-rows: 1
 
    * - Corner
-     - Mid ratio
-     - Upper ratio
+     - Mid ratio error (ppm)
+     - Upper ratio error (ppm)
      - String current at 1.2 V (uA)
      - Switch on-resistance (kOhm)
+   * - tt (1.8 V, 27 C)
+     - -2.1
+     - -1.6
+     - 8.03
+     - 2.73
    * - slow_cold (1.7 V, -40 C)
-     - 0.5000
-     - 0.6000
+     - -2.2
+     - -1.7
      - 7.38
      - 3.31
+   * - slow_hot (1.7 V, 105 C)
+     - -2.2
+     - -1.7
+     - 7.20
+     - 5.92
+   * - fast_hot (3.6 V, 105 C)
+     - -2.0
+     - -1.5
+     - 8.79
+     - 0.97
 
 At slow_cold the gates see only 1.1 V above the 0.6 V tap, and the switch
-still conducts with 3.3 kOhm, a tenth of the tap's own resistance.
+still conducts with 3.3 kOhm. The largest figure, 5.9 kOhm at slow_hot, is a
+sixth of the tap's own resistance. The ratio errors of a few ppm are the
+schematic's, without mismatch.
 
 Changing VSEL
 -------------

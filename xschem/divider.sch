@@ -82,4 +82,4 @@ N 450 880 450 1020 {}
 N 450 1020 450 2100 {}
 T {0.6 tap for 1.0 V (VSEL high)} 480 860 0 0 0.2 0.2 {}
 T {mid tap for 1.2 V (VSEL low)} 480 1000 0 0 0.2 0.2 {}
-T {W/L 4.4: 3.3 kOhm at 1.7 V, -40 C, beside the 36 kOhm tap; no DC current} 480 940 0 0 0.2 0.2 {}
+T {W/L 4.4: at most 5.9 kOhm (slow_hot), beside the 36 kOhm tap; no DC current} 480 940 0 0 0.2 0.2 {}

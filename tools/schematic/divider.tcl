@@ -105,7 +105,7 @@ wire $rail_x $upper $rail_x $lower
 wire $rail_x $lower $rail_x $bottom
 text 480 [expr {$upper - 20}] "0.6 tap for 1.0 V (VSEL high)"
 text 480 [expr {$lower - 20}] "mid tap for 1.2 V (VSEL low)"
-text 480 [expr {$feedback_y - 10}] "W/L 4.4: 3.3 kOhm at 1.7 V, -40 C, beside the 36 kOhm tap; no DC current"
+text 480 [expr {$feedback_y - 10}] "W/L 4.4: at most 5.9 kOhm (slow_hot), beside the 36 kOhm tap; no DC current"
 
 set out [open [file join [file dirname [info script]] .. .. xschem divider.sch] w]
 puts $out "v {xschem version=3.4.8RC file_version=1.3}"
