@@ -90,39 +90,46 @@ of the level.
      - Limit
      - tt
      - slow_cold
+     - slow_hot
      - fast_hot
    * - \|VOUT - 1.0 V\| (mV)
      - 12 (3 aimed at)
      - 0.65
      - 0.74
+     - 0.60
      - 0.07
    * - \|VOUT - 1.2 V\| after the return (mV)
      -
      - 1.05
      - 1.05
+     - 1.02
      - 0.65
    * - Settling, 1.2 to 1.0 V (us)
      - 10
      - 0.43
      - 0.78
+     - 0.55
      - 0.41
    * - Settling, 1.0 to 1.2 V (us)
      - 10
      - 0.47
      - 0.46
+     - 0.62
      - 0.45
    * - Excursion below 1.0 V (%)
      - 5
      - 1.91
      - 2.29
+     - 1.54
      - 1.80
    * - Excursion above 1.2 V (%)
      - 5
      - 0.66
      - 0.75
+     - 0.62
      - 0.72
 
-slow_hot was not run.
+A run takes 2.3 min at tt and 3.3 min at fast_hot.
 
 Stability at 1.0 V
 ------------------
@@ -160,30 +167,32 @@ core).
      - 0.256
      - 0.256
      - 0.363 (missed)
-   * - Load step below (mV)
+   * - Load step, rising load (mV)
      - 250
-     - not run
+     - 193.0
      - 158.9
-     - not run
+     - 243.5
      - 203.8
-   * - Load step above (mV)
+   * - Load step, falling load (mV)
      - 250
-     - not run
+     - 143.9
      - 95.9
-     - not run
+     - 197.5
      - 142.8
    * - Dropout (mV)
      - 350
-     - not run
+     - 177.2
      - 224.3
-     - not run
+     - 215.2
      - 147.7
 
-Every figure at 1.0 V is worst at 100 uA, with the loop broken at GATE. At
-fast_hot the phase margin and the decay ratio miss their limits, and at tt the
-decay ratio does (0.94 mV after 3.05 mV). The same fast_hot run at 1.2 V gives
-46.8 deg and 0.271 on this divider, and tt at 1.2 V has 0.225 in the last CI
-run. To tell the higher loop gain from the lower output
+The phase margin (GATE break) and the decay ratio are worst at 100 uA. At
+fast_hot both miss their limits, and at tt the decay ratio does (0.94 mV after
+3.05 mV). The same fast_hot run at 1.2 V gives 46.8 deg and 0.271 on this
+divider, and tt at 1.2 V has 0.225 in the last CI run. The ablation run on
+schematics shows the same trend (0.307 at fast_hot, see the compensation
+notes). The load steps are no larger than at 1.2 V, where the rising load at
+slow_hot reaches 243.1 mV. To tell the higher loop gain from the lower output
 level, we ran the fast_hot deck once more with VSEL low and VREF at 0.5 V, so
 that VOUT sits at 1.0 V with beta at 0.5. It gave 46.9 deg and 0.267, the
 1.2 V figures. The loss at 1.0 V is therefore the higher loop gain alone,
