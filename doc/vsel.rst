@@ -138,7 +138,10 @@ With beta at 0.6 the loop gain is 20% higher than at 1.2 V, and the crossing
 at the FB break moves up by the same amount (607 to 727 kHz at fast_hot,
 100 uA). The stability, load-step and dropout rows are run again with VSEL
 high through ``at = {vsel = 1}`` (``signoff sim ... --at vsel=1``, extracted
-core).
+core). signoff writes ``.param vsel=1.0`` after the deck, below the default
+of 0 in ``benches/supplies.spice``, and ngspice keeps the last definition, so
+these runs sit at 1.0 V (the load-step run at slow_cold reads 1.0017 V before
+its first step).
 
 .. list-table:: Rows at 1.0 V, smallest or largest over 100 uA to 20 mA
    :header-rows: 1
