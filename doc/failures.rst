@@ -819,3 +819,20 @@ Vds - Vdsat is negative whatever its size, and the figure says nothing about
 the stage. The bench now leaves out devices whose gate is CAL, as it leaves
 out the class-AB comparators, and reads 104.6 mV at slow_cold and 114.5 mV at
 tt (MN6 at both), as before M19.
+
+Margin at 1.0 V
+---------------
+
+With VSEL high the stability bench at fast_hot (extracted core) gave 44.1
+degrees at 100 uA with the loop broken at GATE, and the small step there
+decayed with 0.363. tt gave 46.7 degrees and 0.309. The same fast_hot deck
+with VSEL low and VREF at 0.5 V, so VOUT at 1.0 V with beta at 0.5, gave
+46.9 degrees and 0.267, the 1.2 V figures, so the loss comes from beta alone.
+
+One run outside the configuration added 1.35 pF of cap_cmim from V1 to VOUT
+(Cm1 20% larger) to bring the crossing back. The FB break improved (58.3 to
+68.6 degrees, crossing 727 to 553 kHz at fast_hot), but the GATE break fell
+to 41.4 degrees at fast_hot and 43.9 at tt, and the decay ratio only moved to
+0.331 and 0.290. Cm1 closes one of the inner loops that the GATE break sees,
+so a larger Cm1 at VSEL high is not the cure. The compensation is unchanged,
+and phase_margin_1v0 and step_decay_1v0 stand in the pending list.
