@@ -344,6 +344,7 @@ proc ::meas::bench::sleep {dir} {
         [::meas::Figure wake_bias_us [expr {$bias * 1e6}]] \
         [::meas::Figure wake_hold_us [expr {($cal_fall - $pd_fall) * 1e6}]] \
         [::meas::Figure wake_release_us [expr {$release * 1e6}]]]
+}
 
 # vsel.raw (time, vout, done) and vsel.times (t_high t_low t_end): VSEL
 # rises at t_high (1.2 to 1.0 V) and falls at t_low (back to 1.2 V). Each
