@@ -51,10 +51,10 @@ module skaldo_model (
     real vinok_trip_V = 1.6;
 
     // Power-down and the second output voltage
-    real bias_start_s = 0.0;         // end of power-down to PB within 5 mV of rest
-    real sleep_A = 110.1e-6;         // VIN current in power-down
-    real quiescent_A = 47.95e-6;     // VIN current beside the pass device's, 100 uA
-    real vout_1v0_offset_V = 0.2004; // VOUT at VSEL high less VOUT at VSEL low / 1.2
+    real bias_start_s = 0.985e-6;    // end of power-down to PB within 5 mV of rest
+    real sleep_A = 2.48e-9;          // VIN current in power-down
+    real quiescent_A = 48.20e-6;     // VIN current beside the pass device's, 100 uA
+    real vout_1v0_offset_V = 0.2e-6; // VOUT at VSEL high less VOUT at VSEL low / 1.2
 
     // Figures of the model bench (typical corner)
     real integrator_Hz = 6.72e5;     // loop gain K / f below the crossing, 100 uA
