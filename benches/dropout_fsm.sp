@@ -1,6 +1,8 @@
 * skaldo dropout with the FSM and vinok acting: calibrate, load 20 mA, then take VIN down through dropout and below the VINOK trip and back
 xdut VIN 0 VOUT VREF IBIAS VDDL SLEEP VSEL CLK EN DONE skaldo
 cdone DONE 0 5f
+vsleep SLEEP 0 0
+vvsel VSEL 0 0
 
 * VIN from vdd down to 1.2 V in 24 us, held, and back
 vin VIN 0 pwl(0 {vdd} 28u {vdd} 52u 1.2 54u 1.2 60u {vdd})

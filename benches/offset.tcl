@@ -108,12 +108,11 @@ echo \"result \$&vout_mean \$&code\"
     return [list $vout [expr {round($code)}]]
 }
 
-# about 5 mV each way: gm/Id of MPR near 11 /V and ln(W ratio) / (gm/Id)
-lassign [run_case nominal 20u] vout_nominal code_nominal
+# about 5 mV each way: gm/Id of MPR near 11 /V and ln(W ratio) / (gm/Id).
+# The enable bench gives the code without the added offset.
 lassign [run_case plus 21.1u] vout_plus code_plus
 lassign [run_case minus 18.95u] vout_minus code_minus
 
-puts "code_nominal = $code_nominal"
 puts "code_plus = $code_plus"
 puts "code_minus = $code_minus"
 puts [format "offset_plus_vout_error_mV = %.4f" [expr {abs($vout_plus - 1.2) * 1000}]]

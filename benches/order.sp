@@ -1,6 +1,8 @@
 * skaldo enabled before VIN: EN high from the start while VIN ramps, then a normal enable
 xdut VIN 0 VOUT VREF IBIAS VDDL SLEEP VSEL CLK EN DONE skaldo
 cdone DONE 0 5f
+vsleep SLEEP 0 0
+vvsel VSEL 0 0
 
 vin VIN 0 pwl(0 0 1u 0 11u {vdd})
 vddl VDDL 0 {vlogic}

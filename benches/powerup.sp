@@ -1,6 +1,8 @@
 * skaldo supply order with EN low: VIN ramps under VDDL, then VDDL drops and returns, at three loads in turn
 xdut VIN 0 VOUT VREF IBIAS VDDL SLEEP VSEL CLK EN DONE skaldo
 cdone DONE 0 5f
+vsleep SLEEP 0 0
+vvsel VSEL 0 0
 
 * one 30 us cycle a load: VIN ramps up in 10 us, VDDL falls at 12 us and
 * returns by 22 us, VIN falls at 25 us and rests at 0 until the next cycle

@@ -1,6 +1,8 @@
 * skaldo with EN high while VDDL ramps: a broken datasheet condition, run to record the result
 xdut VIN 0 VOUT VREF IBIAS VDDL SLEEP VSEL CLK EN DONE skaldo
 cdone DONE 0 5f
+vsleep SLEEP 0 0
+vvsel VSEL 0 0
 
 vin VIN 0 {vdd}
 vddl VDDL 0 pwl(0 0 1u 0 11u {vlogic})

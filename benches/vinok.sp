@@ -20,6 +20,7 @@ rt0 T0 0 1k
 rcal VDDL CALL 1k
 raz AZL 0 1k
 rpd PDL 0 1k
+vvsel VSEL 0 0
 
 cload VOUT 0 100p
 rload VOUT 0 1.2k
