@@ -298,8 +298,8 @@ proc ::meas::bench::enable {dir {target 1.2} {load 100e-6}} {
 # EN falls at t_en_low. The final level of VOUT and of PB is their mean over
 # the 2 us before t_en_low, and each settling time is measured into 2% of it
 # for good. The wake-up splits into the synchroniser (SLEEP to PD), the hold
-# (PD to CAL) and the release (CAL to VOUT settled), while the bias start
-# (PD to PB settled) runs inside the hold.
+# (PD to CAL) and the release (CAL to VOUT settled, slew and settling), while
+# the bias start (PD to PB settled) runs inside the hold.
 proc ::meas::bench::sleep {dir} {
     lassign [::meas::read_times [file join $dir sleep.times] 4] t_sleep t_wake t_en_low t_end
     lassign [::meas::Transient [file join $dir sleep.raw] {vout vin_current sleep pd cal pb}] \
@@ -322,6 +322,9 @@ proc ::meas::bench::sleep {dir} {
         error "VOUT never settles after the wake-up: $wake"
     }
     set release [::meas::settling_time $time $vout $cal_fall $t_en_low $final $band]
+    # The release splits into the slew, until VOUT first reaches 90% of its
+    # level, and the settling from there into the band
+    set slew [expr {[::meas::crossing $time $vout [expr {0.9 * $final}] $cal_fall rise] - $cal_fall}]
     # The release kicks PB as well, so the bias start is judged up to CAL
     # falling; a PB still outside 2% then is timed for good up to EN falling.
     set pb_band [expr {0.02 * $pb_final}]
@@ -343,7 +346,9 @@ proc ::meas::bench::sleep {dir} {
         [::meas::Figure wake_sync_us [expr {($pd_fall - $sleep_fall) * 1e6}]] \
         [::meas::Figure wake_bias_us [expr {$bias * 1e6}]] \
         [::meas::Figure wake_hold_us [expr {($cal_fall - $pd_fall) * 1e6}]] \
-        [::meas::Figure wake_release_us [expr {$release * 1e6}]]]
+        [::meas::Figure wake_release_us [expr {$release * 1e6}]] \
+        [::meas::Figure wake_slew_us [expr {$slew * 1e6}]] \
+        [::meas::Figure wake_settle_us [expr {($release - $slew) * 1e6}]]]
 }
 
 # vsel.raw (time, vout, done) and vsel.times (t_high t_low t_end): VSEL
