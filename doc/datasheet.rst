@@ -11,22 +11,25 @@ Rcf feeds VOUT into the diode side of the first-stage mirror, whose current
 buffer hands that current to V1 inverted. At every enable a
 successive-approximation FSM trims the first stage's offset through a 5-bit
 current-steering DAC, using the amplifier as its own comparator, and then
-releases the loop.
+releases the loop. SLEEP powers the analog part down without losing the code,
+and VSEL selects a second output level of 1.0 V.
 
 ::
 
      VREF ──────────────┬───────────────────────────────┐
                         │ calswitch (CAL: FB <- VREF,   │
-     VFB ─── divider ───┤  GATE <- VIN, VOUT <- VSS)    │
+     VFB ─── divider ───┤  GATE <- VIN, VOUT <- VSS)    │   divider: tap 0.5 or 0.6 (VSEL)
        ^                v                                v
-       │   IBIAS ─> stage1 ── V1 ──> stage2 ── GATE ──> pass ──┬── VOUT (100 pF, load)
+       │      PB ─> stage1 ── V1 ──> stage2 ── GATE ──> pass ──┬── VOUT (100 pF, load)
        │             │  ^  M ─ Rf,Cf ─^ (M08, class AB) Cm2 ──┤
        │   trimdac ──┘  │ X,Y                                  │
        │    ^           buffer (MN3/MN6; Ccf+Rcf VOUT -> Y) <──┤
        │    │                     Cm1: V1 <-> VOUT <───────────┤
-       │  levelshift x7 <── skaldo_cal (SV FSM, VDDL) <── CMP ── sense (V1 reset to VR1, CAL)
-       │                        ^ VINOK <── vinok (3/8 VIN against VREF)
+       │  levelshift x9 <── skaldo_cal (SV FSM, VDDL) <── CMP ── sense (V1 reset to VR1, CAL)
+       │                        ^ VINOK <── vinok (3/8 VIN against VREF, off in power-down)
+       │                        ^ EN, SLEEP, CLK; PD out
        └──────────────────────────────────────────────────────┘
+     IBIAS ─> biasgate (PD: PB <- VIN, IBIAS open; pull-down on PB as PD ends) ─> PB
 
 Pins
 ----
@@ -63,15 +66,25 @@ Pins
      - supply
      - 1.08 to 1.32 V
      - always-on logic supply
+   * - SLEEP
+     - input
+     - VDDL
+     - high after DONE powers the analog part down and keeps the code;
+       falling wakes it without a new search; must be driven (no pull-down)
+   * - VSEL
+     - input
+     - VDDL
+     - low for 1.2 V, high for 1.0 V; may change at any time; must be driven
+       (no pull-down)
    * - CLK
      - input
      - VDDL
-     - 1 MHz, needed until DONE rises
+     - 1 MHz, needed until DONE rises and whenever SLEEP changes
    * - EN
      - input
      - VDDL
-     - low holds the pass device off and resets the FSM; rising starts
-       calibration once VIN is present
+     - low powers the analog part down, holds the pass device off and resets
+       the FSM; rising starts calibration once VIN is present
    * - DONE
      - output
      - VDDL
@@ -91,6 +104,156 @@ the FSM stops its own clock. With VIN already present DONE rises 14.5 us after
 EN. VINOK is ignored once the search has started, so a VIN dip into dropout
 keeps the code and never clamps VOUT. A new rising edge of EN runs the whole
 calibration again.
+
+Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+The analog part is powered down while EN is low, and while SLEEP is high
+after DONE. The FSM raises PD, which the bias gate turns into PB at VIN and
+an open IBIAS input, so every mirror is off, and the vinok string opens with
+VINOK held low. CAL is high as well, so GATE sits at VIN and VOUT is clamped
+to VSS, and the divider carries no current. The FSM stays on VDDL and keeps
+the code. DONE is low during sleep, so the domain can tell when its supply
+is back.
+
+SLEEP is synchronised on CLK, so CLK must run while SLEEP changes. A SLEEP
+that rises during the search waits until the code is stored. When SLEEP
+falls, PD falls at the second clock edge that sees it low, and the bias gate
+pulls PB down to its operating point with a short pull-down that a replica of
+the bias diode ends. V1 is reset to VR1 during the first period after PD
+falls, and CAL falls two periods after PD with the stored code, so VOUT rises
+from 0 V as after a calibration. EN falling during sleep resets the FSM as
+always, and the next rising EN runs a full search.
+
+.. list-table:: Sleep and wake-up at 1 mA (sleep bench, CI run of the present design)
+   :header-rows: 1
+   :widths: 46 13 13 14 14
+
+   * - Step
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - SLEEP falling to PD falling (us), two periods at most
+     - 1.95
+     - 1.95
+     - 1.95
+     - 1.95
+   * - PD falling to PB within 2% (us), inside the hold
+     - 0.20
+     - 0.24
+     - 0.90
+     - 0.37
+   * - PD falling to CAL falling (us)
+     - 2.00
+     - 2.00
+     - 2.00
+     - 2.00
+   * - CAL falling to VOUT at 90% (us), slew
+     - 1.09
+     - 1.16
+     - 1.39
+     - 0.78
+   * - VOUT from 90% into 2% (us), settling
+     - 0.20
+     - 0.20
+     - 0.25
+     - 0.76
+   * - SLEEP falling to VOUT within 2% (us), at most 10
+     - 5.24
+     - 5.32
+     - 5.60
+     - 5.49
+   * - Peak of VOUT during the wake-up (V), below 1.26
+     - 1.220
+     - 1.220
+     - 1.224
+     - 1.233
+
+SLEEP falls 50 ns after a clock edge in the bench, so the synchronisation
+takes its longest. The code is the same before and after the sleep at every
+corner.
+
+.. list-table:: VIN current in power-down (sleep bench, CI run of the present design)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - State
+     - tt, 1.8 V
+     - fast_hot, 3.6 V
+   * - SLEEP, about 10 us into it
+     - 0.52 uA
+     - 1.25 uA (not met, printed)
+   * - EN low, 8 us after it falls
+     - 0.08 uA
+     - 0.30 uA
+
+The sleep current is still falling when it is measured. Stage 1's mirror
+node M floats in power-down and discharges through its diode, and the
+stage 2 and class-AB mirrors follow it. With EN low the current reads lower,
+though its window ends sooner after the power-down starts (8 us against
+about 10 us); the FSM's reset code is on the DAC then instead of the stored
+one, and in sleep the loop is held for one period with the biases on
+before PD rises, while EN low takes CAL and PD up together. No run has
+separated the two causes. The budget of
+1 uA is set at tt and 1.8 V and is met there; at fast_hot the figure is
+printed.
+
+Start-up from EN low has the same bias start. PD falls with EN, the bias is
+up within the first half period, VINOK rises, and DONE rises 14.5 us after EN
+at every corner, as before the bias gate. 20 us after EN VOUT is within
+0.10% of its final value (fast_hot worst, enable bench).
+
+Second output voltage
+~~~~~~~~~~~~~~~~~~~~~
+
+VSEL low gives 1.2 V and VSEL high 1.0 V. VSEL moves the divider's tap from
+0.5 to 0.6 of VOUT, through a switch that feeds only the gate of the input
+pair, so the divider's ratio is exact and the switch adds no error. The code
+found at either setting serves both. VSEL does not pass through the FSM and
+may change at any time; after DONE, VOUT moves to the new level within a
+microsecond.
+
+.. list-table:: VSEL change at 1 mA (vsel bench, CI run of the present design)
+   :header-rows: 1
+   :widths: 46 13 13 14 14
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - \|VOUT - 1.0 V\| (mV), at most 12
+     - 0.65
+     - 1.85
+     - 0.60
+     - 0.07
+   * - 1.2 to 1.0 V, into 2% (us), at most 10
+     - 0.43
+     - 0.77
+     - 0.55
+     - 0.41
+   * - 1.0 to 1.2 V, into 2% (us), at most 10
+     - 0.47
+     - 0.46
+     - 0.62
+     - 0.45
+   * - Excursion below 1.0 V (%), at most 5
+     - 1.91
+     - 2.23
+     - 1.54
+     - 1.80
+   * - Excursion above 1.2 V (%), at most 5
+     - 0.66
+     - 0.75
+     - 0.62
+     - 0.72
+
+At 1.0 V the loop gain is 20% higher, because the feedback factor is 0.6
+instead of 0.5. The phase margin and the small-step decay at 100 uA miss
+their limits at fast_hot (44.1 deg against 45, 0.363 against 0.30) and the
+decay at tt (0.309). Every other row at 1.0 V is met (see the electrical
+characteristics), and the two misses are listed in the pending list.
 
 Operating conditions
 --------------------

@@ -834,5 +834,74 @@ One run outside the configuration added 1.35 pF of cap_cmim from V1 to VOUT
 68.6 degrees, crossing 727 to 553 kHz at fast_hot), but the GATE break fell
 to 41.4 degrees at fast_hot and 43.9 at tt, and the decay ratio only moved to
 0.331 and 0.290. Cm1 closes one of the inner loops that the GATE break sees,
-so a larger Cm1 at VSEL high is not the cure. The compensation is unchanged,
-and phase_margin_1v0 and step_decay_1v0 stand in the pending list.
+so a larger Cm1 at VSEL high is not the cure.
+
+Three more changes were run the same way, each from a copy of the design at
+fast_hot with VSEL high (stability bench, extracted core, loop broken at
+GATE, 100 uA), and none was kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Phase margin (deg)
+     - Decay ratio
+     - Other
+   * - as built
+     - 44.1
+     - 0.363
+     -
+   * - Cm2 1.4, 2.65 and 3.3 pF instead of 2.0 pF
+     - 38.5, 46.5, 46.8
+     - 0.377, 0.378, 0.407
+     -
+   * - 1 pF from VOUT to VFB (phase lead across the upper divider)
+     - 40.9
+     - 0.377
+     -
+   * - every bias at 67% (a second PB diode, half of MPB's width)
+     - 49.8
+     - 0.274
+     - load step at slow_hot, 1.0 V: 288.0 mV below (limit 250)
+   * - tail MP0 at 80% (m = 4), schematic core
+     - 52.0 (48.8 as built)
+     - 0.299 (0.307 as built)
+     - load step at slow_hot, 1.0 V, schematic core: 220.9 mV (206.2 as built)
+
+More Cm2 buys phase but loses damping, and the lead capacitor raises the loop
+gain near the pair as much as it adds phase. Less current in stage 1 is the
+only change that restores both figures, because it takes back the 20% of
+loop gain that beta adds, but it also slows the recovery from a load step.
+At slow_hot and 1.0 V the extracted core already reads 243.5 mV below against
+250 mV, and the schematic core reads 37 mV less than the extracted one, so a
+tail at 80% lands near 258 mV there, while the schematic's decay of 0.299 at
+fast_hot leaves nothing for the extracted core's larger ratio. The
+compensation is unchanged, and phase_margin_1v0 and step_decay_1v0 stand in
+the pending list with the five attempts above.
+
+Wake-up peak
+------------
+
+The first sleep bench on the bias gate read a peak of 1.418, 1.534 and
+1.352 V at tt, slow_cold and slow_hot after SLEEP fell, against 1.26 V. The
+bias gate holds V1 at VSS in power-down, and with FB on VREF nothing moves it
+during the hold, so at the release stage 2 saw V1 far below its level and
+pulled GATE down hard. The search never showed this, because V1 is reset to
+VR1 before every decision and before its release. The fix is one AZ period
+at the start of the hold (az is also high while asleep and sleep_sync is
+low), which resets V1 the same way. The sleep bench then read 1.220 to
+1.233 V and wake times of 5.24 to 5.60 us (CI run).
+
+SLEEP and VSEL left floating
+----------------------------
+
+When the top cell gained SLEEP and VSEL, the benches that define their own
+supplies (dropout_fsm, order, powerup, vddl_en and vinok) did not include the
+sources that tie the two pins low. At fast_hot the FSM's SLEEP input buffer
+drifted high about 15 us into the run, the FSM took it for a sleep, DONE
+never rose, and VOUT, held at VSS by CAL, was pulled to -1 V by the 19 mA
+current source of dropout_fsm. The CI run gave no value for dropout_fsm,
+the dip rows and the EN-before-VIN rows at fast_hot. Each of those benches
+now ties SLEEP and VSEL low itself. The datasheet states that both pins must
+be driven.
+

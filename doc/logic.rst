@@ -98,7 +98,10 @@ registers, whose clock stays stopped.
 When sleep falls, pd falls at the edge at which the synchroniser's output
 falls, and PB can start to charge. cal is held for WAKE_HOLD (2) more
 periods, so the tail is up before the loop is released with the stored code,
-and done rises with the release. en falling at any time resets the whole
+and done rises with the release. az is high for the first of those periods.
+The power-down leaves V1 at VSS, and the sense stage's switch brings it back
+to VR1, as before every decision of the search, because a release from VSS
+sends VOUT far above its level. en falling at any time resets the whole
 block as usual, with pd high, and the next rising en runs a full search.
 
 The table counts rising edges of clk. E1 is the first edge that samples
@@ -132,12 +135,12 @@ sleep high and F1 the first that samples it low again.
      - 1
      - 0
      - 0
-     - sleep low seen, biases released
+     - sleep low seen, biases released, az high (V1 to VR1)
    * - F3
      - 1
      - 0
      - 0
-     - loop still held while PB and the tail settle
+     - az low, loop still held while PB and the tail settle
    * - F4
      - 0
      - 1

@@ -79,117 +79,94 @@ over the 2 us before SLEEP falls, about 10 us into power-down, and the
 shutdown current the mean over the last 2 us, 8 us after EN falls. One
 corner takes about 3.5 minutes on one core.
 
-The wake-up is made of these terms:
+The wake-up is made of these terms, each printed by the bench:
 
 * sync: SLEEP falling to PD falling, one or two clock periods.
 * bias: PD falling to PB within 2% of its final level. It runs inside the
   hold and must end before CAL falls.
-* hold: PD falling to CAL falling, WAKE_HOLD periods (two).
-* release: CAL falling to VOUT within 2%, the slew from 0 V and the settling.
+* hold: PD falling to CAL falling, WAKE_HOLD periods (two). During the first
+  of them AZ is high, and the sense stage's switch takes V1 from VSS, where
+  the power-down left it, to VR1.
+* slew: CAL falling to VOUT at 90% of its level, as VOUT rises from 0 V at
+  the Miller loop's slew rate.
+* settling: VOUT from 90% into 2% of its level, for good.
 
-Sync, hold and release add up to wake_us.
+Sync, hold, slew and settling add up to wake_us.
 
-.. list-table:: Sleep bench, design as built (runs build/sim_sleep_CORNER_4)
+.. list-table:: Sleep bench (CI run of the present design, extracted core)
    :header-rows: 1
 
    * - Corner
      - Sleep (uA)
      - Shutdown (uA)
-     - Wake (us)
-     - Peak (V)
      - Sync (us)
      - Bias (us)
      - Hold (us)
-     - Release (us)
+     - Slew (us)
+     - Settling (us)
+     - Wake (us)
+     - Peak (V)
    * - tt
      - 0.522
      - 0.082
-     - 4.90
-     - 1.418
      - 1.953
-     - 0.196
+     - 0.197
      - 2.000
-     - 0.944
+     - 1.089
+     - 0.197
+     - 5.24
+     - 1.220
    * - slow_cold
      - 0.552
      - 0.061
-     - 5.73
-     - 1.534
      - 1.954
-     - 0.244
+     - 0.245
      - 2.000
-     - 1.776
+     - 1.164
+     - 0.201
+     - 5.32
+     - 1.220
    * - slow_hot
      - 0.671
      - 0.121
-     - 5.09
-     - 1.352
      - 1.953
-     - 0.916
+     - 0.900
      - 2.000
-     - 1.133
+     - 1.395
+     - 0.251
+     - 5.60
+     - 1.224
    * - fast_hot
      - 1.247
      - 0.297
-     - 4.97
-     - 1.249
      - 1.953
-     - 0.371
-     - 2.000
-     - 1.021
-
-The code is the same before and after the wake-up at every corner. The wake
-time leaves about 4 us of the 10 us, so WAKE_HOLD stays at two periods. The
-bias is up well inside the first period of the hold at slow_cold, and at
-slow_hot, where MR ends the pull-down early, within 0.92 us.
-
-The wake-up peak misses its 1.26 V at tt, slow_cold and slow_hot. MV1 leaves
-V1 at VSS, and nothing moves it during the hold, because the pair is balanced
-with FB on VREF. When CAL falls with V1 far below its regulation level,
-stage 2 pulls GATE down hard and VOUT runs up to 1.53 V at slow_cold before the
-loop catches it. The search does not see this, because V1 is reset to VR1 one
-period before every decision and before the release. An AZ period at the
-start of the hold does the same for the wake-up. With az also high while
-``asleep & !sleep_sync`` (the first period after PD falls), the sleep bench
-gives these figures (runs build/sim_sleep_CORNER_az with the FSM built from
-that change, and the bench's earlier timing with SLEEP high from 20 to
-32.55 us and EN low at 46 us; the RTL itself is unchanged):
-
-.. list-table:: Sleep bench with an AZ period at the start of the hold
-   :header-rows: 1
-
-   * - Corner
-     - Wake (us)
-     - Peak (V)
-     - Bias (us)
-     - Release (us)
-   * - tt
-     - 5.24
-     - 1.220
-     - 0.197
-     - 1.286
-   * - slow_cold
-     - 5.32
-     - 1.219
-     - 0.245
-     - 1.365
-   * - slow_hot
-     - 5.60
-     - 1.223
-     - 0.901
-     - 1.644
-   * - fast_hot
-     - 5.51
-     - 1.233
      - 0.373
-     - 1.554
+     - 2.000
+     - 0.776
+     - 0.764
+     - 5.49
+     - 1.233
+
+The slew and settling figures were read from the same runs' raw files by the
+present measurement, which splits the release at 90%. The code is the same
+before and after the wake-up at every corner. The wake time leaves about
+4.4 us of the 10 us, so WAKE_HOLD stays at two periods. The bias is up well
+inside the first period of the hold at slow_cold, and within 0.90 us at
+slow_hot, where MR ends the pull-down early and the 1 uA finishes the job.
 
 Start-up with the biases off
 ----------------------------
 
-While EN is low the biases are off as well, so every enable now starts with
-the bias start. It is over long before the search needs the bias, three
-periods after EN, and the start-up rows hold with room to spare. The supply
+While EN is low the biases are off as well, so every enable starts with the
+bias start. The start-up is made of the same terms as the wake-up: PD falls
+with EN, the bias starts, VINOK rises and is synchronised, the FSM waits
+three periods, searches for ten and then releases the loop, and VOUT slews
+and settles. With the first clock edge 0.5 us after EN, DONE rises at
+14.5 us at every corner (enable bench, CI run), the figure of the design
+without the bias gate, so the bias start and VINOK fit within that first half
+period. The slew and settling after the release leave VOUT within 0.10% of
+its final value 20 us after EN (fast_hot worst; 0.019% at tt), against the
+1% of the project row. The supply
 order rows hold too, because CAL keeps GATE at VIN and VOUT clamped whatever
 PB does.
 

@@ -77,7 +77,7 @@ rises at the slew rate of the Miller loop. Either way VOUT settles within
 about half a microsecond.
 
 The vsel bench (``benches/vsel.sp``) runs the whole regulator with the FSM.
-It calibrates at 1.2 V, takes VSEL high 7.5 us after DONE and low again 12 us
+It calibrates at 1.2 V, takes VSEL high 3.5 us after DONE and low again 7 us
 later, with 1 mA drawn by an nMOS mirror (1.00 to 1.02 mA at either level).
 The level after each edge is VOUT's mean over the last microsecond before the
 next edge. The settling time runs from the VSEL edge until VOUT stays within

@@ -80,7 +80,8 @@ foreach line [read_lines $rows_txt] {
     foreach entry [dict get $values $row] {
         lassign $entry where value unit
         lappend all $value
-        if {$where eq "tt"} { lappend at_tt $value }
+        # a row run at a setting of its own reads "tt vsel=1"
+        if {[lindex $where 0] eq "tt"} { lappend at_tt $value }
     }
     if {[llength $at_tt] == 0} {
         set typical [median $all]

@@ -14,33 +14,40 @@ pull-down M08 sees the mirror through a low-pass, so that current stays off
 GATE, and a switch shorts the low-pass while the trim is searched. A 5-bit current-steering DAC trims the first stage's offset, and a SAR
 state machine in SystemVerilog, on the always-on logic supply VDDL, finds the
 code at every enable, using the amplifier as its own comparator. A vinok leaf
-holds the search until VIN is present. A real-number SystemVerilog model of
+holds the search until VIN is present. SLEEP powers the analog part down
+after DONE and keeps the code, so that the output comes back within 10 us
+without a new search, and VSEL moves the divider's tap for a second output
+level of 1.0 V. A real-number SystemVerilog model of
 the whole regulator stands in for it in the processor chip's simulations. The
 datasheet is doc/datasheet.rst.
 
 ```
  VREF ──────────────┬───────────────────────────────┐
                     │ calswitch (CAL: FB <- VREF,   │
- VFB ─── divider ───┤  GATE <- VIN, VOUT <- VSS)    │
+ VFB ─── divider ───┤  GATE <- VIN, VOUT <- VSS)    │   divider: tap 0.5 or 0.6 (VSEL)
    ^                v                                v
-   │   IBIAS ─> stage1 ── V1 ──> stage2 ── GATE ──> pass ──┬── VOUT (100 pF, load)
+   │      PB ─> stage1 ── V1 ──> stage2 ── GATE ──> pass ──┬── VOUT (100 pF, load)
    │             │  ^  M ─ Rf,Cf ─^ (M08, class AB) Cm2 ──┤
    │   trimdac ──┘  │ X,Y                                  │
    │    ^           buffer (MN3/MN6; Ccf+Rcf VOUT -> Y) <──┤
    │    │                     Cm1: V1 <-> VOUT <───────────┤
-   │  levelshift x7 <── skaldo_cal (SV FSM, VDDL) <── CMP ── sense (V1 reset to VR1, CAL)
-   │                        ^ VINOK <── vinok (3/8 VIN against VREF)
+   │  levelshift x9 <── skaldo_cal (SV FSM, VDDL) <── CMP ── sense (V1 reset to VR1, CAL)
+   │                        ^ VINOK <── vinok (3/8 VIN against VREF, off in power-down)
+   │                        ^ EN, SLEEP, CLK; PD out
    └──────────────────────────────────────────────────────┘
+ IBIAS ─> biasgate (PD: PB <- VIN, IBIAS open; pull-down on PB as PD ends) ─> PB
 ```
 
 ## Results
 
-Sign-off status: `signoff run signoff/core.toml` and `signoff run
-signoff/skaldo.toml` both end in `SIGNOFF PASS`. Every row of the
-specification's lock and every project row is met at the four corners; the
-stretch rows at 50 uA are not, and `signoff/pending` lists them with the
-crossings and budgets that are missed (see below). Only `SIGNOFF PASS` is
-signed off.
+Sign-off status: `signoff run signoff/core.toml` ends in `SIGNOFF PASS`, and
+`signoff run signoff/skaldo.toml` in `SIGNOFF OPEN`: every row of the
+specification's lock and every project row is met at the four corners except
+two new rows at the 1.0 V setting (phase margin and small-step decay at
+fast_hot, the decay at tt as well), which `signoff/pending` lists with five
+recorded attempts. The stretch rows at 50 uA are not met either, and the
+pending list names them with the crossings and budgets that are missed (see
+below). Only `SIGNOFF PASS` is signed off.
 
 Figures are the worst over the four corners (tt, slow_cold, slow_hot,
 fast_hot), and over the 30 mismatch samples at tt where a row has them, as
@@ -49,7 +56,7 @@ signoff/core.toml` in `.ci/run` on a clean clone of the present design (the
 CI run of 25 December 2026, 17 min 36 s on 8 cores). The core (stage 1, buffer, stage 2 with its class-AB
 drive, trim DAC, Cm1, Cmm, Ccf, Rcf, Rf and Cf) is drawn, and each bench that
 names it simulates it extracted; the pass device, divider, shifters,
-switches, sense stage and vinok are schematics. The bias, dac and offset
+switches, sense stage, vinok and bias gate are schematics. The bias, dac and offset
 benches take the core's schematic, because they need named devices or inner
 nets, and the C-only extraction leaves the operating point unchanged.
 signoff's own lines say "met on the schematic" for every row, because the
@@ -95,6 +102,18 @@ each row.
 | vinok_trip_fall_low, _high (project) | VINOK falls between 1.5 and 1.7 V | 1.583 to 1.587 V | fast_hot; tt | vinok, extracted core |
 | dip_done_kept, dip_code_change, dip_vout_error (project) | a VIN dip to 1.2 V keeps DONE and the code, VOUT returns within 12 mV | 1; 0; 3.92 mV | fast_hot | dropout_fsm, extracted core |
 | model_agreement | model's load step within 20% of the transistors' | 18.7% | slow_cold | model, extracted core |
+| sleep_current, shutdown_current (project) | VIN current in power-down at most 1 uA at tt, 1.8 V | 0.52; 0.08 uA | tt | sleep, extracted core |
+| the same at fast_hot, 3.6 V (stretch, printed) | | 1.25 (not met); 0.30 uA | fast_hot | sleep, extracted core |
+| wake_time, wake_peak, wake_code (project) | SLEEP falling to VOUT within 2% at most 10 us, peak below 1.26 V, code kept | 5.60 us; 1.233 V; 0 | slow_hot; fast_hot | sleep, extracted core |
+| vout_1v0 (project) | VSEL high: within 12 mV of 1.0 V at 1 mA (3 mV aimed at) | 1.85 mV | slow_cold | vsel, extracted core |
+| vsel_settle_down, _up (project) | VSEL change into 2% within 10 us | 0.77; 0.62 us | slow_cold; slow_hot | vsel, extracted core |
+| vsel_excursion_down, _up (project) | at most 5% beyond the new level | 2.23; 0.75% | slow_cold | vsel, extracted core |
+| phase_margin_1v0 (project) | at least 45 deg at 1.0 V | 44.1 deg (not met) | fast_hot | stability, extracted core |
+| gain_margin_1v0 (project) | at least 10 dB at 1.0 V | 10.5 dB | fast_hot | stability, extracted core |
+| step_decay_1v0 (project) | at most 0.30 at 1.0 V | 0.363 (not met) | fast_hot | stability, extracted core |
+| load_step_undershoot_1v0, _overshoot_1v0 (project) | at most 250 mV at 1.0 V | 243.6; 197.6 mV | slow_hot | load_step, extracted core |
+| dropout_1v0 (project) | at most 350 mV at 1.0 V | 224.3 mV | slow_cold | dropout, extracted core |
+| model_wake_agreement (project) | model's wake-up time within 20% of the transistors' | 8.6% | slow_cold | model, extracted core |
 | model_code (project) | model's stored code within one step of the transistors' | 0 | every corner | model, extracted core |
 | logic_bench, logic_unknown | no failure, no unknown output after reset | 0; 0 | | logic (model around the FSM; Icarus reset test) |
 | flow_violations, flow_setup_slack, flow_hold_slack | routed clean, no negative slack with 5% derate | 0; 398.651 ns; 0.142 ns | | flow (OpenROAD on sg13g2_stdcell) |
@@ -131,13 +150,16 @@ by dropout), two trim bits exchanged in the FSM (caught by logic_bench) and a
 row of substrate ties removed from the core (caught by LU.b in the core's
 drc).
 
-Missed and listed in `signoff/pending`: the three stretch rows at 50 uA; the
+Missed and listed in `signoff/pending`: the phase margin (44.1 deg) and the
+small-step decay (0.363) at 1.0 V and fast_hot, and the decay at tt (0.309),
+where the feedback factor of 0.6 raises the loop gain by 20% (five recorded
+attempts in doc/failures.rst, "Margin at 1.0 V"); the three stretch rows at 50 uA; the
 crossings run outside CI (doc/crossings.rst), where the GATE break has
 41.9 deg at ss, -40 C and VIN 3.6 V and the small step decays with 0.303 at
 ff, 105 C and 1.7 V, with two recorded attempts that were not kept
 (doc/failures.rst); the Ccf current bound of the budgets during load steps;
 three other budgets (200 mV load step, 8 pF compensation, 55 deg planned);
-and the design-review items not built yet (views, symbols, the modes).
+and the design-review item not built yet (D7: views and symbols).
 
 The flow's hold slack of 0.142 ns is the removal check of EN at the first
 synchroniser stage at the fast corner (doc/flow.rst).
@@ -153,7 +175,7 @@ Two commands do all the set-up on a fresh machine of this kind, from a clone:
 compiles the FSM for d_cosim, then simulates the whole regulator with the FSM
 acting; the simulation took 4 min 6 s on one thread (245 s for `make enable`
 with the build already made). `make test` prints
-`N passed, N failed` as its last line (304 passed, 0 failed).
+`N passed, N failed` as its last line (336 passed, 0 failed).
 CI (`.ci/run`) builds everything, runs `make test` and then `signoff run` on
 each configuration in `signoff/`.
 
