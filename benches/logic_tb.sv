@@ -13,7 +13,7 @@ module logic_tb;
     localparam int CODE_MID = 16;
     localparam int CODE_MAX = 31;
     localparam logic [4:0] CODE_RESET = 5'b10000;
-    localparam int DONE_PERIODS = 14;
+    localparam int DONE_PERIODS = 16;
     localparam int DONE_TIMEOUT = 40;
     localparam real DONE_TOLERANCE = 2.0;
     // M08's gate filter leaves a tail of about 12 us after the release, on
@@ -87,7 +87,7 @@ module logic_tb;
     real dip_levels [2] = '{VIN_BELOW_TRIP, 1.0};
     real dip_steps [2] = '{2.5, -12.25};
     real sleep_steps [3] = '{1.25, -4.5, 10.75};
-    int sleep_periods [4] = '{0, 6, 12, 13};
+    int sleep_periods [4] = '{0, 8, 14, 15};
     real vsel_steps [2] = '{2.25, -7.5};
 
     int cases = 0;
@@ -199,7 +199,7 @@ module logic_tb;
             logic expect_cal, expect_az, expect_done;
             expect_done = period >= DONE_PERIODS;
             expect_cal = !expect_done;
-            expect_az = period >= 4 && period <= 12 && period % 2 == 0;
+            expect_az = period >= 6 && period <= 14 && period % 2 == 0;
             if (`FSM.cal !== expect_cal || `FSM.az !== expect_az || `FSM.done !== expect_done
                 || (expect_cal && period >= 3 && vout > CLAMP_LEVEL)) begin
                 if (sequence_errors == 0)
@@ -244,7 +244,7 @@ module logic_tb;
             expect_pd = asleep && synced;
             expect_cal = edges < finish_edge || synced || asleep || waking;
             step = edges - start_edge;
-            expect_az = (start_edge != NEVER && step >= 4 && step <= 12 && step % 2 == 0)
+            expect_az = (start_edge != NEVER && step >= 6 && step <= 14 && step % 2 == 0)
                 || (asleep && !synced);
             if (`FSM.cal !== expect_cal || `FSM.done !== !expect_cal || done !== !expect_cal
                 || `FSM.pd !== expect_pd || `FSM.az !== expect_az

@@ -37,7 +37,7 @@ set view [read $channel]
 close $channel
 set view [string map [list {$ROOT/build/rtl/skaldo_cal.vvp} skaldo_cal.vvp] $view]
 
-# VOUT is averaged from 28 to 30 us, about 12 us after the loop is released,
+# VOUT is averaged from 28 to 30 us, about 10 us after the loop is released,
 # because start-up through Cm1 is still settling at 20 us
 proc run_case {name width} {
     global dir header netlist stage1 core pair view root pdk

@@ -12,10 +12,10 @@ cref VREF 0 1p
 xbias IBIAS 0 bias_sink
 .include $ROOT/benches/bias_sink.spice
 
-* EN high from 0.1 us, before the first clock edge, low at 28 us and high again at 29 us
+* EN high from 0.1 us, before the first clock edge, low at 30 us and high again at 31 us
 vclk CLKSRC 0 pulse(0 {vlogic} 0.5u 5n 5n 0.495u 1u)
 rclk CLKSRC CLK 200
-ven ENSRC 0 pwl(0 0 0.1u 0 0.105u {vlogic} 28u {vlogic} 28.005u 0 29u 0 29.005u {vlogic})
+ven ENSRC 0 pwl(0 0 0.1u 0 0.105u {vlogic} 30u {vlogic} 30.005u 0 31u 0 31.005u {vlogic})
 ren ENSRC EN 200
 
 cload VOUT 0 100p
@@ -28,7 +28,7 @@ rload VOUT 0 1.2k
 
 .control
 set num_threads=1
-tran 20n 46u
+tran 20n 50u
 
 * VOUT while VIN ramps with the search held, and when the search started
 meas tran peak_held max v(VOUT) from=0 to=11u
@@ -43,8 +43,8 @@ let code_early = 0
 let code_normal = 0
 let weight = 1
 foreach node t0 t1 t2 t3 t4
-  meas tran first find v(xdut.$node) at=27.5u
-  meas tran second find v(xdut.$node) at=45.5u
+  meas tran first find v(xdut.$node) at=29.5u
+  meas tran second find v(xdut.$node) at=49.5u
   let code_early = code_early + (first gt half) * weight
   let code_normal = code_normal + (second gt half) * weight
   let weight = 2 * weight

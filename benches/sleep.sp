@@ -16,9 +16,9 @@ vvsel VSEL 0 0
 * longest, two periods.
 vclk CLKSRC 0 pulse(0 {vlogic} 0.5u 5n 5n 0.495u 1u)
 rclk CLKSRC CLK 200
-ven ENSRC 0 pwl(0 0 1u 0 1.005u {vlogic} 40u {vlogic} 40.005u 0)
+ven ENSRC 0 pwl(0 0 1u 0 1.005u {vlogic} 42u {vlogic} 42.005u 0)
 ren ENSRC EN 200
-vsleep SLEEPSRC 0 pwl(0 0 17u 0 17.005u {vlogic} 29.55u {vlogic} 29.555u 0)
+vsleep SLEEPSRC 0 pwl(0 0 19u 0 19.005u {vlogic} 31.55u {vlogic} 31.555u 0)
 rsleep SLEEPSRC SLEEP 200
 
 * load: 1.2 kOhm, 1 mA that stops at 0 V
@@ -32,14 +32,14 @@ rload VOUT 0 1.2k
 
 .control
 set num_threads=1
-tran 20n 48u
+tran 20n 50u
 let vin_current = -i(vin)
 let sleep = v(SLEEP)
 let pd = v(xdut.PD)
 let cal = v(xdut.CAL)
 let pb = v(xdut.xanalog.xopen.PB)
 write sleep.raw vout vin_current sleep pd cal pb
-echo "17e-6 29.55e-6 40e-6 48e-6" > sleep.times
+echo "19e-6 31.55e-6 42e-6 50e-6" > sleep.times
 
 * stored code before sleep and after the wake-up
 let half = v(VDDL)[0] / 2
@@ -47,8 +47,8 @@ let code_before = 0
 let code_after = 0
 let weight = 1
 foreach node t0 t1 t2 t3 t4
-  meas tran before find v(xdut.$node) at=16.8u
-  meas tran after find v(xdut.$node) at=39.5u
+  meas tran before find v(xdut.$node) at=18.8u
+  meas tran after find v(xdut.$node) at=41.5u
   let code_before = code_before + (before gt half) * weight
   let code_after = code_after + (after gt half) * weight
   let weight = 2 * weight

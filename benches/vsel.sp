@@ -8,7 +8,7 @@ vclk CLKSRC 0 pulse(0 {vlogic} 0.5u 5n 5n 0.495u 1u)
 rclk CLKSRC CLK 200
 ven ENSRC 0 pwl(0 0 2u 0 2.005u {vlogic})
 ren ENSRC EN 200
-vselsrc VSELSRC 0 pwl(0 0 20u 0 20.005u {vlogic} 27u {vlogic} 27.005u 0)
+vselsrc VSELSRC 0 pwl(0 0 22u 0 22.005u {vlogic} 29u {vlogic} 29.005u 0)
 rsel VSELSRC VSELIN 200
 
 * 1 mA at either level from an nMOS mirror, which stops at 0 V while VOUT is clamped
@@ -30,14 +30,14 @@ xmsink SINK REF VSS VSS sg13_hv_nmos w=200u l=1u ng=8 m=1
 
 .control
 set num_threads=1
-tran 20n 34u
+tran 20n 36u
 let done = v(DONE)
 write vsel.raw vout done
-echo "20e-6 27e-6 34e-6" > vsel.times
+echo "22e-6 29e-6 36e-6" > vsel.times
 
 * load current before each VSEL edge
-meas tran load_high avg i(v.xload.vmeter) from=19u to=20u
-meas tran load_low avg i(v.xload.vmeter) from=26u to=27u
+meas tran load_high avg i(v.xload.vmeter) from=21u to=22u
+meas tran load_low avg i(v.xload.vmeter) from=28u to=29u
 let load_1v2_mA = 1e3 * load_high
 let load_1v0_mA = 1e3 * load_low
 print load_1v2_mA load_1v0_mA

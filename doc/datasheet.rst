@@ -96,11 +96,11 @@ Operation
 While EN is low the FSM holds CAL high. The pass device's gate is pulled to
 VIN, VOUT is clamped to VSS, FB is switched to VREF and the code rests at
 10000. After EN rises the FSM waits until it has seen VINOK, which the vinok
-leaf raises once VIN passes about 1.6 V. It then waits three clock periods and
+leaf raises once VIN passes about 1.6 V. It then waits five clock periods and
 decides one bit every two periods: in the first V1 is reset and the sense
 stage auto-zeroed, in the second V1 integrates the residual offset current and
-CMP is sampled. After 13 periods the code is stored, CAL falls, DONE rises and
-the FSM stops its own clock. With VIN already present DONE rises 14.5 us after
+CMP is sampled. After 15 periods the code is stored, CAL falls, DONE rises and
+the FSM stops its own clock. With VIN already present DONE rises 16.5 us after
 EN. VINOK is ignored once the search has started, so a VIN dip into dropout
 keeps the code and never clamps VOUT. A new rising edge of EN runs the whole
 calibration again.
@@ -200,9 +200,11 @@ separated the two causes. The budget of
 printed.
 
 Start-up from EN low has the same bias start. PD falls with EN, the bias is
-up within the first half period, VINOK rises, and DONE rises 14.5 us after EN
-at every corner, as before the bias gate. 20 us after EN VOUT is within
-0.10% of its final value (fast_hot worst, enable bench).
+up within the first half period, VINOK rises, and DONE rises 16.5 us after EN
+at every corner. The FSM waits five periods before the first trial, because
+some of what the power-down leaves behind settles only over microseconds.
+20 us after EN VOUT is within @STARTUP@% of its final value (@STARTUP_AT@ worst,
+enable bench, CI run).
 
 Second output voltage
 ~~~~~~~~~~~~~~~~~~~~~

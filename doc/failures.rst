@@ -905,3 +905,20 @@ the dip rows and the EN-before-VIN rows at fast_hot. Each of those benches
 now ties SLEEP and VSEL low itself. The datasheet states that both pins must
 be driven.
 
+Search after a power-down
+-------------------------
+
+With the bias gate, EN low powers the analog part down, so every enable
+starts the biases from off. The CI run of the modes stored code 16 at
+slow_cold in the enable bench and in the order bench's normal enable, while
+the order bench's search that starts during the VIN ramp, with the biases up
+for microseconds, stored 15, and en_before_vin_code read 1. The trim bench's
+search by operating points gives 15 there. Saved nodes of the core (PB, the
+tail, M, X, Y, NB, MF) were within 0.2 mV of each other at the first
+decision of both searches, and so was V1 at the end of the integration
+(0.9432 against 0.9437 V), yet CMP decided the other way, so the difference
+lies in the sense stage or the DAC after the power-down and was not found.
+The FSM now waits five periods instead of three before the first trial; the
+order bench at slow_cold then stores 15 in both searches. DONE rises
+16.5 us after EN, within the 20 us of calibration_done.
+

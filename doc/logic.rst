@@ -64,25 +64,28 @@ sees en and vinok both high. Period 0 is the one after that edge.
      - 1
      - 0
      - en low, or vinok not yet seen high: code 10000
-   * - 0 to 2
+   * - 0 to 4
      - 1
      - 0
-     - vinok synchronised, loop held
-   * - 3, 5, 7, 9, 11
+     - vinok synchronised, loop held while the biases settle
+   * - 5, 7, 9, 11, 13
      - 1
      - 1
      - trial bit set (bit 4 first), V1 reset and the sense stage auto-zeroed
-   * - 4, 6, 8, 10, 12
+   * - 6, 8, 10, 12, 14
      - 1
      - 0
      - V1 integrates the residual offset current, cmp decides the bit at the end
-   * - 13 on
+   * - 15 on
      - 0
      - 0
      - code held, loop released, done high, clock stopped until en falls
 
-DONE therefore rises exactly 14 periods after the edge at which the search
-starts, which is 14 to 15 periods after EN rises with VIN present.
+DONE therefore rises exactly 16 periods after the edge at which the search
+starts, which is 16 to 17 periods after EN rises with VIN present. The five
+periods before the first trial are there for the power-down: with three, an
+enable after EN low stored code 16 at slow_cold where an enable with the
+biases already up stored 15.
 
 Power-down and wake-up
 ----------------------
@@ -194,7 +197,7 @@ residual of zero, so the bench accepts either neighbour there.
 Every calibration is checked in the same way:
 
 * the stored code (trim, as the DAC sees it) against the ideal code,
-* DONE 14 periods after the search starts, within 2 ns,
+* DONE 16 periods after the search starts, within 2 ns,
 * cal, az and done in every period against the sequence above, and VOUT
   below 50 mV from period 3 until DONE,
 * no clock edge through the clock gate after DONE,
@@ -224,8 +227,8 @@ divider doubles it) plus the same allowance.
        The model clamps VOUT as soon as EN falls, so VOUT is not still up
        here as it is in the enable bench on transistors
    * - EN low during the search
-     - 14
-     - EN falls in each period 0 to 13 of a search at -5.25 steps (code 21,
+     - 16
+     - EN falls in each period 0 to 15 of a search at -5.25 steps (code 21,
        10101). The outputs must take their reset values within 1 ns, and a
        full search at +6.25 steps (code 10, 01010) follows
    * - EN before VIN
@@ -244,9 +247,9 @@ divider doubles it) plus the same allowance.
      - at +1.25, -4.5 and +10.75 steps, sleep high for 8 periods
    * - sleep during the search
      - 4
-     - sleep rises in period 0, 6, 12 or 13 of a search and stays high; the
+     - sleep rises in period 0, 8, 14 or 15 of a search and stays high; the
        search must finish with the right code before pd rises, and done must
-       stay low (or pulse for one period after period 13)
+       stay low (or pulse for one period after period 15)
    * - EN low during sleep
      - 2
      - EN falls for 2 periods with pd high, then rises with sleep low again

@@ -159,33 +159,18 @@ Start-up with the biases off
 
 While EN is low the biases are off as well, so every enable starts with the
 bias start. The start-up is made of the same terms as the wake-up: PD falls
-with EN, the bias starts, VINOK rises and is synchronised, the FSM waits
-three periods, searches for ten and then releases the loop, and VOUT slews
-and settles. With the first clock edge 0.5 us after EN, DONE rises at
-14.5 us at every corner (enable bench, CI run), the figure of the design
-without the bias gate, so the bias start and VINOK fit within that first half
-period. The slew and settling after the release leave VOUT within 0.10% of
-its final value 20 us after EN (fast_hot worst; 0.019% at tt), against the
-1% of the project row. The supply
-order rows hold too, because CAL keeps GATE at VIN and VOUT clamped whatever
-PB does.
-
-.. list-table:: Start-up and supply order with the bias gate (runs build/sim_enable_tt, _sc and _sh, build/sim_order_tt, build/sim_powerup_tt)
-   :header-rows: 1
-
-   * - Bench, corner
-     - Figures
-   * - enable, tt
-     - settled within 0.019% 20 us after EN (1% row), DONE at 14.51 us,
-       ground current 56.75 uA
-   * - enable, slow_cold
-     - 0.030%, DONE at 14.51 us
-   * - enable, slow_hot
-     - 0.015%, DONE at 14.51 us
-   * - order, tt
-     - VOUT 0.41 mV while VIN ramps with EN high, code kept
-   * - powerup, tt
-     - VOUT at most 0.14 mV while VIN or VDDL ramps with EN low
+with EN, the bias starts, VINOK rises and is synchronised, the FSM waits five
+periods, searches for ten and then releases the loop, and VOUT slews and
+settles. With the first clock edge 0.5 us after EN, DONE rises 16.5 us after
+EN at every corner (enable bench, CI run), so the bias start and VINOK fit
+within that first half period. The wait was three periods before the bias
+gate; after a power-down the search then stored code 16 at slow_cold, one
+step from the code of an enable with the biases already up (order bench), and
+two more periods bring both to 15 (failure notes, "Search after a
+power-down"). The slew and settling after the release leave VOUT within
+@STARTUP@% of its final value 20 us after EN (@STARTUP_AT@ worst), against the
+1% of the project row. The supply-order rows hold too, because CAL keeps GATE
+at VIN and VOUT clamped whatever PB does.
 
 Power-down currents
 -------------------

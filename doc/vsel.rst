@@ -10,13 +10,12 @@ Divider and tap switch
 ----------------------
 
 The divider is one string of 20 matched rppd units of 1 x 28.8 um (7.5 kOhm
-each, 150 kOhm in all, so it draws 8 uA at 1.2 V as before) with a dummy unit
+each, 150 kOhm in all, so it draws 8 uA at 1.2 V) with a dummy unit
 at each end. The mid tap has 10 units on each side, and the upper tap has 8
 above it and 12 below, so both ratios are ratios of whole units. Ten units
 would give the same two taps. The ratio's mismatch depends on the total area
 of the string, not on the number of units, so 20 units cost nothing in
-accuracy and keep each unit close to the 36 um units of the old 16-unit
-string.
+accuracy.
 
 Two hv nMOS switches (MN12 on the mid tap, MN10 on the upper tap, 2/0.45 um)
 connect one tap to VFB. Their gates are VSELB and VSEL at VIN level from the

@@ -3,10 +3,11 @@
 // Successive-approximation search for the offset trim code of the skaldo
 // amplifier, run once after each rising edge of en. The search starts only
 // once vinok has been seen high; after that vinok is ignored, so a later dip of
-// VIN neither restarts the search nor clamps the output. We wait three periods
-// with the loop held (cal high), then spend two periods on each bit from 4 down
-// to 0: one with the trial bit set and az high, one integrating, after which cmp
-// decides the bit (1 keeps it). The code is then held, cal drops, done rises and
+// VIN neither restarts the search nor clamps the output. We wait five periods
+// with the loop held (cal high), long enough after a power-down for the search
+// to find the code of an enable with the biases already up, then spend two
+// periods on each bit from 4 down to 0: one with the trial bit set and az high,
+// one integrating, after which cmp decides the bit (1 keeps it). The code is then held, cal drops, done rises and
 // the kit's clock-gate cell stops every register of the search until en falls,
 // which resets the whole block.
 //
@@ -34,8 +35,8 @@ module skaldo_cal (
 );
 
     localparam logic [4:0] TRIM_RESET = 5'b10000;
-    localparam logic [3:0] WAIT_LAST = 4'd2;
-    localparam logic [3:0] STEP_LAST = 4'd12;
+    localparam logic [3:0] WAIT_LAST = 4'd4;
+    localparam logic [3:0] STEP_LAST = 4'd14;
     localparam logic [1:0] WAKE_HOLD = 2'd2;
 
     logic       start_meta, started;
@@ -84,8 +85,8 @@ module skaldo_cal (
     end
 
     // Sequence and search
-    // step counts the periods since the search started. Odd steps from 3 on
-    // are trial periods and even steps from 4 on end with a decision. trial
+    // step counts the periods since the search started. Odd steps from 5 on
+    // are trial periods and even steps from 6 on end with a decision. trial
     // holds the one-hot bit under test.
     always_ff @(posedge gated_clk or negedge en_level) begin
         if (!en_level) begin

@@ -135,6 +135,12 @@ ratio from 100 uA to 20 mA:
 | Cm2 out | 10.49 | 9.5 deg, 5.7 dB, 0.445 | 9.5 deg, 5.5 dB, 0.385 |
 | M08's filter out | 12.24 | oscillates | oscillates |
 
+The same run at 1.0 V (VSEL high, doc/compensation.rst) gives 49.6 deg,
+12.4 dB and 0.247 at tt and 48.8 deg, 10.8 dB and 0.307 at fast_hot as built;
+Ccf out takes the decay ratio to 0.574 and 0.629, Rcf shorted to 0.557 and
+0.607, Cm2 out leaves 9.2 and 9.4 deg, and without the filter the loop
+oscillates.
+
 The smallest phase margin is always the loop broken at GATE at 100 uA. The
 start-up figure is the enable bench's: 20 us after EN, VOUT is within 0.098%
 of its final value at every corner (fast_hot worst), and the enable bench's
@@ -205,7 +211,7 @@ Other targets, none of them run by CI:
 | `make records` | the runs that the datasheet records: SOA warnings at fast_hot, EN high while VDDL ramps |
 | `make plots` | the datasheet's plots in doc/ from the benches at tt, with gnuplot |
 | `make datasheet-table` | the datasheet's table of characteristics from build/signoff (after `make signoff`) |
-| `make ablation` | stability of five variants (as built, Ccf out, Rcf shorted, Cm2 out, M08 filter out) at tt and fast_hot, on schematics, with each variant's compensation capacitance |
+| `make ablation` | stability of five variants (as built, Ccf out, Rcf shorted, Cm2 out, M08 filter out) at tt and fast_hot, at 1.2 and 1.0 V, on schematics, with each variant's compensation capacitance |
 | `make crossings` | each block's shortest bench over the crossings of its ranges |
 | `make calibration-mismatch` | the enable bench over the 30 mismatch samples at tt, with a table of code and error per sample |
 | `make comparator-tt` (any corner) | the comparator alone at codes 13 to 17: one auto-zero period and one decision |
@@ -224,7 +230,7 @@ Other targets, none of them run by CI:
 | `layout/` | the Magic script that draws the core (`make layout`) |
 | `flow/` | the OpenROAD flow's configuration, constraints and scripts for `skaldo_cal` |
 | `mk/` | make fragments of the blocks (logic, model, calibration, flow, layout, tests) |
-| `tools/schematic/` | scripts that type out the regular schematics (divider, DAC, shifter, switches, vinok) |
+| `tools/schematic/` | scripts that type out the regular schematics (divider, DAC, shifter, switches, vinok) and draw the bias gate from its device list |
 | `tools/plots/`, `tools/datasheet/` | generators of the datasheet's plots and table of characteristics |
 | `tools/calibration/` | the table of code and error per sample of `make calibration-mismatch` |
 | `tools/layout_png.py`, `tools/soa_summary.awk` | the layout pictures; the summary of the SOA run |
