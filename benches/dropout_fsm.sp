@@ -42,7 +42,7 @@ meas tran vout_drop find v(VOUT) when v(VOUT)=$&vout_limit fall=1 td=28u
 let dropout_fsm_mV = 1000 * (vin_drop - vout_drop)
 
 * below the trip: DONE kept, VOUT not clamped, same code after VIN returns
-meas tran done_low min v(DONE) from=18u to=70u
+meas tran done_low min v(DONE) from=20u to=70u
 let done_kept = done_low gt half
 meas tran vout_dip min v(VOUT) from=28u to=70u
 meas tran vout_final find v(VOUT) at=69u

@@ -203,7 +203,7 @@ Start-up from EN low has the same bias start. PD falls with EN, the bias is
 up within the first half period, VINOK rises, and DONE rises 16.5 us after EN
 at every corner. The FSM waits five periods before the first trial, because
 some of what the power-down leaves behind settles only over microseconds.
-20 us after EN VOUT is within @STARTUP@% of its final value (@STARTUP_AT@ worst,
+20 us after EN VOUT is within 0.233% of its final value (slow_hot worst,
 enable bench, CI run).
 
 Second output voltage

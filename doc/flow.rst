@@ -153,11 +153,11 @@ and the kit's views of release 0.1.4.
      - slow (1.08 V, 125 C)
      - fast (1.32 V, -40 C)
    * - setup slack (ns)
-     - 398.986
-     - 399.586
+     - 398.616
+     - 399.421
    * - hold slack (ns)
-     - 0.288
-     - 0.122
+     - 0.293
+     - 0.123
    * - clock latency at the registers (ns)
      - 0.66 to 0.82
      - 0.27 to 0.34
@@ -165,13 +165,14 @@ and the kit's views of release 0.1.4.
      - 0
      - 0
 
-The bench printed ``violations = 0``, ``setup_slack_ns = 398.986`` and
-``hold_slack_ns = 0.122``. The setup figure is the path through the output
+In the CI run of the present design the bench printed ``violations = 0``,
+``setup_slack_ns = 398.616`` and ``hold_slack_ns = 0.123``; the clock
+latencies and the notes below are from the run before the wake-up's AZ
+period and the longer wait were added. The setup figure is the path through the output
 logic to done, which only has the 400 ns that the port budgets leave. The
 shortest hold margin is the path between the two registers of the sleep
 synchroniser at the fast corner, which the flow's hold repair keeps above its
-0.1 ns margin. The removal check of en at the registers passes with
-0.123 ns there.
+0.1 ns margin.
 
 Before sleep and pd were added, the same bench gave 398.651 ns and 0.142 ns
 on 19 registers, with the removal check of en as the shortest hold.

@@ -168,9 +168,46 @@ gate; after a power-down the search then stored code 16 at slow_cold, one
 step from the code of an enable with the biases already up (order bench), and
 two more periods bring both to 15 (failure notes, "Search after a
 power-down"). The slew and settling after the release leave VOUT within
-@STARTUP@% of its final value 20 us after EN (@STARTUP_AT@ worst), against the
+0.233% of its final value 20 us after EN (slow_hot worst), against the
 1% of the project row. The supply-order rows hold too, because CAL keeps GATE
 at VIN and VOUT clamped whatever PB does.
+
+The terms after the release were read from the same CI run's enable raw
+files, with the final level taken as VOUT's mean from 28 to 30 us at 1 mA:
+
+.. list-table:: Start-up terms (enable bench, CI run of the present design)
+   :header-rows: 1
+
+   * - Corner
+     - EN to DONE (us)
+     - Slew to 90% (us)
+     - Settling into 2% (us)
+     - Within 2% after EN (us)
+     - Error at 20 us (%)
+   * - tt
+     - 16.51
+     - 1.03
+     - 0.52
+     - 18.05
+     - 0.113
+   * - slow_cold
+     - 16.51
+     - 1.12
+     - 0.16
+     - 17.79
+     - 0.166
+   * - slow_hot
+     - 16.51
+     - 1.20
+     - 0.82
+     - 18.52
+     - 0.233
+   * - fast_hot
+     - 16.51
+     - 0.77
+     - 0.77
+     - 18.05
+     - 0.110
 
 Power-down currents
 -------------------

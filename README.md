@@ -66,7 +66,7 @@ each row.
 
 | Row | Specification | Result | Worst at | Bench, view |
 |---|---|---|---|---|
-| regulation_tt, regulation | within 2% after calibration, 0.1 to 20 mA | 0.098%; 0.098% | tt; tt | enable, extracted core |
+| regulation_tt, regulation | within 2% after calibration, 0.1 to 20 mA | 0.097%; 0.097% | tt; tt | enable, extracted core |
 | phase_margin | at least 45 deg, 100 uA to 20 mA, smallest over both breaks | 46.8 deg | fast_hot | stability, extracted core |
 | phase margin broken at FB / at GATE | printed | 62.8 / 46.8 deg | fast_hot | stability, extracted core |
 | phase_margin_50u (stretch) | at least 45 deg at 50 uA | 34.7 deg (not met) | fast_hot | stability, extracted core |
@@ -80,34 +80,34 @@ each row.
 | load_step_overshoot | at most 250 mV, 20 mA to 100 uA in 1 us | 182.6 mV | slow_hot | load_step, extracted core |
 | ring-back after the load release | below the level before the 20 mA to 100 uA edge, printed | 182.6 mV (155.9 mV above) | slow_hot | load_step, extracted core |
 | dropout | at most 350 mV at 20 mA | 150.5 mV | slow_hot | dropout, extracted core |
-| dropout_fsm (project) | the same with the FSM and vinok acting, VIN ramped down | 167.2 mV | slow_cold | dropout_fsm, extracted core |
+| dropout_fsm (project) | the same with the FSM and vinok acting, VIN ramped down | 166.0 mV | slow_cold | dropout_fsm, extracted core |
 | vout_calibrated | within 12 mV at 1 mA | 1.14 mV | slow_cold | trim, extracted core |
-| vout_calibrated_mismatch | the same over 30 samples | 3.49 mV | sample 8 | trim, extracted core |
-| vout_uncalibrated, _mismatch (stretch, reported) | error before calibration | 2.99 mV; 10.7 mV | fast_hot; sample 19 | trim, extracted core |
-| calibrated_error_1m (project) | the enable bench's error at 1 mA after the FSM's calibration, at most 3 mV | 0.91 mV | slow_cold | enable, extracted core |
-| offset_plus, offset_minus (project) | within 12 mV with about 5 mV of added offset | 1.07; 2.36 mV | slow_cold; slow_hot | offset, core schematic |
-| calibration_done | at most 20 us | 14.51 us | every corner | enable, extracted core |
-| startup_settling, startup_settling_1pct (project) | within 2%, and 1%, at 20 us | 0.098% | fast_hot | enable, extracted core |
+| vout_calibrated_mismatch | the same over 30 samples | 3.74 mV | sample 7 | trim, extracted core |
+| vout_uncalibrated, _mismatch (stretch, reported) | error before calibration | 2.99 mV; 16.7 mV | fast_hot; sample 17 | trim, extracted core |
+| calibrated_error_1m (project) | the enable bench's error at 1 mA after the FSM's calibration, at most 3 mV | 0.89 mV | slow_cold | enable, extracted core |
+| offset_plus, offset_minus (project) | within 12 mV with about 5 mV of added offset | 1.11; 2.40 mV | slow_cold; slow_hot | offset, core schematic |
+| calibration_done | at most 20 us | 16.51 us | every corner | enable, extracted core |
+| startup_settling, startup_settling_1pct (project) | within 2%, and 1%, at 20 us | 0.233% | slow_hot | enable, extracted core |
 | reenable_code (project) | same code on re-enable | 0 | every corner | enable, extracted core |
 | dac_dnl, dac_monotonic | below 0.5 LSB, monotonic | 3.5e-6 LSB, 1 | fast_hot | dac, core schematic |
 | dac_dnl_mismatch | the same over 30 samples | 0.165 LSB | sample 27 | dac, core schematic |
-| ground_current | at most 70 uA at tt, 1.8 V, 100 uA load | 56.5 uA | tt | enable, extracted core |
-| psrr_1k (stretch) | at least 45 dB at 1 kHz | 76.6 dB | slow_hot | psrr, extracted core |
+| ground_current | at most 70 uA at tt, 1.8 V, 100 uA load | 56.7 uA | tt | enable, extracted core |
+| psrr_1k (stretch) | at least 45 dB at 1 kHz | 76.8 dB | slow_hot | psrr, extracted core |
 | v1_reset_from_low, _from_high (project) | at most 2.5 mV after one AZ period | 0.007; 0.35 mV | slow_cold | sense, extracted core |
-| supply_order_vin, _noload, _100u (project) | VOUT at most 50 mV while VIN ramps, EN low | 0.75; 0.69; 0.92 mV | slow_cold; slow_hot; slow_cold | powerup, extracted core |
-| supply_order_vddl, _noload, _100u (project) | VOUT at most 50 mV while VDDL falls and returns | 0.018; 0.019; 0.019 mV | fast_hot | powerup, extracted core |
-| en_before_vin_vout (project) | EN before VIN: VOUT at most 50 mV | 3.84 mV | fast_hot | order, extracted core |
+| supply_order_vin, _noload, _100u (project) | VOUT at most 50 mV while VIN ramps, EN low | 0.52; 0.65; 0.63 mV | slow_cold | powerup, extracted core |
+| supply_order_vddl, _noload, _100u (project) | VOUT at most 50 mV while VDDL falls and returns | 0.012; 0.012; 0.012 mV | fast_hot | powerup, extracted core |
+| en_before_vin_vout (project) | EN before VIN: VOUT at most 50 mV | 0.62 mV | slow_hot | order, extracted core |
 | en_before_vin_code (project) | EN before VIN: the same code as a normal enable | 0 | every corner | order, extracted core |
-| vinok_trip_rise_low, _high (project) | VINOK rises between 1.5 and 1.7 V | 1.608 to 1.617 V | slow_cold; fast_hot | vinok, extracted core |
-| vinok_trip_fall_low, _high (project) | VINOK falls between 1.5 and 1.7 V | 1.583 to 1.587 V | fast_hot; tt | vinok, extracted core |
-| dip_done_kept, dip_code_change, dip_vout_error (project) | a VIN dip to 1.2 V keeps DONE and the code, VOUT returns within 12 mV | 1; 0; 3.92 mV | fast_hot | dropout_fsm, extracted core |
+| vinok_trip_rise_low, _high (project) | VINOK rises between 1.5 and 1.7 V | 1.611 to 1.621 V | slow_cold; fast_hot | vinok, extracted core |
+| vinok_trip_fall_low, _high (project) | VINOK falls between 1.5 and 1.7 V | 1.586 to 1.590 V | fast_hot; tt | vinok, extracted core |
+| dip_done_kept, dip_code_change, dip_vout_error (project) | a VIN dip to 1.2 V keeps DONE and the code, VOUT returns within 12 mV | 1; 0; 4.23 mV | fast_hot | dropout_fsm, extracted core |
 | model_agreement | model's load step within 20% of the transistors' | 18.7% | slow_cold | model, extracted core |
 | sleep_current, shutdown_current (project) | VIN current in power-down at most 1 uA at tt, 1.8 V | 0.52; 0.08 uA | tt | sleep, extracted core |
 | the same at fast_hot, 3.6 V (stretch, printed) | | 1.25 (not met); 0.30 uA | fast_hot | sleep, extracted core |
 | wake_time, wake_peak, wake_code (project) | SLEEP falling to VOUT within 2% at most 10 us, peak below 1.26 V, code kept | 5.60 us; 1.233 V; 0 | slow_hot; fast_hot | sleep, extracted core |
-| vout_1v0 (project) | VSEL high: within 12 mV of 1.0 V at 1 mA (3 mV aimed at) | 1.85 mV | slow_cold | vsel, extracted core |
-| vsel_settle_down, _up (project) | VSEL change into 2% within 10 us | 0.77; 0.62 us | slow_cold; slow_hot | vsel, extracted core |
-| vsel_excursion_down, _up (project) | at most 5% beyond the new level | 2.23; 0.75% | slow_cold | vsel, extracted core |
+| vout_1v0 (project) | VSEL high: within 12 mV of 1.0 V at 1 mA (3 mV aimed at) | 0.72 mV | fast_hot | vsel, extracted core |
+| vsel_settle_down, _up (project) | VSEL change into 2% within 10 us | 0.78; 0.62 us | slow_cold; slow_hot | vsel, extracted core |
+| vsel_excursion_down, _up (project) | at most 5% beyond the new level | 2.28; 0.79% | slow_cold; fast_hot | vsel, extracted core |
 | phase_margin_1v0 (project) | at least 45 deg at 1.0 V | 44.1 deg (not met) | fast_hot | stability, extracted core |
 | gain_margin_1v0 (project) | at least 10 dB at 1.0 V | 10.5 dB | fast_hot | stability, extracted core |
 | step_decay_1v0 (project) | at most 0.30 at 1.0 V | 0.363 (not met) | fast_hot | stability, extracted core |
@@ -116,7 +116,7 @@ each row.
 | model_wake_agreement (project) | model's wake-up time within 20% of the transistors' | 8.6% | slow_cold | model, extracted core |
 | model_code (project) | model's stored code within one step of the transistors' | 0 | every corner | model, extracted core |
 | logic_bench, logic_unknown | no failure, no unknown output after reset | 0; 0 | | logic (model around the FSM; Icarus reset test) |
-| flow_violations, flow_setup_slack, flow_hold_slack | routed clean, no negative slack with 5% derate | 0; 398.651 ns; 0.142 ns | | flow (OpenROAD on sg13g2_stdcell) |
+| flow_violations, flow_setup_slack, flow_hold_slack | routed clean, no negative slack with 5% derate | 0; 398.6 ns; 0.123 ns | | flow (OpenROAD on sg13g2_stdcell) |
 | core_gain (core alone) | at least 60 dB | 84.9 dB | fast_hot | core, extracted (signoff/core.toml) |
 | core DRC and LVS | zero errors, a match | clean; match | | signoff/core.toml |
 
@@ -142,9 +142,9 @@ Ccf out takes the decay ratio to 0.574 and 0.629, Rcf shorted to 0.557 and
 oscillates.
 
 The smallest phase margin is always the loop broken at GATE at 100 uA. The
-start-up figure is the enable bench's: 20 us after EN, VOUT is within 0.098%
-of its final value at every corner (fast_hot worst), and the enable bench's
-calibration error at 1 mA is 0.17 to 0.91 mV over the corners (CI run).
+start-up figure is the enable bench's: 20 us after EN, VOUT is within 0.233%
+of its final value at every corner (slow_hot worst), and the enable bench's
+calibration error at 1 mA is 0.41 to 0.89 mV over the corners (CI run).
 `make calibration-mismatch` runs the same bench over the 30 mismatch samples
 at tt; its largest error is 2.91 mV and its mean 1.32 mV
 (doc/calibration.rst).
@@ -167,8 +167,8 @@ ff, 105 C and 1.7 V, with two recorded attempts that were not kept
 three other budgets (200 mV load step, 8 pF compensation, 55 deg planned);
 and the design-review item not built yet (D7: views and symbols).
 
-The flow's hold slack of 0.142 ns is the removal check of EN at the first
-synchroniser stage at the fast corner (doc/flow.rst).
+The flow's hold slack of 0.123 ns is between the two registers of the SLEEP
+synchroniser at the fast corner (doc/flow.rst).
 
 ## Getting started
 
