@@ -320,8 +320,8 @@ off. EN may also rise before VIN is present, because the search waits for
 VINOK and then stores the same code as a normal enable.
 
 With EN high while VDDL comes up, the case that the condition excludes, the
-records run (``make records``, vddl_en bench at tt, run on the present
-design, VDDL from 0 to 1.2 V between 1 and 11 us with EN tied to it, VIN at
+records run (``make records``, vddl_en bench at tt, run on the design before
+the bias gate, the VSEL switch and the longer wait before the search, VDDL from 0 to 1.2 V between 1 and 11 us with EN tied to it, VIN at
 1.8 V, 1 mA load) printed: VOUT rose before the logic held it and peaked at
 1.255 V (4.6% high) within the first 12 us, the FSM then ran one calibration,
 DONE rose at 19.5 us with code 15, the code of a normal enable at tt, and VOUT
@@ -338,8 +338,9 @@ Vds, Vgs, Vgd and Vgb and 1.6 V on the junctions when SWSOA is set. At VIN
 calibration and in dropout, and the level shifters, the GATE pull-up, the
 sense stage and parts of the core exceed the checked values, which cannot be
 avoided at that supply. The enable bench was run at fast_hot (VIN 3.6 V) with
-SWSOA = 1 (``make records``, run on the present circuit while the enable
-bench still printed every 5 ns; it now prints every 20 ns). It calibrated as
+SWSOA = 1 (``make records``, run on an earlier circuit, before the bias gate,
+the VSEL switch and the present compensation, while the enable bench still
+printed every 5 ns; it now prints every 20 ns, and it was not rerun). It calibrated as
 the CI run does: code 14, DONE at 14.51 us, VOUT within 0.36% at every load
 and 0.39% at 20 us after EN, 41.4 uA of ground current. The largest values
 that the warnings printed during the transient, for each block, are:
@@ -405,65 +406,65 @@ the bias, dac and offset benches, which take its schematic.
      - Row
    * - Output error after calibration
      - 0.1, 1 and 20 mA, FSM acting
-     - 0.01408
-     - 0.09752
-     - 0.09752
+     - 0.01701
+     - 0.09679
+     - 0.09679
      - %
      - at most 2 %
      - regulation
    * - Phase margin
      - 100 uA to 20 mA
-     - 46.8
-     - 48.48
-     - 67.2
+     - 46.85
+     - 48.57
+     - 67.07
      - deg
      - at least 45 deg
      - phase_margin
    * - Phase margin
      - 50 uA (stretch)
      - 34.65
-     - 40.28
-     - 43
+     - 40.31
+     - 43.09
      - deg
      - at least 45 deg
      - phase_margin_50u
    * - Gain margin
      - 100 uA to 20 mA
-     - 12.21
-     - 13.6
-     - 25.1
+     - 12.17
+     - 13.54
+     - 24.84
      - dB
      - at least 10 dB (project)
      - gain_margin
    * - Gain margin
      - 50 uA (stretch)
-     - 8.506
-     - 10.11
-     - 11.81
+     - 8.473
+     - 10.07
+     - 11.76
      - dB
      - at least 10 dB (project)
      - gain_margin_50u
    * - Second to first peak after a 10% load step
      - 100 uA to 20 mA
-     - 0.02143
-     - 0.2252
-     - 0.2707
+     - 0.0207
+     - 0.225
+     - 0.271
      - 
      - at most 0.30 (project)
      - step_decay
    * - Second to first peak after a 10% load step
      - 50 uA (stretch)
-     - 0.3196
-     - 0.4201
-     - 0.4896
+     - 0.3195
+     - 0.4206
+     - 0.4903
      - 
      - at most 0.30 (project)
      - step_decay_50u
    * - Second to first peak after a 10% load step
      - 100 and 200 uA, short bench
-     - 0.05685
-     - 0.2252
-     - 0.2708
+     - 0.05587
+     - 0.225
+     - 0.271
      - 
      - at most 0.30 (project)
      - step_decay_light
@@ -477,7 +478,7 @@ the bias, dac and offset benches, which take its schematic.
      - load_step_undershoot
    * - Load-step overshoot
      - 20 mA to 100 uA in 1 us, 100 pF
-     - 99.63
+     - 99.69
      - 127.4
      - 182.6
      - mV
@@ -493,15 +494,15 @@ the bias, dac and offset benches, which take its schematic.
      - dropout
    * - Dropout voltage, FSM acting
      - 20 mA, VIN ramped down
-     - 115.0
-     - 128.5
-     - 167.2
+     - 115.1
+     - 128.3
+     - 166.0
      - mV
      - at most 350 mV (project)
      - dropout_fsm
    * - Output error after calibration
      - 1 mA, trim search
-     - 0.6407
+     - 0.6385
      - 1.07
      - 1.137
      - mV
@@ -509,73 +510,73 @@ the bias, dac and offset benches, which take its schematic.
      - vout_calibrated
    * - Output error after calibration
      - 1 mA, 30 mismatch samples at tt
-     - 0.0863
-     - 1.238
-     - 3.486
+     - 0.0109
+     - 3.744
+     - 3.744
      - mV
      - at most 12 mV
      - vout_calibrated_mismatch
    * - Output error before calibration
      - 1 mA, code 10000
-     - 2.005
-     - 2.309
-     - 2.992
+     - 2.006
+     - 2.31
+     - 2.994
      - mV
      - reported (stretch)
      - vout_uncalibrated
    * - Output error before calibration
      - 1 mA, 30 mismatch samples at tt
-     - 0.0863
-     - 3.583
-     - 10.69
+     - 0.2228
+     - 16.73
+     - 16.73
      - mV
      - reported (stretch)
      - vout_uncalibrated_mismatch
    * - Output error after calibration
      - about +5 mV of input offset added
-     - 0.14
-     - 0.56
-     - 1.07
+     - 0.18
+     - 0.62
+     - 1.11
      - mV
      - at most 12 mV (project)
      - offset_plus
    * - Output error after calibration
      - about -5 mV of input offset added
-     - 0.19
-     - 1.49
-     - 2.36
+     - 0.51
+     - 1.56
+     - 2.4
      - mV
      - at most 12 mV (project)
      - offset_minus
    * - EN to DONE
      - 1 mA, VIN present
-     - 14.51
-     - 14.51
-     - 14.51
+     - 16.51
+     - 16.51
+     - 16.51
      - us
      - at most 20 us
      - calibration_done
    * - Output error 20 us after EN
      - 1 mA
-     - 0.01465
-     - 0.01903
-     - 0.09803
+     - 0.1098
+     - 0.1128
+     - 0.2328
      - %
      - at most 2 %
      - startup_settling
    * - Ground current
      - 1.8 V, 100 uA load
-     - 56.49
-     - 56.49
-     - 56.49
+     - 56.69
+     - 56.69
+     - 56.69
      - uA
      - at most 70 uA
      - ground_current
    * - Supply rejection
      - 1 kHz, 10 mA (stretch)
-     - 76.65
-     - 80.22
-     - 80.22
+     - 76.8
+     - 80.42
+     - 80.42
      - dB
      - at least 45 dB
      - psrr_1k
@@ -590,7 +591,7 @@ the bias, dac and offset benches, which take its schematic.
    * - Trim DAC DNL
      - 30 mismatch samples at tt
      - 0.01462
-     - 0.05781
+     - 0.1649
      - 0.1649
      - LSB
      - below 0.5 LSB
@@ -613,9 +614,9 @@ the bias, dac and offset benches, which take its schematic.
      - headroom
    * - V1 reset error
      - one auto-zero period, from VSS
-     - 1.00e-04
-     - 8.00e-04
-     - 7.40e-03
+     - 0
+     - 9.00e-04
+     - 7.60e-03
      - mV
      - at most 2.5 mV (project)
      - v1_reset_from_low
@@ -623,71 +624,71 @@ the bias, dac and offset benches, which take its schematic.
      - one auto-zero period, from VIN
      - 5.00e-03
      - 5.00e-03
-     - 0.352
+     - 0.3526
      - mV
      - at most 2.5 mV (project)
      - v1_reset_from_high
    * - VINOK trip, VIN rising
      - VIN ramped at 0.04 to 0.07 V/us
-     - 1.608
-     - 1.609
-     - 1.617
+     - 1.611
+     - 1.612
+     - 1.621
      - V
      - 1.5 to 1.7 V (project, with vinok_trip_rise_high)
      - vinok_trip_rise_low
    * - VINOK trip, VIN falling
      - VIN ramped down
-     - 1.583
-     - 1.587
-     - 1.587
+     - 1.586
+     - 1.59
+     - 1.59
      - V
      - 1.5 to 1.7 V (project, with vinok_trip_fall_high)
      - vinok_trip_fall_low
    * - VOUT while VIN ramps, EN low
      - 1 mA
-     - 0.1469
-     - 0.1469
-     - 0.7469
+     - 0.1206
+     - 0.1206
+     - 0.5206
      - mV
      - at most 50 mV (project)
      - supply_order_vin
    * - VOUT while VIN ramps, EN low
      - 12 kOhm (100 uA at 1.2 V)
-     - 0.161
-     - 0.161
-     - 0.9164
+     - 0.1403
+     - 0.1403
+     - 0.6342
      - mV
      - at most 50 mV (project)
      - supply_order_vin_100u
    * - VOUT while VIN ramps, EN low
      - no load
-     - 0.445
-     - 0.445
-     - 0.6908
+     - 0.1404
+     - 0.1404
+     - 0.6537
      - mV
      - at most 50 mV (project)
      - supply_order_vin_noload
    * - VOUT while VDDL falls and returns, EN low
      - 1 mA
-     - 9.13e-04
-     - 1.10e-03
-     - 0.01773
+     - 5.38e-04
+     - 5.48e-04
+     - 0.01168
      - mV
      - at most 50 mV (project)
      - supply_order_vddl
    * - VOUT while VDDL falls and returns, EN low
      - 12 kOhm
-     - 1.22e-03
-     - 1.22e-03
-     - 0.01878
+     - 5.80e-04
+     - 5.96e-04
+     - 0.01175
      - mV
      - at most 50 mV (project)
      - supply_order_vddl_100u
    * - VOUT while VDDL falls and returns, EN low
      - no load
-     - 1.82e-03
-     - 1.82e-03
-     - 0.01901
+     - 5.87e-04
+     - 6.04e-04
+     - 0.01201
      - mV
      - at most 50 mV (project)
      - supply_order_vddl_noload
@@ -695,7 +696,7 @@ the bias, dac and offset benches, which take its schematic.
      - 1 mA
      - 0.4055
      - 0.4055
-     - 3.836
+     - 0.6196
      - mV
      - at most 50 mV (project)
      - en_before_vin_vout
@@ -725,9 +726,9 @@ the bias, dac and offset benches, which take its schematic.
      - dip_code_change
    * - Output error after a VIN dip
      - 20 mA
-     - 0.15
-     - 0.15
-     - 3.916
+     - 0.106
+     - 0.106
+     - 4.232
      - mV
      - at most 12 mV (project)
      - dip_vout_error
@@ -741,12 +742,164 @@ the bias, dac and offset benches, which take its schematic.
      - reenable_code
    * - Model load step against the transistors
      - 100 uA to 20 mA and back
-     - 10.01
-     - 15.7
+     - 9.957
+     - 15.74
      - 18.73
      - %
      - at most 20 %
      - model_agreement
+   * - Phase margin, VOUT 1.0 V
+     - 100 uA to 20 mA, VSEL high
+     - 44.13
+     - 46.71
+     - 64.22
+     - deg
+     - at least 45 deg (project)
+     - phase_margin_1v0
+   * - Gain margin, VOUT 1.0 V
+     - 100 uA to 20 mA, VSEL high
+     - 10.54
+     - 11.93
+     - 23.75
+     - dB
+     - at least 10 dB (project)
+     - gain_margin_1v0
+   * - Second to first peak after a 10% load step, VOUT 1.0 V
+     - 100 uA to 20 mA, VSEL high
+     - 0.03473
+     - 0.3085
+     - 0.3625
+     - 
+     - at most 0.30 (project)
+     - step_decay_1v0
+   * - Load-step undershoot, VOUT 1.0 V
+     - 100 uA to 20 mA in 1 us, VSEL high
+     - 158.9
+     - 193.0
+     - 243.6
+     - mV
+     - at most 250 mV (project)
+     - load_step_undershoot_1v0
+   * - Load-step overshoot, VOUT 1.0 V
+     - 20 mA to 100 uA in 1 us, VSEL high
+     - 95.91
+     - 143.9
+     - 197.6
+     - mV
+     - at most 250 mV (project)
+     - load_step_overshoot_1v0
+   * - Dropout voltage, VOUT 1.0 V
+     - 20 mA, VOUT 2% low, VSEL high
+     - 147.7
+     - 177.2
+     - 224.3
+     - mV
+     - at most 350 mV (project)
+     - dropout_1v0
+   * - Output error at 1.0 V
+     - 1 mA, VSEL high after calibration
+     - 0.4722
+     - 0.4737
+     - 0.7234
+     - mV
+     - at most 12 mV, 3 mV aimed at (project)
+     - vout_1v0
+   * - VSEL change, 1.2 to 1.0 V, into 2%
+     - 1 mA
+     - 0.4134
+     - 0.4318
+     - 0.7841
+     - us
+     - at most 10 us (project)
+     - vsel_settle_down
+   * - VSEL change, 1.0 to 1.2 V, into 2%
+     - 1 mA
+     - 0.4478
+     - 0.4657
+     - 0.6177
+     - us
+     - at most 10 us (project)
+     - vsel_settle_up
+   * - Excursion below 1.0 V after VSEL rises
+     - 1 mA
+     - 1.525
+     - 1.915
+     - 2.279
+     - %
+     - at most 5 % (project)
+     - vsel_excursion_down
+   * - Excursion above 1.2 V after VSEL falls
+     - 1 mA
+     - 0.6356
+     - 0.6838
+     - 0.7855
+     - %
+     - at most 5 % (project)
+     - vsel_excursion_up
+   * - VIN current in sleep
+     - tt, 1.8 V, about 10 us into sleep
+     - 0.5222
+     - 0.5222
+     - 0.5222
+     - uA
+     - at most 1 uA (project)
+     - sleep_current
+   * - VIN current in sleep
+     - fast_hot, 3.6 V (stretch)
+     - 1.247
+     - 1.247
+     - 1.247
+     - uA
+     - at most 1 uA (project)
+     - sleep_current_fast_hot
+   * - VIN current with EN low
+     - tt, 1.8 V, 8 us after EN falls
+     - 0.08215
+     - 0.08215
+     - 0.08215
+     - uA
+     - at most 1 uA (project)
+     - shutdown_current
+   * - VIN current with EN low
+     - fast_hot, 3.6 V (stretch)
+     - 0.2965
+     - 0.2965
+     - 0.2965
+     - uA
+     - at most 1 uA (project)
+     - shutdown_current_fast_hot
+   * - SLEEP falling to VOUT within 2%
+     - 1 mA, longest synchronisation
+     - 5.24
+     - 5.24
+     - 5.599
+     - us
+     - at most 10 us (project)
+     - wake_time
+   * - Peak of VOUT during the wake-up
+     - 1 mA
+     - 1.217
+     - 1.22
+     - 1.233
+     - V
+     - below 1.26 V (project)
+     - wake_peak
+   * - Code change through sleep
+     - 1 mA
+     - 0
+     - 0
+     - 0
+     - 
+     - 0 (project)
+     - wake_code
+   * - Model wake-up time against the transistors'
+     - 1.2 kOhm
+     - 1.122
+     - 1.122
+     - 8.626
+     - %
+     - at most 20 % (project)
+     - model_wake_agreement
 
 .. end characteristics
 
@@ -855,10 +1008,12 @@ Real-number model
 
 ``skaldo_model`` (rtl/skaldo_model.sv) has the pins of the regulator with
 reals for VIN, VREF, VOUT, the load current and the VIN current, and contains
-the real calibration FSM, so it also follows SLEEP, the wake-up and VSEL. The chip's simulations instantiate it and pass the figures of
-a corner as plusargs, which the model bench prints (``make model-tt`` and the
-other corners). Its load step is within 7.6 to 10.1% of the transistors' over
-the four corners (row model_agreement), smaller than theirs in every case.
+the real calibration FSM, so it also follows SLEEP, the wake-up and VSEL.
+The chip's simulations instantiate it and pass the figures of a corner as
+plusargs, which the model bench prints (``make model-tt`` and the other
+corners). Its load step is within 10.0 to 18.7% of the transistors' over the
+four corners (row model_agreement), and its wake-up time within 1.1 to 8.6%
+(row model_wake_agreement), in the CI run of the present design.
 Its limits, in short: the device figures are taken at 100 uA and mid code, so
 it is not for stability studies at heavy load; the static load and line
 regulation hold for DC and slow changes only; supply rejection beyond the

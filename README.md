@@ -53,7 +53,7 @@ Figures are the worst over the four corners (tt, slow_cold, slow_hot,
 fast_hot), and over the 30 mismatch samples at tt where a row has them, as
 printed by `signoff run signoff/skaldo.toml` and `signoff run
 signoff/core.toml` in `.ci/run` on a clean clone of the present design (the
-CI run of 25 December 2026, 17 min 36 s on 8 cores). The core (stage 1, buffer, stage 2 with its class-AB
+CI run of 25 December 2026 on a clean clone of 1ec5886, 24 min 41 s on 8 cores). The core (stage 1, buffer, stage 2 with its class-AB
 drive, trim DAC, Cm1, Cmm, Ccf, Rcf, Rf and Cf) is drawn, and each bench that
 names it simulates it extracted; the pass device, divider, shifters,
 switches, sense stage, vinok and bias gate are schematics. The bias, dac and offset
