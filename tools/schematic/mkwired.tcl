@@ -1,30 +1,18 @@
 # Types an xschem schematic drawn with wires from a device list.
 # Usage: tclsh mkwired.tcl DEVICES.txt OUT.sch (make schematics)
-# The device list has the format of mksch.tcl. Devices stand in one row, each
-# net has its own horizontal track above the row, and every pin reaches its
-# track through a lane of its own, so wires meet only at their ends and only
-# ports carry labels.
+# The device list has the format that devicelist.tcl reads. Devices stand in
+# one row, each net has its own horizontal track above the row, and every pin
+# reaches its track through a lane of its own, so wires meet only at their ends
+# and only ports carry labels.
 
-set in [open [lindex $argv 0]]
+source [file join [file dirname [info script]] devicelist.tcl]
+
+lassign [read_device_list [lindex $argv 0]] ports devices
 set out [open [lindex $argv 1] w]
 set spacing 320
 set rowY 0
 set trackGap 40
-
-set devices {}
-set ports {}
 set nets {}
-while {[gets $in line] >= 0} {
-    set line [string trim $line]
-    if {$line eq "" || [string index $line 0] eq "#"} continue
-    if {[lindex $line 0] eq "port"} {
-        lappend ports {*}[lrange $line 1 end]
-        continue
-    }
-    set parts [split [string map {" -- " "\x01"} $line] "\x01"]
-    lappend devices [list [lindex $parts 0] [string trim [lindex $parts 1]]]
-}
-close $in
 
 # one track per net, ports first
 proc track {net} {
@@ -40,18 +28,13 @@ set symbols {}
 set notes {}
 set column 0
 foreach device $devices {
-    lassign $device fields note
-    lassign $fields kind name width length
-    set fingers 1
-    if {[string match *:* $width]} { lassign [split $width :] width fingers }
-    set nets_of [lrange $fields 4 end]
+    lassign $device kind name width fingers length nets_of note
     set x [expr {$spacing * $column}]
     set y $rowY
+    lappend symbols [device_symbol $kind $name $width $fingers $length $nets_of $x $y]
     switch $kind {
         nmos - pmos {
             lassign $nets_of drain gate source bulk
-            set model sg13_hv_$kind
-            lappend symbols "C {sg13g2_pr/$model.sym} $x $y 0 0 {name=$name l=$length w=$width ng=$fingers m=1 model=$model spiceprefix=X}"
             if {$kind eq "nmos"} {
                 set top $drain
                 set bottom $source
@@ -64,19 +47,11 @@ foreach device $devices {
             lappend pins [list $bottom [expr {$x + 20}] [expr {$y + 30}] [expr {$x + 80}]]
             lappend pins [list $gate [expr {$x - 20}] $y [expr {$x - 40}]]
         }
-        rppd {
-            lassign $nets_of plus minus body
-            lappend symbols "C {sg13g2_pr/rppd.sym} $x $y 0 0 {name=$name w=$width l=$length model=rppd body=$body spiceprefix=X b=0 m=1}"
-            lappend pins [list $plus $x [expr {$y - 30}] [expr {$x + 40}]]
-            lappend pins [list $minus $x [expr {$y + 30}] [expr {$x + 60}]]
-        }
-        cmim {
+        rppd - cmim {
             lassign $nets_of plus minus
-            lappend symbols "C {sg13g2_pr/cap_cmim.sym} $x $y 0 0 {name=$name model=cap_cmim w=$width l=$length m=1 spiceprefix=X}"
             lappend pins [list $plus $x [expr {$y - 30}] [expr {$x + 40}]]
             lappend pins [list $minus $x [expr {$y + 30}] [expr {$x + 60}]]
         }
-        default { error "unknown kind $kind" }
     }
     if {$note ne ""} {
         lappend notes "T {$note} [expr {$x - 40}] [expr {$y + 60 + 30 * ($column % 2)}] 0 0 0.15 0.15 {}"
