@@ -855,7 +855,7 @@ GATE, 100 uA), and none was kept:
      - 38.5, 46.5, 46.8
      - 0.377, 0.378, 0.407
      -
-   * - 1 pF from VOUT to VFB (phase lead across the upper divider)
+   * - 1 pF from VOUT to VFB, across the upper part of the divider
      - 40.9
      - 0.377
      -
@@ -868,8 +868,8 @@ GATE, 100 uA), and none was kept:
      - 0.299 (0.307 as built)
      - load step at slow_hot, 1.0 V, schematic core: 220.9 mV (206.2 as built)
 
-More Cm2 buys phase but loses damping, and the lead capacitor raises the loop
-gain near the pair as much as it adds phase. Less current in stage 1 is the
+More Cm2 buys phase but loses damping, and the capacitor across the divider
+raises the loop gain near the pair as much as it adds phase. Less current in stage 1 is the
 only change that restores both figures, because it takes back the 20% of
 loop gain that beta adds, but it also slows the recovery from a load step.
 At slow_hot and 1.0 V the extracted core already reads 243.5 mV below against

@@ -7,9 +7,9 @@
 // with the loop held (cal high), long enough after a power-down for the search
 // to find the code of an enable with the biases already up, then spend two
 // periods on each bit from 4 down to 0: one with the trial bit set and az high,
-// one integrating, after which cmp decides the bit (1 keeps it). The code is then held, cal drops, done rises and
-// the kit's clock-gate cell stops every register of the search until en falls,
-// which resets the whole block.
+// one integrating, after which cmp decides the bit (1 keeps it). The code is
+// then held, cal drops, done rises and the kit's clock-gate cell stops every
+// register of the search until en falls, which resets the whole block.
 //
 // Power-down. pd is high while en is low, and while sleep is high after done.
 // sleep is synchronised on the free-running clock and ignored until the search
