@@ -210,6 +210,14 @@ the limit. Every other figure is met. The stretch rows at 50 uA are not met at
 any crossing, as at the CI corners. The calibration stores code 15 at every
 crossing and keeps it on re-enable.
 
+The configuration has no case with typical or fast devices at -40 C and VIN
+3.6 V. The GATE break misses 45 deg at 100 uA there as well, because the
+cause of the miss at ss (failure notes, "Phase margin at the cold
+crossing") is M08's output conductance raising gm2 at high VIN, which does
+not depend on the process corner. At 1.0 V the margin there is smaller
+still. The 41.9 deg at ss and 1.2 V is the only figure that this run gives
+for those conditions.
+
 The earlier run had put VOUT near 0.6 V at both cold crossings in the trim
 bench and stopped the stability bench at 500 uA with a loop gain of the wrong
 sign. That was a wrong operating point, not a second stable state of the loop.

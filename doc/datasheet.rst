@@ -257,6 +257,13 @@ their limits at fast_hot (44.1 deg against 45, 0.363 against 0.30) and the
 decay at tt (0.309). Every other row at 1.0 V is met (see the electrical
 characteristics), and the two misses are listed in the pending list.
 
+The dropout at 1.0 V is measured at code 10000, which the dropout bench
+holds. At 1.0 V the first stage, not the pass device, can set the dropout: at
+low VIN the first stage's tail runs out of room while GATE still has some,
+and the trim code then decides which way VOUT moves. With code 01111, which
+the FSM stores at slow_cold, the dropout at 1.0 V is therefore larger than
+the table's figure; no run gives it.
+
 Operating conditions
 --------------------
 
@@ -333,17 +340,21 @@ Voltage stress
 ~~~~~~~~~~~~~~
 
 The hv devices are rated for 3.3 V, and the kit's model cards check 3.0 V on
-Vds, Vgs, Vgd and Vgb and 1.6 V on the junctions when SWSOA is set. At VIN
-3.6 V the held-off pass device sees all of VIN from source to drain before
-calibration and in dropout, and the level shifters, the GATE pull-up, the
-sense stage and parts of the core exceed the checked values, which cannot be
-avoided at that supply. The enable bench was run at fast_hot (VIN 3.6 V) with
-SWSOA = 1 (``make records``, run on an earlier circuit, before the bias gate,
-the VSEL switch and the present compensation, while the enable bench still
-printed every 5 ns; it now prints every 20 ns, and it was not rerun). It calibrated as
-the CI run does: code 14, DONE at 14.51 us, VOUT within 0.36% at every load
-and 0.39% at 20 us after EN, 41.4 uA of ground current. The largest values
-that the warnings printed during the transient, for each block, are:
+Vds, Vgs, Vgd and Vgb and 1.6 V on the junctions when SWSOA is set. The
+specification sets no device voltage limit. At VIN 3.6 V the held-off pass
+device sees all of VIN from source to drain before calibration and in
+dropout, and the level shifters, the GATE pull-up, the sense stage and parts
+of the core exceed the checked values, which cannot be avoided at that
+supply.
+
+The table below is of the circuit before the bias gate, the VSEL switch and
+the present compensation, and was not rerun on the present circuit. The
+enable bench was run at fast_hot (VIN 3.6 V) with SWSOA = 1 (``make
+records``, while the enable bench still printed every 5 ns; it now prints
+every 20 ns). It calibrated as the CI run of that circuit did: code 14, DONE
+at 14.51 us, VOUT within 0.36% at every load and 0.39% at 20 us after EN,
+41.4 uA of ground current. The largest values that the warnings printed
+during the transient, for each block, are:
 
 .. list-table::
    :header-rows: 1
@@ -367,14 +378,23 @@ that the warnings printed during the transient, for each block, are:
      - Vgd 1.94 V, Vgs, Vds and Vgb 1.85 V (1.6 V)
 
 The bench's own bias sink (an hv nMOS mirror) warned 2.84 V on its drain
-junction. The warnings come from every time point that ngspice evaluates, Newton
-iterates and rejected steps included, so values above VIN (4.42 V against
-3.6 V) are upper bounds and not voltages that the circuit holds; the
-summary (tools/soa_summary.awk) drops the operating-point iterations only.
-The run shows that at VIN 3.6 V every block on VIN stresses its hv devices
-beyond the kit's checked values, so VIN above 3.3 V is a condition of the
-specification that the kit's rating does not cover. The kit's lifetime
-models are not part of this run, and no ageing figure is given.
+junction. The warnings come from every time point that ngspice evaluates,
+Newton iterates and rejected steps included; the summary
+(tools/soa_summary.awk) drops the operating-point iterations only. The run
+shows that in the earlier circuit at VIN 3.6 V every block on VIN stressed
+its hv devices beyond the kit's checked values.
+
+The present circuit stresses the trim DAC at every VIN, not only above
+3.3 V. In power-down the bias gate holds PB at VIN, and the node between each
+DAC unit (0.5/22 um) and its two switches floats. At each enable and each
+wake the bias gate's short pull-down takes PB down, the units' channel
+charge is drawn from those nodes, and they sit below VSS for a short time. A
+switch whose gate is at VIN then has more than VIN from gate to channel, at
+VIN 1.8 V as well. No run of the project has measured these voltages, so the
+table above does not bound them, and how far silicon follows the model's
+quasi-static channel charge for a 22 um channel switched that fast is open.
+The kit's lifetime models are not part of any run, and no ageing figure is
+given.
 
 Electrical characteristics
 --------------------------
@@ -789,7 +809,7 @@ the bias, dac and offset benches, which take its schematic.
      - at most 250 mV (project)
      - load_step_overshoot_1v0
    * - Dropout voltage, VOUT 1.0 V
-     - 20 mA, VOUT 2% low, VSEL high
+     - 20 mA, VOUT 2% low, VSEL high, code 10000
      - 147.7
      - 177.2
      - 224.3
@@ -939,6 +959,11 @@ Corners
      - 1.32 V
      - 105 C
      - best case
+
+The phase-margin row is not met at -40 C with VIN 3.6 V, which lies inside
+the operating conditions but at none of these corners: the loop broken at
+GATE has 41.9 deg at 100 uA at ss (crossings run), typical and fast devices
+miss there as well, and the row is listed as unmet; the same holds at 1.0 V.
 
 Not given: the load regulation and line regulation as separate figures (they
 are inside the output error after calibration at 0.1, 1 and 20 mA, and the

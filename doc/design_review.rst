@@ -73,8 +73,9 @@ the run that shows it. Bench names are those of ``signoff/skaldo.toml``.
      - moderate
      - The shifter loads are stacked. The pass device's 3.6 V cannot be
        avoided and is recorded as an operating limit.
-     - not run yet: enable at fast_hot with SWSOA = 1 (signoff/pending,
-       soa_run)
+     - enable at fast_hot with SWSOA = 1 (``make records``), run once on
+       the circuit before the bias gate and not rerun (datasheet, Voltage
+       stress)
    * - S1
      - A degenerated M05 divides gm2 by about six at fast_hot.
      - serious

@@ -194,7 +194,7 @@ its first step).
      - 95.9
      - 197.5
      - 142.8
-   * - Dropout (mV)
+   * - Dropout at code 10000 (mV)
      - 350
      - 177.2
      - 224.3
@@ -213,3 +213,10 @@ that VOUT sits at 1.0 V with beta at 0.5. It gave 46.9 deg and 0.267, the
 1.2 V figures. The loss at 1.0 V is therefore the higher loop gain alone,
 and the compensation, which has about 2 deg to spare at 1.2 V, must absorb
 it. The two rows stand in the pending list until it does.
+
+The dropout bench holds the trim at code 10000, so the dropout row is
+measured at that code. At 1.0 V the first stage, not the pass device, can set
+the dropout: at low VIN the first stage's tail runs out of room while GATE
+still has some, and the trim code then decides which way VOUT moves. With
+code 01111, which the FSM stores at slow_cold, the dropout is larger than
+224.3 mV; no run gives it.

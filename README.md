@@ -112,7 +112,7 @@ each row.
 | gain_margin_1v0 (project) | at least 10 dB at 1.0 V | 10.5 dB | fast_hot | stability, extracted core |
 | step_decay_1v0 (project) | at most 0.30 at 1.0 V | 0.363 (not met) | fast_hot | stability, extracted core |
 | load_step_undershoot_1v0, _overshoot_1v0 (project) | at most 250 mV at 1.0 V | 243.6; 197.6 mV | slow_hot | load_step, extracted core |
-| dropout_1v0 (project) | at most 350 mV at 1.0 V | 224.3 mV | slow_cold | dropout, extracted core |
+| dropout_1v0 (project) | at most 350 mV at 1.0 V | 224.3 mV at code 10000 (see below) | slow_cold | dropout, extracted core |
 | model_wake_agreement (project) | model's wake-up time within 20% of the transistors' | 8.6% | slow_cold | model, extracted core |
 | model_code (project) | model's stored code within one step of the transistors' | 0 | every corner | model, extracted core |
 | logic_bench, logic_unknown | no failure, no unknown output after reset | 0; 0 | | logic (model around the FSM; Icarus reset test) |
@@ -165,7 +165,18 @@ crossings run outside CI (doc/crossings.rst), where the GATE break has
 ff, 105 C and 1.7 V, with two recorded attempts that were not kept
 (doc/failures.rst); the Ccf current bound of the budgets during load steps;
 three other budgets (200 mV load step, 8 pF compensation, 55 deg planned);
-and the design-review item not built yet (D7: views and symbols).
+and the design-review item not built yet (D7: views and symbols). At -40 C
+and VIN 3.6 V the GATE break misses 45 deg at 100 uA with typical and fast
+devices as well as slow ones, because the cause, M08's output conductance at
+high VIN, does not depend on the process corner, and at 1.0 V it misses there
+by more. Of these cases only ss at 1.2 V was run (41.9 deg).
+
+The dropout at 1.0 V (224.3 mV at slow_cold) is measured at code 10000, which
+the dropout bench holds. At 1.0 V the first stage, not the pass device, can
+set the dropout: at low VIN its tail runs out of room while GATE still has
+some, and the trim code then decides which way VOUT moves. With code 01111,
+which the FSM stores at slow_cold, the dropout is larger; no run of the
+project gives that figure.
 
 The flow's hold slack of 0.123 ns is between the two registers of the SLEEP
 synchroniser at the fast corner (doc/flow.rst).
