@@ -258,11 +258,9 @@ decay at tt (0.309). Every other row at 1.0 V is met (see the electrical
 characteristics), and the two misses are listed in the pending list.
 
 The dropout at 1.0 V is measured at code 10000, which the dropout bench
-holds. At 1.0 V the first stage, not the pass device, can set the dropout: at
-low VIN the first stage's tail runs out of room while GATE still has some,
-and the trim code then decides which way VOUT moves. With code 01111, which
-the FSM stores at slow_cold, the dropout at 1.0 V is therefore larger than
-the table's figure; no run gives it.
+holds. At 1.0 V the first stage, not the pass device, can set the dropout, so
+with code 01111, which the FSM stores at slow_cold, it is larger than the
+table's figure; no run gives it (second output voltage notes).
 
 Operating conditions
 --------------------

@@ -173,10 +173,8 @@ by more. Of these cases only ss at 1.2 V was run (41.9 deg).
 
 The dropout at 1.0 V (224.3 mV at slow_cold) is measured at code 10000, which
 the dropout bench holds. At 1.0 V the first stage, not the pass device, can
-set the dropout: at low VIN its tail runs out of room while GATE still has
-some, and the trim code then decides which way VOUT moves. With code 01111,
-which the FSM stores at slow_cold, the dropout is larger; no run of the
-project gives that figure.
+set the dropout, so with code 01111, which the FSM stores at slow_cold, it is
+larger; no run gives that figure (doc/vsel.rst).
 
 The flow's hold slack of 0.123 ns is between the two registers of the SLEEP
 synchroniser at the fast corner (doc/flow.rst).
